@@ -1,0 +1,62 @@
+# Wiltherm build and verification
+
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+CONFIG  := signoff/wiltherm.toml
+LEAVES  := ptat_core comparator osc_ramp
+NETLIST := $(LEAVES:%=build/netlist/%.spice)
+BENCH   ?= osc
+CORNER  ?= tt
+
+XSCHEM := xschem --rcfile xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
+
+.PHONY: all setup netlist rtl sim demo test unit logic-check signoff clean
+
+all: netlist rtl
+
+setup:
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+netlist: $(NETLIST)
+
+# xschem exits quietly without a netlist when HOME has no .xschem
+build/netlist/%.spice: xschem/%.sch xschem/%.sym xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM) -o $(@D) -N $(@F) $< > $@.log 2>&1
+	@grep -q '^\.subckt $*\b' $@ || { cat $@.log; echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+rtl: build/rtl/wiltherm_ctrl_cosim.vvp
+
+build/rtl/wiltherm_ctrl_cosim.vvp: rtl/wiltherm_ctrl.sv tb/wiltherm_ctrl_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ tb/wiltherm_ctrl_cosim.sv rtl/wiltherm_ctrl.sv
+
+sim: all
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+demo: setup all
+	signoff sim $(CONFIG) demo --corner tt
+
+unit: setup logic-check
+	python3 -m pytest -q tests
+
+# Icarus check of the controller's sequences; it prints PASS only when every case held
+logic-check: build/rtl/wiltherm_ctrl_check.vvp
+	vvp -n $< | tee build/rtl/wiltherm_ctrl_check.log
+	@grep -qx PASS build/rtl/wiltherm_ctrl_check.log
+
+build/rtl/wiltherm_ctrl_check.vvp: rtl/wiltherm_ctrl.sv tb/wiltherm_ctrl_check.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ tb/wiltherm_ctrl_check.sv rtl/wiltherm_ctrl.sv
+
+signoff: all
+	signoff run $(CONFIG)
+
+test: all unit
+	@echo "--- signoff/pending"
+	@cat signoff/pending
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

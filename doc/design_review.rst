@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation, and a second reading of the plan added cases C1 and C2. No circuit was simulated in either review. Each line below gives the failing case, its severity, the fix taken and the test or run that covers it. A test marked pending is listed in ``signoff/pending`` and does not run yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 28 15
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A diode-connected composite pair at the long-channel threshold (about 0.20 V) leaves M2 with V_DS2 of about 1.7 U_T at 27 C and under 1 U_T at fast, 85 C, so M2 leaves saturation. With short devices M3's drain follows the supply and DIBL moves V_R.
+     - blocks residual
+     - V_DS2 of 5 U_T or more at every corner and temperature, and equal drain voltages for M2 and M3 (see the PTAT core notes for the way chosen)
+     - ``startup`` prints ``vds2_ut`` and ``vr_ratio``; ``linearity`` at every corner
+   * - R2
+     - The two-point trim budget booked the best-fit residual, but a trim at -40 and 85 C leaves the chord error, about 1.5 times larger. The sum came to 2.2 C against 2.0 C.
+     - risks trim2_error
+     - Budget the chord error, with a best-fit target of 0.4 C, supply 1.0 %/V and quantisation 0.15 C
+     - ``linearity`` prints ``chord_c``; the model's parts are pending
+   * - R3
+     - A share of the off-time that does not scale as 1/T bends the line by about 0.087 C per percent. At 9 % it leaves -0.78/+0.40 C.
+     - risks residual and resolution
+     - Non-tracking part of t_off within 2 % of the period at 27 C
+     - ``osc`` prints the off-time share at -40, 27 and 85 C
+   * - R4
+     - A self-timed reset at ss, 1.08 V and 85 C leaves 25 to 68 mV on the ramp, about 1 C per mV.
+     - blocks residual
+     - 0.1 mV or less left at ss, 1.08 V, 85 C, with a minimum pulse width that does not shrink with the bias
+     - ``osc`` prints the ramp left after reset at both ends of temperature
+   * - R5
+     - The model period counted only the trip delay and cap_cmim. The reset pulse, the node's other capacitance and the comparator's kick on a shared bias all add to the period.
+     - risks model_agreement
+     - t_off is the whole non-charging time and C_node the node's whole charge per volt; the comparator has its own bias diode
+     - ``osc``; ``model_agreement`` pending
+   * - R6
+     - The corners move rhigh by 25 % and rppd by 10 %, so a share tuned at tt changes the TC1 by corner.
+     - risks residual at fast
+     - Share chosen on the worst of the three corners
+     - ``resistor`` at every corner; ``linearity`` at fast
+   * - R7
+     - After a good conversion, a second one with the core at zero current finds the old acknowledgement, copies the old count and raises valid without a timeout.
+     - risks the reading
+     - Acknowledgement toggle new in each conversion, counter cleared when the window opens, oscillator-domain flops reset asynchronously
+     - logic bench and Icarus reset test pending
+   * - R8
+     - With enable high and a 1 ms supply ramp, a wake counted from enable opens the window long before the core settles, and valid rises on a wrong code.
+     - risks the reading after power-up
+     - The wake counts 50 cycles from a synchronised ready, which the core takes from its start-up sense node; timeout when ready never comes
+     - ``quick`` runs a 1 ms supply ramp with enable high
+   * - R9
+     - A design at the 330 kHz floor with a 9 % constant delay has its coarsest step at 85 C, and fails both resolution rows.
+     - minor
+     - 400 kHz design floor at 27 C
+     - ``osc`` at every corner; the model's steps pending
+   * - R10
+     - A planted fault aimed at trim2_error reruns 24 sampled runs and adds about 18 minutes.
+     - minor
+     - Faults aim at rows without samples
+     - faults pending
+   * - R11
+     - The active budget left out the start-up sense copy, and a 10-cycle handover is short at slow, -40 C.
+     - minor
+     - Sense copy at 1:4, comparator 1.8 uA at most, 20-cycle handover
+     - ``supply``; logic bench pending
+   * - R12
+     - rppd with about 5 % rsil can't null the TC1 in this kit, because both are positive (+170 and +3100 ppm/K). The bow alone is -1.17/+0.59 C.
+     - blocks residual
+     - rppd with an rhigh section (-2300 ppm/K)
+     - ``resistor`` prints the TC1 of both pairings
+   * - C1
+     - With enable high and a 1 ms supply ramp, a reset released at about 0.7 V lets ready rise within microseconds, and the whole quick reading is taken below 1.08 V with valid high and no timeout. A check against the oscillator edges of the same window agrees with the wrong code.
+     - risks the reading after power-up
+     - The system holds rst_n low until the supply has reached 1.08 V, and a conversion starts when enable is already high at the release of reset
+     - ``quick`` ramps the supply in 1 ms with enable high and compares the code with the settled-supply code
+   * - C2
+     - The conversion-time rows assume 5 us from enable to ready, which nothing measures. A core whose ready comes after 35 us passes start-up yet runs past 2.1 ms in fast mode.
+     - risks the conversion-time rows
+     - The model bench measures enable-to-ready in a core transient at each corner and adds it to both conversion times
+     - model pending

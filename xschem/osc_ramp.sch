@@ -1,0 +1,208 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -500 -400 0 0 {name=p_vdda lab=vdda}
+C {iopin.sym} -500 -360 0 0 {name=p_vssa lab=vssa}
+C {ipin.sym} -500 -320 0 0 {name=p_en lab=en}
+C {iopin.sym} -500 -280 0 0 {name=p_iramp lab=iramp}
+C {iopin.sym} -500 -240 0 0 {name=p_ramp lab=ramp}
+C {ipin.sym} -500 -200 0 0 {name=p_cmp lab=cmp}
+C {opin.sym} -500 -160 0 0 {name=p_osc lab=osc}
+T {ENABLE} -400 -560 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -100 0 0 {name=M2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -280 -130 0 1 {name=l1 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -320 -100 0 0 {name=l2 sig_type=std_logic lab=en}
+C {lab_pin.sym} -280 -70 0 1 {name=l3 sig_type=std_logic lab=enb}
+C {lab_pin.sym} -280 -100 0 1 {name=l4 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 100 0 0 {name=M1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 70 0 1 {name=l5 sig_type=std_logic lab=enb}
+C {lab_pin.sym} -320 100 0 0 {name=l6 sig_type=std_logic lab=en}
+C {lab_pin.sym} -280 130 0 1 {name=l7 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -280 100 0 1 {name=l8 sig_type=std_logic lab=vssa}
+C {capa.sym} -300 400 0 0 {name=C6 m=1 value=10f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} -300 370 0 1 {name=l9 sig_type=std_logic lab=en}
+C {lab_pin.sym} -300 430 0 1 {name=l10 sig_type=std_logic lab=vssa}
+T {wire estimate} -240 410 0 0 0.2 0.2 {}
+T {RESET LATCH} 100 -560 0 0 0.3 0.3 {}
+T {qb = nor(cmp, q), q = nor(done, qb, enb)} 100 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -300 0 0 {name=M3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 -330 0 1 {name=l11 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 80 -300 0 0 {name=l12 sig_type=std_logic lab=cmp}
+C {lab_pin.sym} 120 -270 0 1 {name=l13 sig_type=std_logic lab=a1}
+C {lab_pin.sym} 120 -300 0 1 {name=l14 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -100 0 0 {name=M4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 -130 0 1 {name=l15 sig_type=std_logic lab=a1}
+C {lab_pin.sym} 80 -100 0 0 {name=l16 sig_type=std_logic lab=q}
+C {lab_pin.sym} 120 -70 0 1 {name=l17 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 120 -100 0 1 {name=l18 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=M5 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 170 0 1 {name=l19 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 80 200 0 0 {name=l20 sig_type=std_logic lab=cmp}
+C {lab_pin.sym} 120 230 0 1 {name=l21 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 120 200 0 1 {name=l22 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 400 0 0 {name=M6 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 370 0 1 {name=l23 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 80 400 0 0 {name=l24 sig_type=std_logic lab=q}
+C {lab_pin.sym} 120 430 0 1 {name=l25 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 120 400 0 1 {name=l26 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -400 0 0 {name=M7 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -430 0 1 {name=l27 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 480 -400 0 0 {name=l28 sig_type=std_logic lab=done}
+C {lab_pin.sym} 520 -370 0 1 {name=l29 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 520 -400 0 1 {name=l30 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -200 0 0 {name=M8 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -230 0 1 {name=l31 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 480 -200 0 0 {name=l32 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 520 -170 0 1 {name=l33 sig_type=std_logic lab=b2}
+C {lab_pin.sym} 520 -200 0 1 {name=l34 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=M9 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -30 0 1 {name=l35 sig_type=std_logic lab=b2}
+C {lab_pin.sym} 480 0 0 0 {name=l36 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 520 30 0 1 {name=l37 sig_type=std_logic lab=q}
+C {lab_pin.sym} 520 0 0 1 {name=l38 sig_type=std_logic lab=vdda}
+T {q is held low when disabled} 580 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=M10 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 170 0 1 {name=l39 sig_type=std_logic lab=q}
+C {lab_pin.sym} 480 200 0 0 {name=l40 sig_type=std_logic lab=done}
+C {lab_pin.sym} 520 230 0 1 {name=l41 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 520 200 0 1 {name=l42 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 400 0 0 {name=M11 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 370 0 1 {name=l43 sig_type=std_logic lab=q}
+C {lab_pin.sym} 480 400 0 0 {name=l44 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 520 430 0 1 {name=l45 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 520 400 0 1 {name=l46 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 600 0 0 {name=M12 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 570 0 1 {name=l47 sig_type=std_logic lab=q}
+C {lab_pin.sym} 480 600 0 0 {name=l48 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 520 630 0 1 {name=l49 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 520 600 0 1 {name=l50 sig_type=std_logic lab=vssa}
+T {DRIVERS} 1000 -560 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -100 0 0 {name=M14 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -130 0 1 {name=l51 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 980 -100 0 0 {name=l52 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1020 -70 0 1 {name=l53 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 1020 -100 0 1 {name=l54 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=M13 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 70 0 1 {name=l55 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 980 100 0 0 {name=l56 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1020 130 0 1 {name=l57 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1020 100 0 1 {name=l58 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -300 0 0 {name=M17 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 -330 0 1 {name=l59 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1380 -300 0 0 {name=l60 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 1420 -270 0 1 {name=l61 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 1420 -300 0 1 {name=l62 sig_type=std_logic lab=vdda}
+T {rst = nand(rstb, en) keeps the switch on as the ramp clamp when disabled} 1480 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -100 0 0 {name=M18 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 -130 0 1 {name=l63 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1380 -100 0 0 {name=l64 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1420 -70 0 1 {name=l65 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 1420 -100 0 1 {name=l66 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 100 0 0 {name=M15 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 70 0 1 {name=l67 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 1380 100 0 0 {name=l68 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 1420 130 0 1 {name=l69 sig_type=std_logic lab=c3}
+C {lab_pin.sym} 1420 100 0 1 {name=l70 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 300 0 0 {name=M16 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 270 0 1 {name=l71 sig_type=std_logic lab=c3}
+C {lab_pin.sym} 1380 300 0 0 {name=l72 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1420 330 0 1 {name=l73 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1420 300 0 1 {name=l74 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -100 0 0 {name=M20 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -130 0 1 {name=l75 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1780 -100 0 0 {name=l76 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 1820 -70 0 1 {name=l77 sig_type=std_logic lab=osc}
+C {lab_pin.sym} 1820 -100 0 1 {name=l78 sig_type=std_logic lab=vdda}
+T {drives a standard-cell input} 1880 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=M19 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 70 0 1 {name=l79 sig_type=std_logic lab=osc}
+C {lab_pin.sym} 1780 100 0 0 {name=l80 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 1820 130 0 1 {name=l81 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1820 100 0 1 {name=l82 sig_type=std_logic lab=vssa}
+C {capa.sym} 1800 400 0 0 {name=C4 m=1 value=10f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1800 370 0 1 {name=l83 sig_type=std_logic lab=osc}
+C {lab_pin.sym} 1800 430 0 1 {name=l84 sig_type=std_logic lab=vssa}
+T {wire estimate} 1860 410 0 0 0.2 0.2 {}
+T {RAMP, SWITCH AND STEERING} 2300 -560 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -300 0 0 {name=M23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 -330 0 1 {name=l85 sig_type=std_logic lab=iramp}
+C {lab_pin.sym} 2280 -300 0 0 {name=l86 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 2320 -270 0 1 {name=l87 sig_type=std_logic lab=ramp}
+C {lab_pin.sym} 2320 -300 0 1 {name=l88 sig_type=std_logic lab=vssa}
+T {iramp into the ramp while charging} 2380 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -100 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 -130 0 1 {name=l89 sig_type=std_logic lab=iramp}
+C {lab_pin.sym} 2280 -100 0 0 {name=l90 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 2320 -70 0 1 {name=l91 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 2320 -100 0 1 {name=l92 sig_type=std_logic lab=vdda}
+T {iramp into cp during reset, PMOS because its off leakage is 100x below an NMOS} 2380 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 200 0 0 {name=M21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 170 0 1 {name=l93 sig_type=std_logic lab=ramp}
+C {lab_pin.sym} 2280 200 0 0 {name=l94 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 2320 230 0 1 {name=l95 sig_type=std_logic lab=sw}
+C {lab_pin.sym} 2320 200 0 1 {name=l96 sig_type=std_logic lab=vssa}
+T {stacked pair: 0.3 nA off leakage at ff 85 C, 2 kOhm on at ss 85 C 1.08 V} 2380 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 400 0 0 {name=M22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 370 0 1 {name=l97 sig_type=std_logic lab=sw}
+C {lab_pin.sym} 2280 400 0 0 {name=l98 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 2320 430 0 1 {name=l99 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 2320 400 0 1 {name=l100 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 2900 250 0 0 {name=C1 model=cap_cmim w=41e-6 l=41e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2900 220 0 1 {name=l101 sig_type=std_logic lab=ramp}
+C {lab_pin.sym} 2900 280 0 1 {name=l102 sig_type=std_logic lab=vssa}
+T {2.5 pF of the 2.6 pF ramp node} 2960 260 0 0 0.2 0.2 {}
+C {capa.sym} 3200 250 0 0 {name=C3 m=1 value=10f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 3200 220 0 1 {name=l103 sig_type=std_logic lab=ramp}
+C {lab_pin.sym} 3200 280 0 1 {name=l104 sig_type=std_logic lab=vssa}
+T {wire estimate} 3260 260 0 0 0.2 0.2 {}
+C {capa.sym} 3200 -200 0 0 {name=C5 m=1 value=5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 3200 -230 0 1 {name=l105 sig_type=std_logic lab=iramp}
+C {lab_pin.sym} 3200 -170 0 1 {name=l106 sig_type=std_logic lab=vssa}
+T {wire estimate} 3260 -190 0 0 0.2 0.2 {}
+T {PULSE TIMER} 3700 -560 0 0 0.3 0.3 {}
+T {cp charges from iramp until M28 pulls dn low, so the pulse tracks the period} 3700 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3700 250 0 0 {name=C2 model=cap_cmim w=5.5e-6 l=5.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3700 220 0 1 {name=l107 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 3700 280 0 1 {name=l108 sig_type=std_logic lab=vssa}
+T {45 fF, about 54 ns at 500 nA} 3760 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4100 250 0 0 {name=M25 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4120 220 0 1 {name=l109 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 4080 250 0 0 {name=l110 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 4120 280 0 1 {name=l111 sig_type=std_logic lab=cd}
+C {lab_pin.sym} 4120 250 0 1 {name=l112 sig_type=std_logic lab=vssa}
+T {cp is cleared only once q is low and cmp has fallen, so a short done can never restart the pulse} 4180 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4100 450 0 0 {name=M31 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4120 420 0 1 {name=l113 sig_type=std_logic lab=cd}
+C {lab_pin.sym} 4080 450 0 0 {name=l114 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 4120 480 0 1 {name=l115 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 4120 450 0 1 {name=l116 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4100 650 0 0 {name=M26 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4120 620 0 1 {name=l117 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 4080 650 0 0 {name=l118 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 4120 680 0 1 {name=l119 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 4120 650 0 1 {name=l120 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 -100 0 0 {name=M27 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4520 -130 0 1 {name=l121 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 4480 -100 0 0 {name=l122 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 4520 -70 0 1 {name=l123 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 4520 -100 0 1 {name=l124 sig_type=std_logic lab=vdda}
+T {weak load, trip near one VT of M28} 4580 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4500 100 0 0 {name=M28 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4520 70 0 1 {name=l125 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 4480 100 0 0 {name=l126 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 4520 130 0 1 {name=l127 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 4520 100 0 1 {name=l128 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4900 -100 0 0 {name=M30 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4920 -130 0 1 {name=l129 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 4880 -100 0 0 {name=l130 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 4920 -70 0 1 {name=l131 sig_type=std_logic lab=done}
+C {lab_pin.sym} 4920 -100 0 1 {name=l132 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 100 0 0 {name=M29 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4920 70 0 1 {name=l133 sig_type=std_logic lab=done}
+C {lab_pin.sym} 4880 100 0 0 {name=l134 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 4920 130 0 1 {name=l135 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 4920 100 0 1 {name=l136 sig_type=std_logic lab=vssa}
+T {Typed out by osc_ramp_sch.py. Change the script, not this file.} -500 -600 0 0 0.3 0.3 {}
