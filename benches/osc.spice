@@ -24,10 +24,6 @@ rth vth_source vth 10k
 * ANALOG BLOCKS
 xanalog vdda 0 en vth osc ready wiltherm_analog
 
-* The shared abstol of 1e-14 stopped runs of this bench with 'timestep too
-* small' on en, so the default is restored here.
-.option abstol=1e-12
-
 * LOADS
 xbuf_osc osc_load osc vddd 0 sg13g2_buf_1
 xbuf_ready ready_load ready vddd 0 sg13g2_buf_1
@@ -75,7 +71,7 @@ foreach celsius 27 -40 85
   let toff[index] = t_release - t_cross
   let tcharge[index] = period - toff[index]
   let share = 100 * toff[index] / period
-  let left_mv = 1e3 * ramp_left
+  let left_mv = 1e3 * abs(ramp_left)
   let reset_ns = 1e9 * (t_release - t_set)
   let trip_ns = 1e9 * (t_set - t_cross)
   let slope = 0.2 / (t_high - t_low) / 1e6

@@ -190,19 +190,25 @@ C {lab_pin.sym} 4480 -100 0 0 {name=l122 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 4520 -70 0 1 {name=l123 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 4520 -100 0 1 {name=l124 sig_type=std_logic lab=vdda}
 T {weak load, trip near one VT of M28} 4580 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 -350 0 0 {name=M32 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4520 -380 0 1 {name=l125 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 4480 -350 0 0 {name=l126 sig_type=std_logic lab=en}
+C {lab_pin.sym} 4520 -320 0 1 {name=l127 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 4520 -350 0 1 {name=l128 sig_type=std_logic lab=vdda}
+T {holds dn high when disabled; a floating dn drew 3.6 uA through M29 and M30} 4580 -370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4500 100 0 0 {name=M28 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4520 70 0 1 {name=l125 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 4480 100 0 0 {name=l126 sig_type=std_logic lab=cp}
-C {lab_pin.sym} 4520 130 0 1 {name=l127 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 4520 100 0 1 {name=l128 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 4520 70 0 1 {name=l129 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 4480 100 0 0 {name=l130 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 4520 130 0 1 {name=l131 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 4520 100 0 1 {name=l132 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4900 -100 0 0 {name=M30 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4920 -130 0 1 {name=l129 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 4880 -100 0 0 {name=l130 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 4920 -70 0 1 {name=l131 sig_type=std_logic lab=done}
-C {lab_pin.sym} 4920 -100 0 1 {name=l132 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 4920 -130 0 1 {name=l133 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 4880 -100 0 0 {name=l134 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 4920 -70 0 1 {name=l135 sig_type=std_logic lab=done}
+C {lab_pin.sym} 4920 -100 0 1 {name=l136 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4900 100 0 0 {name=M29 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4920 70 0 1 {name=l133 sig_type=std_logic lab=done}
-C {lab_pin.sym} 4880 100 0 0 {name=l134 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 4920 130 0 1 {name=l135 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 4920 100 0 1 {name=l136 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 4920 70 0 1 {name=l137 sig_type=std_logic lab=done}
+C {lab_pin.sym} 4880 100 0 0 {name=l138 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 4920 130 0 1 {name=l139 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 4920 100 0 1 {name=l140 sig_type=std_logic lab=vssa}
 T {Typed out by osc_ramp_sch.py. Change the script, not this file.} -500 -600 0 0 0.3 0.3 {}

@@ -50,6 +50,7 @@ s.mos('n', 'M25', 4100, 250, 'cp', 'qb', 'cd', '0.3u', '0.13u', 'cp is cleared o
 s.mos('n', 'M31', 4100, 450, 'cd', 'rstb', 'vssa', '0.3u', '0.13u', None)
 s.mos('n', 'M26', 4100, 650, 'cp', 'enb', 'vssa', '0.15u', '0.13u', None)
 s.mos('p', 'M27', 4500, -100, 'dn', 'enb', 'vdda', '0.15u', '2u', 'weak load, trip near one VT of M28')
+s.mos('p', 'M32', 4500, -350, 'dn', 'en', 'vdda', '0.15u', '0.13u', 'holds dn high when disabled; a floating dn drew 3.6 uA through M29 and M30')
 s.mos('n', 'M28', 4500, 100, 'dn', 'cp', 'vssa', '0.5u', '0.13u', None)
 s.mos('p', 'M30', 4900, -100, 'done', 'dn', 'vdda', '0.3u', '0.13u', None)
 s.mos('n', 'M29', 4900, 100, 'done', 'dn', 'vssa', '0.15u', '0.13u', None)

@@ -1,0 +1,547 @@
+Design notes
+============
+
+What each block is, how it was sized, the design failures met on the way with their cause and fix, and what was run. Every figure here comes from the schematic netlists, not from an extracted layout; each table names the run that made it.
+
+PTAT core
+---------
+
+Core
+~~~~
+
+The core forces the PTAT voltage of a weak-inversion composite pair across R. M1 (one unit, 8 um / 2 um) sits under M2 (20 units as ng=20), both on the common gate g, so the pair's middle node x settles at U_T ln(1 + S) with S = 20. M3 is a copy of M2 with its source on R (node vr). A PMOS mirror at L = 8 um forces equal currents in the two branches, so V_R follows V_X.
+
+The kit's long-channel threshold is too low to bias M2 from a diode-connected pair (R1), so the common gate is driven through a level shift:
+
+- MSF, a narrow 40 um long NMOS follower, takes the mirror node a down to g. Its sink is four unit devices in series on g (about I_0/4).
+- MC2 and MC3 are equal NMOS cascodes with their gates on a. MC2 is diode-connected, so d2 and d3 sit at one level (a less one V_GS) and M2 gets a V_DS of 8 U_T or more.
+- MC2 and MC3 are 8 um / 8 um so that the diode MC2 has a V_GS above 4 U_T. A wider MC2 dropped its V_DS into the weak-inversion triode region and left d2 14 mV below d3 at the fast corner.
+
+iramp is two mirror units (2 I_0) and ibias one unit. The sense copy MPS is a quarter unit (I_0/4) against a pull-down of eight unit devices in series on g (about I_0/8), so the sense node goes high whenever the core carries current, whatever its level. Two inverters give startb and ready. While startb is high and en is asserted, MST pulls pb low, which turns the whole mirror on. The leg carries no current once the sense node is high.
+
+Power-down cuts the mirror supply (vsw) with MPEN, a 0.5 um PMOS chosen for its lower leakage when hot. Short NMOS switches pull g, a and the sense node to vssa, and MPU ties pb to vsw so the mirror stays off.
+
+Nodes that a parent bench may probe:
+
+================= ==========================================================
+Node              Meaning
+================= ==========================================================
+``xdut.vr``       top of R, V_R = I_0 R
+``xdut.x``        middle of the composite pair, V_PTAT
+``xdut.d2``       drain of M2 (d3 is the drain of M3)
+``xdut.g``        common gate
+``xdut.pb``       PMOS mirror gate
+``xdut.sense``    start-up sense node, high when the core runs
+================= ==========================================================
+
+Threshold against length
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``vt_length`` prints V_GS of a diode-connected sg13_lv_nmos at 100 nA x W/L (a constant-current threshold).
+
+====== ======= ======= =======
+L (um) tt (V)  slow    fast
+====== ======= ======= =======
+0.13   0.411   0.515   0.310
+0.25   0.305   0.414   0.202
+0.5    0.245   0.353   0.145
+1      0.212   0.316   0.115
+2      0.191   0.291   0.097
+4      0.175   0.271   0.085
+====== ======= ======= =======
+
+A threshold of 0.32 V at the fast corner would need L at 0.13 um, where DIBL moves the current with every drain voltage. We therefore kept long units for the pair and added the level shift.
+
+Resistor
+~~~~~~~~
+
+R is ten rppd segments (1 um x 125.3 um) and two rhigh segments (0.5 um x 8.2 um), about 376 kOhm at tt. The rhigh share is 12% of R. In the kit models this share does not null TC1 (that happens near 5.5%), but it gives the smallest worst-corner bow of U_T ln 21 / R over -40 to 85 C, which is what the reading sees. We swept the share from 3% to 18% at the three resistor corners in a scratch deck with one segment of each kind (the resistor bench, with the drawn segments, gives 0.087, 0.177 and 0.143 C at 12%):
+
+====== ============== ============== ==============
+Share  bow tt (C)     bow wcs (C)    bow bcs (C)
+====== ============== ============== ==============
+7%     0.35           0.30           0.42
+10%    0.16           0.09           0.26
+11%    0.10           0.10           0.20
+12%    0.08           0.17           0.15
+13%    0.15           0.24           0.10
+====== ============== ============== ==============
+
+R is 1.17 times larger than U_T ln 21 / 250 nA because the pair's V_X is 1.13 to 1.21 times U_T ln 21 in these models. R was scaled so that I_0 is about 250 nA at tt.
+
+Results
+~~~~~~~
+
+Schematic netlist, run with ``signoff sim`` at each corner.
+
+=========================== ========= ========= ========= =============
+Figure                      tt        slow      fast      Limit
+=========================== ========= ========= ========= =============
+startup.settle_us           2.69      3.40      2.49      40 us
+startup.case2_us (1 us)     1.90      2.92      1.79
+startup.vds2_ut             12.9      20.1      8.14      5 or more
+startup.vr_ratio            1.168     1.208     1.133
+loop.gain_db                -11.05    -11.55    -10.44    -3 dB
+loop.gain_dc (real, sign)   +0.280    +0.265    +0.301
+loop.i0_na                  246.8     173.3     327.2
+loop.vds2_ut_m40            17.1      20.1      14.2      5 or more
+loop.vds2_ut_85             10.4      12.4      8.14      5 or more
+loop.vr_ratio_85            1.149     1.159     1.133
+loop.vr_supply_pct_v        1.25      1.65      1.08
+resistor.tc1_ppm            -184.8    -224.3    -134.5
+resistor.bow_c              0.087     0.177     0.143
+resistor.tc1_rsil_ppm       323.2     328.4     316.7
+resistor.bow_rsil_c         1.18      1.20      1.17
+=========================== ========= ========= ========= =============
+
+At tt the cell draws 585 nA of its own (2 I_0, the sense copy and the follower sink) besides the 494 nA of iramp and 247 nA of ibias (operating point with the diode loads at 0.25 V and 0.23 V). With en low it draws 8.0 nA at fast, 85 C and 1.32 V.
+
+In the 1 ms supply ramp the core current reaches its 1% band before the supply passes 1.08 V, at every corner, so that case counts as zero. The worst case is enable on a settled supply.
+
+The loop bench cannot cut a net inside the cell. It takes the loop gain from Blackman's relation at pb: Z_pb = Z_pb0 / (1 - T), where Z_pb0 is measured with node a held at AC ground by a 1 F capacitor. On a scratch copy of the netlist with M3's gate cut (1 GH inductor closing DC, 1 F capacitor injecting AC) at tt, we got a DC loop gain of +0.249 and a peak of -12.1 dB, against +0.280 and -11.05 dB from the bench. The bench reads about 1 dB high, and a factor of 2 in the loop gain (6 dB) shows clearly.
+
+Known weak points
+~~~~~~~~~~~~~~~~~
+
+- V_R moves 1.1 to 1.7 %/V with the supply, mostly from the mirror ratio (MPA and MPB at different V_SD) and the DIBL of MC3, whose drain follows pb. The oscillator's supply budget is 1.0 %/V for the frequency, and iramp adds the channel-length modulation of its own output. A cascoded mirror would fix both and has not been tried. In a scratch deck, PMOS units of 16 um / 16 um brought V_R to 1.0 %/V and iramp from 2.4 to 1.8 %/V at tt, which we did not judge worth four times the mirror area.
+- V_R / (U_T ln 21) falls from about 1.20 at -40 C to 1.15 at 85 C. Most of this is linear and trims out, but it adds to the curvature that the rhigh share was chosen against. The share should be checked again on the whole oscillator.
+- The sense pull-down runs on g, so it stops with the core. If the core fell to zero current while en stays high, the sense node would keep its charge and the leg would not restart the core. Every enable and every power-up starts with the sense node at vssa.
+- D2 and D3 differ by up to 12 mV at fast and 1.32 V because MC2 and MC3 sit at different V_DS.
+
+Design failures met
+~~~~~~~~~~~~~~~~~~~
+
+- Short-channel level shift. The first follower was 0.5 um / 0.13 um. At fast and 85 C its DIBL took its V_GS to about zero, M2 fell into triode with 45 mV across it, and the core went into a relaxation oscillation through the start-up leg. The follower became 0.15 um / 40 um, which keeps its V_GS in moderate inversion at every corner.
+- Pair in moderate inversion. With 4 um units the pair's V_X was 1.16 times U_T ln 21. Wider units helped only a little, because most of the excess comes from the model and not from the inversion level. We kept 8 um / 2 um units.
+- Power-down leakage. MPU first pulled pb to vdda directly, which fed MC3 and M3 (long, gate at 0 V) around the supply switch. The ptat_core supply current with en low was 38 nA at fast, 85 C and 1.32 V. With MPU fed from vsw and an extra switch pulling a to vssa it fell to 8.0 nA (operating point, cell alone, one diode load on each output).
+
+What was run
+~~~~~~~~~~~~
+
+- vt_length, loop and resistor at tt, slow and fast through ``signoff sim``.
+- startup at tt, slow and fast through ``signoff sim``.
+- The scratch loop cross-check at tt only, and the power-down current at fast only (operating point, not a transient).
+- Not run: mismatch samples, the supply-ramp cases at other temperatures than the corner's, and any bench with the oscillator as the load. The iramp and ibias loads in these benches are NMOS diodes, not the ramp capacitor and its switch.
+
+Relaxation oscillator
+---------------------
+
+Design
+~~~~~~
+
+The oscillator charges the ramp node with the core's ramp current (``iramp``,
+2 I_0) and resets it when the comparator sees the ramp cross ``vth``. Its
+period is C_node V_TH / I_RAMP + t_off. The ramp node holds 2.6 pF in all
+(a 41 um x 41 um cap_cmim, the comparator gate, the switch and a wire
+estimate), which gives about 520 kHz at the typical corner.
+
+The reset is a latch, not a one-shot timed by gate delays:
+
+- ``cmp`` rising sets the latch (``q`` high). The switch closes and the
+  ramp current is steered away from the ramp into a 45 fF timing capacitor
+  (``cp``).
+- ``cp`` charges from the ramp current until the detector (M28 against the
+  weak load M27) trips near one NMOS threshold. This clears the latch, the
+  switch opens and the current goes back to the ramp.
+- ``cp`` is cleared only when ``q`` is low and ``cmp`` has fallen, so a
+  comparator that is still high at the end of the pulse holds the latch
+  without a second pulse.
+
+The pulse width is C_p V_x / I_RAMP, so it tracks the period rather than
+shrinking at the hot, slow corner. Because the ramp current flows into
+``cp`` during the reset, the switch discharges the ramp towards 0 V and not
+towards I_RAMP R_on.
+
+The comparator takes its own bias through an NMOS diode on ``ibias`` and
+copies it into a PMOS diode, which sets a 500 nA tail and a 500 nA second
+stage. The PMOS input pair (4 um / 1 um) needs about 0.43 V of |V_GS| at
+ss, -40 C, so the ramp (0 to 0.4 V) and ``vth`` (0.35 V) stay in range at
+1.08 V.
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Port
+     - Use
+   * - comparator
+     - vdda vssa en
+     - supplies and enable (active high)
+   * - comparator
+     - ibias
+     - bias current from the core, sunk by the cell's own diode
+   * - comparator
+     - inp inn out
+     - ramp, threshold, output (high when inp > inn)
+   * - osc_ramp
+     - iramp
+     - ramp current from the core, steered to ``ramp`` or ``cp``
+   * - osc_ramp
+     - ramp
+     - ramp capacitor node, to the comparator's ``inp``
+   * - osc_ramp
+     - cmp
+     - comparator output
+   * - osc_ramp
+     - osc
+     - rail-to-rail clock, high during the reset pulse
+   * - relax_osc
+     - vdda vssa en ibias iramp vth osc
+     - comparator and osc_ramp
+   * - wiltherm_analog
+     - vdda vssa en vth osc ready
+     - ptat_core and relax_osc
+
+Power-down
+~~~~~~~~~~
+
+With ``en`` low every bias leg is cut by a PMOS or a short NMOS, the
+comparator output is held low and the latch is held with ``q`` low. The
+switch gate is ``nand(rstb, en)``, so the switch itself is held closed and
+acts as the ramp clamp. No separate clamp device is used, because every
+extra NMOS on the ramp adds off leakage.
+
+Measurements
+~~~~~~~~~~~~
+
+The osc bench (``benches/osc.spice``) holds wiltherm_analog with ``vth``
+from 0.35 V through 10 kOhm and ``osc`` driving a kit buffer. It runs at
+27 C for 20 periods and at -40 and 85 C for 6 periods, each counted from
+29 us after enable. The definitions are:
+
+- t_off runs from the ramp crossing ``vth`` to the fall of ``osc`` (the
+  release of the switch). Shares are t_off over the period, in percent.
+- The non-tracking share is found by fitting t_off = k t_charge + b over the
+  three temperatures, with t_charge = period - t_off. t_charge is
+  C_node V_TH / I_RAMP, so b is the part of t_off that does not scale with
+  the ramp current. It is given as b over the 27 C period, in percent.
+- The ramp left after reset is the ramp voltage 1 ns before the latch
+  output falls, that is, at the end of the discharge while the switch is
+  still fully on. It is the magnitude of the residue of the discharge.
+- After the release the ramp steps up by about 1 mV, because the ``iramp``
+  node (charged to about 0.5 V during the pulse) shares its charge with the
+  ramp. That step is a fixed charge, so its time scales with 1/I_RAMP and it
+  is counted as charging time, not as reset residue.
+
+Results
+~~~~~~~
+
+Schematic, osc bench, ``signoff sim`` at each corner. Frequency is at
+27 C at the corner's process and supply. The tt column comes from a clean
+run of the bench with a 2 kOhm enable drive. The slow and fast runs ended
+with a 'timestep too small' abort in one of their transients (see Open
+items), so signoff voided them. Their values were printed before the
+abort, and the fast -40 C transient aborted before its measurement.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - freq_khz (27 C)
+     - 524.3
+     - 427.4
+     - 655.3
+   * - toff_share_m40 / 27 / 85 (%)
+     - 6.02 / 5.62 / 5.56
+     - 6.04 / 5.88 / 5.71
+     - not measured / 5.49 / 5.21
+   * - toff_fixed_share_27 (%)
+     - -1.35
+     - -0.85
+     - not measured
+   * - ramp_left_mv_m40 / 85
+     - 0.0009 / 0.0068
+     - 0.0005 / 0.0090
+     - not measured / 0.0115
+   * - reset_ns_27
+     - 61.3
+     - 83.6
+     - 45.9
+   * - ramp_slope_v_per_us_27
+     - 0.192
+     - 0.157
+     - 0.240
+
+Figures from scratch runs that are not in the bench:
+
+- Ramp-node leakage at ff, 85 C, 1.32 V, from single devices with 0.35 V
+  across them: 0.30 nA for the stacked switch, 9 pA for the PMOS steering
+  device and 19 pA of comparator gate current. That is 0.33 nA, about
+  0.05% of the 660 nA ramp current expected there, so the budget is met
+  only at its edge at the top of the ramp.
+- Whole wiltherm_analog from ``vdda`` at tt, 27 C: 2.36 uA, averaged over
+  four periods.
+- The ``iramp`` node peaks at 0.66 V during the reset at ss, 1.08 V,
+  -40 C, which leaves 0.42 V across the core's mirror.
+- Supply current at tt, 27 C, with a scratch mirror as bias: comparator
+  1.13 uA from ``vdda`` (plus the 0.25 uA of ``ibias``), osc_ramp 0.03 uA
+  on top of the ramp current.
+- Power-down at ff, 85 C, 1.32 V (operating point): comparator 3.8 nA,
+  osc_ramp 10.7 nA. The osc_ramp figure is off leakage of its minimum
+  short-channel NMOS devices at full supply.
+
+Design failures met
+~~~~~~~~~~~~~~~~~~~
+
+- A single 2 um reset switch leaked 1.8 nA at ff, 85 C (0.27% of I_RAMP).
+  Short NMOS leak about 0.8 nA/um at 0.35 V there, and longer ones leak
+  more in this kit. We use a stacked pair of 1 um devices (0.30 nA).
+- An NMOS steering device into ``cp`` leaked 0.39 nA from the ramp. It was
+  replaced by a PMOS, whose off leakage is about 100 times lower. The cost
+  is that ``iramp`` rises to about 0.5 to 0.7 V during the pulse.
+- The comparator drew 35 nA in power-down, because its long-channel second
+  stage and mirror leaked through the PMOS pull-ups. Short NMOS switches on
+  ``en`` in both legs brought it to 3.8 nA.
+- A 10 ns time step skipped the sub-nanosecond latch events, and the ramp
+  residue read 0.4 mV from interpolation. Steps are capped at 2 ns and the
+  residue is read 1 ns before the latch falls.
+- With ``cp`` cleared by ``qb`` alone, a short ``done`` pulse could clear
+  ``cp`` before ``q`` had fallen, and the pulse restarted (65 ns instead of
+  46 ns at 85 C in one run). ``cp`` is now cleared through ``qb`` and
+  ``rstb`` in series.
+- Runs stop at random times with 'timestep too small', reported on the
+  enable net (``enable`` behind a kit buf_1, or ``en`` behind a resistor).
+  A 10 fF wire estimate on ``en`` in each cell, a 200 Ohm drive and 2 ns
+  steps removed it in most short cases, and ``abstol=1e-14`` made it worse.
+  It is not solved: a full bench run still aborts in some of its three
+  transients (see Open items).
+- A control loop variable named ``temp`` made ngspice report a type error
+  on the temperature option in every run. The loop variable is now
+  ``celsius``.
+
+Open items
+~~~~~~~~~~
+
+- The osc bench is numerically fragile. In the last runs a transient
+  aborted with 'timestep too small' on ``en`` at every corner (tt 85 C at
+  54 us, slow 27 C at 82 us, fast 27 C at 96 us and -40 C at 37 us), and
+  signoff voids the run for that error. The bench sets ``abstol=1e-12``
+  because the shared ``abstol=1e-14`` made it fail sooner.
+  The cause has not been found. Trapezoidal integration passed one failing
+  case and is the next thing to try.
+
+Not run
+~~~~~~~
+
+- No mismatch samples, no supply sweep and no run with the extracted core.
+- The leakage and power-down figures above come from scratch operating
+  points, not from a committed bench.
+- The bench takes about 3 CPU minutes per corner because of the 2 ns step
+  cap.
+
+Controller and digital interface
+--------------------------------
+
+The controller ``wiltherm_ctrl`` (rtl/wiltherm_ctrl.sv) runs on the 1 MHz
+system clock ``clk`` and counts rising edges of ``osc`` in a window of ``clk``
+cycles. Every flop has the asynchronous active-low reset ``rst_n``. There are
+no latches and no initial blocks, and each always block has one clock. Yosys
+(read_slang, ``synth``, ``check -assert``) reads it without warnings or
+latches.
+
+Ports
+~~~~~
+
+=========== ====== ==================================================
+Port        Dir    Function
+=========== ====== ==================================================
+clk         in     system clock, 1 MHz
+rst_n       in     asynchronous reset, active low
+enable      in     a rising edge starts one conversion
+mode[1:0]   in     window length, sampled when a conversion starts
+osc         in     oscillator output from relax_osc
+ready       in     settled flag from ptat_core
+analog_en   out    powers the analog blocks (``en``)
+code[15:0]  out    count of osc edges in the window, saturating
+valid       out    code is ready
+timeout     out    ready or the handover did not come in time
+=========== ====== ==================================================
+
+Sequence
+~~~~~~~~
+
+``enable``, ``ready`` and the acknowledgement from the oscillator domain each
+pass two flops in the ``clk`` domain. The state machine has six states:
+
+=========== ================================================================
+State       Action
+=========== ================================================================
+IDLE        waits for ``enable`` high while armed, then raises ``analog_en``
+WAIT_READY  waits for synchronised ``ready``, at most 64 cycles
+WAKE        counts 50 cycles from synchronised ``ready``
+WINDOW      holds ``window`` high for the mode's number of cycles
+HANDOVER    waits for this conversion's acknowledgement, at most 64 cycles
+DONE        holds ``code`` and ``valid`` with ``analog_en`` low
+=========== ================================================================
+
+The controller is armed by reset and by ``enable`` low, so a rising
+``enable`` starts exactly one conversion, and so does ``enable`` already high
+when ``rst_n`` is released. ``enable`` low returns to IDLE from any state,
+which lowers ``analog_en``, ``window``, ``valid`` and ``timeout`` and aborts a
+conversion in progress. ``code`` keeps its value until the next conversion
+ends.
+
+========= ======== ====================
+mode[1:0] Name     Window (clk cycles)
+========= ======== ====================
+00        fast     2000
+01        slow     10000
+10        quick    250
+11        quick    250
+========= ======== ====================
+
+A timeout ends the conversion with ``timeout`` and ``valid`` high, ``code`` at
+0 and ``analog_en`` low.
+
+Oscillator domain
+~~~~~~~~~~~~~~~~~
+
+``window`` passes a three-flop chain clocked by ``osc``. The count is set to 1
+on the first ``osc`` edge that sees the synchronised window high and
+increments on each later one, so it holds the edges of the window within one.
+It saturates at 65535. On the first edge that sees the window low again,
+``ack_toggle`` flips, and the count stays still from then on.
+
+When the window closes, the ``clk`` domain expects the inverse of the
+acknowledgement it sees at that moment, and it copies ``count`` only when the
+synchronised acknowledgement matches. A toggle left over from an oscillator
+that stopped in an earlier window has already arrived by then, because the
+oscillator runs through WAKE. ``rst_n`` clears the oscillator-domain flops
+without an ``osc`` edge, so a held oscillator times out instead of handing
+over an older count.
+
+Note that ``count`` crosses into the ``clk`` domain as a 16-bit bus without a
+synchroniser. It is stable from the toggle until the next window opens, so the
+timing flow must treat ``clk`` and ``osc`` as asynchronous clock groups.
+
+The handover takes at most three ``osc`` periods plus three ``clk`` cycles.
+At 310 kHz (slow corner, -40 C) it took 11 cycles in the Icarus check, against
+a budget of 20.
+
+d_cosim wrapper
+~~~~~~~~~~~~~~~
+
+tb/wiltherm_ctrl_cosim.sv is the top module for d_cosim with Icarus
+(``simulation="ivlng"``). It has one input vector and one output vector, and
+it brings out ``window`` by hierarchical reference. d_cosim maps the first
+node of each SPICE list to the most significant bit of the vector, so the
+lists read in the order below. The timescale is 1 ns / 1 ns. We keep unit and
+precision equal because the Icarus shim scales the VPI time by the unit.
+
+====== ===============================================================
+Vector Order in the SPICE list
+====== ===============================================================
+d_in   clk rst_n enable mode1 mode0 osc ready
+d_out  analog_en code15 ... code0 valid timeout window
+====== ===============================================================
+
+Standard-cell interface
+~~~~~~~~~~~~~~~~~~~~~~~
+
+spice/ctrl_io.spice holds the subcircuit ``wiltherm_digital``:
+
+.. code-block:: spice
+
+   .subckt wiltherm_digital vddd vssd clk rst_n enable mode0 mode1 osc ready analog_en
+   + code0 code1 ... code15 valid timeout window
+
+A deck includes the file and instantiates it as follows:
+
+.. code-block:: spice
+
+   .include $ROOT/spice/ctrl_io.spice
+   xdig vddd 0 clk rst_n enable mode0 mode1 osc ready en
+   + c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 valid timeout window
+   + wiltherm_digital
+
+The deck must run ``make rtl`` first (build/rtl/wiltherm_ctrl_cosim.vvp) and
+define ``vdd``. The kit's standard cells are supplied by signoff, and a plain
+ngspice run must include them itself.
+
+- ``clk``, ``osc`` and ``ready`` pass an ``sg13g2_buf_1`` on ``vddd`` with
+  5 fF of estimated flop input load, and ``analog_en`` leaves through another.
+  ``rst_n``, ``enable`` and ``mode`` go straight to the bridge.
+- The bridge, d_cosim and dac models are defined inside the subcircuit.
+  ngspice accepts them there and evaluates ``{vdd}`` in them.
+- The adc_bridge thresholds are both at ``vdd/2``. Distinct thresholds would
+  hand an ``x`` to the asynchronous reset during a slow edge.
+- Delays are set explicitly: 10 ps in the adc_bridge, 100 ps in d_cosim and
+  100 ps edges from the dac_bridge.
+- The dac_bridge outputs are referred to ground, not to ``vssd``, so a bench
+  must keep ``vssd`` at 0 V.
+- Only one instance per run is supported, because the Icarus shim keeps a
+  single context.
+
+Results
+~~~~~~~
+
+Icarus check (tb/wiltherm_ctrl_check.sv, run with ``iverilog -g2012``
+and ``vvp``, self-checking, exits non-zero on a failure). Every output was
+known from reset onwards with ``osc`` held. Edges are counted by the bench on
+``osc`` while ``window`` is high.
+
+==================== ===== ====== ======= ===============
+Case                 code  edges  timeout enable to valid
+==================== ===== ====== ======= ===============
+start from reset     125   125    0
+quick, 500 kHz       125   125    0       318 us
+mode 11              125   125    0       318 us
+osc held             0     0      1       374 us
+osc stops in window  0     45     1       374 us
+quick after the stop 125   125    0       318 us
+ready never          0     0      1       67 us
+fast, 310 kHz        620   620    0       2071 us
+slow, 10 MHz         65535 100000 0       10063 us
+==================== ===== ====== ======= ===============
+
+ngspice scratch deck at tt (1.2 V, 27 C, mos_tt), ``wiltherm_digital`` with
+``clk`` from a pulse source through 1 kOhm, ``osc`` at 500 kHz through
+10 kOhm, ``ready`` through 10 kOhm at 10 us, ``enable`` at 5 us, quick mode:
+
+============================ ====== ====== ======= =========
+Case                         code   edges  timeout CPU
+============================ ====== ====== ======= =========
+quick conversion             125    125    0       38 s
+ready never comes            0             1       13 s
+osc held low                 0             1       33 s
+osc held high                0             1       27 s
+============================ ====== ====== ======= =========
+
+The window measured 250.0 us, ``analog_en`` rose 3 us after ``enable`` and
+fell with ``valid`` 8 us after the window closed. The CPU time is user time
+for 420 us of simulated time on one thread, of which 37 s is the transient
+itself. A second run of the same deck took 44 s. Almost all of it is in the four standard
+cells. With the cells replaced by resistors the same run took 1.8 s, with
+37,000 instead of 75,000 accepted time points.
+
+Not run
+~~~~~~~
+
+- No signoff bench runs this interface yet. The quick and conversion benches
+  that will hold it belong to the system decks.
+- Only the tt corner was simulated in ngspice.
+- The OpenROAD flow was not run on the controller.
+
+Failures met
+~~~~~~~~~~~~
+
+- **Outputs stayed unknown in the Icarus check.** The bench declared
+  ``rst_n`` with an initial value of 0, which gives no edge, so the
+  asynchronous reset never fired. We start ``rst_n`` unknown and drive it low
+  at 1 ns. In ngspice the shim writes 0 to every input at start, which does
+  give an edge.
+- **False unknown-output reports.** In Icarus 13, ``$isunknown`` on the
+  concatenated outputs reported unknown values while every bit was known. We
+  did not isolate the cause and test with the reduction XOR (``^{...} ===
+  1'bx``) instead.
+- **Edge count with osc held high.** The scratch deck counts edges with a
+  loop of ``meas``, and a failed ``meas`` kept its old value, which printed
+  999 edges. The code and timeout were right. A bench that counts edges must
+  test that each ``meas`` succeeded.
+
