@@ -1,80 +1,34 @@
-Wiltherm quick conversion, settled supply and 1 ms supply ramp
+Wiltherm quick conversions: one during a 1 ms supply ramp, one on the settled supply
 
 * SEQUENCE
-* The ramp case holds reset until the supply has reached 1.08 V, as the system must, with enable
-* following the supply from the start.
-.param ramp=0
-.param t_ramp={ramp > 0.5 ? 1m : 1u}
-.param t_reset={ramp > 0.5 ? 1m * 1.08 / vdd : 2u}
-.param t_enable={ramp > 0.5 ? 1n : 5u}
-.param t_enable_edge={ramp > 0.5 ? 1m : 5n}
-.csparam vdd_half={vdd / 2}
+* The supplies ramp from 0 to vdd in 1 ms. Enable follows the supply from the start, so it is
+* already high when the system releases reset at 1.08 V, as it must. That first conversion ends
+* about 0.31 ms after the release, by 1.32 ms at the slowest. Enable then falls at 1.4 ms and rises
+* again at 1.45 ms for a second conversion on the settled supply, which ends by about 1.77 ms.
+* d_cosim runs its Icarus process once, so both conversions share one transient.
+.param t_ramp=1m t_reset={1m * 1.08 / vdd}
 .param mode1=1 mode0=0
+.csparam vdd_half={vdd / 2}
+ven enable_source 0 pwl(0 0 1m {vdd} 1.4m {vdd} 1.40001m 0 1.45m 0 1.45001m {vdd})
 
 .include whole_circuit.spice
 
+* Runs of the whole circuit stopped with 'timestep too small' once the solution held NaN (see
+* the design notes); steps capped at 2 ns kept them going in trials. The looser reltol of 1e-3
+* is enough for counting edges and keeps the run short.
+.option reltol=1e-3
+
 .control
+* XSPICE lowers trtol to 1 for the whole circuit; 7, the default, keeps the step control of the
+* transistor benches.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(osc) v(window) v(valid) v(timeout) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(code14) v(code15)
-
-* SETTLED SUPPLY
-tran 10n 350u 0 2n
-let last = length(time) - 1
+tran 10n 1.8m 0 2n
 let half = vdd_half
-let code = 0
-let code = code + (v(code0)[last] gt half) * 1
-let code = code + (v(code1)[last] gt half) * 2
-let code = code + (v(code2)[last] gt half) * 4
-let code = code + (v(code3)[last] gt half) * 8
-let code = code + (v(code4)[last] gt half) * 16
-let code = code + (v(code5)[last] gt half) * 32
-let code = code + (v(code6)[last] gt half) * 64
-let code = code + (v(code7)[last] gt half) * 128
-let code = code + (v(code8)[last] gt half) * 256
-let code = code + (v(code9)[last] gt half) * 512
-let code = code + (v(code10)[last] gt half) * 1024
-let code = code + (v(code11)[last] gt half) * 2048
-let code = code + (v(code12)[last] gt half) * 4096
-let code = code + (v(code13)[last] gt half) * 8192
-let code = code + (v(code14)[last] gt half) * 16384
-let code = code + (v(code15)[last] gt half) * 32768
-let valid = v(valid)[last] gt half
-let timeout = v(timeout)[last] gt half
-echo "settled_code = $&code"
-echo "settled_valid = $&valid"
-echo "settled_timeout = $&timeout"
-wrdata settled.txt v(osc) v(window)
-
-* SUPPLY RAMP
-reset
-alterparam ramp=1
-tran 10n 1.3m 0 2n
-let last = length(time) - 1
-let half = vdd_half
-let code = 0
-let code = code + (v(code0)[last] gt half) * 1
-let code = code + (v(code1)[last] gt half) * 2
-let code = code + (v(code2)[last] gt half) * 4
-let code = code + (v(code3)[last] gt half) * 8
-let code = code + (v(code4)[last] gt half) * 16
-let code = code + (v(code5)[last] gt half) * 32
-let code = code + (v(code6)[last] gt half) * 64
-let code = code + (v(code7)[last] gt half) * 128
-let code = code + (v(code8)[last] gt half) * 256
-let code = code + (v(code9)[last] gt half) * 512
-let code = code + (v(code10)[last] gt half) * 1024
-let code = code + (v(code11)[last] gt half) * 2048
-let code = code + (v(code12)[last] gt half) * 4096
-let code = code + (v(code13)[last] gt half) * 8192
-let code = code + (v(code14)[last] gt half) * 16384
-let code = code + (v(code15)[last] gt half) * 32768
-let valid = v(valid)[last] gt half
-let timeout = v(timeout)[last] gt half
-echo "ramp_code = $&code"
-echo "ramp_valid = $&valid"
-echo "ramp_timeout = $&timeout"
-wrdata ramp.txt v(osc) v(window)
+let code = (v(code0) gt half) + 2 * (v(code1) gt half) + 4 * (v(code2) gt half) + 8 * (v(code3) gt half) + 16 * (v(code4) gt half) + 32 * (v(code5) gt half) + 64 * (v(code6) gt half) + 128 * (v(code7) gt half) + 256 * (v(code8) gt half) + 512 * (v(code9) gt half) + 1024 * (v(code10) gt half) + 2048 * (v(code11) gt half) + 4096 * (v(code12) gt half) + 8192 * (v(code13) gt half) + 16384 * (v(code14) gt half) + 32768 * (v(code15) gt half)
+wrdata conv.txt v(osc) v(window) v(valid) v(timeout) code
 .endc
 
 .end

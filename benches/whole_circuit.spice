@@ -15,9 +15,9 @@ vclk clk_source 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 rclk clk_source clk 2k
 
 * RESET AND ENABLE
+* The deck that includes this file gives t_ramp and t_reset, and the source ven on enable_source.
 vrst rst_source 0 pwl(0 0 {t_reset} 0 {t_reset + 5n} {vdd})
 rrst rst_source rst_n 10k
-ven enable_source 0 pwl(0 0 {t_enable} 0 {t_enable + t_enable_edge} {vdd})
 renable enable_source enable 10k
 vmode1 mode1_source 0 {mode1 * vdd}
 rmode1 mode1_source mode1 10k

@@ -311,6 +311,17 @@ Design failures met
   steps removed it in most short cases, and ``abstol=1e-14`` made it worse.
   It is not solved: a full bench run still aborts in some of its three
   transients (see Open items).
+- The first supply bench read 2773 nA in power-down at tt, where the
+  operating point had promised a few nA. With ``en`` low, the detector node
+  ``dn`` of the pulse timer had no driver (M27 is off and M28 sees ``cp`` at
+  0 V), so leakage took it to mid-supply in about 80 us and the inverter
+  M29/M30 conducted; a scratch transient read 2.3 nA 10 us after enable fell,
+  58 nA after 50 us and 3.6 uA after 100 us. M32, a minimum PMOS on ``en``,
+  now holds ``dn`` high while disabled. The supply bench then read 2.19 nA at
+  tt and 24.8 nA at fast (``signoff sim``, runs supply_tt and supply_fast).
+  An operating point can't show this, since it settles the floating node
+  wherever the solver leaves it; the bench reads the current 80 to 100 us
+  after enable falls.
 - A control loop variable named ``temp`` made ngspice report a type error
   on the temperature option in every run. The loop variable is now
   ``celsius``.

@@ -6,80 +6,133 @@ import numpy as np
 import pytest
 
 SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "conversion.py"
+STEP = 50e-9
 
 
-def write_case(folder, case, period=2e-6, start=10e-6, stop=510e-6, end=600e-6):
-    time = np.arange(0, end, period / 40)
+def waveform(conversions, end, period=2e-6):
+    """Columns of a run: osc rises at odd microseconds for a 2 us period; each conversion is
+    (window start, window stop, code, timeout) with valid high from stop + 10 us for 20 us."""
+    time = np.arange(0, end, STEP)
     osc = np.where((time % period) < period / 2, 0.0, 1.2)
-    window = np.where((time >= start) & (time < stop), 1.2, 0.0)
-    rows = "\n".join(f"{t:.9e} {o:.3f} {w:.3f}" for t, o, w in zip(time, osc, window))
-    (folder / f"{case}.txt").write_text(f" time v(osc) v(window)\n{rows}\n")
+    window = np.zeros_like(time)
+    valid = np.zeros_like(time)
+    timeout = np.zeros_like(time)
+    codes = np.zeros_like(time)
+    for start, stop, code, timed_out in conversions:
+        window[(time >= start) & (time < stop)] = 1.2
+        pulse = (time >= stop + 10e-6) & (time < stop + 30e-6)
+        valid[pulse] = 1.2
+        timeout[pulse] = 1.2 * timed_out
+        codes[time >= stop + 9e-6] = code
+    return time, osc, window, valid, timeout, codes
 
 
-def run(folder, *cases, log=""):
-    (folder / "run.log").write_text(log)
+def write(folder, conversions, end=700e-6, period=2e-6, drop=None):
+    time, osc, window, valid, timeout, codes = waveform(conversions, end, period)
+    names = ["time", "v(osc)", "v(window)", "v(valid)", "v(timeout)", "code"]
+    columns = [time, osc, window, valid, timeout, codes]
+    if drop is not None:
+        del names[drop], columns[drop]
+    rows = "\n".join(" ".join(f"{value:.9e}" for value in row) for row in zip(*columns))
+    (folder / "conv.txt").write_text(" " + " ".join(names) + "\n" + rows + "\n")
+
+
+def run(folder, *cases):
     env = {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.2", "PATH": "/usr/bin:/bin"}
     result = subprocess.run([sys.executable, str(SCRIPT), *cases], env=env, capture_output=True, text=True)
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     return result.returncode, {name: float(value) for name, value in figures.items()}
 
 
-def log_of(case, code, valid=1, timeout=0):
-    return f"{case}_code = {code}\n{case}_valid = {valid}\n{case}_timeout = {timeout}\n"
-
-
 def test_exact_code(tmp_path):
-    write_case(tmp_path, "settled")
-    code, figures = run(tmp_path, "settled", log=log_of("settled", 250))
+    # rising edges at 11, 13, ..., 509 us: 250 in the window
+    write(tmp_path, [(10e-6, 510e-6, 250, 0)])
+    code, figures = run(tmp_path, "settled")
     assert code == 0
+    assert figures["settled_code"] == 250
     assert figures["settled_count"] == 250
     assert figures["code_error_lsb"] == 0
     assert figures["settled_freq_khz"] == pytest.approx(500, rel=1e-3)
 
 
+def test_rising_edges_are_counted(tmp_path):
+    # rising edges at 11 to 19 us (5), falling edges at 12 to 18 us (4)
+    write(tmp_path, [(10.5e-6, 19.5e-6, 5, 0)], end=60e-6)
+    figures = run(tmp_path, "settled")[1]
+    assert figures["settled_count"] == 5
+    assert figures["code_error_lsb"] == 0
+
+
 def test_wrong_code_is_seen_either_way(tmp_path):
-    write_case(tmp_path, "settled")
-    assert run(tmp_path, "settled", log=log_of("settled", 248))[1]["code_error_lsb"] == 2
-    assert run(tmp_path, "settled", log=log_of("settled", 500))[1]["code_error_lsb"] == 250
+    write(tmp_path, [(10e-6, 510e-6, 248, 0)])
+    assert run(tmp_path, "settled")[1]["code_error_lsb"] == 2
+    write(tmp_path, [(10e-6, 510e-6, 500, 0)])
+    assert run(tmp_path, "settled")[1]["code_error_lsb"] == 250
+    write(tmp_path, [(10e-6, 510e-6, 125, 0)])
+    assert run(tmp_path, "settled")[1]["code_error_lsb"] == 125
+
+
+def test_high_codes_are_read(tmp_path):
+    write(tmp_path, [(10e-6, 30e-6, 32768 + 10, 0)], end=80e-6)
+    figures = run(tmp_path, "settled")[1]
+    assert figures["settled_code"] == 32778
+    assert figures["code_error_lsb"] == 32768
+
+
+def test_a_code_that_is_not_a_code_fails(tmp_path):
+    for wrong in (2.5, 65536, -1):
+        write(tmp_path, [(10e-6, 30e-6, wrong, 0)], end=80e-6)
+        assert run(tmp_path, "settled")[0] != 0
 
 
 def test_worst_case_in_both_orders(tmp_path):
-    write_case(tmp_path, "settled")
-    write_case(tmp_path, "ramp", stop=260e-6)
-    first = log_of("settled", 253) + log_of("ramp", 125)
-    second = log_of("settled", 250) + log_of("ramp", 122)
-    assert run(tmp_path, "settled", "ramp", log=first)[1]["code_error_lsb"] == 3
-    assert run(tmp_path, "settled", "ramp", log=second)[1]["code_error_lsb"] == 3
+    write(tmp_path, [(10e-6, 260e-6, 128, 0), (300e-6, 550e-6, 125, 0)])
+    assert run(tmp_path, "ramp", "settled")[1]["code_error_lsb"] == 3
+    write(tmp_path, [(10e-6, 260e-6, 125, 0), (300e-6, 550e-6, 122, 0)])
+    assert run(tmp_path, "ramp", "settled")[1]["code_error_lsb"] == 3
 
 
 def test_ramp_against_settled_frequency(tmp_path):
-    write_case(tmp_path, "settled")
-    write_case(tmp_path, "ramp", start=20e-6, stop=270e-6, period=4e-6)
-    code, figures = run(tmp_path, "settled", "ramp", log=log_of("settled", 250) + log_of("ramp", 62))
+    # both windows 250 us long at 500 kHz: 125 edges each
+    write(tmp_path, [(10e-6, 260e-6, 120, 0), (300e-6, 550e-6, 125, 0)])
+    code, figures = run(tmp_path, "ramp", "settled")
     assert code == 0
-    assert figures["ramp_count"] == 62
-    assert figures["code_error_lsb"] == 0
-    assert figures["ramp_settled_error_lsb"] == pytest.approx(63, abs=0.6)
+    assert figures["ramp_code"] == 120
+    assert figures["settled_count"] == 125
+    assert figures["ramp_settled_error_lsb"] == pytest.approx(5, abs=0.1)
+    write(tmp_path, [(10e-6, 260e-6, 130, 0), (300e-6, 550e-6, 125, 0)])
+    assert run(tmp_path, "ramp", "settled")[1]["ramp_settled_error_lsb"] == pytest.approx(5, abs=0.1)
 
 
 def test_timeout_is_not_a_reading(tmp_path):
-    write_case(tmp_path, "settled")
-    assert run(tmp_path, "settled", log=log_of("settled", 250, valid=1, timeout=1))[1]["code_error_lsb"] == 250
+    write(tmp_path, [(10e-6, 510e-6, 250, 1)])
+    figures = run(tmp_path, "settled")[1]
+    assert figures["settled_code"] == 0
+    assert figures["code_error_lsb"] == 250
 
 
 def test_missing_or_garbled_input_fails(tmp_path):
-    assert run(tmp_path, "settled", log=log_of("settled", 250))[0] != 0
-    write_case(tmp_path, "settled")
-    assert run(tmp_path, "settled", log="settled_code = 250\n")[0] != 0
-    assert run(tmp_path, "settled", log=log_of("settled", 250) + log_of("settled", 250))[0] != 0
-    (tmp_path / "settled.txt").write_text(" time v(osc)\n0 0\n1e-6 1.2\n")
-    assert run(tmp_path, "settled", log=log_of("settled", 250))[0] != 0
+    assert run(tmp_path, "settled")[0] != 0
+    write(tmp_path, [(10e-6, 510e-6, 250, 0)], drop=3)
+    assert run(tmp_path, "settled")[0] != 0
+    write(tmp_path, [(10e-6, 510e-6, 250, 0)])
+    assert run(tmp_path)[0] != 0
+    assert run(tmp_path, "settled", "settled")[0] != 0
+    assert run(tmp_path, "ramp", "settled")[0] != 0
+    text = (tmp_path / "conv.txt").read_text().splitlines()
+    text[5] = text[5].replace("e", "x", 1)
+    (tmp_path / "conv.txt").write_text("\n".join(text) + "\n")
+    assert run(tmp_path, "settled")[0] != 0
 
 
-def test_window_must_open_before_it_closes(tmp_path):
-    time = np.arange(0, 100e-6, 50e-9)
-    osc = np.where((time % 2e-6) < 1e-6, 0.0, 1.2)
-    window = np.where(time < 50e-6, 1.2, 0.0)
-    rows = "\n".join(f"{t:.9e} {o:.3f} {w:.3f}" for t, o, w in zip(time, osc, window))
-    (tmp_path / "settled.txt").write_text(f" time v(osc) v(window)\n{rows}\n")
-    assert run(tmp_path, "settled", log=log_of("settled", 25))[0] != 0
+def test_no_valid_after_the_window_fails(tmp_path):
+    # the run ends before valid rises
+    write(tmp_path, [(10e-6, 510e-6, 250, 0)], end=515e-6)
+    assert run(tmp_path, "settled")[0] != 0
+
+
+def test_window_open_at_the_start_or_at_the_end_fails(tmp_path):
+    write(tmp_path, [(0.0, 50e-6, 25, 0)], end=100e-6)
+    assert run(tmp_path, "settled")[0] != 0
+    write(tmp_path, [(10e-6, 200e-6, 95, 0)], end=100e-6)
+    assert run(tmp_path, "settled")[0] != 0

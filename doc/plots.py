@@ -1,0 +1,52 @@
+"""Draws the datasheet's curves from the linearity runs of a signoff run.
+
+    python3 doc/plots.py build/signoff/wiltherm/spec doc/frequency.png
+
+It reads linearity/<corner>/run.log under the folder for the corners tt, slow and fast, and
+plots the oscillator frequency against temperature and its residual from the best-fit line.
+The PNG that it writes is committed; the runs are not.
+"""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+from linearity import points  # noqa: E402
+
+CORNERS = ("tt", "slow", "fast")
+
+
+def main():
+    if len(sys.argv) != 3:
+        sys.exit("usage: plots.py SPEC_FOLDER OUT.png")
+    spec, out = Path(sys.argv[1]), Path(sys.argv[2])
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 5.5), sharex=True, dpi=100)
+    for corner in CORNERS:
+        log = spec / "linearity" / corner / "run.log"
+        if not log.exists():
+            sys.exit(f"{log} is missing")
+        temps, freqs = (np.array(column) for column in zip(*points(log.read_text(errors="replace"))))
+        slope, offset = np.polyfit(temps, freqs, 1)
+        top.plot(temps, freqs, marker="o", markersize=3, label=corner)
+        bottom.plot(temps, (freqs - (slope * temps + offset)) / slope, marker="o", markersize=3, label=corner)
+    top.set_ylabel("frequency (kHz)")
+    top.legend()
+    top.grid(True, alpha=0.3)
+    bottom.set_ylabel("residual from best-fit line (C)")
+    bottom.set_xlabel("temperature (C)")
+    bottom.axhline(0.6, color="grey", linestyle="--", linewidth=0.8)
+    bottom.axhline(-0.6, color="grey", linestyle="--", linewidth=0.8)
+    bottom.grid(True, alpha=0.3)
+    figure.suptitle("Oscillator frequency, schematic, linearity bench", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+if __name__ == "__main__":
+    main()
