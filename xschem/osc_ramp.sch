@@ -150,65 +150,73 @@ C {lab_pin.sym} 2320 370 0 1 {name=l97 sig_type=std_logic lab=sw}
 C {lab_pin.sym} 2280 400 0 0 {name=l98 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 2320 430 0 1 {name=l99 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 2320 400 0 1 {name=l100 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 2600 600 0 0 {name=C7 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2600 570 0 1 {name=l101 sig_type=std_logic lab=sw}
+C {lab_pin.sym} 2600 630 0 1 {name=l102 sig_type=std_logic lab=vssa}
+T {20 fF: the edges of rst kicked sw to -0.31 V, forward-biasing the junctions} 2660 610 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2900 250 0 0 {name=C1 model=cap_cmim w=41e-6 l=41e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2900 220 0 1 {name=l101 sig_type=std_logic lab=ramp}
-C {lab_pin.sym} 2900 280 0 1 {name=l102 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 2900 220 0 1 {name=l103 sig_type=std_logic lab=ramp}
+C {lab_pin.sym} 2900 280 0 1 {name=l104 sig_type=std_logic lab=vssa}
 T {2.5 pF of the 2.6 pF ramp node} 2960 260 0 0 0.2 0.2 {}
 C {capa.sym} 3200 250 0 0 {name=C3 m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 3200 220 0 1 {name=l103 sig_type=std_logic lab=ramp}
-C {lab_pin.sym} 3200 280 0 1 {name=l104 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 3200 220 0 1 {name=l105 sig_type=std_logic lab=ramp}
+C {lab_pin.sym} 3200 280 0 1 {name=l106 sig_type=std_logic lab=vssa}
 T {wire estimate} 3260 260 0 0 0.2 0.2 {}
 C {capa.sym} 3200 -200 0 0 {name=C5 m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 3200 -230 0 1 {name=l105 sig_type=std_logic lab=iramp}
-C {lab_pin.sym} 3200 -170 0 1 {name=l106 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 3200 -230 0 1 {name=l107 sig_type=std_logic lab=iramp}
+C {lab_pin.sym} 3200 -170 0 1 {name=l108 sig_type=std_logic lab=vssa}
 T {wire estimate} 3260 -190 0 0 0.2 0.2 {}
 T {PULSE TIMER} 3700 -560 0 0 0.3 0.3 {}
 T {cp charges from iramp until M28 pulls dn low, so the pulse tracks the period} 3700 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3700 250 0 0 {name=C2 model=cap_cmim w=5.5e-6 l=5.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3700 220 0 1 {name=l107 sig_type=std_logic lab=cp}
-C {lab_pin.sym} 3700 280 0 1 {name=l108 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 3700 220 0 1 {name=l109 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 3700 280 0 1 {name=l110 sig_type=std_logic lab=vssa}
 T {45 fF, about 54 ns at 500 nA} 3760 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4100 250 0 0 {name=M25 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4120 220 0 1 {name=l109 sig_type=std_logic lab=cp}
-C {lab_pin.sym} 4080 250 0 0 {name=l110 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 4120 280 0 1 {name=l111 sig_type=std_logic lab=cd}
-C {lab_pin.sym} 4120 250 0 1 {name=l112 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 4120 220 0 1 {name=l111 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 4080 250 0 0 {name=l112 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 4120 280 0 1 {name=l113 sig_type=std_logic lab=cd}
+C {lab_pin.sym} 4120 250 0 1 {name=l114 sig_type=std_logic lab=vssa}
 T {cp is cleared only once q is low and cmp has fallen, so a short done can never restart the pulse} 4180 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4100 450 0 0 {name=M31 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4120 420 0 1 {name=l113 sig_type=std_logic lab=cd}
-C {lab_pin.sym} 4080 450 0 0 {name=l114 sig_type=std_logic lab=rstb}
-C {lab_pin.sym} 4120 480 0 1 {name=l115 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 4120 450 0 1 {name=l116 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 4120 420 0 1 {name=l115 sig_type=std_logic lab=cd}
+C {lab_pin.sym} 4080 450 0 0 {name=l116 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 4120 480 0 1 {name=l117 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 4120 450 0 1 {name=l118 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 3700 650 0 0 {name=C8 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3700 620 0 1 {name=l119 sig_type=std_logic lab=cd}
+C {lab_pin.sym} 3700 680 0 1 {name=l120 sig_type=std_logic lab=vssa}
+T {20 fF: the edges of qb and rstb kicked cd to -0.20 V} 3760 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4100 650 0 0 {name=M26 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4120 620 0 1 {name=l117 sig_type=std_logic lab=cp}
-C {lab_pin.sym} 4080 650 0 0 {name=l118 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 4120 680 0 1 {name=l119 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 4120 650 0 1 {name=l120 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 4120 620 0 1 {name=l121 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 4080 650 0 0 {name=l122 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 4120 680 0 1 {name=l123 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 4120 650 0 1 {name=l124 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4500 -100 0 0 {name=M27 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4520 -130 0 1 {name=l121 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 4480 -100 0 0 {name=l122 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 4520 -70 0 1 {name=l123 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 4520 -100 0 1 {name=l124 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 4520 -130 0 1 {name=l125 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 4480 -100 0 0 {name=l126 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 4520 -70 0 1 {name=l127 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 4520 -100 0 1 {name=l128 sig_type=std_logic lab=vdda}
 T {weak load, trip near one VT of M28} 4580 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4500 -350 0 0 {name=M32 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4520 -380 0 1 {name=l125 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 4480 -350 0 0 {name=l126 sig_type=std_logic lab=en}
-C {lab_pin.sym} 4520 -320 0 1 {name=l127 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 4520 -350 0 1 {name=l128 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 4520 -380 0 1 {name=l129 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 4480 -350 0 0 {name=l130 sig_type=std_logic lab=en}
+C {lab_pin.sym} 4520 -320 0 1 {name=l131 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 4520 -350 0 1 {name=l132 sig_type=std_logic lab=vdda}
 T {holds dn high when disabled; a floating dn drew 3.6 uA through M29 and M30} 4580 -370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4500 100 0 0 {name=M28 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4520 70 0 1 {name=l129 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 4480 100 0 0 {name=l130 sig_type=std_logic lab=cp}
-C {lab_pin.sym} 4520 130 0 1 {name=l131 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 4520 100 0 1 {name=l132 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 4520 70 0 1 {name=l133 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 4480 100 0 0 {name=l134 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 4520 130 0 1 {name=l135 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 4520 100 0 1 {name=l136 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4900 -100 0 0 {name=M30 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4920 -130 0 1 {name=l133 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 4880 -100 0 0 {name=l134 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 4920 -70 0 1 {name=l135 sig_type=std_logic lab=done}
-C {lab_pin.sym} 4920 -100 0 1 {name=l136 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 4920 -130 0 1 {name=l137 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 4880 -100 0 0 {name=l138 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 4920 -70 0 1 {name=l139 sig_type=std_logic lab=done}
+C {lab_pin.sym} 4920 -100 0 1 {name=l140 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4900 100 0 0 {name=M29 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4920 70 0 1 {name=l137 sig_type=std_logic lab=done}
-C {lab_pin.sym} 4880 100 0 0 {name=l138 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 4920 130 0 1 {name=l139 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 4920 100 0 1 {name=l140 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 4920 70 0 1 {name=l141 sig_type=std_logic lab=done}
+C {lab_pin.sym} 4880 100 0 0 {name=l142 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 4920 130 0 1 {name=l143 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 4920 100 0 1 {name=l144 sig_type=std_logic lab=vssa}
 T {Typed out by osc_ramp_sch.py. Change the script, not this file.} -500 -600 0 0 0.3 0.3 {}
