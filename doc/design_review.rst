@@ -16,7 +16,7 @@ The plan was reviewed before design work by reading and hand calculation, and a 
      - A diode-connected composite pair at the long-channel threshold (about 0.20 V) leaves M2 with V_DS2 of about 1.7 U_T at 27 C and under 1 U_T at fast, 85 C, so M2 leaves saturation. With short devices M3's drain follows the supply and DIBL moves V_R.
      - blocks residual
      - V_DS2 of 5 U_T or more at every corner and temperature, and equal drain voltages for M2 and M3 (see the PTAT core notes for the way chosen)
-     - ``startup`` prints ``vds2_ut`` and ``vr_ratio``; ``linearity`` at every corner
+     - rows ``r1_vds2_cold`` and ``r1_vds2_hot`` (``loop`` at -40 and 85 C) at every corner; ``startup`` prints ``vds2_ut`` and ``vr_ratio``
    * - R2
      - The two-point trim budget booked the best-fit residual, but a trim at -40 and 85 C leaves the chord error, about 1.5 times larger. The sum came to 2.2 C against 2.0 C.
      - risks trim2_error
@@ -26,12 +26,12 @@ The plan was reviewed before design work by reading and hand calculation, and a 
      - A share of the off-time that does not scale as 1/T bends the line by about 0.087 C per percent. At 9 % it leaves -0.78/+0.40 C.
      - risks residual and resolution
      - Non-tracking part of t_off within 2 % of the period at 27 C
-     - ``osc`` prints the off-time share at -40, 27 and 85 C
+     - row ``r3_toff_fixed`` (``osc``) at every corner; ``osc`` also prints the share at -40, 27 and 85 C
    * - R4
      - A self-timed reset at ss, 1.08 V and 85 C leaves 25 to 68 mV on the ramp, about 1 C per mV.
      - blocks residual
      - 0.1 mV or less left at ss, 1.08 V, 85 C, with a minimum pulse width that does not shrink with the bias
-     - ``osc`` prints the ramp left after reset at both ends of temperature
+     - row ``r4_ramp_left`` (``osc`` at 85 C) at the slow corner; ``osc`` prints it at -40 and 27 C too
    * - R5
      - The model period counted only the trip delay and cap_cmim. The reset pulse, the node's other capacitance and the comparator's kick on a shared bias all add to the period.
      - risks model_agreement
@@ -51,7 +51,7 @@ The plan was reviewed before design work by reading and hand calculation, and a 
      - With enable high and a 1 ms supply ramp, a wake counted from enable opens the window long before the core settles, and valid rises on a wrong code.
      - risks the reading after power-up
      - The wake counts 50 cycles from a synchronised ready, which the core takes from its start-up sense node; timeout when ready never comes
-     - ``quick`` runs a 1 ms supply ramp with enable high
+     - row ``r8_supply_ramp``: ``quick`` runs a 1 ms supply ramp with enable high at every corner
    * - R9
      - A design at the 330 kHz floor with a 9 % constant delay has its coarsest step at 85 C, and fails both resolution rows.
      - minor
@@ -76,9 +76,9 @@ The plan was reviewed before design work by reading and hand calculation, and a 
      - With enable high and a 1 ms supply ramp, a reset released at about 0.7 V lets ready rise within microseconds, and the whole quick reading is taken below 1.08 V with valid high and no timeout. A check against the oscillator edges of the same window agrees with the wrong code.
      - risks the reading after power-up
      - The system holds rst_n low until the supply has reached 1.08 V, and a conversion starts when enable is already high at the release of reset
-     - ``quick`` ramps the supply in 1 ms with enable high and compares the code with the settled-supply code
+     - row ``r8_supply_ramp``: ``quick`` ramps the supply in 1 ms with enable high, holds reset until 1.08 V, and compares the code with the window times the frequency counted in a second conversion on the settled supply
    * - C2
      - The conversion-time rows assume 5 us from enable to ready, which nothing measures. A core whose ready comes after 35 us passes start-up yet runs past 2.1 ms in fast mode.
      - risks the conversion-time rows
      - The model bench measures enable-to-ready in a core transient at each corner and adds it to both conversion times
-     - model pending
+     - pending: the model bench is not built, and ``fast_conversion_time`` and ``slow_conversion_time`` stand in ``signoff/pending`` with this rule in their reason

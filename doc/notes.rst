@@ -72,22 +72,21 @@ R is 1.17 times larger than U_T ln 21 / 250 nA because the pair's V_X is 1.13 to
 Results
 ~~~~~~~
 
-Schematic netlist, run with ``signoff sim`` at each corner.
+Schematic netlist. The startup and loop figures come from the sign-off run
+of 25 December 2026 (startup with backward Euler); the resistor figures come
+from ``signoff sim`` of the resistor bench at each corner, which the sign-off
+run does not hold.
 
 =========================== ========= ========= ========= =============
 Figure                      tt        slow      fast      Limit
 =========================== ========= ========= ========= =============
-startup.settle_us           2.69      3.40      2.49      40 us
-startup.case2_us (1 us)     1.90      2.92      1.79
+startup.settle_us           2.78      3.51      2.68      40 us
+startup.case2_us (1 us)     2.08      3.11      2.03
 startup.vds2_ut             12.9      20.1      8.14      5 or more
 startup.vr_ratio            1.168     1.208     1.133
 loop.gain_db                -11.05    -11.55    -10.44    -3 dB
-loop.gain_dc (real, sign)   +0.280    +0.265    +0.301
-loop.i0_na                  246.8     173.3     327.2
 loop.vds2_ut_m40            17.1      20.1      14.2      5 or more
 loop.vds2_ut_85             10.4      12.4      8.14      5 or more
-loop.vr_ratio_85            1.149     1.159     1.133
-loop.vr_supply_pct_v        1.25      1.65      1.08
 resistor.tc1_ppm            -184.8    -224.3    -134.5
 resistor.bow_c              0.087     0.177     0.143
 resistor.tc1_rsil_ppm       323.2     328.4     316.7
@@ -229,12 +228,8 @@ from 0.35 V through 10 kOhm and ``osc`` driving a kit buffer. It runs at
 Results
 ~~~~~~~
 
-Schematic, osc bench, ``signoff sim`` at each corner. Frequency is at
-27 C at the corner's process and supply. The tt column comes from a clean
-run of the bench with a 2 kOhm enable drive. The slow and fast runs ended
-with a 'timestep too small' abort in one of their transients (see Open
-items), so signoff voided them. Their values were printed before the
-abort, and the fast -40 C transient aborted before its measurement.
+Schematic, osc bench, sign-off run of 25 December 2026, with C7 and C8 in
+place. Frequencies are at the corner's process and supply.
 
 .. list-table::
    :header-rows: 1
@@ -243,26 +238,26 @@ abort, and the fast -40 C transient aborted before its measurement.
      - tt
      - slow
      - fast
-   * - freq_khz (27 C)
-     - 524.3
-     - 427.4
-     - 655.3
-   * - toff_share_m40 / 27 / 85 (%)
-     - 6.02 / 5.62 / 5.56
-     - 6.04 / 5.88 / 5.71
-     - not measured / 5.49 / 5.21
+   * - freq_khz at -40 / 27 / 85 C
+     - 412.9 / 524.6 / 620.8
+     - 335.3 / 427.6 / 507.9
+     - 518.6 / 656.2 / 771.4
+   * - toff_share at -40 / 27 / 85 C (%)
+     - 5.89 / 5.72 / 5.52
+     - 6.02 / 5.86 / 5.68
+     - 5.81 / 5.66 / 5.42
    * - toff_fixed_share_27 (%)
-     - -1.35
-     - -0.85
-     - not measured
-   * - ramp_left_mv_m40 / 85
-     - 0.0009 / 0.0068
-     - 0.0005 / 0.0090
-     - not measured / 0.0115
+     - -0.96
+     - -0.88
+     - -1.04
+   * - ramp_left_mv at -40 / 85 C
+     - 0.0008 / 0.0132
+     - 0.0005 / 0.0176
+     - 0.0018 / 0.0233
    * - reset_ns_27
-     - 61.3
+     - 63.7
      - 83.6
-     - 45.9
+     - 47.3
    * - ramp_slope_v_per_us_27
      - 0.192
      - 0.157
@@ -305,12 +300,9 @@ Design failures met
   ``cp`` before ``q`` had fallen, and the pulse restarted (65 ns instead of
   46 ns at 85 C in one run). ``cp`` is now cleared through ``qb`` and
   ``rstb`` in series.
-- Runs stop at random times with 'timestep too small', reported on the
-  enable net (``enable`` behind a kit buf_1, or ``en`` behind a resistor).
-  A 10 fF wire estimate on ``en`` in each cell, a 200 Ohm drive and 2 ns
-  steps removed it in most short cases, and ``abstol=1e-14`` made it worse.
-  It is not solved: a full bench run still aborts in some of its three
-  transients (see Open items).
+- Runs stopped with 'timestep too small' at switching events; see
+  Simulation stops below for what was tried and what the configuration
+  keeps.
 - The first supply bench read 2773 nA in power-down at tt, where the
   operating point had promised a few nA. With ``en`` low, the detector node
   ``dn`` of the pulse timer had no driver (M27 is off and M28 sees ``cp`` at
@@ -326,16 +318,71 @@ Design failures met
   on the temperature option in every run. The loop variable is now
   ``celsius``.
 
-Open items
-~~~~~~~~~~
+Simulation stops
+~~~~~~~~~~~~~~~~
 
-- The osc bench is numerically fragile. In the last runs a transient
-  aborted with 'timestep too small' on ``en`` at every corner (tt 85 C at
-  54 us, slow 27 C at 82 us, fast 27 C at 96 us and -40 C at 37 us), and
-  signoff voids the run for that error. The bench sets ``abstol=1e-12``
-  because the shared ``abstol=1e-14`` made it fail sooner.
-  The cause has not been found. Trapezoidal integration passed one failing
-  case and is the next thing to try.
+Runs stopped at switching events of the oscillator with 'timestep too
+small', blamed on the first free node of the deck (``en``, ``enable`` or
+``vth``) or on no cause at all. With ngspice's ``ngdebug`` set, each stop
+showed the solution vector full of NaN ('non-convergence, node en is nan'),
+and a stopped run never recovered at any smaller step. A stop is
+deterministic: the same deck stops at the same time on every run. It is not
+a memory fault: valgrind's memcheck saw no error in 3 us of a failing deck.
+Trapping invalid floating-point operations showed that the kit's PSP model
+evaluates square roots of negative numbers routinely (thousands of times in
+the first microseconds of a run that then went on normally, for instance in
+the JUNCAP2 recombination term), so the trap could not single out the iterate
+that poisoned the solution. The cause inside the model or the simulator was
+not found; the kit's issue tracker reports convergence fixes in a later PSP
+release than this kit's 103.6.
+
+What each trial did, on decks that stopped (the osc bench at fast and at
+tt, a whole-circuit quick conversion at tt), counted as runs that went
+through over runs tried. The first rows were tried with the second-order
+gear rule that the configuration used then:
+
+================================================ ==========================
+Change                                           Went through
+================================================ ==========================
+abstol 1e-10 or 1e-12 (from 1e-14)               1 of 3; the linearity
+                                                 bench with 1e-10 and 1e-11
+                                                 stopped in 1 and 2 of its
+                                                 11 transients
+rshunt 1e12, cshunt 1e-16 or 1e-15, chgtol 1e-16 8 of 12
+itl4 100, gmin 1e-10, the KLU solver             0 of 3
+trapezoidal rule                                 0 of 2
+ideal resistors, or ideal capacitors for MIM     9 of 15
+backward Euler (gear of order 1)                 osc at fast 6 of 6 runs,
+                                                 linearity at tt 11 of 11
+                                                 transients, osc at tt 2 of
+                                                 3 transients
+backward Euler and 20 fF on sw and cd            osc at tt 3 of 3 transients
+backward Euler with reltol 1e-3 or 3e-4          1 of 5 runs, osc at tt 0 of
+                                                 3 transients
+================================================ ==========================
+
+The whole-circuit decks have a second fault of their own. valgrind's
+memcheck, on a deck that holds only the controller's interface (adc_bridge,
+d_cosim with the Icarus shim, dac_bridge, resistors in place of the kit's
+buffers), reports 'Invalid write of size 8' at 0, 8 and 16 bytes past the end of
+a block that ngspice allocates at the start of the transient and whose size
+follows the number of equations (144, 296, 2,088 and 13,032 bytes for decks
+of growing size). Decks without d_cosim (an adc_bridge and a dac_bridge
+alone, or one PSP transistor) showed no error. The write corrupts the heap:
+one quick run at the slow corner ended with glibc's 'corrupted size vs.
+prev_size' abort after its stop, and in the whole deck memcheck also
+reports hundreds of reads of uninitialised values in the PSP model's
+evaluation. So whole-circuit runs depend on the heap's layout as well, and a
+run that goes through here need not go through in a clone at another path.
+
+The sign-off configuration therefore integrates with backward Euler
+(``method=gear maxord=1``), keeps reltol at 1e-4, and caps steps at 2 ns in
+the oscillator benches and at 20 ns in the whole-circuit benches. The
+stacked reset switch and the node between the timer's clear devices have
+20 fF each (C7, C8): the edges of ``rst`` kicked ``sw`` to -0.31 V and those
+of ``qb`` and ``rstb`` kicked ``cd`` to -0.20 V in a 30 us transient at tt,
+forward-biasing their junctions, which is worth avoiding on its own. None
+of this is proved to remove the stops; the sign-off run shows where it did.
 
 Not run
 ~~~~~~~
@@ -343,8 +390,8 @@ Not run
 - No mismatch samples, no supply sweep and no run with the extracted core.
 - The leakage and power-down figures above come from scratch operating
   points, not from a committed bench.
-- The bench takes about 3 CPU minutes per corner because of the 2 ns step
-  cap.
+- The bench takes about 4 CPU minutes per corner with backward Euler and
+  the 2 ns step cap.
 
 Controller and digital interface
 --------------------------------
@@ -534,9 +581,11 @@ cells. With the cells replaced by resistors the same run took 1.8 s, with
 Not run
 ~~~~~~~
 
-- No signoff bench runs this interface yet. The quick and conversion benches
-  that will hold it belong to the system decks.
-- Only the tt corner was simulated in ngspice.
+- The quick and conversion benches hold this interface, but none of their
+  sign-off runs went through (see Simulation stops), so no code from the
+  whole circuit is judged yet. An earlier quick run at tt, with the second
+  order gear rule and 2 ns steps, gave code 131 on a settled supply before
+  its second transient failed because the Icarus shim can't be restarted.
 - The OpenROAD flow was not run on the controller.
 
 Failures met
@@ -551,6 +600,13 @@ Failures met
   concatenated outputs reported unknown values while every bit was known. We
   did not isolate the cause and test with the reduction XOR (``^{...} ===
   1'bx``) instead.
+- **A second transient in one deck.** The first quick bench ran the settled
+  conversion and then, after ``reset``, the supply-ramp case. The Icarus shim
+  refused the second run ('This VVP simulation has already run and can not
+  be reused') and the ramp case read code 0. The quick bench now runs both
+  conversions in one transient, the ramp case first and the settled case
+  after enable has been low for 50 us, and the post script reads each code
+  in the valid pulse that follows its window.
 - **Edge count with osc held high.** The scratch deck counts edges with a
   loop of ``meas``, and a failed ``meas`` kept its old value, which printed
   999 edges. The code and timeout were right. A bench that counts edges must

@@ -7,6 +7,7 @@ plots the oscillator frequency against temperature and its residual from the bes
 The PNG that it writes is committed; the runs are not.
 """
 
+import re
 import sys
 from pathlib import Path
 
@@ -16,10 +17,15 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from linearity import points  # noqa: E402
-
 CORNERS = ("tt", "slow", "fast")
+POINT = re.compile(r"(?m)^point_(\d+)_(temp|freq_khz) = ([-+0-9.eE]+)\s*$")
+
+
+def points(log):
+    """(temperature, frequency) of each point that has both; a stopped transient leaves a gap."""
+    table = {(int(index), name): float(value) for index, name, value in POINT.findall(log)}
+    indices = sorted({index for index, _ in table})
+    return [(table[i, "temp"], table[i, "freq_khz"]) for i in indices if (i, "temp") in table and (i, "freq_khz") in table]
 
 
 def main():

@@ -19,7 +19,44 @@ Wiltherm is a duty-cycled temperature sensor IP for industrial sensor-node chips
               clk (1 MHz)  rst_n  enable  mode[1:0]                      code[15:0]  valid  timeout
 ```
 
-RESULTS_TABLE
+Results
+-------
+
+<!-- RESULTS BEGIN: typed by doc/results_table.py -->
+
+From the sign-off run of 25 December 2026 (`signoff run signoff/wiltherm.toml`, signoff 1.6c), on the schematic netlists (no extracted layout exists yet). Status and limits are signoff's words; a row whose corner did not run says so.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Start-up, later of enable and VDD at 1.08 V until the PTAT current is within 1% of its settled value (extracted core) | at most 40 | 3.5062 | us | slow | 2.6789 | 3.5062 | met on the schematic |
+| Largest residual of oscillator frequency from its best-fit line over -40 to 85 C, in C (extracted core, rest as schematic) | at most 0.6 |  | C |  |  |  | not measured |
+| Largest error after a two-point trim at -40 and 85 C at 1.2 V, slow mode, read at 1.08 to 1.32 V, mismatch included (model) | at most 2 |  | C |  |  |  | not measured |
+| Fast mode, enable to valid code (model) | at most 2.1 |  | ms |  |  |  | not measured |
+| Fast mode, coarsest step over -40 to 85 C, in C per LSB (model) | at most 0.5 |  | C |  |  |  | not measured |
+| Slow mode, enable to valid code (model) | at most 10.1 |  | ms |  |  |  | not measured |
+| Slow mode, coarsest step over -40 to 85 C, in C per LSB (model) | at most 0.1 |  | C |  |  |  | not measured |
+| Active supply current of the analog blocks (transistors) | at most 4 | 2.3757 | uA | tt | 2.3757 | 2.3757 | met on the schematic |
+| Power-down supply current of the analog blocks (transistors) | at most 50 | 24.842 | nA | fast | 24.842 | 24.842 | met on the schematic |
+| Oscillator frequency, model against transistors, at the corner | at most 2 |  | % |  |  |  | not measured |
+| Oscillator frequency at 27 C (transistors) | at least 330 | 427.62 | kHz | slow temp=27 | 427.62 | 656.19 | met on the schematic |
+| Whole circuit with its controller, fast mode: code against oscillator edges counted in the window | at most 1 |  | LSB |  |  |  | not measured |
+| Whole circuit with its controller, quick mode: code against oscillator edges counted in the window | at most 1 |  | LSB |  |  |  | not measured |
+| Peak over frequency of the self-biased core's loop gain at its operating point | at most -3 | -10.44 | dB | fast | -11.551 | -10.44 | met on the schematic |
+| Self-checking controller bench against the model's timing | at most 0 |  |  |  |  |  | not measured |
+| Outputs unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Routing and DRC violations of the controller's OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Largest error after a one-point trim at 27 C, mismatch included (model) | at most 2 |  | C |  |  |  | not measured (stretch) |
+| Design review R1: V_DS of M2 over U_T at -40 C, so that M2 stays saturated | at least 5 | 14.193 |  | fast | 14.193 | 20.135 | met on the schematic |
+| Design review R1: V_DS of M2 over U_T at 85 C, so that M2 stays saturated | at least 5 | 8.1371 |  | fast | 8.1371 | 12.402 | met on the schematic |
+| Design review R3: part of the off-time that does not track the charging time, share of the 27 C period | at least -2, at most 2 | -1.0429 | % | fast | -1.0429 | -0.88176 | met on the schematic |
+| Design review R4: ramp left after reset at 85 C | at most 0.1 | 0.017615 | mV | slow | 0.017615 | 0.017615 | met on the schematic |
+| Design review R8: code of a conversion started during a 1 ms supply ramp against the window times the settled frequency (one LSB of quantisation in each) | at most 2 |  | LSB |  |  |  | not measured |
+
+<!-- RESULTS END -->
+
+A row whose runs did not all give a value reads 'not measured', and `signoff/pending` says why. The corners that did run are in the datasheet (doc/datasheet.rst): the residual is 0.121 C at slow and 0.893 C at fast, and the quick conversions at fast read codes equal to the edges counted. The whole CI run takes about 30 minutes on 8 cores (see below).
 
 Set-up and use
 --------------
@@ -49,3 +86,10 @@ Resistor
 --------
 
 The resistor is rppd with an rhigh section, not the rppd with a 5% rsil section that the specification names, because rsil can't null the TC1 of rppd in this kit: both coefficients are positive, +170 ppm/K for rppd and +3100 ppm/K for rsil (SG13G2 Process Specification, Rev. 1.2, sections 2.7 and 2.8). rhigh has -2300 ppm/K (section 2.9).
+
+Known problems
+--------------
+
+- Transients of the oscillator and of the whole circuit can stop with 'timestep too small' once ngspice's solution holds NaN, and decks with d_cosim make ngspice write past the end of a heap block (valgrind). The design notes give what was tried. The rows whose runs stopped stand in `signoff/pending` with 'tool:' reasons.
+- The residual from the best-fit line misses the specification at the fast corner (0.89 C against 0.6 C); the cause is not found yet.
+- The model, the controller's own bench, its reset test and OpenROAD flow, the layout and the planted faults are not built yet, and stand in `signoff/pending`.
