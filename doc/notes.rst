@@ -372,8 +372,22 @@ alone, or one PSP transistor) showed no error. The write corrupts the heap:
 one quick run at the slow corner ended with glibc's 'corrupted size vs.
 prev_size' abort after its stop, and in the whole deck memcheck also
 reports hundreds of reads of uninitialised values in the PSP model's
-evaluation. So whole-circuit runs depend on the heap's layout as well, and a
-run that goes through here need not go through in a clone at another path.
+evaluation. The stops reproduce all the same: the stopped fast-mode
+conversion, run again from another folder, stopped at the same time after
+the same number of time points. Whether the heap fault causes the stops of
+the whole-circuit decks was not settled, since the oscillator's own bench
+stops too without d_cosim.
+
+The demonstration deck (one quick conversion at tt, settled supply) shows
+how narrow this is. With the step cap at 25, 20, 10, 5 or 2 ns, or with
+xtrtol at 5, it stopped between 10 and 256 us; with 15 ns it went through and
+read code 131 against 131 edges counted in the window (524 kHz). Scratch
+runs of the fast-mode conversion at tt stopped between 27 and 306 us with
+step caps of 5, 10, 12, 15, 20, 25, 30 and 40 ns, with vntol 1e-7, with
+abstol 1e-12 and with the second-order gear rule. Runs with reltol 5e-5
+(at 332 us), with xtrtol 5 (at 389 us) and with xtrtol 1 (at about 98 us,
+some 7 us of simulated time a minute) had not stopped when they were ended
+to free the machine for the sign-off run; none reached 2.12 ms.
 
 The sign-off configuration therefore integrates with backward Euler
 (``method=gear maxord=1``), keeps reltol at 1e-4, and caps steps at 2 ns in
