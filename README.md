@@ -56,7 +56,7 @@ From the sign-off run of 25 December 2026 (`signoff run signoff/wiltherm.toml`, 
 
 <!-- RESULTS END -->
 
-A row whose runs did not all give a value reads 'not measured', and `signoff/pending` says why. The corners that did run are in the datasheet (doc/datasheet.rst): the residual is 0.121 C at slow and 0.893 C at fast, and the quick conversions at fast read codes equal to the edges counted. The whole CI run takes about 30 minutes on 8 cores (see below).
+A row whose runs did not all give a value reads 'not measured', and `signoff/pending` says why. The corners that did run are in the datasheet (doc/datasheet.rst): the residual is 0.121 C at slow and 0.893 C at fast, and the quick conversions at fast read codes equal to the edges counted. The whole CI run takes about 32 minutes on 8 cores (see CI below).
 
 Set-up and use
 --------------
@@ -68,7 +68,12 @@ make demo    # one quick conversion on transistors at tt, printing the code and 
 make test    # unit tests, the controller's sequence check, then signoff run on signoff/wiltherm.toml
 ```
 
-Both commands install the Python packages of `requirements.txt` first. `make sim BENCH=osc CORNER=tt` runs one bench at one corner. CI runs `.ci/run`, which checks the tools and calls `make test`.
+Both commands install the Python packages of `requirements.txt` first. `make sim BENCH=osc CORNER=tt` runs one bench at one corner. `make demo` took 8 minutes and printed code 131 against 131 edges counted, 524 kHz, on 25 December 2026.
+
+CI
+--
+
+CI runs `.ci/run`, which installs the Python packages, checks the tools and calls `make test`. On a clean clone with an empty HOME, on 25 December 2026, it took 31 minutes 53 seconds on 8 cores (112 minutes of CPU time) and ended with SIGNOFF OPEN. The quick bench at the fast corner, which runs 1.8 ms of the whole circuit, sets that time; on 2 cores the run takes about four times as long.
 
 Layout of the project
 ---------------------
