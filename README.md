@@ -73,7 +73,7 @@ Both commands install the Python packages of `requirements.txt` first. `make sim
 CI
 --
 
-CI runs `.ci/run`, which installs the Python packages, checks the tools and calls `make test`. On a clean clone with an empty HOME, on 25 December 2026, it took 31 minutes 53 seconds on 8 cores (112 minutes of CPU time) and ended with SIGNOFF OPEN. The quick bench at the fast corner, which runs 1.8 ms of the whole circuit, sets that time; on 2 cores the run takes about four times as long.
+CI runs `.ci/run`, which installs the Python packages, checks the tools and calls `make test`. On a clean clone with an empty HOME, on 25 December 2026, it took 31 minutes 53 seconds on 8 cores (112 minutes of CPU time) and ended with SIGNOFF OPEN. The quick bench at the fast corner, which runs 1.8 ms of the whole circuit, sets that time. On 2 cores it was not run; from the CPU time it should take about an hour.
 
 Layout of the project
 ---------------------
