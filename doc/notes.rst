@@ -352,11 +352,15 @@ rshunt 1e12, cshunt 1e-16 or 1e-15, chgtol 1e-16 8 of 12
 itl4 100, gmin 1e-10, the KLU solver             0 of 3
 trapezoidal rule                                 0 of 2
 ideal resistors, or ideal capacitors for MIM     9 of 15
-backward Euler (gear of order 1)                 osc at fast 6 of 6 runs,
-                                                 linearity at tt 11 of 11
-                                                 transients, osc at tt 2 of
-                                                 3 transients
-backward Euler and 20 fF on sw and cd            osc at tt 3 of 3 transients
+backward Euler (gear of order 1)                 scratch osc decks at fast
+                                                 6 of 6, linearity at tt 11
+                                                 of 11 transients, osc at tt
+                                                 2 of 3 transients
+backward Euler and 20 fF on sw and cd            osc at tt 3 of 3
+                                                 transients; in the sign-off
+                                                 run osc 18 of 18 and
+                                                 linearity 31 of 33
+                                                 transients
 backward Euler with reltol 1e-3 or 3e-4          1 of 5 runs, osc at tt 0 of
                                                  3 transients
 ================================================ ==========================
@@ -382,9 +386,11 @@ The demonstration deck (one quick conversion at tt, settled supply) shows
 how narrow this is. With the step cap at 25, 20, 10, 5 or 2 ns, or with
 xtrtol at 5, it stopped between 10 and 256 us; with 15 ns it went through and
 read code 131 against 131 edges counted in the window (524 kHz). Scratch
-runs of the fast-mode conversion at tt stopped between 27 and 306 us with
-step caps of 5, 10, 12, 15, 20, 25, 30 and 40 ns, with vntol 1e-7, with
-abstol 1e-12 and with the second-order gear rule. Runs with reltol 5e-5
+runs of the fast-mode conversion at tt stopped between 27 and 395 us with
+step caps of 5, 10, 11, 12, 13, 14, 15, 16, 17, 18, 19, 20, 21, 22, 23, 24,
+25, 26, 28, 30 and 40 ns, with vntol 1e-7, with abstol 1e-12 and with the
+second-order gear rule. The quick bench at the fast corner, by contrast, ran
+its whole 1.8 ms in the sign-off run. Runs with reltol 5e-5
 (at 332 us), with xtrtol 5 (at 389 us) and with xtrtol 1 (at about 98 us,
 some 7 us of simulated time a minute) had not stopped when they were ended
 to free the machine for the sign-off run; none reached 2.12 ms.
