@@ -11,9 +11,7 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 
 * ENABLE
-* 200 Ohm stands for a strong kit buffer. A weak drive (a buf_1, or 2 kOhm)
-* let the reset edges kick en, and trial runs stopped with 'timestep too
-* small' on that node.
+* 200 Ohm stands for a strong kit buffer.
 ven enable_source 0 pwl(0 0 {t_on} 0 {t_on + 2n} {vdd})
 renable enable_source en 200
 
