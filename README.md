@@ -56,7 +56,7 @@ From the sign-off run of 25 December 2026 (`signoff run signoff/wiltherm.toml`, 
 
 <!-- RESULTS END -->
 
-A row whose runs did not all give a value reads 'not measured', and `signoff/pending` says why. The corners that did run are in the datasheet (doc/datasheet.rst): the residual is 0.121 C at slow and 0.893 C at fast, and the quick conversions at fast read codes equal to the edges counted. The whole CI run takes about 32 minutes on 8 cores (see CI below).
+A row whose runs did not all give a value reads 'not measured', and `signoff/pending` says why. The corners that did run are in the datasheet (doc/datasheet.rst): the residual is 0.121 C at slow and 0.893 C at fast, and the quick conversions at fast read codes equal to the edges counted. The whole CI run takes about half an hour on 8 cores (see CI below).
 
 Set-up and use
 --------------
@@ -73,7 +73,7 @@ Both commands install the Python packages of `requirements.txt` first. `make sim
 CI
 --
 
-CI runs `.ci/run`, which installs the Python packages, checks the tools and calls `make test`. On a clean clone with an empty HOME, on 25 December 2026, it took 31 minutes 53 seconds on 8 cores (112 minutes of CPU time) and ended with SIGNOFF OPEN. The quick bench at the fast corner, which runs 1.8 ms of the whole circuit, sets that time. On 2 cores it was not run; from the CPU time it should take about an hour.
+CI runs `.ci/run`, which installs the Python packages, checks the tools and calls `make test`. On a clean clone with an empty HOME, on 25 December 2026, it took 31 minutes 53 seconds and, on the final commit, 27 minutes 33 seconds on 8 cores (about 110 minutes of CPU time), and both runs ended with SIGNOFF OPEN and the table above. The quick bench at the fast corner, which runs 1.8 ms of the whole circuit, sets that time. On 2 cores it was not run; from the CPU time it should take about an hour.
 
 Layout of the project
 ---------------------
