@@ -7,7 +7,6 @@ plots the oscillator frequency against temperature and its residual from the bes
 The PNG that it writes is committed; the runs are not.
 """
 
-import re
 import sys
 from pathlib import Path
 
@@ -17,8 +16,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+from linearity import POINT  # noqa: E402
+
 CORNERS = ("tt", "slow", "fast")
-POINT = re.compile(r"(?m)^point_(\d+)_(temp|freq_khz) = ([-+0-9.eE]+)\s*$")
 
 
 def points(log):
