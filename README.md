@@ -24,7 +24,7 @@ Results
 
 <!-- RESULTS BEGIN: typed by doc/results_table.py -->
 
-From the sign-off run of 25 December 2026 (`signoff run signoff/wiltherm.toml`, signoff 1.6c), on the schematic netlists (no extracted layout exists yet). Status and limits are signoff's words; a row whose corner did not run says so.
+From the CI run of 25 December 2026 on commit af1dfcb (`.ci/run` on a clean clone with an empty HOME, which runs `signoff run signoff/wiltherm.toml` with signoff 1.6c and ended SIGNOFF OPEN), on the schematic netlists (no extracted layout exists yet). Status and limits are signoff's words; a row whose corner did not run says so.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -56,7 +56,7 @@ From the sign-off run of 25 December 2026 (`signoff run signoff/wiltherm.toml`, 
 
 <!-- RESULTS END -->
 
-A row whose runs did not all give a value reads 'not measured', and `signoff/pending` says why. The corners that did run are in the datasheet (doc/datasheet.rst): the residual is 0.121 C at slow and 0.893 C at fast, and the quick conversions at fast read codes equal to the edges counted. The whole CI run takes about half an hour on 8 cores (see CI below).
+A row whose runs did not all give a value reads 'not measured', and `signoff/pending` says why. The corners that did run are in the datasheet (doc/datasheet.rst): on the schematic, in the same run, the residual is 0.121 C at slow and 0.893 C at fast, and the quick conversions at fast read codes equal to the edges counted. The whole CI run takes about half an hour on 8 cores (see CI below).
 
 Set-up and use
 --------------
@@ -68,12 +68,12 @@ make demo    # one quick conversion on transistors at tt, printing the code and 
 make test    # unit tests, the controller's sequence check, then signoff run on signoff/wiltherm.toml
 ```
 
-Both commands install the Python packages of `requirements.txt` first. `make sim BENCH=osc CORNER=tt` runs one bench at one corner. `make demo` took 8 minutes and printed code 131 against 131 edges counted, 524 kHz, on 25 December 2026.
+Both commands install the Python packages of `requirements.txt` first. `make sim BENCH=osc CORNER=tt` runs one bench at one corner. `make demo` took 8 minutes and printed code 131 against 131 edges counted, 524 kHz, on the schematic, on 25 December 2026.
 
 CI
 --
 
-CI runs `.ci/run`, which installs the Python packages, checks the tools and calls `make test`. On a clean clone with an empty HOME, on 25 December 2026, it took 31 minutes 53 seconds and, on the final commit, 27 minutes 33 seconds on 8 cores (about 110 minutes of CPU time), and both runs ended with SIGNOFF OPEN and the table above. The quick bench at the fast corner, which runs 1.8 ms of the whole circuit, sets that time. On 2 cores it was not run; from the CPU time it should take about an hour.
+CI runs `.ci/run`, which installs the Python packages, checks the tools and calls `make test`. On a clean clone with an empty HOME, on 25 December 2026, three runs took 31 minutes 53 seconds, 27 minutes 33 seconds and, on commit af1dfcb, 25 minutes 58 seconds on 8 cores (about 105 to 112 minutes of CPU time), and each ended with SIGNOFF OPEN and the table above. The quick bench at the fast corner, which runs 1.8 ms of the whole circuit, sets that time. On 2 cores it was not run; from the CPU time it should take about an hour.
 
 Layout of the project
 ---------------------
@@ -96,5 +96,5 @@ Known problems
 --------------
 
 - Transients of the oscillator and of the whole circuit can stop with 'timestep too small' once ngspice's solution holds NaN, and decks with d_cosim make ngspice write past the end of a heap block (valgrind). The design notes give what was tried. The rows whose runs stopped stand in `signoff/pending` with 'tool:' reasons.
-- The residual from the best-fit line misses the specification at the fast corner (0.89 C against 0.6 C); the cause is not found yet.
+- The residual from the best-fit line misses the specification at the fast corner on the schematic (0.89 C against 0.6 C); the cause is not found yet.
 - The model, the controller's own bench, its reset test and OpenROAD flow, the layout and the planted faults are not built yet, and stand in `signoff/pending`.
