@@ -36,7 +36,7 @@ sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 demo: setup all
-	signoff sim $(CONFIG) demo --corner tt
+	signoff sim $(CONFIG) quick --corner tt
 
 unit: setup logic-check
 	python3 -m pytest -q tests

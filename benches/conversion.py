@@ -1,6 +1,6 @@
 """Codes of whole-circuit conversions against the oscillator edges counted in their windows.
 
-    python3 benches/conversion.py CASE [CASE ...]
+    python3 benches/conversion.py [--settled-from SECONDS] CASE [CASE ...]
 
 The deck writes conv.txt (wrdata with wr_singlescale and wr_vecnames) with time, v(osc),
 v(window), v(valid), v(timeout) and code, the sum of the code bits that are above half the
@@ -8,6 +8,9 @@ supply, each weighted by its power of two, at each time point. Each CASE names o
 the order in which the windows open. A case's code is read at the time point nearest the middle
 of the valid pulse that follows its window; a conversion that timed out is not a reading and
 counts as code 0.
+
+With --settled-from, the first case is also compared with its window length times the settled
+frequency, taken from the oscillator periods between that time and the close of its window.
 """
 
 import os
@@ -70,12 +73,32 @@ def conversions(data, cases, supply):
     return results
 
 
+def settled_frequency(edges, start, stop):
+    """Frequency from the periods between the rising edges in [start, stop)."""
+    edges = np.asarray(edges, float)
+    inside = edges[(edges >= start) & (edges < stop)]
+    if len(inside) < 3:
+        raise MeasureError(f"{len(inside)} oscillator edges between {start:.6g} and {stop:.6g} s, too few for a frequency")
+    return (len(inside) - 1) / (inside[-1] - inside[0])
+
+
+def arguments(words):
+    settled_from = None
+    if words[:1] == ["--settled-from"]:
+        try:
+            settled_from = float(words[1])
+        except (IndexError, ValueError):
+            raise MeasureError("--settled-from needs a time in seconds") from None
+        words = words[2:]
+    if not words or len(set(words)) != len(words):
+        raise MeasureError("name each case once")
+    return settled_from, words
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     supply = float(os.environ["SIGNOFF_VDD"])
-    cases = sys.argv[1:]
-    if not cases or len(set(cases)) != len(cases):
-        raise MeasureError("name each case once")
+    settled_from, cases = arguments(sys.argv[1:])
     data = read_wrdata(folder / "conv.txt")
     missing = [name for name in COLUMNS if name not in data]
     if missing:
@@ -88,10 +111,13 @@ def main():
         figure(f"{case}_freq_khz", count / length / 1e3)
     figure("code_error_lsb", max(abs(code - count) for code, count, _ in results.values()))
 
-    if "settled" in results and "ramp" in results:
-        _, settled_count, settled_length = results["settled"]
-        code, _, length = results["ramp"]
-        figure("ramp_settled_error_lsb", abs(code - settled_count / settled_length * length))
+    if settled_from is not None:
+        level = supply / 2
+        start, stop = windows(data["time"], data["v(window)"], level)[0]
+        frequency = settled_frequency(rising_edges(data["time"], data["v(osc)"], level), settled_from, stop)
+        code = results[cases[0]][0]
+        figure("settled_freq_khz", frequency / 1e3)
+        figure(f"{cases[0]}_settled_error_lsb", abs(code - frequency * (stop - start)))
 
 
 if __name__ == "__main__":

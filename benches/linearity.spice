@@ -5,17 +5,19 @@ Wiltherm oscillator frequency over temperature
 .include analog_only.spice
 
 .control
-set celsius_list = ( -40 -27.5 -15 -2.5 10 22.5 35 47.5 60 72.5 85 )
+* Six points 25 C apart carry the line's smooth bends (the resistor's bow, the delay share and
+* the leakage knee at the hot end). The period settles to 10 ppm within 10 us of enable and then
+* varies by a few ppm, about 0.001 C, so four periods from 16 us give each frequency.
+set celsius_list = ( -40 -15 10 35 60 85 )
 save v(osc)
 let index = 0
 foreach celsius $celsius_list
   option temp=$celsius
-  tran 10n 56u 0 2n
+  tran 10n 34u 0 2n
   let half = vdd_half
-  * Ten periods from 18 us after enable, when the core has settled
-  meas tran t_first when v(osc)=$&half rise=1 td=20u
-  meas tran t_last when v(osc)=$&half rise=11 td=20u
-  let freq_khz = 10 / (t_last - t_first) / 1e3
+  meas tran t_first when v(osc)=$&half rise=1 td=16u
+  meas tran t_last when v(osc)=$&half rise=5 td=16u
+  let freq_khz = 4 / (t_last - t_first) / 1e3
   echo "point_{$&index}_temp = $celsius"
   echo "point_{$&index}_freq_khz = $&freq_khz"
   let index = index + 1

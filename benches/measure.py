@@ -1,6 +1,7 @@
 """Waveform and temperature-line measurements shared by the post scripts."""
 
 import math
+import re
 import sys
 
 import numpy as np
@@ -29,6 +30,26 @@ def read_wrdata(path):
     if not np.all(np.isfinite(rows)):
         raise MeasureError(f"{path} holds a value that is not finite")
     return {name: rows[:, column] for column, name in enumerate(names)}
+
+
+def read_points(log, fields):
+    """Rows of the numbered points that a bench echoes as point_N_FIELD = VALUE, as dicts."""
+    pattern = re.compile(rf"(?m)^point_(\d+)_({'|'.join(fields)}) = ([-+0-9.eE]+)\s*$")
+    table = {}
+    for index, name, value in pattern.findall(log):
+        if (int(index), name) in table:
+            raise MeasureError(f"point {index} has two values of {name}")
+        try:
+            table[int(index), name] = float(value)
+        except ValueError:
+            raise MeasureError(f"point {index} has {name} = {value}, not a number") from None
+    indices = sorted({index for index, _ in table})
+    if not indices or indices != list(range(len(indices))):
+        raise MeasureError("the points are missing or not numbered from 0")
+    try:
+        return [{name: table[index, name] for name in fields} for index in indices]
+    except KeyError as missing:
+        raise MeasureError(f"point {missing.args[0][0]} lacks {missing.args[0][1]}") from None
 
 
 def rising_edges(time, value, level):

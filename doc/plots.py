@@ -17,16 +17,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from linearity import POINT  # noqa: E402
+from measure import read_points  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
-
-
-def points(log):
-    """(temperature, frequency) of each point that has both; a stopped transient leaves a gap."""
-    table = {(int(index), name): float(value) for index, name, value in POINT.findall(log)}
-    indices = sorted({index for index, _ in table})
-    return [(table[i, "temp"], table[i, "freq_khz"]) for i in indices if (i, "temp") in table and (i, "freq_khz") in table]
 
 
 def main():
@@ -38,7 +31,9 @@ def main():
         log = spec / "linearity" / corner / "run.log"
         if not log.exists():
             sys.exit(f"{log} is missing")
-        temps, freqs = (np.array(column) for column in zip(*points(log.read_text(errors="replace"))))
+        table = read_points(log.read_text(errors="replace"), ("temp", "freq_khz"))
+        temps = np.array([point["temp"] for point in table])
+        freqs = np.array([point["freq_khz"] for point in table])
         slope, offset = np.polyfit(temps, freqs, 1)
         top.plot(temps, freqs, marker="o", markersize=3, label=corner)
         bottom.plot(temps, (freqs - (slope * temps + offset)) / slope, marker="o", markersize=3, label=corner)

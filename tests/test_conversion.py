@@ -9,11 +9,15 @@ SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "conversion.py"
 STEP = 50e-9
 
 
-def waveform(conversions, end, period=2e-6):
+def waveform(conversions, end, period=2e-6, later=None):
     """Columns of a run: osc rises at odd microseconds for a 2 us period; each conversion is
-    (window start, window stop, code, timeout) with valid high from stop + 10 us for 20 us."""
+    (window start, window stop, code, timeout) with valid high from stop + 10 us for 20 us.
+    later = (time, period) changes the period from that time on."""
     time = np.arange(0, end, STEP)
     osc = np.where((time % period) < period / 2, 0.0, 1.2)
+    if later is not None:
+        since = time - later[0]
+        osc = np.where(time < later[0], osc, np.where((since % later[1]) < later[1] / 2, 0.0, 1.2))
     window = np.zeros_like(time)
     valid = np.zeros_like(time)
     timeout = np.zeros_like(time)
@@ -27,8 +31,8 @@ def waveform(conversions, end, period=2e-6):
     return time, osc, window, valid, timeout, codes
 
 
-def write(folder, conversions, end=700e-6, period=2e-6, drop=None):
-    time, osc, window, valid, timeout, codes = waveform(conversions, end, period)
+def write(folder, conversions, end=700e-6, period=2e-6, drop=None, later=None):
+    time, osc, window, valid, timeout, codes = waveform(conversions, end, period, later)
     names = ["time", "v(osc)", "v(window)", "v(valid)", "v(timeout)", "code"]
     columns = [time, osc, window, valid, timeout, codes]
     if drop is not None:
@@ -93,15 +97,33 @@ def test_worst_case_in_both_orders(tmp_path):
 
 
 def test_ramp_against_settled_frequency(tmp_path):
-    # both windows 250 us long at 500 kHz: 125 edges each
-    write(tmp_path, [(10e-6, 260e-6, 120, 0), (300e-6, 550e-6, 125, 0)])
-    code, figures = run(tmp_path, "ramp", "settled")
+    # 400 kHz until 100 us, 500 kHz after it: the 250 us window holds about 116 edges, but the
+    # settled frequency gives 125
+    write(tmp_path, [(10e-6, 260e-6, 120, 0)], end=400e-6, period=2.5e-6, later=(100e-6, 2e-6))
+    code, figures = run(tmp_path, "--settled-from", "120e-6", "ramp")
     assert code == 0
     assert figures["ramp_code"] == 120
-    assert figures["settled_count"] == 125
+    assert figures["settled_freq_khz"] == pytest.approx(500, rel=1e-3)
     assert figures["ramp_settled_error_lsb"] == pytest.approx(5, abs=0.1)
-    write(tmp_path, [(10e-6, 260e-6, 130, 0), (300e-6, 550e-6, 125, 0)])
-    assert run(tmp_path, "ramp", "settled")[1]["ramp_settled_error_lsb"] == pytest.approx(5, abs=0.1)
+    assert 110 < figures["ramp_count"] < 120
+    write(tmp_path, [(10e-6, 260e-6, 130, 0)], end=400e-6, period=2.5e-6, later=(100e-6, 2e-6))
+    assert run(tmp_path, "--settled-from", "120e-6", "ramp")[1]["ramp_settled_error_lsb"] == pytest.approx(5, abs=0.1)
+
+
+def test_settled_frequency_is_not_the_early_one(tmp_path):
+    # the same run read from the start of the window sees the slower part too
+    write(tmp_path, [(10e-6, 260e-6, 125, 0)], end=400e-6, period=2.5e-6, later=(100e-6, 2e-6))
+    late = run(tmp_path, "--settled-from", "120e-6", "ramp")[1]
+    early = run(tmp_path, "--settled-from", "10e-6", "ramp")[1]
+    assert late["ramp_settled_error_lsb"] == pytest.approx(0, abs=0.1)
+    assert early["settled_freq_khz"] < 480
+
+
+def test_settled_time_after_the_window_fails(tmp_path):
+    write(tmp_path, [(10e-6, 260e-6, 125, 0)], end=400e-6)
+    assert run(tmp_path, "--settled-from", "258e-6", "ramp")[0] != 0
+    assert run(tmp_path, "--settled-from", "ramp")[0] != 0
+    assert run(tmp_path, "--settled-from")[0] != 0
 
 
 def test_timeout_is_not_a_reading(tmp_path):

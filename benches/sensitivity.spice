@@ -1,0 +1,29 @@
+Wiltherm oscillator frequency at both ends of the supply range
+
+.param t_on=2u t_off=1
+.include analog_only.spice
+
+.control
+* Four periods from 16 us, as in the linearity bench
+save v(osc)
+let index = 0
+foreach celsius -40 27 85
+  option temp=$celsius
+  foreach supply 1.08 1.32
+    alterparam vdd=$supply
+    reset
+    tran 10n 34u 0 2n
+    let half = $supply / 2
+    meas tran t_first when v(osc)=$&half rise=1 td=16u
+    meas tran t_last when v(osc)=$&half rise=5 td=16u
+    let freq_khz = 4 / (t_last - t_first) / 1e3
+    echo "point_{$&index}_temp = $celsius"
+    echo "point_{$&index}_vdd = $supply"
+    echo "point_{$&index}_freq_khz = $&freq_khz"
+    let index = index + 1
+    destroy all
+  end
+end
+.endc
+
+.end
