@@ -11,7 +11,7 @@ CORNER  ?= tt
 
 XSCHEM := xschem --rcfile xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all setup netlist rtl sim demo test unit logic-check signoff clean
+.PHONY: all setup netlist rtl sim demo test unit logic-check signoff crossings mismatch clean
 
 all: netlist rtl
 
@@ -57,6 +57,29 @@ test: all unit
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 	signoff run $(CONFIG)
+
+# OUTSIDE CI
+# Each block's short benches at the crossings of the ranges, all four corners side by side
+CROSSING_BENCHES := startup loop brownout osc supply
+
+crossings: all
+	@mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+		signoff sim benches/crossings.toml $$bench > build/crossings/$$bench.log 2>&1 || exit 1; \
+	done
+	cat build/crossings/*.log
+
+# Fixed-seed mismatch samples of the blocks: 30 at tt, 8 at slow and fast
+MISMATCH_BENCHES := loop comparator trim
+
+mismatch: all
+	@mkdir -p build/mismatch
+	for bench in $(MISMATCH_BENCHES); do \
+		signoff sim $(CONFIG) $$bench --corner tt --samples 30 > build/mismatch/$$bench.tt.log 2>&1 || exit 1; \
+		for corner in slow fast; do \
+			signoff sim $(CONFIG) $$bench --corner $$corner --samples 8 > build/mismatch/$$bench.$$corner.log 2>&1 || exit 1; \
+		done; \
+	done
 
 clean:
 	rm -rf build

@@ -8,10 +8,11 @@ Wiltherm oscillator frequency at both ends of the supply range
 save v(osc)
 let index = 0
 foreach celsius -40 27 85
-  option temp=$celsius
   foreach supply 1.08 1.32
+    * reset takes the temperature back to the deck's, so it is set after it
     alterparam vdd=$supply
     reset
+    option temp=$celsius
     tran 10n 34u 0 2n
     let half = $supply / 2
     meas tran t_first when v(osc)=$&half rise=1 td=16u
