@@ -1,11 +1,11 @@
 Wiltherm quick conversion on a settled supply
 
 * SEQUENCE
-* The supply settles in 1 us, reset is released at 2 us and enable rises at 5 us. The conversion
+* The supply settles in 1 us, reset is released at 2.25 us and enable rises at 5.25 us. The conversion
 * ends about 0.31 ms later (wake of 50 cycles and a window of 250 cycles of the 1 MHz clock).
-.param t_ramp=1u t_reset=2u t_stop=350u
+.param t_ramp=1u t_reset=2.25u t_stop=350u
 .param mode1=1 mode0=0
-ven enable_source 0 pwl(0 0 5u 0 5.005u {vdd})
+ven enable_source 0 pwl(0 0 5.25u 0 5.255u {vdd})
 
 .include whole_circuit.spice
 

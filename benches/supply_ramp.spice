@@ -5,7 +5,7 @@ Wiltherm quick conversion started during a 1 ms supply ramp
 * already high when the system releases reset at 1.08 V. The controller waits for ready and 50
 * clock cycles, so the window opens near the end of the ramp and closes by about 1.32 ms. The
 * post script takes the settled frequency from the oscillator periods 20 us after the ramp ends.
-.param t_ramp=1m t_reset={1m * 1.08 / vdd} t_stop={t_reset + 0.36m}
+.param t_ramp=1m t_reset={1m * 1.08 / vdd + 0.25u} t_stop={t_reset + 0.36m}
 .param mode1=1 mode0=0
 ven enable_source 0 pwl(0 0 1m {vdd})
 

@@ -20,6 +20,8 @@ rclk clk_source clk 2k
 
 * RESET AND ENABLE
 * The deck that includes this file gives t_ramp, t_reset, t_stop and the source ven on enable_source.
+* Their edges sit a quarter period away from the clock's. Two breakpoints meant to coincide
+* differ by rounding, and with 2 ns steps ngspice could not step between them at 0.9 ms.
 vrst rst_source 0 pwl(0 0 {t_reset} 0 {t_reset + 5n} {vdd})
 rrst rst_source rst_n 10k
 renable enable_source enable 10k
