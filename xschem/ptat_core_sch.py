@@ -34,14 +34,13 @@ mos("n", "MGC", 200, 0, "g", "en_b", "vssa", "0.5u", "0.13u", note="common gate 
 mos("n", "MSC", 400, 0, "sense", "en_b", "vssa", "0.5u", "0.13u", note="sense node to vssa")
 mos("n", "MAC", 550, 0, "a", "en_b", "vssa", "0.5u", "0.13u", note="level shift input to vssa")
 
-# mirror, every leg but ibias and sense cascoded at one V_SD
+# mirror, with cascodes on the a and iramp legs
 x0 = 700
-for i, (name, drain, w) in enumerate([("MPB", "bs", "8u"), ("MPA", "ac", "8u"), ("MPR1", "ir", "8u"),
+for i, (name, drain, w) in enumerate([("MPB", "pb", "8u"), ("MPA", "ac", "8u"), ("MPR1", "ir", "8u"),
                                       ("MPR2", "ir", "8u"), ("MPI", "ibias", "8u"), ("MPS", "sc", "2u")]):
     note = {"MPB": "unit, L 8u for output resistance", "MPA": "unit", "MPS": "1:4 sense copy",
             "MPR1": "iramp, 2 units", "MPI": "ibias, 1 unit"}.get(name, "")
     mos("p", name, x0 + 200 * i, -160, drain, "pb", "vsw", w, "8u", note=note)
-mos("p", "MCB", 700, -90, "pb", "pc", "bs", "8u", "8u", note="cascode, MPB at the V_SD of MPA and MPR")
 mos("p", "MCA", 900, -90, "a", "pc", "ac", "8u", "8u", note="cascode, MPA V_SD off the supply")
 mos("p", "MCR1", 1100, -90, "iramp", "pc", "ir", "8u", "8u", note="iramp cascode, saturated to 0.66 V at slow")
 mos("p", "MCR2", 1300, -90, "iramp", "pc", "ir", "8u", "8u")
@@ -104,7 +103,7 @@ mos("n", "MI2N", 2800, 0, "ready", "startb", "vssa", "0.5u", "0.13u")
 loads = [("pb", "20f"), ("g", "20f"), ("a", "10f"), ("vr", "20f"),
          ("en", "10f"), ("iramp", "10f"), ("ibias", "10f"), ("ready", "10f"), ("en_b", "10f"), ("vsw", "10f"),
          ("pc", "5f"), ("sense", "5f"), ("startb", "5f"), ("sbias", "2f"), ("st", "2f"),
-         ("ac", "0.5f"), ("bs", "0.5f"), ("ir", "0.5f"), ("sc", "0.5f"), ("c2", "0.5f"), ("c3", "0.5f"), ("d2", "0.5f"), ("d3", "0.5f"), ("x", "0.5f"), ("st1", "0.5f")]
+         ("ac", "0.5f"), ("ir", "0.5f"), ("sc", "0.5f"), ("c2", "0.5f"), ("c3", "0.5f"), ("d2", "0.5f"), ("d3", "0.5f"), ("x", "0.5f"), ("st1", "0.5f")]
 loads += [(f"k{i}", "0.5f") for i in range(1, 4)] + [(f"b{i}", "0.5f") for i in range(1, 4)]
 loads += [(f"s{i}", "0.5f") for i in range(1, 8)] + [(f"sb{i}", "0.5f") for i in range(1, 4)]
 loads += [(f"r{i}", "0.5f") for i in range(1, 12)]
