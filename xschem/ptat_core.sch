@@ -52,7 +52,7 @@ N -1180 -1000 -1180 -730 {}
 N -1180 -1000 1200 -1000 {}
 N -1180 -670 -1180 -640 {}
 N -1180 -640 -1180 -590 {}
-N -1180 -640 -920 -640 {}
+N -1180 -640 -740 -640 {}
 N -1060 -520 -1020 -520 {}
 N -1060 -440 -1020 -440 {}
 N -1060 -360 -1020 -360 {}
@@ -72,22 +72,15 @@ N -980 -360 -980 -350 {}
 N -980 -290 -980 -260 {}
 N -980 -260 -980 -230 {}
 N -980 -260 -900 -260 {}
-N -920 -640 -920 -560 {}
-N -920 -640 -740 -640 {}
-N -920 -560 -900 -560 {}
 N -900 -260 -900 -240 {}
 N -900 -260 -440 -260 {}
-N -860 -630 -860 -590 {}
-N -860 -630 -640 -630 {}
-N -860 -530 -860 -440 {}
-N -860 -440 -810 -440 {}
-N -810 -440 -760 -440 {}
 N -760 -440 -760 -410 {}
-N -760 -440 -720 -440 {}
+N -760 -440 -740 -440 {}
 N -740 -640 -740 -560 {}
 N -740 -560 -740 -480 {}
 N -740 -560 -720 -560 {}
 N -740 -480 -720 -480 {}
+N -740 -440 -720 -440 {}
 N -720 -440 -680 -440 {}
 N -680 -745 -680 -590 {}
 N -680 -745 -550 -745 {}
@@ -96,7 +89,6 @@ N -680 -520 -680 -510 {}
 N -680 -520 -650 -520 {}
 N -680 -450 -680 -440 {}
 N -650 -520 -620 -520 {}
-N -640 -630 -420 -630 {}
 N -600 -610 -500 -610 {}
 N -550 -745 -420 -745 {}
 N -500 -610 -500 -590 {}
@@ -119,13 +111,9 @@ N -440 -80 -420 -80 {}
 N -440 0 -420 0 {}
 N -420 -800 -420 -745 {}
 N -420 -745 -180 -745 {}
-N -420 -680 -420 -630 {}
-N -420 -630 -260 -630 {}
 N -380 -860 -380 -830 {}
 N -380 -860 -180 -860 {}
-N -380 -770 -380 -730 {}
-N -380 -730 -380 -710 {}
-N -380 -730 -360 -730 {}
+N -380 -770 -380 -650 {}
 N -380 -650 -380 -610 {}
 N -380 -610 -380 -590 {}
 N -380 -530 -380 -520 {}
@@ -151,7 +139,6 @@ N -380 -40 -380 -30 {}
 N -380 -40 -360 -40 {}
 N -380 30 -380 900 {}
 N -380 900 20 900 {}
-N -360 -730 -340 -730 {}
 N -360 -520 -340 -520 {}
 N -360 -440 -340 -440 {}
 N -360 -360 -340 -360 {}
@@ -159,7 +146,6 @@ N -360 -280 -340 -280 {}
 N -360 -200 -340 -200 {}
 N -360 -120 -340 -120 {}
 N -360 -40 -340 -40 {}
-N -260 -630 180 -630 {}
 N -180 -860 -180 -830 {}
 N -180 -860 20 -860 {}
 N -180 -770 -180 -745 {}
@@ -238,8 +224,6 @@ N 120 -560 180 -560 {}
 N 120 -400 180 -400 {}
 N 180 -800 180 -745 {}
 N 180 -745 580 -745 {}
-N 180 -680 180 -630 {}
-N 180 -630 420 -630 {}
 N 180 -610 180 -560 {}
 N 180 -610 220 -610 {}
 N 180 -560 180 -480 {}
@@ -248,9 +232,7 @@ N 180 -320 180 -260 {}
 N 180 -260 400 -260 {}
 N 220 -860 220 -830 {}
 N 220 -860 420 -860 {}
-N 220 -770 220 -730 {}
-N 220 -730 220 -710 {}
-N 220 -730 240 -730 {}
+N 220 -770 220 -650 {}
 N 220 -650 220 -610 {}
 N 220 -610 220 -590 {}
 N 220 -610 300 -610 {}
@@ -265,7 +247,6 @@ N 220 -360 220 -350 {}
 N 220 -360 240 -360 {}
 N 220 -290 220 900 {}
 N 220 900 460 900 {}
-N 240 -730 260 -730 {}
 N 240 -520 260 -520 {}
 N 240 -440 260 -440 {}
 N 240 -360 260 -360 {}
@@ -276,7 +257,8 @@ N 300 -500 300 -400 {}
 N 300 -500 360 -500 {}
 N 300 -400 420 -400 {}
 N 380 -800 380 -770 {}
-N 380 -770 420 -770 {}
+N 380 -770 400 -770 {}
+N 400 -770 420 -770 {}
 N 400 -260 400 -200 {}
 N 400 -260 460 -260 {}
 N 400 -200 400 -120 {}
@@ -289,7 +271,7 @@ N 400 40 420 40 {}
 N 420 -860 420 -830 {}
 N 420 -860 620 -860 {}
 N 420 -770 420 -630 {}
-N 420 -630 720 -630 {}
+N 420 -630 540 -630 {}
 N 460 -370 460 -260 {}
 N 460 -260 460 -230 {}
 N 460 -260 580 -260 {}
@@ -307,6 +289,7 @@ N 460 900 1200 900 {}
 N 480 -160 500 -160 {}
 N 480 -80 500 -80 {}
 N 480 0 500 0 {}
+N 540 -630 720 -630 {}
 N 580 -800 580 -745 {}
 N 580 -745 780 -745 {}
 N 580 -260 580 -230 {}
@@ -375,111 +358,106 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -1200 -560 0 0 {name=MI1N l=0.13u w=0.5u ng=1 m=1
 C {capa.sym} -1320 -590 0 0 {name=CW13 m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1000 -560 0 0 {name=MLK1 l=40u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1000 -480 0 0 {name=MLK2 l=40u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {capa.sym} -1060 -490 0 0 {name=CW38 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} -1060 -490 0 0 {name=CW36 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1000 -400 0 0 {name=MLK3 l=40u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {capa.sym} -1060 -410 0 0 {name=CW39 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} -1060 -410 0 0 {name=CW37 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1000 -320 0 0 {name=MLK4 l=40u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {capa.sym} -1060 -330 0 0 {name=CW40 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} -1060 -330 0 0 {name=CW38 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1000 -200 0 0 {name=MLD l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {capa.sym} -900 -210 0 0 {name=CW14 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {sg13g2_pr/sg13_lv_nmos.sym} -880 -560 0 0 {name=MSTC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -700 -560 0 0 {name=MST l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -700 -480 0 0 {name=MST2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -780 -380 0 0 {name=MSTE l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {capa.sym} -620 -490 0 0 {name=CW24 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} -620 -490 0 0 {name=CW22 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {capa.sym} -720 -410 0 0 {name=CW15 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -800 0 0 {name=MPS l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -800 0 0 {name=MPS l=48u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 -800 0 0 {name=MPU l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -800 0 0 {name=MPB l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -800 0 0 {name=MPA l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -800 0 0 {name=MPB l=48u w=48u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -800 0 0 {name=MPA l=48u w=48u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -800 0 0 {name=MPC l=64u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -800 0 0 {name=MPI l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -800 0 0 {name=MPR1 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -800 0 0 {name=MPR2 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -800 0 0 {name=MPI l=48u w=48u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -800 0 0 {name=MPR1 l=48u w=48u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -800 0 0 {name=MPR2 l=48u w=48u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {capa.sym} -1300 -810 0 0 {name=CW10 m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {capa.sym} -100 -690 0 0 {name=CW1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -680 0 0 {name=MCS l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -680 0 0 {name=MCA l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -680 0 0 {name=MCR1 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -680 0 0 {name=MCR2 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {capa.sym} -260 -600 0 0 {name=CW11 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {capa.sym} -340 -700 0 0 {name=CW18 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {capa.sym} 260 -700 0 0 {name=CW16 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {capa.sym} 920 -680 0 0 {name=CW17 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 540 -600 0 0 {name=CW11 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 920 -680 0 0 {name=CW16 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {capa.sym} 1140 -580 0 0 {name=CW6 m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {capa.sym} 1140 -490 0 0 {name=CW7 m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/sg13_lv_nmos.sym} -520 -560 0 0 {name=MSC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {capa.sym} -600 -580 0 0 {name=CW12 m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 -560 0 0 {name=MS1 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 -480 0 0 {name=MS2 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {capa.sym} -340 -490 0 0 {name=CW31 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} -340 -490 0 0 {name=CW29 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 -400 0 0 {name=MS3 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {capa.sym} -340 -410 0 0 {name=CW32 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} -340 -410 0 0 {name=CW30 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 -320 0 0 {name=MS4 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {capa.sym} -340 -330 0 0 {name=CW33 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} -340 -330 0 0 {name=CW31 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 -240 0 0 {name=MS5 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {capa.sym} -340 -250 0 0 {name=CW34 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} -340 -250 0 0 {name=CW32 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 -160 0 0 {name=MS6 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {capa.sym} -340 -170 0 0 {name=CW35 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} -340 -170 0 0 {name=CW33 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 -80 0 0 {name=MS7 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {capa.sym} -340 -90 0 0 {name=CW36 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} -340 -90 0 0 {name=CW34 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 0 0 0 {name=MS8 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {capa.sym} -340 -10 0 0 {name=CW37 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 -560 0 1 {name=MC3T l=2u w=32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {capa.sym} -340 -10 0 0 {name=CW35 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 -560 0 1 {name=MC3T l=2u w=64u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 40 -480 0 1 {name=MC3 l=8u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 40 -400 0 1 {name=M3 l=2u w=160u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -560 0 0 {name=MC2T l=2u w=32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -560 0 0 {name=MC2T l=2u w=64u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -480 0 0 {name=MC2 l=8u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -400 0 0 {name=M2 l=2u w=160u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -320 0 0 {name=M1 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {capa.sym} -40 -490 0 0 {name=CW20 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {capa.sym} -40 -410 0 0 {name=CW22 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} -40 -490 0 0 {name=CW18 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} -40 -410 0 0 {name=CW20 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {capa.sym} -40 -330 0 0 {name=CW4 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {capa.sym} 260 -490 0 0 {name=CW19 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {capa.sym} 260 -410 0 0 {name=CW21 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {capa.sym} 260 -330 0 0 {name=CW23 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 260 -490 0 0 {name=CW17 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 260 -410 0 0 {name=CW19 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 260 -330 0 0 {name=CW21 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 -470 0 0 {name=MAC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {capa.sym} 340 -560 0 0 {name=CW3 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {sg13g2_pr/rppd.sym} 20 -320 0 0 {name=R1 w=1e-6 l=122.3e-6 model=rppd body=vssa spiceprefix=X m=1 b=0}
-C {sg13g2_pr/rppd.sym} 20 -240 0 0 {name=R2 w=1e-6 l=122.3e-6 model=rppd body=vssa spiceprefix=X m=1 b=0}
-C {capa.sym} -40 -250 0 0 {name=CW41 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {sg13g2_pr/rppd.sym} 20 -160 0 0 {name=R3 w=1e-6 l=122.3e-6 model=rppd body=vssa spiceprefix=X m=1 b=0}
-C {capa.sym} -40 -170 0 0 {name=CW42 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {sg13g2_pr/rppd.sym} 20 -80 0 0 {name=R4 w=1e-6 l=122.3e-6 model=rppd body=vssa spiceprefix=X m=1 b=0}
-C {capa.sym} -40 -90 0 0 {name=CW43 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {sg13g2_pr/rppd.sym} 20 0 0 0 {name=R5 w=1e-6 l=122.3e-6 model=rppd body=vssa spiceprefix=X m=1 b=0}
-C {capa.sym} -40 -10 0 0 {name=CW44 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {sg13g2_pr/rppd.sym} 20 80 0 0 {name=R6 w=1e-6 l=122.3e-6 model=rppd body=vssa spiceprefix=X m=1 b=0}
-C {capa.sym} -40 70 0 0 {name=CW45 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {sg13g2_pr/rppd.sym} 20 160 0 0 {name=R7 w=1e-6 l=122.3e-6 model=rppd body=vssa spiceprefix=X m=1 b=0}
-C {capa.sym} -40 150 0 0 {name=CW46 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {sg13g2_pr/rppd.sym} 20 240 0 0 {name=R8 w=1e-6 l=122.3e-6 model=rppd body=vssa spiceprefix=X m=1 b=0}
-C {capa.sym} -40 230 0 0 {name=CW47 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {sg13g2_pr/rppd.sym} 20 320 0 0 {name=R9 w=1e-6 l=122.3e-6 model=rppd body=vssa spiceprefix=X m=1 b=0}
-C {capa.sym} -40 310 0 0 {name=CW48 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {sg13g2_pr/rppd.sym} 20 400 0 0 {name=R10 w=1e-6 l=122.3e-6 model=rppd body=vssa spiceprefix=X m=1 b=0}
-C {capa.sym} -40 390 0 0 {name=CW49 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {sg13g2_pr/rhigh.sym} 20 480 0 0 {name=RH1 w=0.5e-6 l=8.0e-6 model=rhigh body=vssa spiceprefix=X m=1 b=0}
-C {capa.sym} -40 470 0 0 {name=CW50 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {sg13g2_pr/rhigh.sym} 20 560 0 0 {name=RH2 w=0.5e-6 l=8.0e-6 model=rhigh body=vssa spiceprefix=X m=1 b=0}
-C {capa.sym} -40 550 0 0 {name=CW51 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {sg13g2_pr/rppd.sym} 20 -320 0 0 {name=R1 w=1e-6 l=120.2e-6 model=rppd body=vssa spiceprefix=X m=1 b=0}
+C {sg13g2_pr/rppd.sym} 20 -240 0 0 {name=R2 w=1e-6 l=120.2e-6 model=rppd body=vssa spiceprefix=X m=1 b=0}
+C {capa.sym} -40 -250 0 0 {name=CW39 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {sg13g2_pr/rppd.sym} 20 -160 0 0 {name=R3 w=1e-6 l=120.2e-6 model=rppd body=vssa spiceprefix=X m=1 b=0}
+C {capa.sym} -40 -170 0 0 {name=CW40 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {sg13g2_pr/rppd.sym} 20 -80 0 0 {name=R4 w=1e-6 l=120.2e-6 model=rppd body=vssa spiceprefix=X m=1 b=0}
+C {capa.sym} -40 -90 0 0 {name=CW41 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {sg13g2_pr/rppd.sym} 20 0 0 0 {name=R5 w=1e-6 l=120.2e-6 model=rppd body=vssa spiceprefix=X m=1 b=0}
+C {capa.sym} -40 -10 0 0 {name=CW42 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {sg13g2_pr/rppd.sym} 20 80 0 0 {name=R6 w=1e-6 l=120.2e-6 model=rppd body=vssa spiceprefix=X m=1 b=0}
+C {capa.sym} -40 70 0 0 {name=CW43 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {sg13g2_pr/rppd.sym} 20 160 0 0 {name=R7 w=1e-6 l=120.2e-6 model=rppd body=vssa spiceprefix=X m=1 b=0}
+C {capa.sym} -40 150 0 0 {name=CW44 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {sg13g2_pr/rppd.sym} 20 240 0 0 {name=R8 w=1e-6 l=120.2e-6 model=rppd body=vssa spiceprefix=X m=1 b=0}
+C {capa.sym} -40 230 0 0 {name=CW45 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {sg13g2_pr/rppd.sym} 20 320 0 0 {name=R9 w=1e-6 l=120.2e-6 model=rppd body=vssa spiceprefix=X m=1 b=0}
+C {capa.sym} -40 310 0 0 {name=CW46 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {sg13g2_pr/rppd.sym} 20 400 0 0 {name=R10 w=1e-6 l=120.2e-6 model=rppd body=vssa spiceprefix=X m=1 b=0}
+C {capa.sym} -40 390 0 0 {name=CW47 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {sg13g2_pr/rhigh.sym} 20 480 0 0 {name=RH1 w=0.5e-6 l=7.9e-6 model=rhigh body=vssa spiceprefix=X m=1 b=0}
+C {capa.sym} -40 470 0 0 {name=CW48 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {sg13g2_pr/rhigh.sym} 20 560 0 0 {name=RH2 w=0.5e-6 l=7.9e-6 model=rhigh body=vssa spiceprefix=X m=1 b=0}
+C {capa.sym} -40 550 0 0 {name=CW49 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 -400 0 0 {name=MSF l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 -200 0 0 {name=MK1 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 -120 0 0 {name=MK2 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {capa.sym} 500 -130 0 0 {name=CW25 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 500 -130 0 0 {name=CW23 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 -40 0 0 {name=MK3 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {capa.sym} 500 -50 0 0 {name=CW26 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 500 -50 0 0 {name=CW24 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 40 0 0 {name=MK4 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {capa.sym} 500 30 0 0 {name=CW27 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 500 30 0 0 {name=CW25 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 -200 0 0 {name=MGC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {capa.sym} 640 -190 0 0 {name=CW2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -480 0 0 {name=MB1 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -400 0 0 {name=MB2 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {capa.sym} 760 -410 0 0 {name=CW28 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 760 -410 0 0 {name=CW26 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -320 0 0 {name=MB3 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {capa.sym} 760 -330 0 0 {name=CW29 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 760 -330 0 0 {name=CW27 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -240 0 0 {name=MB4 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {capa.sym} 760 -250 0 0 {name=CW30 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 760 -250 0 0 {name=CW28 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} -1680 -930 0 1 {name=l1 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -1680 -820 0 1 {name=l2 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} -1680 -790 0 1 {name=l3 sig_type=std_logic lab=vssa}
@@ -509,150 +487,143 @@ C {lab_pin.sym} -980 -590 0 1 {name=l26 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -980 -200 0 1 {name=l27 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} -980 -170 0 1 {name=l28 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} -900 -180 0 1 {name=l29 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -860 -560 0 1 {name=l30 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -680 -560 0 1 {name=l31 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -680 -480 0 1 {name=l32 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -760 -380 0 1 {name=l33 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -800 -380 0 0 {name=l34 sig_type=std_logic lab=en}
-C {lab_pin.sym} -760 -350 0 1 {name=l35 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -620 -460 0 1 {name=l36 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -720 -380 0 1 {name=l37 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -380 -800 0 1 {name=l38 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} -180 -800 0 1 {name=l39 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 20 -800 0 1 {name=l40 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 220 -800 0 1 {name=l41 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 420 -800 0 1 {name=l42 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 620 -800 0 1 {name=l43 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 820 -800 0 1 {name=l44 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1020 -800 0 1 {name=l45 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} -220 -800 0 0 {name=l46 sig_type=std_logic lab=en}
-C {lab_pin.sym} -1300 -780 0 1 {name=l47 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -100 -660 0 1 {name=l48 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -380 -680 0 1 {name=l49 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 220 -680 0 1 {name=l50 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 820 -680 0 1 {name=l51 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1020 -680 0 1 {name=l52 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} -260 -570 0 1 {name=l53 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -340 -670 0 1 {name=l54 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 260 -670 0 1 {name=l55 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 920 -650 0 1 {name=l56 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1140 -550 0 1 {name=l57 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1140 -460 0 1 {name=l58 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -500 -560 0 1 {name=l59 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -540 -560 0 0 {name=l60 sig_type=std_logic lab=en_b}
-C {lab_pin.sym} -500 -530 0 1 {name=l61 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -600 -550 0 1 {name=l62 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -380 -560 0 1 {name=l63 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -380 -480 0 1 {name=l64 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -340 -460 0 1 {name=l65 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -380 -400 0 1 {name=l66 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -340 -380 0 1 {name=l67 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -380 -320 0 1 {name=l68 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -340 -300 0 1 {name=l69 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -380 -240 0 1 {name=l70 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -340 -220 0 1 {name=l71 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -380 -160 0 1 {name=l72 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -340 -140 0 1 {name=l73 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -380 -80 0 1 {name=l74 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -340 -60 0 1 {name=l75 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -380 0 0 1 {name=l76 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -340 20 0 1 {name=l77 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 20 -560 0 0 {name=l78 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 20 -480 0 0 {name=l79 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 20 -400 0 0 {name=l80 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 220 -560 0 1 {name=l81 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 220 -480 0 1 {name=l82 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 220 -400 0 1 {name=l83 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 220 -320 0 1 {name=l84 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -40 -460 0 1 {name=l85 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -40 -380 0 1 {name=l86 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -40 -300 0 1 {name=l87 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 260 -460 0 1 {name=l88 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 260 -380 0 1 {name=l89 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 260 -300 0 1 {name=l90 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 360 -470 0 1 {name=l91 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 320 -470 0 0 {name=l92 sig_type=std_logic lab=en_b}
-C {lab_pin.sym} 360 -440 0 1 {name=l93 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 340 -530 0 1 {name=l94 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -40 -220 0 1 {name=l95 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -40 -140 0 1 {name=l96 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -40 -60 0 1 {name=l97 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -40 20 0 1 {name=l98 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -40 100 0 1 {name=l99 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -40 180 0 1 {name=l100 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -40 260 0 1 {name=l101 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -40 340 0 1 {name=l102 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -40 420 0 1 {name=l103 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -40 500 0 1 {name=l104 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -40 580 0 1 {name=l105 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 460 -400 0 1 {name=l106 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 460 -430 0 1 {name=l107 sig_type=std_logic lab=vsw}
-C {lab_pin.sym} 460 -200 0 1 {name=l108 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 460 -120 0 1 {name=l109 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 500 -100 0 1 {name=l110 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 460 -40 0 1 {name=l111 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 500 -20 0 1 {name=l112 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 460 40 0 1 {name=l113 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 500 60 0 1 {name=l114 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 580 -200 0 1 {name=l115 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 540 -200 0 0 {name=l116 sig_type=std_logic lab=en_b}
-C {lab_pin.sym} 580 -170 0 1 {name=l117 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 640 -160 0 1 {name=l118 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 720 -480 0 1 {name=l119 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 720 -400 0 1 {name=l120 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 760 -380 0 1 {name=l121 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 720 -320 0 1 {name=l122 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 760 -300 0 1 {name=l123 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 720 -240 0 1 {name=l124 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 760 -220 0 1 {name=l125 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 720 -210 0 1 {name=l126 sig_type=std_logic lab=vssa}
-C {lab_wire.sym} -1600 -875 0 0 {name=l127 sig_type=std_logic lab=en_b}
-C {lab_wire.sym} -1000 -860 0 0 {name=l128 sig_type=std_logic lab=vsw}
-C {lab_wire.sym} -1430 -700 0 0 {name=l129 sig_type=std_logic lab=startb}
-C {lab_wire.sym} -1230 -700 0 0 {name=l130 sig_type=std_logic lab=sense}
-C {lab_wire.sym} -1020 -520 0 0 {name=l131 sig_type=std_logic lab=sb1}
-C {lab_wire.sym} -1020 -440 0 0 {name=l132 sig_type=std_logic lab=sb2}
-C {lab_wire.sym} -1020 -360 0 0 {name=l133 sig_type=std_logic lab=sb3}
-C {lab_wire.sym} -1000 -260 0 0 {name=l134 sig_type=std_logic lab=sbias}
-C {lab_wire.sym} -640 -630 0 0 {name=l135 sig_type=std_logic lab=pc}
-C {lab_wire.sym} -810 -440 0 0 {name=l136 sig_type=std_logic lab=st}
-C {lab_wire.sym} -550 -745 0 0 {name=l137 sig_type=std_logic lab=pb}
-C {lab_wire.sym} -650 -520 0 0 {name=l138 sig_type=std_logic lab=st1}
-C {lab_wire.sym} -360 -730 0 0 {name=l139 sig_type=std_logic lab=sc}
-C {lab_wire.sym} -360 -520 0 0 {name=l140 sig_type=std_logic lab=s1}
-C {lab_wire.sym} -360 -440 0 0 {name=l141 sig_type=std_logic lab=s2}
-C {lab_wire.sym} -360 -360 0 0 {name=l142 sig_type=std_logic lab=s3}
-C {lab_wire.sym} -360 -280 0 0 {name=l143 sig_type=std_logic lab=s4}
-C {lab_wire.sym} -360 -200 0 0 {name=l144 sig_type=std_logic lab=s5}
-C {lab_wire.sym} -360 -120 0 0 {name=l145 sig_type=std_logic lab=s6}
-C {lab_wire.sym} -360 -40 0 0 {name=l146 sig_type=std_logic lab=s7}
-C {lab_wire.sym} -10 -520 0 0 {name=l147 sig_type=std_logic lab=c3}
-C {lab_wire.sym} -10 -440 0 0 {name=l148 sig_type=std_logic lab=d3}
-C {lab_wire.sym} -10 -360 0 0 {name=l149 sig_type=std_logic lab=vr}
-C {lab_wire.sym} -10 -280 0 0 {name=l150 sig_type=std_logic lab=r1}
-C {lab_wire.sym} -10 -200 0 0 {name=l151 sig_type=std_logic lab=r2}
-C {lab_wire.sym} -10 -120 0 0 {name=l152 sig_type=std_logic lab=r3}
-C {lab_wire.sym} -10 -40 0 0 {name=l153 sig_type=std_logic lab=r4}
-C {lab_wire.sym} -10 40 0 0 {name=l154 sig_type=std_logic lab=r5}
-C {lab_wire.sym} -10 120 0 0 {name=l155 sig_type=std_logic lab=r6}
-C {lab_wire.sym} -10 200 0 0 {name=l156 sig_type=std_logic lab=r7}
-C {lab_wire.sym} -10 280 0 0 {name=l157 sig_type=std_logic lab=r8}
-C {lab_wire.sym} -10 360 0 0 {name=l158 sig_type=std_logic lab=r9}
-C {lab_wire.sym} -10 440 0 0 {name=l159 sig_type=std_logic lab=r10}
-C {lab_wire.sym} -10 520 0 0 {name=l160 sig_type=std_logic lab=r11}
-C {lab_wire.sym} 120 -560 0 0 {name=l161 sig_type=std_logic lab=a}
-C {lab_wire.sym} 120 -400 0 0 {name=l162 sig_type=std_logic lab=g}
-C {lab_wire.sym} 240 -730 0 0 {name=l163 sig_type=std_logic lab=ac}
-C {lab_wire.sym} 240 -520 0 0 {name=l164 sig_type=std_logic lab=c2}
-C {lab_wire.sym} 240 -440 0 0 {name=l165 sig_type=std_logic lab=d2}
-C {lab_wire.sym} 240 -360 0 0 {name=l166 sig_type=std_logic lab=x}
-C {lab_wire.sym} 480 -160 0 0 {name=l167 sig_type=std_logic lab=k1}
-C {lab_wire.sym} 480 -80 0 0 {name=l168 sig_type=std_logic lab=k2}
-C {lab_wire.sym} 480 0 0 0 {name=l169 sig_type=std_logic lab=k3}
-C {lab_wire.sym} 740 -440 0 0 {name=l170 sig_type=std_logic lab=b1}
-C {lab_wire.sym} 740 -360 0 0 {name=l171 sig_type=std_logic lab=b2}
-C {lab_wire.sym} 740 -280 0 0 {name=l172 sig_type=std_logic lab=b3}
-C {lab_wire.sym} 870 -730 0 0 {name=l173 sig_type=std_logic lab=ir}
+C {lab_pin.sym} -680 -560 0 1 {name=l30 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -680 -480 0 1 {name=l31 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -760 -380 0 1 {name=l32 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -800 -380 0 0 {name=l33 sig_type=std_logic lab=en}
+C {lab_pin.sym} -760 -350 0 1 {name=l34 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -620 -460 0 1 {name=l35 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -720 -380 0 1 {name=l36 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -380 -800 0 1 {name=l37 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -180 -800 0 1 {name=l38 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 20 -800 0 1 {name=l39 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 220 -800 0 1 {name=l40 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 420 -800 0 1 {name=l41 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 620 -800 0 1 {name=l42 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 820 -800 0 1 {name=l43 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1020 -800 0 1 {name=l44 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -220 -800 0 0 {name=l45 sig_type=std_logic lab=en}
+C {lab_pin.sym} -1300 -780 0 1 {name=l46 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -100 -660 0 1 {name=l47 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 820 -680 0 1 {name=l48 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1020 -680 0 1 {name=l49 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 540 -570 0 1 {name=l50 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 920 -650 0 1 {name=l51 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1140 -550 0 1 {name=l52 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1140 -460 0 1 {name=l53 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -500 -560 0 1 {name=l54 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -540 -560 0 0 {name=l55 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} -500 -530 0 1 {name=l56 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -600 -550 0 1 {name=l57 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -380 -560 0 1 {name=l58 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -380 -480 0 1 {name=l59 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -340 -460 0 1 {name=l60 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -380 -400 0 1 {name=l61 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -340 -380 0 1 {name=l62 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -380 -320 0 1 {name=l63 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -340 -300 0 1 {name=l64 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -380 -240 0 1 {name=l65 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -340 -220 0 1 {name=l66 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -380 -160 0 1 {name=l67 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -340 -140 0 1 {name=l68 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -380 -80 0 1 {name=l69 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -340 -60 0 1 {name=l70 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -380 0 0 1 {name=l71 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -340 20 0 1 {name=l72 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 20 -560 0 0 {name=l73 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 20 -480 0 0 {name=l74 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 20 -400 0 0 {name=l75 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 220 -560 0 1 {name=l76 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 220 -480 0 1 {name=l77 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 220 -400 0 1 {name=l78 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 220 -320 0 1 {name=l79 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -40 -460 0 1 {name=l80 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -40 -380 0 1 {name=l81 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -40 -300 0 1 {name=l82 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 260 -460 0 1 {name=l83 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 260 -380 0 1 {name=l84 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 260 -300 0 1 {name=l85 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 360 -470 0 1 {name=l86 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 320 -470 0 0 {name=l87 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 360 -440 0 1 {name=l88 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 340 -530 0 1 {name=l89 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -40 -220 0 1 {name=l90 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -40 -140 0 1 {name=l91 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -40 -60 0 1 {name=l92 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -40 20 0 1 {name=l93 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -40 100 0 1 {name=l94 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -40 180 0 1 {name=l95 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -40 260 0 1 {name=l96 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -40 340 0 1 {name=l97 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -40 420 0 1 {name=l98 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -40 500 0 1 {name=l99 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -40 580 0 1 {name=l100 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 460 -400 0 1 {name=l101 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 460 -430 0 1 {name=l102 sig_type=std_logic lab=vsw}
+C {lab_pin.sym} 460 -200 0 1 {name=l103 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 460 -120 0 1 {name=l104 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 500 -100 0 1 {name=l105 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 460 -40 0 1 {name=l106 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 500 -20 0 1 {name=l107 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 460 40 0 1 {name=l108 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 500 60 0 1 {name=l109 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 580 -200 0 1 {name=l110 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 540 -200 0 0 {name=l111 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 580 -170 0 1 {name=l112 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 640 -160 0 1 {name=l113 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 720 -480 0 1 {name=l114 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 720 -400 0 1 {name=l115 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 760 -380 0 1 {name=l116 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 720 -320 0 1 {name=l117 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 760 -300 0 1 {name=l118 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 720 -240 0 1 {name=l119 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 760 -220 0 1 {name=l120 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 720 -210 0 1 {name=l121 sig_type=std_logic lab=vssa}
+C {lab_wire.sym} -1600 -875 0 0 {name=l122 sig_type=std_logic lab=en_b}
+C {lab_wire.sym} -1000 -860 0 0 {name=l123 sig_type=std_logic lab=vsw}
+C {lab_wire.sym} -1430 -700 0 0 {name=l124 sig_type=std_logic lab=startb}
+C {lab_wire.sym} -1230 -700 0 0 {name=l125 sig_type=std_logic lab=sense}
+C {lab_wire.sym} -1020 -520 0 0 {name=l126 sig_type=std_logic lab=sb1}
+C {lab_wire.sym} -1020 -440 0 0 {name=l127 sig_type=std_logic lab=sb2}
+C {lab_wire.sym} -1020 -360 0 0 {name=l128 sig_type=std_logic lab=sb3}
+C {lab_wire.sym} -1000 -260 0 0 {name=l129 sig_type=std_logic lab=sbias}
+C {lab_wire.sym} -740 -440 0 0 {name=l130 sig_type=std_logic lab=st}
+C {lab_wire.sym} -550 -745 0 0 {name=l131 sig_type=std_logic lab=pb}
+C {lab_wire.sym} -650 -520 0 0 {name=l132 sig_type=std_logic lab=st1}
+C {lab_wire.sym} -360 -520 0 0 {name=l133 sig_type=std_logic lab=s1}
+C {lab_wire.sym} -360 -440 0 0 {name=l134 sig_type=std_logic lab=s2}
+C {lab_wire.sym} -360 -360 0 0 {name=l135 sig_type=std_logic lab=s3}
+C {lab_wire.sym} -360 -280 0 0 {name=l136 sig_type=std_logic lab=s4}
+C {lab_wire.sym} -360 -200 0 0 {name=l137 sig_type=std_logic lab=s5}
+C {lab_wire.sym} -360 -120 0 0 {name=l138 sig_type=std_logic lab=s6}
+C {lab_wire.sym} -360 -40 0 0 {name=l139 sig_type=std_logic lab=s7}
+C {lab_wire.sym} -10 -520 0 0 {name=l140 sig_type=std_logic lab=c3}
+C {lab_wire.sym} -10 -440 0 0 {name=l141 sig_type=std_logic lab=d3}
+C {lab_wire.sym} -10 -360 0 0 {name=l142 sig_type=std_logic lab=vr}
+C {lab_wire.sym} -10 -280 0 0 {name=l143 sig_type=std_logic lab=r1}
+C {lab_wire.sym} -10 -200 0 0 {name=l144 sig_type=std_logic lab=r2}
+C {lab_wire.sym} -10 -120 0 0 {name=l145 sig_type=std_logic lab=r3}
+C {lab_wire.sym} -10 -40 0 0 {name=l146 sig_type=std_logic lab=r4}
+C {lab_wire.sym} -10 40 0 0 {name=l147 sig_type=std_logic lab=r5}
+C {lab_wire.sym} -10 120 0 0 {name=l148 sig_type=std_logic lab=r6}
+C {lab_wire.sym} -10 200 0 0 {name=l149 sig_type=std_logic lab=r7}
+C {lab_wire.sym} -10 280 0 0 {name=l150 sig_type=std_logic lab=r8}
+C {lab_wire.sym} -10 360 0 0 {name=l151 sig_type=std_logic lab=r9}
+C {lab_wire.sym} -10 440 0 0 {name=l152 sig_type=std_logic lab=r10}
+C {lab_wire.sym} -10 520 0 0 {name=l153 sig_type=std_logic lab=r11}
+C {lab_wire.sym} 120 -560 0 0 {name=l154 sig_type=std_logic lab=a}
+C {lab_wire.sym} 120 -400 0 0 {name=l155 sig_type=std_logic lab=g}
+C {lab_wire.sym} 240 -520 0 0 {name=l156 sig_type=std_logic lab=c2}
+C {lab_wire.sym} 240 -440 0 0 {name=l157 sig_type=std_logic lab=d2}
+C {lab_wire.sym} 240 -360 0 0 {name=l158 sig_type=std_logic lab=x}
+C {lab_wire.sym} 400 -770 0 0 {name=l159 sig_type=std_logic lab=pc}
+C {lab_wire.sym} 480 -160 0 0 {name=l160 sig_type=std_logic lab=k1}
+C {lab_wire.sym} 480 -80 0 0 {name=l161 sig_type=std_logic lab=k2}
+C {lab_wire.sym} 480 0 0 0 {name=l162 sig_type=std_logic lab=k3}
+C {lab_wire.sym} 740 -440 0 0 {name=l163 sig_type=std_logic lab=b1}
+C {lab_wire.sym} 740 -360 0 0 {name=l164 sig_type=std_logic lab=b2}
+C {lab_wire.sym} 740 -280 0 0 {name=l165 sig_type=std_logic lab=b3}
+C {lab_wire.sym} 870 -730 0 0 {name=l166 sig_type=std_logic lab=ir}
 C {ipin.sym} -1800 -875 0 0 {name=p1 lab=en}
 C {opin.sym} -1560 -610 0 1 {name=p2 lab=ready}
 C {opin.sym} 1200 -610 0 0 {name=p3 lab=iramp}
@@ -673,27 +644,22 @@ T {wire estimate} -1045 -420 0 0 0.15 0.15 {}
 T {wire estimate} -1045 -340 0 0 0.15 0.15 {}
 T {unit diode} -1120 -170 0 0 0.2 0.2 {}
 T {wire estimate} -885 -220 0 0 0.15 0.15 {}
-T {pulls the cascode gates} -950 -520 0 0 0.2 0.2 {}
 T {start-up, pulls pb} -660 -580 0 0 0.2 0.2 {}
 T {stacked: one 0.13u device leaked 0.7 nA from pb at ff 85 C} -660 -500 0 0 0.2 0.2 {}
 T {leg off with en low} -840 -330 0 0 0.2 0.2 {}
 T {wire estimate} -605 -500 0 0 0.15 0.15 {}
 T {wire estimate} -705 -420 0 0 0.15 0.15 {}
 T {1:4 sense copy} -360 -840 0 0 0.2 0.2 {}
-T {unit, L 8u for output resistance} 40 -840 0 0 0.2 0.2 {}
+T {unit, 48 um long so that the V_SD of MPA moves its current little} 40 -840 0 0 0.2 0.2 {}
 T {unit} 240 -840 0 0 0.2 0.2 {}
 T {ibias, 1 unit} 640 -840 0 0 0.2 0.2 {}
 T {iramp, 2 units} 840 -840 0 0 0.2 0.2 {}
 T {holds the mirror off, L 2u: at 0.13u it leaked 1 nA into pb at ff 85 C} -240 -890 0 0 0.2 0.2 {}
-T {V_SD of the units about 0.16 V at ss -40 C} 440 -890 0 0 0.2 0.2 {}
+T {sets MPR1 and MPR2 at 0.17 V of V_SD at ss -40 C} 440 -890 0 0 0.2 0.2 {}
 T {wire estimate} -1285 -820 0 0 0.15 0.15 {}
 T {wire estimate} -85 -700 0 0 0.15 0.15 {}
-T {cascoded, so sense stays low while pc holds the core off} -600 -720 0 0 0.2 0.2 {}
-T {cascode, MPA V_SD off the supply} 240 -700 0 0 0.2 0.2 {}
 T {iramp cascode, saturated to 0.66 V at slow} 840 -700 0 0 0.2 0.2 {}
-T {wire estimate} -245 -610 0 0 0.15 0.15 {}
-T {wire estimate} -325 -710 0 0 0.15 0.15 {}
-T {wire estimate} 275 -710 0 0 0.15 0.15 {}
+T {wire estimate} 555 -610 0 0 0.15 0.15 {}
 T {wire estimate} 935 -690 0 0 0.15 0.15 {}
 T {wire estimate} 1155 -590 0 0 0.15 0.15 {}
 T {wire estimate} 1155 -500 0 0 0.15 0.15 {}
@@ -710,7 +676,7 @@ T {wire estimate} -325 -20 0 0 0.15 0.15 {}
 T {keeps d3 still as pb follows the supply} -260 -600 0 0 0.2 0.2 {}
 T {matched to MC2} -160 -500 0 0 0.2 0.2 {}
 T {matched to M2} -160 -420 0 0 0.2 0.2 {}
-T {self-cascode top, W/L 16 times MC2} 280 -570 0 0 0.2 0.2 {}
+T {self-cascode top, W/L 32 times MC2} 280 -570 0 0 0.2 0.2 {}
 T {V_GS above 4 U_T, so D2 = D3} 380 -560 0 0 0.2 0.2 {}
 T {20 units of M1} 480 -330 0 0 0.2 0.2 {}
 T {unit, W/L 4 for weak inversion} 280 -290 0 0 0.2 0.2 {}
@@ -722,7 +688,7 @@ T {wire estimate} 275 -420 0 0 0.15 0.15 {}
 T {wire estimate} 275 -340 0 0 0.15 0.15 {}
 T {a to vssa} 380 -480 0 0 0.2 0.2 {}
 T {wire estimate} 355 -570 0 0 0.15 0.15 {}
-T {rppd segments, 1 um x 122.3 um} 60 -300 0 0 0.2 0.2 {}
+T {rppd segments, 1 um x 120.2 um} 60 -300 0 0 0.2 0.2 {}
 T {wire estimate} -25 -260 0 0 0.15 0.15 {}
 T {wire estimate} -25 -180 0 0 0.15 0.15 {}
 T {wire estimate} -25 -100 0 0 0.15 0.15 {}
