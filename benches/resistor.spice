@@ -2,18 +2,18 @@ ptat_core resistor against temperature, with the rsil pairing for comparison
 
 * CHOSEN RESISTOR (same segments as R1 to R10, RH1 and RH2 in ptat_core)
 vchosen top 0 1
-xr1 top r1 0 rppd w=1e-6 l=120.2e-6 m=1 b=0
-xr2 r1 r2 0 rppd w=1e-6 l=120.2e-6 m=1 b=0
-xr3 r2 r3 0 rppd w=1e-6 l=120.2e-6 m=1 b=0
-xr4 r3 r4 0 rppd w=1e-6 l=120.2e-6 m=1 b=0
-xr5 r4 r5 0 rppd w=1e-6 l=120.2e-6 m=1 b=0
-xr6 r5 r6 0 rppd w=1e-6 l=120.2e-6 m=1 b=0
-xr7 r6 r7 0 rppd w=1e-6 l=120.2e-6 m=1 b=0
-xr8 r7 r8 0 rppd w=1e-6 l=120.2e-6 m=1 b=0
-xr9 r8 r9 0 rppd w=1e-6 l=120.2e-6 m=1 b=0
-xr10 r9 r10 0 rppd w=1e-6 l=120.2e-6 m=1 b=0
-xrh1 r10 r11 0 rhigh w=0.5e-6 l=7.9e-6 m=1 b=0
-xrh2 r11 0 0 rhigh w=0.5e-6 l=7.9e-6 m=1 b=0
+xr1 top r1 0 rppd w=1e-6 l=122.3e-6 m=1 b=0
+xr2 r1 r2 0 rppd w=1e-6 l=122.3e-6 m=1 b=0
+xr3 r2 r3 0 rppd w=1e-6 l=122.3e-6 m=1 b=0
+xr4 r3 r4 0 rppd w=1e-6 l=122.3e-6 m=1 b=0
+xr5 r4 r5 0 rppd w=1e-6 l=122.3e-6 m=1 b=0
+xr6 r5 r6 0 rppd w=1e-6 l=122.3e-6 m=1 b=0
+xr7 r6 r7 0 rppd w=1e-6 l=122.3e-6 m=1 b=0
+xr8 r7 r8 0 rppd w=1e-6 l=122.3e-6 m=1 b=0
+xr9 r8 r9 0 rppd w=1e-6 l=122.3e-6 m=1 b=0
+xr10 r9 r10 0 rppd w=1e-6 l=122.3e-6 m=1 b=0
+xrh1 r10 r11 0 rhigh w=0.5e-6 l=8.0e-6 m=1 b=0
+xrh2 r11 0 0 rhigh w=0.5e-6 l=8.0e-6 m=1 b=0
 
 * RPPD WITH 5% RSIL
 vrsil stop 0 1

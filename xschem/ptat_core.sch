@@ -370,14 +370,14 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -700 -480 0 0 {name=MST2 l=0.13u w=0.5u ng=1 m=1 
 C {sg13g2_pr/sg13_lv_nmos.sym} -780 -380 0 0 {name=MSTE l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {capa.sym} -620 -490 0 0 {name=CW22 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {capa.sym} -720 -410 0 0 {name=CW15 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -800 0 0 {name=MPS l=48u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -800 0 0 {name=MPS l=24u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 -800 0 0 {name=MPU l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -800 0 0 {name=MPB l=48u w=48u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -800 0 0 {name=MPA l=48u w=48u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -800 0 0 {name=MPB l=24u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -800 0 0 {name=MPA l=24u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -800 0 0 {name=MPC l=64u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -800 0 0 {name=MPI l=48u w=48u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -800 0 0 {name=MPR1 l=48u w=48u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -800 0 0 {name=MPR2 l=48u w=48u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -800 0 0 {name=MPI l=24u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -800 0 0 {name=MPR1 l=24u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -800 0 0 {name=MPR2 l=24u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {capa.sym} -1300 -810 0 0 {name=CW10 m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {capa.sym} -100 -690 0 0 {name=CW1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -680 0 0 {name=MCR1 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -418,28 +418,28 @@ C {capa.sym} 260 -410 0 0 {name=CW19 m=1 value=0.5f footprint=1206 device="ceram
 C {capa.sym} 260 -330 0 0 {name=CW21 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 -470 0 0 {name=MAC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {capa.sym} 340 -560 0 0 {name=CW3 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {sg13g2_pr/rppd.sym} 20 -320 0 0 {name=R1 w=1e-6 l=120.2e-6 model=rppd body=vssa spiceprefix=X m=1 b=0}
-C {sg13g2_pr/rppd.sym} 20 -240 0 0 {name=R2 w=1e-6 l=120.2e-6 model=rppd body=vssa spiceprefix=X m=1 b=0}
+C {sg13g2_pr/rppd.sym} 20 -320 0 0 {name=R1 w=1e-6 l=122.3e-6 model=rppd body=vssa spiceprefix=X m=1 b=0}
+C {sg13g2_pr/rppd.sym} 20 -240 0 0 {name=R2 w=1e-6 l=122.3e-6 model=rppd body=vssa spiceprefix=X m=1 b=0}
 C {capa.sym} -40 -250 0 0 {name=CW39 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {sg13g2_pr/rppd.sym} 20 -160 0 0 {name=R3 w=1e-6 l=120.2e-6 model=rppd body=vssa spiceprefix=X m=1 b=0}
+C {sg13g2_pr/rppd.sym} 20 -160 0 0 {name=R3 w=1e-6 l=122.3e-6 model=rppd body=vssa spiceprefix=X m=1 b=0}
 C {capa.sym} -40 -170 0 0 {name=CW40 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {sg13g2_pr/rppd.sym} 20 -80 0 0 {name=R4 w=1e-6 l=120.2e-6 model=rppd body=vssa spiceprefix=X m=1 b=0}
+C {sg13g2_pr/rppd.sym} 20 -80 0 0 {name=R4 w=1e-6 l=122.3e-6 model=rppd body=vssa spiceprefix=X m=1 b=0}
 C {capa.sym} -40 -90 0 0 {name=CW41 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {sg13g2_pr/rppd.sym} 20 0 0 0 {name=R5 w=1e-6 l=120.2e-6 model=rppd body=vssa spiceprefix=X m=1 b=0}
+C {sg13g2_pr/rppd.sym} 20 0 0 0 {name=R5 w=1e-6 l=122.3e-6 model=rppd body=vssa spiceprefix=X m=1 b=0}
 C {capa.sym} -40 -10 0 0 {name=CW42 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {sg13g2_pr/rppd.sym} 20 80 0 0 {name=R6 w=1e-6 l=120.2e-6 model=rppd body=vssa spiceprefix=X m=1 b=0}
+C {sg13g2_pr/rppd.sym} 20 80 0 0 {name=R6 w=1e-6 l=122.3e-6 model=rppd body=vssa spiceprefix=X m=1 b=0}
 C {capa.sym} -40 70 0 0 {name=CW43 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {sg13g2_pr/rppd.sym} 20 160 0 0 {name=R7 w=1e-6 l=120.2e-6 model=rppd body=vssa spiceprefix=X m=1 b=0}
+C {sg13g2_pr/rppd.sym} 20 160 0 0 {name=R7 w=1e-6 l=122.3e-6 model=rppd body=vssa spiceprefix=X m=1 b=0}
 C {capa.sym} -40 150 0 0 {name=CW44 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {sg13g2_pr/rppd.sym} 20 240 0 0 {name=R8 w=1e-6 l=120.2e-6 model=rppd body=vssa spiceprefix=X m=1 b=0}
+C {sg13g2_pr/rppd.sym} 20 240 0 0 {name=R8 w=1e-6 l=122.3e-6 model=rppd body=vssa spiceprefix=X m=1 b=0}
 C {capa.sym} -40 230 0 0 {name=CW45 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {sg13g2_pr/rppd.sym} 20 320 0 0 {name=R9 w=1e-6 l=120.2e-6 model=rppd body=vssa spiceprefix=X m=1 b=0}
+C {sg13g2_pr/rppd.sym} 20 320 0 0 {name=R9 w=1e-6 l=122.3e-6 model=rppd body=vssa spiceprefix=X m=1 b=0}
 C {capa.sym} -40 310 0 0 {name=CW46 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {sg13g2_pr/rppd.sym} 20 400 0 0 {name=R10 w=1e-6 l=120.2e-6 model=rppd body=vssa spiceprefix=X m=1 b=0}
+C {sg13g2_pr/rppd.sym} 20 400 0 0 {name=R10 w=1e-6 l=122.3e-6 model=rppd body=vssa spiceprefix=X m=1 b=0}
 C {capa.sym} -40 390 0 0 {name=CW47 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {sg13g2_pr/rhigh.sym} 20 480 0 0 {name=RH1 w=0.5e-6 l=7.9e-6 model=rhigh body=vssa spiceprefix=X m=1 b=0}
+C {sg13g2_pr/rhigh.sym} 20 480 0 0 {name=RH1 w=0.5e-6 l=8.0e-6 model=rhigh body=vssa spiceprefix=X m=1 b=0}
 C {capa.sym} -40 470 0 0 {name=CW48 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {sg13g2_pr/rhigh.sym} 20 560 0 0 {name=RH2 w=0.5e-6 l=7.9e-6 model=rhigh body=vssa spiceprefix=X m=1 b=0}
+C {sg13g2_pr/rhigh.sym} 20 560 0 0 {name=RH2 w=0.5e-6 l=8.0e-6 model=rhigh body=vssa spiceprefix=X m=1 b=0}
 C {capa.sym} -40 550 0 0 {name=CW49 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 -400 0 0 {name=MSF l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 -200 0 0 {name=MK1 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -650,7 +650,7 @@ T {leg off with en low} -840 -330 0 0 0.2 0.2 {}
 T {wire estimate} -605 -500 0 0 0.15 0.15 {}
 T {wire estimate} -705 -420 0 0 0.15 0.15 {}
 T {1:4 sense copy} -360 -840 0 0 0.2 0.2 {}
-T {unit, 48 um long so that the V_SD of MPA moves its current little} 40 -840 0 0 0.2 0.2 {}
+T {unit, 24 um long: longer units cut the supply sensitivity but slow start-up} 40 -840 0 0 0.2 0.2 {}
 T {unit} 240 -840 0 0 0.2 0.2 {}
 T {ibias, 1 unit} 640 -840 0 0 0.2 0.2 {}
 T {iramp, 2 units} 840 -840 0 0 0.2 0.2 {}
@@ -688,7 +688,7 @@ T {wire estimate} 275 -420 0 0 0.15 0.15 {}
 T {wire estimate} 275 -340 0 0 0.15 0.15 {}
 T {a to vssa} 380 -480 0 0 0.2 0.2 {}
 T {wire estimate} 355 -570 0 0 0.15 0.15 {}
-T {rppd segments, 1 um x 120.2 um} 60 -300 0 0 0.2 0.2 {}
+T {rppd segments, 1 um x 122.3 um} 60 -300 0 0 0.2 0.2 {}
 T {wire estimate} -25 -260 0 0 0.15 0.15 {}
 T {wire estimate} -25 -180 0 0 0.15 0.15 {}
 T {wire estimate} -25 -100 0 0 0.15 0.15 {}
