@@ -494,19 +494,19 @@ C {lab_pin.sym} -800 -380 0 0 {name=l33 sig_type=std_logic lab=en}
 C {lab_pin.sym} -760 -350 0 1 {name=l34 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} -620 -460 0 1 {name=l35 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} -720 -380 0 1 {name=l36 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -380 -800 0 1 {name=l37 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} -180 -800 0 1 {name=l38 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 20 -800 0 1 {name=l39 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 220 -800 0 1 {name=l40 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 420 -800 0 1 {name=l41 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 620 -800 0 1 {name=l42 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 820 -800 0 1 {name=l43 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1020 -800 0 1 {name=l44 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -380 -800 0 1 {name=l37 sig_type=std_logic lab=vsw}
+C {lab_pin.sym} -180 -800 0 1 {name=l38 sig_type=std_logic lab=vsw}
+C {lab_pin.sym} 20 -800 0 1 {name=l39 sig_type=std_logic lab=vsw}
+C {lab_pin.sym} 220 -800 0 1 {name=l40 sig_type=std_logic lab=vsw}
+C {lab_pin.sym} 420 -800 0 1 {name=l41 sig_type=std_logic lab=vsw}
+C {lab_pin.sym} 620 -800 0 1 {name=l42 sig_type=std_logic lab=vsw}
+C {lab_pin.sym} 820 -800 0 1 {name=l43 sig_type=std_logic lab=vsw}
+C {lab_pin.sym} 1020 -800 0 1 {name=l44 sig_type=std_logic lab=vsw}
 C {lab_pin.sym} -220 -800 0 0 {name=l45 sig_type=std_logic lab=en}
 C {lab_pin.sym} -1300 -780 0 1 {name=l46 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} -100 -660 0 1 {name=l47 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 820 -680 0 1 {name=l48 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1020 -680 0 1 {name=l49 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 820 -680 0 1 {name=l48 sig_type=std_logic lab=vsw}
+C {lab_pin.sym} 1020 -680 0 1 {name=l49 sig_type=std_logic lab=vsw}
 C {lab_pin.sym} 540 -570 0 1 {name=l50 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 920 -650 0 1 {name=l51 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1140 -550 0 1 {name=l52 sig_type=std_logic lab=vssa}
@@ -655,6 +655,7 @@ T {unit} 240 -840 0 0 0.2 0.2 {}
 T {ibias, 1 unit} 640 -840 0 0 0.2 0.2 {}
 T {iramp, 2 units} 840 -840 0 0 0.2 0.2 {}
 T {holds the mirror off, L 2u: at 0.13u it leaked 1 nA into pb at ff 85 C} -240 -890 0 0 0.2 0.2 {}
+T {The mirror's well is on vsw, so that MPEN cuts its leakage in power-down.} -240 -920 0 0 0.2 0.2 {}
 T {sets MPR1 and MPR2 at 0.17 V of V_SD at ss -40 C} 440 -890 0 0 0.2 0.2 {}
 T {wire estimate} -1285 -820 0 0 0.15 0.15 {}
 T {wire estimate} -85 -700 0 0 0.15 0.15 {}
