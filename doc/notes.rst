@@ -9,17 +9,22 @@ PTAT core
 Core
 ~~~~
 
-The core forces the PTAT voltage of a weak-inversion composite pair across R. M1 (one unit, 8 um / 2 um) sits under M2 (20 units as ng=20), both on the common gate g, so the pair's middle node x settles at U_T ln(1 + S) with S = 20. M3 is a copy of M2 with its source on R (node vr). A PMOS mirror at L = 8 um forces equal currents in the two branches, so V_R follows V_X.
+The core forces the PTAT voltage of a weak-inversion composite pair across R. M1 (one unit, 8 um / 2 um) sits under M2 (20 units as ng=20), both on the common gate g, so the pair's middle node x settles at U_T ln(1 + S) with S = 20. M3 is a copy of M2 with its source on R (node vr). A simple PMOS mirror of 24 um / 24 um units forces equal currents in the two branches, so V_R follows V_X.
 
 The kit's long-channel threshold is too low to bias M2 from a diode-connected pair (R1), so the common gate is driven through a level shift:
 
 - MSF, a narrow 40 um long NMOS follower, takes the mirror node a down to g. Its sink is four unit devices in series on g (about I_0/4).
 - MC2 and MC3 are equal NMOS cascodes with their gates on a. MC2 is diode-connected, so d2 and d3 sit at one level (a less one V_GS) and M2 gets a V_DS of 8 U_T or more.
 - MC2 and MC3 are 8 um / 8 um so that the diode MC2 has a V_GS above 4 U_T. A wider MC2 dropped its V_DS into the weak-inversion triode region and left d2 14 mV below d3 at the fast corner.
+- Each of MC2 and MC3 has a self-cascode top device on the same gate (MC2T, MC3T, 64 um / 2 um, 32 times the W/L). MC3's drain is pb, which follows the supply, and a plain MC3 let d3 follow it far enough to move V_R by about 0.45 %/V at tt.
 
-iramp is two mirror units (2 I_0) and ibias one unit. The sense copy MPS is a quarter unit (I_0/4) against a pull-down of eight unit devices in series on g (about I_0/8), so the sense node goes high whenever the core carries current, whatever its level. Two inverters give startb and ready. While startb is high and en is asserted, MST pulls pb low, which turns the whole mirror on. The leg carries no current once the sense node is high.
+The mirror units are 24 um long because the V_SD of MPA follows the supply while MPB sits at its own V_SG, and the channel-length modulation of MPA is most of what is left of V_R's supply sensitivity. Longer units cut it further but slow the loop (see the failures below). The iramp leg alone has PMOS cascodes (MCR1, MCR2, 8 um / 8 um) on pc, so iramp follows neither its own output voltage nor the supply. pc comes from MPC, a 1 um / 64 um diode on vsw fed by four unit NMOS in series on g (MB1 to MB4, about I_0/4), which puts MPR1 and MPR2 at 0.17 V of V_SD at ss and -40 C and 0.26 V at ff and 85 C. The wells of the mirror devices, MPC, the iramp cascodes and MPU are on vsw, so that MPEN also cuts their leakage in power-down.
 
-Power-down cuts the mirror supply (vsw) with MPEN, a 0.5 um PMOS chosen for its lower leakage when hot. Short NMOS switches pull g, a and the sense node to vssa, and MPU ties pb to vsw so the mirror stays off.
+iramp is two mirror units (2 I_0) and ibias one unit. The sense copy MPS is a quarter unit (I_0/4). Its pull-down is eight unit devices in series (MS1 to MS8) on sbias, a unit diode (MLD) fed from vdda by four 0.15 um / 40 um PMOS in series (MLK1 to MLK4, gates on en_b). The pull-down does not depend on the core and sinks 3 to 13 nA over corners and temperature, against an I_0/4 copy of 43 nA or more, so the sense node is high whenever the core runs and low whenever it does not. Two inverters give startb and ready. While startb is high and en is asserted, MST and MST2 pull pb low, which turns the whole mirror on. The leg carries no current once the sense node is high.
+
+Power-down cuts the mirror supply (vsw) with MPEN, a 0.5 um PMOS chosen for its lower leakage when hot. Short NMOS switches pull g, a and the sense node to vssa, MPU (0.5 um / 2 um) ties pb to vsw so the mirror stays off, and the leaker is off with en_b high.
+
+The schematic is drawn with wires. Every internal net carries one net-name tag so that the names below stay fixed, and bulk pins, capacitor returns and the enables use labels. Every net except the supplies has an estimated wire load marked "wire estimate": 0.5 fF on a node between two series devices, 2 fF on a net local to a small group, 5 fF on a net joining groups, 10 fF on a port or a net that runs the length of the cell, and the earlier 20 fF on pb, g and vr.
 
 Nodes that a parent bench may probe:
 
@@ -31,6 +36,7 @@ Node              Meaning
 ``xdut.d2``       drain of M2 (d3 is the drain of M3)
 ``xdut.g``        common gate
 ``xdut.pb``       PMOS mirror gate
+``xdut.pc``       gate of the iramp cascodes
 ``xdut.sense``    start-up sense node, high when the core runs
 ================= ==========================================================
 
@@ -55,7 +61,7 @@ A threshold of 0.32 V at the fast corner would need L at 0.13 um, where DIBL mov
 Resistor
 ~~~~~~~~
 
-R is ten rppd segments (1 um x 125.3 um) and two rhigh segments (0.5 um x 8.2 um), about 376 kOhm at tt. The rhigh share is 12% of R. In the kit models this share does not null TC1 (that happens near 5.5%), but it gives the smallest worst-corner bow of U_T ln 21 / R over -40 to 85 C, which is what the reading sees. We swept the share from 3% to 18% at the three resistor corners in a scratch deck with one segment of each kind (the resistor bench, with the drawn segments, gives 0.087, 0.177 and 0.143 C at 12%):
+R is ten rppd segments (1 um x 122.3 um) and two rhigh segments (0.5 um x 8.0 um), about 367 kOhm at tt. The rhigh share is 12% of R. In the kit models this share does not null TC1 (that happens near 5.5%), but it gives the smallest worst-corner bow of U_T ln 21 / R over -40 to 85 C, which is what the reading sees. We swept the share from 3% to 18% at the three resistor corners in a scratch deck with one segment of each kind (the resistor bench, with the drawn segments, gives 0.087, 0.177 and 0.143 C at 12%):
 
 ====== ============== ============== ==============
 Share  bow tt (C)     bow wcs (C)    bow bcs (C)
@@ -67,45 +73,94 @@ Share  bow tt (C)     bow wcs (C)    bow bcs (C)
 13%    0.15           0.24           0.10
 ====== ============== ============== ==============
 
-R is 1.17 times larger than U_T ln 21 / 250 nA because the pair's V_X is 1.13 to 1.21 times U_T ln 21 in these models. R was scaled so that I_0 is about 250 nA at tt.
+R is 1.17 times larger than U_T ln 21 / 250 nA because the pair's V_X is 1.13 to 1.21 times U_T ln 21 in these models. R was scaled so that I_0 is about 250 nA at tt. With the cascode on the iramp leg the iramp units sit at a smaller V_SD than the MPB diode, which took iramp about 2.4% lower at tt, so R was made 2.4% shorter to keep iramp at 496 nA there.
 
 Results
 ~~~~~~~
 
-Schematic netlist. The startup and loop figures come from the sign-off run
-of 25 December 2026 (startup with backward Euler); the resistor figures come
-from ``signoff sim`` of the resistor bench at each corner, which the sign-off
-run does not hold.
+Schematic netlist of the drawn sheet, ``signoff sim`` of each bench at each corner (runs under build/signoff/core.BENCH.CORNER). The supply bench holds the whole analog part.
 
 =========================== ========= ========= ========= =============
 Figure                      tt        slow      fast      Limit
 =========================== ========= ========= ========= =============
-startup.settle_us           2.78      3.51      2.68      40 us
-startup.case2_us (1 us)     2.08      3.11      2.03
-startup.vds2_ut             12.9      20.1      8.14      5 or more
-startup.vr_ratio            1.168     1.208     1.133
-loop.gain_db                -11.05    -11.55    -10.44    -3 dB
-loop.vds2_ut_m40            17.1      20.1      14.2      5 or more
-loop.vds2_ut_85             10.4      12.4      8.14      5 or more
+startup.settle_us           25.29     26.81     25.05     40 us
+startup.case2_us (1 us)     25.00     26.68     24.28
+startup.vds2_ut             12.9      20.1      8.18      5 or more
+startup.vr_ratio            1.166     1.209     1.128
+loop.gain_db                -10.95    -11.46    -10.35    -3 dB
+loop.vds2_ut_m40            17.1      20.1      14.1      5 or more
+loop.vds2_ut_85             10.5      12.5      8.18      5 or more
+loop.vr_supply_pct_v        0.34      0.56      0.30
+brownout.recover_us         1.77      1.80      1.96      40 us
+brownout.vr_dip_mv          57.4      30.0      82.4
+resistor.r27_kohm           367.4     411.7     323.0
 resistor.tc1_ppm            -184.8    -224.3    -134.5
 resistor.bow_c              0.087     0.177     0.143
-resistor.tc1_rsil_ppm       323.2     328.4     316.7
-resistor.bow_rsil_c         1.18      1.20      1.17
+supply.active_ua            2.48                3.52      4 uA at tt
+supply.powerdown_na         0.63                24.35     50 nA at fast
 =========================== ========= ========= ========= =============
 
-At tt the cell draws 585 nA of its own (2 I_0, the sense copy and the follower sink) besides the 494 nA of iramp and 247 nA of ibias (operating point with the diode loads at 0.25 V and 0.23 V). With en low it draws 8.0 nA at fast, 85 C and 1.32 V.
+At tt the core settles at I_0 = 248 nA and iramp is 496 nA into 0.35 V. The bias leg of the iramp cascodes (MB1 to MB4) adds about I_0/4 and the leaker 19 to 67 nA. With en low the cell alone draws 7.5 nA at ff, 85 C and 1.32 V, read 80 to 100 us after en falls in a scratch transient (8.0 nA before).
 
-In the 1 ms supply ramp the core current reaches its 1% band before the supply passes 1.08 V, at every corner, so that case counts as zero. The worst case is enable on a settled supply.
+Start-up now takes about 25 us instead of 3 us, because the 24 um units put nine times the gate area of the first mirror on pb and the loop settles to 1% more slowly. In the 1 ms supply ramp the core current reaches its 1% band before the supply passes 1.08 V, at every corner, so that case counts as zero.
 
-The loop bench cannot cut a net inside the cell. It takes the loop gain from Blackman's relation at pb: Z_pb = Z_pb0 / (1 - T), where Z_pb0 is measured with node a held at AC ground by a 1 F capacitor. On a scratch copy of the netlist with M3's gate cut (1 GH inductor closing DC, 1 F capacitor injecting AC) at tt, we got a DC loop gain of +0.249 and a peak of -12.1 dB, against +0.280 and -11.05 dB from the bench. The bench reads about 1 dB high, and a factor of 2 in the loop gain (6 dB) shows clearly.
+The loop bench cannot cut a net inside the cell. It takes the loop gain from Blackman's relation at pb: Z_pb = Z_pb0 / (1 - T), where Z_pb0 is measured with node a held at AC ground by a 1 F capacitor. On a scratch copy of the first netlist with M3's gate cut (1 GH inductor closing DC, 1 F capacitor injecting AC) at tt, we got a DC loop gain of +0.249 and a peak of -12.1 dB, against +0.280 and -11.05 dB from the bench. The bench reads about 1 dB high, and a factor of 2 in the loop gain (6 dB) shows clearly. The cross-check was not repeated on the present mirror.
+
+Supply sensitivity
+~~~~~~~~~~~~~~~~~~
+
+iramp into 0.35 V and into 0.66 V (the peak during the oscillator's reset), and V_R, each from operating points at 1.08 and 1.32 V, in %/V. Scratch decks with the corner's process at three temperatures, res and cap at the corner of that process, cell netlist of the drawn sheet (run folder /work/runs/core/final, sens_final4.txt). The first circuit gave 2.6 %/V for iramp and 1.25 %/V for V_R at tt and 27 C in the same deck.
+
+======= ======= ================== ================== ===========
+Process Temp    iramp at 0.35 V    iramp at 0.66 V    V_R
+======= ======= ================== ================== ===========
+tt      -40 C   0.539              0.544              0.440
+tt      27 C    0.431              0.437              0.343
+tt      85 C    0.414              0.425              0.312
+ss      -40 C   0.664              0.669              0.565
+ss      27 C    0.543              0.548              0.458
+ss      85 C    0.528              0.538              0.436
+ff      -40 C   0.493              0.499              0.375
+ff      27 C    0.426              0.432              0.304
+ff      85 C    0.459              0.474              0.296
+======= ======= ================== ================== ===========
+
+iramp misses the aim of 0.5 %/V at tt and -40 C and at ss (0.54 to 0.67 %/V). What is left is the channel-length modulation of MPA, whose V_SD follows the supply while MPB sits at its own V_SG. At ss, 1.08 V and -40 C the iramp leg keeps its headroom with iramp at 0.66 V: V_SD is 0.166 V on MPR1 and MPR2 and 0.251 V on MCR1 and MCR2. MPA has 0.306 V and MC3 with its top device 0.139 V. The frequency's own sensitivity was not run, since that needs the oscillator.
+
+Leakage at the fast corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The oscillator's residual at fast came with a frequency 0.23% low at 85 C only. We took iramp into 0.35 V from operating points at ff, 1.32 V (res and cap bcs) with each switch on pb, a and g removed in turn, and measured the drain current of each by a 0 V source. Change of iramp when the device is removed:
+
+=========== ========================= ========================= ==============
+Device      First circuit, 85 C       First circuit, 27 C       Final, 85 C
+=========== ========================= ========================= ==============
+MPU (pb)    +0.454% (1.04 nA into pb) +0.062%                   +0.022%
+MST (pb)    -0.313% (0.71 nA from pb) -0.034%                   0.19 nA [1]_
+MAC (a)     +0.061% (0.47 nA)         +0.007%                   +0.062%
+MGC (g)     -0.013%                   -0.001%                   -0.014%
+MSC         0.000%                    0.000%                    0.000%
+all five    +0.189%                   +0.033%
+=========== ========================= ========================= ==============
+
+.. [1] Without the start-up leg the operating point settles in a low state, so only the stack's current is given. It is a quarter of the single device's.
+
+MPU is the leak that pulls the frequency down at 85 C and not at 27 C. At 0.13 um it fed 1.04 nA into pb, which the mirror takes from every leg. At 2 um it feeds 0.05 nA. MST pulled the other way with 0.71 nA from pb, so it was stacked (MST, MST2) at the same time; fixing MPU alone would have left iramp 0.25% high at 85 C. A longer MST leaked more, not less (0.5 um gave +2.5% on iramp), as the kit's longer short-channel devices do. The rest on a and g (MAC, MGC) moves iramp by less than 0.07%. The junction leakage of the other devices on pb, a and g was not separated from their channels.
+
+Brown-out
+~~~~~~~~~
+
+``benches/brownout.spice`` settles the cell with the supply up in 1 us and en from its own source through 10 kOhm, then takes the supply to 0.5 V for 2 us with 1 us edges. recover_us runs from the supply back at 1.08 V until V_R last leaves the 1% band around its final value. The run fails if the core was not running before the dip, if the supply never comes back, if V_R ends more than 1% from its value before the dip, or if no band exit is found.
+
+At 0.5 V the core does not reach zero current at any corner (V_R falls to 30 to 82 mV). Scratch runs of the first circuit with en held high recovered in 1.6 to 2.5 us from dips to 0.5 V and to 0 V at tt, slow and fast, in 3.9 us from 0.3 V held for 20 us, and at once from 0 V with a 100 us return. The returning supply probably pulls the mirror on through the capacitance of pb. The failure of the design review was shown only by forcing it: with the core's nodes held at zero current and the sense node charged (initial conditions, en high, settled supply), the first circuit stayed at V_R = 7.6 uV with ready high for 100 us at ss, 1.08 V and -40 C. At tt and ff it restarted on leakage. The present circuit came back to 74.0 mV in the same case.
 
 Known weak points
 ~~~~~~~~~~~~~~~~~
 
-- V_R moves 1.1 to 1.7 %/V with the supply, mostly from the mirror ratio (MPA and MPB at different V_SD) and the DIBL of MC3, whose drain follows pb. The oscillator's supply budget is 1.0 %/V for the frequency, and iramp adds the channel-length modulation of its own output. A cascoded mirror would fix both and has not been tried. In a scratch deck, PMOS units of 16 um / 16 um brought V_R to 1.0 %/V and iramp from 2.4 to 1.8 %/V at tt, which we did not judge worth four times the mirror area.
-- V_R / (U_T ln 21) falls from about 1.20 at -40 C to 1.15 at 85 C. Most of this is linear and trims out, but it adds to the curvature that the rhigh share was chosen against. The share should be checked again on the whole oscillator.
-- The sense pull-down runs on g, so it stops with the core. If the core fell to zero current while en stays high, the sense node would keep its charge and the leg would not restart the core. Every enable and every power-up starts with the sense node at vssa.
-- D2 and D3 differ by up to 12 mV at fast and 1.32 V because MC2 and MC3 sit at different V_DS.
+- iramp moves 0.43 to 0.67 %/V with the supply, above the aim of 0.5 %/V at ss and at tt and -40 C. Longer units would lower it but slow start-up (32 um units settled in 46 us in a scratch run), and cascodes on the core's own legs are outside the simple mirror that the specification keeps.
+- V_R / (U_T ln 21) falls from about 1.20 at -40 C to 1.15 at 85 C (tt). Most of this is linear and trims out, but it adds to the curvature that the rhigh share was chosen against. The share should be checked again on the whole oscillator.
+- The supply bench counts 20 oscillator periods between 65 us and 105 us. At tt the last edge came at 103.4 us, so a frequency about 4% lower would leave the active current unmeasured.
+- The design review's brown-out case could not be made to fail with a supply dip, so the bench shows only that the present circuit recovers.
 
 Design failures met
 ~~~~~~~~~~~~~~~~~~~
@@ -113,14 +168,22 @@ Design failures met
 - Short-channel level shift. The first follower was 0.5 um / 0.13 um. At fast and 85 C its DIBL took its V_GS to about zero, M2 fell into triode with 45 mV across it, and the core went into a relaxation oscillation through the start-up leg. The follower became 0.15 um / 40 um, which keeps its V_GS in moderate inversion at every corner.
 - Pair in moderate inversion. With 4 um units the pair's V_X was 1.16 times U_T ln 21. Wider units helped only a little, because most of the excess comes from the model and not from the inversion level. We kept 8 um / 2 um units.
 - Power-down leakage. MPU first pulled pb to vdda directly, which fed MC3 and M3 (long, gate at 0 V) around the supply switch. The ptat_core supply current with en low was 38 nA at fast, 85 C and 1.32 V. With MPU fed from vsw and an extra switch pulling a to vssa it fell to 8.0 nA (operating point, cell alone, one diode load on each output).
+- Supply sensitivity of V_R from MC3. MC3's drain follows the supply through pb. Longer MC2 and MC3 helped little, since the kit's long devices keep a large output conductance, and 32 um / 96 um put 6100 um2 of gate on a, which made start-up take 35 to 48 us at tt. The self-cascode top devices fixed it at 8 um / 8 um.
+- Start-up latch with cascoded core legs. With a cascode on the a leg, the 1 ms ramp at tt left the core at V_R = 9 mV with ready high: the cascode gate sat near vsw with its sink off and blocked the core while pb was low, and the sense copy read that as running. A cascoded sense copy cured it. Both cascodes were later removed, since the specification keeps a simple mirror for the core. With them iramp moved 0.12 to 0.23 %/V and start-up took 5 to 8 us.
+- Cascode on MPB. A wide-swing cascode on MPB sat in triode at ff and 85 C, where V_SG of MPB is only 0.33 V, and made leaks on pb count three times over. It was dropped.
+- Long mirror units. 48 um / 48 um units brought iramp to 0.50 %/V but took start-up to 101 us at every corner and the brown-out recovery past the end of its run. We settled on 24 um.
+- Well leakage in power-down. With 24 um units in wells on vdda the fast supply bench read 49.7 nA (limit 50 nA): the well junctions held vsw at 0.42 V for more than 100 us after en fell. The mirror's wells are now on vsw, and the bench reads 24.4 nA.
+- Lower iramp at tt. iramp at tt fell 2.4% with the iramp cascode, and the supply bench then found no 21st oscillator edge before en fell. R was made 2.4% shorter.
+- Overlapping pins in the typed-out sheet. A cascode placed on the follower's coordinates merged iramp with vsw, and xschem returned 10 with no message. The placement was moved.
+- Net names on the drawn sheet. xschem ignores a name on a wire and joins crossing wires only at a junction, so the first drawing came out with numbered nets and startb in two pieces. Each net now carries one net-name tag and every tee has a wire end on it.
+- Brown-out bench. With en fed through 10 kOhm from the dipping supply, the dip acts as a power-down and the core restarts from scratch. en now has its own source.
 
 What was run
 ~~~~~~~~~~~~
 
-- vt_length, loop and resistor at tt, slow and fast through ``signoff sim``.
-- startup at tt, slow and fast through ``signoff sim``.
-- The scratch loop cross-check at tt only, and the power-down current at fast only (operating point, not a transient).
-- Not run: mismatch samples, the supply-ramp cases at other temperatures than the corner's, and any bench with the oscillator as the load. The iramp and ibias loads in these benches are NMOS diodes, not the ramp capacitor and its switch.
+- loop, startup, brownout and resistor at tt, slow and fast, and supply at tt and fast, through ``signoff sim`` on the netlist of the drawn sheet.
+- The supply sensitivity table, the leakage table, the power-down transient of the cell alone and the forced zero-current case as scratch decks (corner libraries and options copied from the sign-off decks).
+- Not run: vt_length again (the cell is not in it), mismatch samples, the supply-ramp cases at other temperatures than the corner's, and any bench with the oscillator as the load apart from supply. The frequency's supply sensitivity and the residual at fast were not rerun here. The iramp and ibias loads in the core benches are NMOS diodes, not the ramp capacitor and its switch.
 
 Relaxation oscillator
 ---------------------
