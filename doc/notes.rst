@@ -182,8 +182,9 @@ What was run
 ~~~~~~~~~~~~
 
 - loop, startup, brownout and resistor at tt, slow and fast, and supply at tt and fast, through ``signoff sim`` on the netlist of the drawn sheet.
+- osc at tt, as a check that the oscillator still reads with the slower start-up: 414.7, 528.1 and 630.3 kHz at -40, 27 and 85 C (524.6 kHz at 27 C before), with its rows met.
 - The supply sensitivity table, the leakage table, the power-down transient of the cell alone and the forced zero-current case as scratch decks (corner libraries and options copied from the sign-off decks).
-- Not run: vt_length again (the cell is not in it), mismatch samples, the supply-ramp cases at other temperatures than the corner's, and any bench with the oscillator as the load apart from supply. The frequency's supply sensitivity and the residual at fast were not rerun here. The iramp and ibias loads in the core benches are NMOS diodes, not the ramp capacitor and its switch.
+- Not run: vt_length again (the cell is not in it), mismatch samples, the supply-ramp cases at other temperatures than the corner's, and any bench with the oscillator as the load apart from supply and osc at tt. The frequency's supply sensitivity and the residual at fast were not rerun here. The iramp and ibias loads in the core benches are NMOS diodes, not the ramp capacitor and its switch.
 
 Relaxation oscillator
 ---------------------
