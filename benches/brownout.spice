@@ -1,4 +1,4 @@
-ptat_core brown-out: a 2 us supply dip to 0.5 V with en held high
+ptat_core brown-out: a 2 us supply dip to 0.5 V with en held high, and a core left at zero current
 
 .include $ROOT/build/netlist/ptat_core.spice
 
@@ -11,8 +11,17 @@ xdut vdd 0 en ramp bias ready ptat_core
 xml ramp ramp 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
 xmb bias bias 0 0 sg13_lv_nmos w=2u l=4u ng=1 m=1
 
+* A second core starts in the state that a dip can leave behind: en high, the mirror off and the
+* sense node still charged. The start-up leg must see that the core draws nothing and restart it.
+vsup2 vdd2 0 {vdd}
+ren2 vdd2 en2 10k
+xdead vdd2 0 en2 ramp2 bias2 ready2 ptat_core
+xml2 ramp2 ramp2 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
+xmb2 bias2 bias2 0 0 sg13_lv_nmos w=2u l=4u ng=1 m=1
+.ic v(xdead.pb)={vdd} v(xdead.g)=0 v(xdead.a)=0 v(xdead.vr)=0 v(xdead.sense)={vdd}
+
 .control
-save v(vdd) v(xdut.vr) v(ready)
+save v(vdd) v(xdut.vr) v(ready) v(xdead.vr)
 tran 20n 164u 0 200n
 
 * SETTLED BEFORE AND AFTER
@@ -52,9 +61,23 @@ let recover_us = (t_settle - t_back)*1e6
 if recover_us < 0
   let recover_us = 0
 end
+* CORE LEFT AT ZERO CURRENT
+* Timed against the first core's settled V_R. A core that has not started by the end of the run
+* reads the whole run, which fails the row as it should.
+meas tran vr_dead_end find v(xdead.vr) at=163u
+let err_dead = abs(v(xdead.vr)/vr_end - 1)
+let dead_us = 163
+if abs(vr_dead_end/vr_end - 1) < 0.01
+  meas tran t_dead when err_dead=0.01 cross=last
+  let dead_us = t_dead*1e6
+else
+  echo "core left at zero current is not within 1% by the end of the run: vr_dead_end = $&vr_dead_end"
+end
+
 let vr_dip_mv = vr_dip*1e3
 let vr_end_mv = vr_end*1e3
 echo "recover_us = $&recover_us"
+echo "dead_us = $&dead_us"
 echo "vr_dip_mv = $&vr_dip_mv"
 echo "vr_end_mv = $&vr_end_mv"
 .endc
