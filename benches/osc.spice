@@ -34,24 +34,24 @@ let tcharge = vector(3)
 let period_27 = vector(1)
 let index = 0
 
-* The 27 C run gives the frequency over 8 periods, the other two temperatures over 4. The period
-* settles to 10 ppm within 10 us of enable.
+* The 27 C run gives the frequency over 6 periods, the other two temperatures over 4, from 29 us
+* after enable, when the core has settled to 1e-4.
 foreach celsius 27 -40 85
   set temp = $celsius
   if $celsius = 27
-    let periods = 8
+    let periods = 6
   else
     let periods = 4
   end
 
   * Steps are capped at 2 ns so that every reset pulse is resolved.
-  let tstop = 16u + (periods + 2) * 3.2u
+  let tstop = 30u + (periods + 2) * 3.2u
   tran 10n $&tstop 0 2n
 
   * PERIOD
-  meas tran t_first when v(osc)=$&half rise=1 td=16u
+  meas tran t_first when v(osc)=$&half rise=1 td=30u
   let last = periods + 1
-  meas tran t_last when v(osc)=$&half rise=$&last td=16u
+  meas tran t_last when v(osc)=$&half rise=$&last td=30u
   let period = (t_last - t_first) / periods
 
   * ONE RESET

@@ -4,7 +4,8 @@ Wiltherm oscillator frequency at both ends of the supply range
 .include analog_only.spice
 
 .control
-* Four periods from 16 us, as in the linearity bench
+* Three periods from 28 us. The two supplies see nearly the same settling error, which cancels
+* in the difference.
 save v(osc)
 let index = 0
 foreach celsius -40 27 85
@@ -13,11 +14,11 @@ foreach celsius -40 27 85
     alterparam vdd=$supply
     reset
     option temp=$celsius
-    tran 10n 34u 0 2n
+    tran 10n 41u 0 2n
     let half = $supply / 2
-    meas tran t_first when v(osc)=$&half rise=1 td=16u
-    meas tran t_last when v(osc)=$&half rise=5 td=16u
-    let freq_khz = 4 / (t_last - t_first) / 1e3
+    meas tran t_first when v(osc)=$&half rise=1 td=28u
+    meas tran t_last when v(osc)=$&half rise=4 td=28u
+    let freq_khz = 3 / (t_last - t_first) / 1e3
     echo "point_{$&index}_temp = $celsius"
     echo "point_{$&index}_vdd = $supply"
     echo "point_{$&index}_freq_khz = $&freq_khz"

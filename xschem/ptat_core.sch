@@ -370,14 +370,14 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -700 -480 0 0 {name=MST2 l=0.13u w=0.5u ng=1 m=1 
 C {sg13g2_pr/sg13_lv_nmos.sym} -780 -380 0 0 {name=MSTE l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {capa.sym} -620 -490 0 0 {name=CW22 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {capa.sym} -720 -410 0 0 {name=CW15 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -800 0 0 {name=MPS l=24u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -800 0 0 {name=MPS l=16u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 -800 0 0 {name=MPU l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -800 0 0 {name=MPB l=24u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -800 0 0 {name=MPA l=24u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -800 0 0 {name=MPB l=16u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -800 0 0 {name=MPA l=16u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -800 0 0 {name=MPC l=64u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -800 0 0 {name=MPI l=24u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -800 0 0 {name=MPR1 l=24u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -800 0 0 {name=MPR2 l=24u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -800 0 0 {name=MPI l=16u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -800 0 0 {name=MPR1 l=16u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -800 0 0 {name=MPR2 l=16u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {capa.sym} -1300 -810 0 0 {name=CW10 m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {capa.sym} -100 -690 0 0 {name=CW1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -680 0 0 {name=MCR1 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -650,7 +650,7 @@ T {leg off with en low} -840 -330 0 0 0.2 0.2 {}
 T {wire estimate} -605 -500 0 0 0.15 0.15 {}
 T {wire estimate} -705 -420 0 0 0.15 0.15 {}
 T {1:4 sense copy} -360 -840 0 0 0.2 0.2 {}
-T {unit, 24 um long: longer units cut the supply sensitivity but slow start-up} 40 -840 0 0 0.2 0.2 {}
+T {unit, 16 um long: longer units cut the supply sensitivity but slow the loop} 40 -840 0 0 0.2 0.2 {}
 T {unit} 240 -840 0 0 0.2 0.2 {}
 T {ibias, 1 unit} 640 -840 0 0 0.2 0.2 {}
 T {iramp, 2 units} 840 -840 0 0 0.2 0.2 {}
