@@ -245,7 +245,7 @@ C {lab_pin.sym} 3720 1570 0 1 {name=l147 sig_type=std_logic lab=dm}
 C {lab_pin.sym} 3680 1600 0 0 {name=l148 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 3720 1630 0 1 {name=l149 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 3720 1600 0 1 {name=l150 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cmim.sym} 4000 1500 0 0 {name=C8 model=cap_cmim w=5.5e-6 l=5.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4000 1500 0 0 {name=C28 model=cap_cmim w=5.5e-6 l=5.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4000 1470 0 1 {name=l151 sig_type=std_logic lab=dly}
 C {lab_pin.sym} 4000 1530 0 1 {name=l152 sig_type=std_logic lab=vssa}
 T {45 fF delay capacitor} 4060 1510 0 0 0.2 0.2 {}

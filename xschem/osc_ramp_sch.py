@@ -65,7 +65,7 @@ s.text('cp is cleared some 30 ns after qb rises, so done falls long after the la
 s.mos('p', 'M37', 3700, 1200, 'dly', 'qb', 'vdda', '0.3u', '0.13u', 'fast rise, clr falls before the next pulse starts')
 s.mos('n', 'M38', 3700, 1400, 'dly', 'qb', 'dm', '0.15u', '8u', 'two long devices in series set the delay')
 s.mos('n', 'M39', 3700, 1600, 'dm', 'qb', 'vssa', '0.15u', '8u', None)
-s.cmim('C8', 4000, 1500, 'dly', 'vssa', '5.5e-6', '45 fF delay capacitor')
+s.cmim('C28', 4000, 1500, 'dly', 'vssa', '5.5e-6', '45 fF delay capacitor')
 s.wire('C25', 4000, 1800, 'dm', '0.5f')
 s.wire('C26', 4000, 2000, 'dly', '2f')
 s.mos('p', 'M40', 4400, 1200, 'clr', 'dly', 'vdda', '0.15u', '0.5u', 'L of 0.5u limits crowbar on the slow dly edge')
