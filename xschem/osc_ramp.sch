@@ -227,22 +227,22 @@ C {lab_pin.sym} 4080 250 0 0 {name=l136 sig_type=std_logic lab=clr}
 C {lab_pin.sym} 4120 280 0 1 {name=l137 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 4120 250 0 1 {name=l138 sig_type=std_logic lab=vssa}
 T {CLEAR DELAY} 3700 900 0 0 0.3 0.3 {}
-T {cp is cleared some 30 ns after qb rises, so done falls long after the latch has settled} 3700 940 0 0 0.2 0.2 {}
+T {cp is cleared some 30 ns after q falls, whatever cmp does, so done falls long after the latch has settled and a stuck cmp restarts the pulse} 3700 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3700 1200 0 0 {name=M37 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3720 1170 0 1 {name=l139 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 3680 1200 0 0 {name=l140 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 3680 1200 0 0 {name=l140 sig_type=std_logic lab=rstb}
 C {lab_pin.sym} 3720 1230 0 1 {name=l141 sig_type=std_logic lab=dly}
 C {lab_pin.sym} 3720 1200 0 1 {name=l142 sig_type=std_logic lab=vdda}
-T {fast rise, clr falls before the next pulse starts} 3780 1180 0 0 0.2 0.2 {}
+T {fast rise, so clr falls as the pulse starts} 3780 1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3700 1400 0 0 {name=M38 l=8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3720 1370 0 1 {name=l143 sig_type=std_logic lab=dly}
-C {lab_pin.sym} 3680 1400 0 0 {name=l144 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 3680 1400 0 0 {name=l144 sig_type=std_logic lab=rstb}
 C {lab_pin.sym} 3720 1430 0 1 {name=l145 sig_type=std_logic lab=dm}
 C {lab_pin.sym} 3720 1400 0 1 {name=l146 sig_type=std_logic lab=vssa}
 T {two long devices in series set the delay} 3780 1380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3700 1600 0 0 {name=M39 l=8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3720 1570 0 1 {name=l147 sig_type=std_logic lab=dm}
-C {lab_pin.sym} 3680 1600 0 0 {name=l148 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 3680 1600 0 0 {name=l148 sig_type=std_logic lab=rstb}
 C {lab_pin.sym} 3720 1630 0 1 {name=l149 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 3720 1600 0 1 {name=l150 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/cap_cmim.sym} 4000 1500 0 0 {name=C28 model=cap_cmim w=5.5e-6 l=5.5e-6 m=1 spiceprefix=X}
