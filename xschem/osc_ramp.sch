@@ -223,125 +223,102 @@ C {lab_pin.sym} 3700 580 0 1 {name=l134 sig_type=std_logic lab=vssa}
 T {wire estimate} 3760 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4100 250 0 0 {name=M25 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4120 220 0 1 {name=l135 sig_type=std_logic lab=cp}
-C {lab_pin.sym} 4080 250 0 0 {name=l136 sig_type=std_logic lab=clr}
+C {lab_pin.sym} 4080 250 0 0 {name=l136 sig_type=std_logic lab=dly}
 C {lab_pin.sym} 4120 280 0 1 {name=l137 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 4120 250 0 1 {name=l138 sig_type=std_logic lab=vssa}
+T {slow gate on purpose} 4180 230 0 0 0.2 0.2 {}
 T {CLEAR DELAY} 3700 900 0 0 0.3 0.3 {}
-T {cp is cleared some 30 ns after q falls, whatever cmp does, so done falls long after the latch has settled and a stuck cmp restarts the pulse} 3700 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3700 1200 0 0 {name=M37 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cp is cleared once dly has risen through M25, some tens of ns after q falls, whatever cmp does} 3700 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3700 1200 0 0 {name=M37 l=8u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3720 1170 0 1 {name=l139 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 3680 1200 0 0 {name=l140 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 3680 1200 0 0 {name=l140 sig_type=std_logic lab=q}
 C {lab_pin.sym} 3720 1230 0 1 {name=l141 sig_type=std_logic lab=dly}
 C {lab_pin.sym} 3720 1200 0 1 {name=l142 sig_type=std_logic lab=vdda}
-T {fast rise, so clr falls as the pulse starts} 3780 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3700 1400 0 0 {name=M38 l=8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weak and long, sets the delay with C28; a PMOS for its low gate leakage in power-down} 3780 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3700 1400 0 0 {name=M38 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3720 1370 0 1 {name=l143 sig_type=std_logic lab=dly}
-C {lab_pin.sym} 3680 1400 0 0 {name=l144 sig_type=std_logic lab=rstb}
-C {lab_pin.sym} 3720 1430 0 1 {name=l145 sig_type=std_logic lab=dm}
+C {lab_pin.sym} 3680 1400 0 0 {name=l144 sig_type=std_logic lab=q}
+C {lab_pin.sym} 3720 1430 0 1 {name=l145 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 3720 1400 0 1 {name=l146 sig_type=std_logic lab=vssa}
-T {two long devices in series set the delay} 3780 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3700 1600 0 0 {name=M39 l=8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3720 1570 0 1 {name=l147 sig_type=std_logic lab=dm}
-C {lab_pin.sym} 3680 1600 0 0 {name=l148 sig_type=std_logic lab=rstb}
-C {lab_pin.sym} 3720 1630 0 1 {name=l149 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 3720 1600 0 1 {name=l150 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cmim.sym} 4000 1500 0 0 {name=C28 model=cap_cmim w=5.5e-6 l=5.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 4000 1470 0 1 {name=l151 sig_type=std_logic lab=dly}
-C {lab_pin.sym} 4000 1530 0 1 {name=l152 sig_type=std_logic lab=vssa}
-T {45 fF delay capacitor} 4060 1510 0 0 0.2 0.2 {}
-C {capa.sym} 4000 1800 0 0 {name=C25 m=1 value=0.5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 4000 1770 0 1 {name=l153 sig_type=std_logic lab=dm}
-C {lab_pin.sym} 4000 1830 0 1 {name=l154 sig_type=std_logic lab=vssa}
-T {wire estimate} 4060 1810 0 0 0.2 0.2 {}
-C {capa.sym} 4000 2000 0 0 {name=C26 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 4000 1970 0 1 {name=l155 sig_type=std_logic lab=dly}
-C {lab_pin.sym} 4000 2030 0 1 {name=l156 sig_type=std_logic lab=vssa}
-T {wire estimate} 4060 2010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4400 1200 0 0 {name=M40 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4420 1170 0 1 {name=l157 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 4380 1200 0 0 {name=l158 sig_type=std_logic lab=dly}
-C {lab_pin.sym} 4420 1230 0 1 {name=l159 sig_type=std_logic lab=clr}
-C {lab_pin.sym} 4420 1200 0 1 {name=l160 sig_type=std_logic lab=vdda}
-T {L of 0.5u limits crowbar on the slow dly edge} 4480 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4400 1400 0 0 {name=M41 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4420 1370 0 1 {name=l161 sig_type=std_logic lab=clr}
-C {lab_pin.sym} 4380 1400 0 0 {name=l162 sig_type=std_logic lab=dly}
-C {lab_pin.sym} 4420 1430 0 1 {name=l163 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 4420 1400 0 1 {name=l164 sig_type=std_logic lab=vssa}
-C {capa.sym} 4400 1700 0 0 {name=C27 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 4400 1670 0 1 {name=l165 sig_type=std_logic lab=clr}
-C {lab_pin.sym} 4400 1730 0 1 {name=l166 sig_type=std_logic lab=vssa}
-T {wire estimate} 4460 1710 0 0 0.2 0.2 {}
+T {fast fall, so M25 opens as the pulse starts} 3780 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4000 1300 0 0 {name=C28 model=cap_cmim w=5.5e-6 l=5.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4000 1270 0 1 {name=l147 sig_type=std_logic lab=dly}
+C {lab_pin.sym} 4000 1330 0 1 {name=l148 sig_type=std_logic lab=vssa}
+T {45 fF delay capacitor} 4060 1310 0 0 0.2 0.2 {}
+C {capa.sym} 4000 1600 0 0 {name=C26 m=1 value=2f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 4000 1570 0 1 {name=l149 sig_type=std_logic lab=dly}
+C {lab_pin.sym} 4000 1630 0 1 {name=l150 sig_type=std_logic lab=vssa}
+T {wire estimate} 4060 1610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4100 650 0 0 {name=M26 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4120 620 0 1 {name=l167 sig_type=std_logic lab=cp}
-C {lab_pin.sym} 4080 650 0 0 {name=l168 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 4120 680 0 1 {name=l169 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 4120 650 0 1 {name=l170 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 4120 620 0 1 {name=l151 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 4080 650 0 0 {name=l152 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 4120 680 0 1 {name=l153 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 4120 650 0 1 {name=l154 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4500 -100 0 0 {name=M27 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4520 -130 0 1 {name=l171 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 4480 -100 0 0 {name=l172 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 4520 -70 0 1 {name=l173 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 4520 -100 0 1 {name=l174 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 4520 -130 0 1 {name=l155 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 4480 -100 0 0 {name=l156 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 4520 -70 0 1 {name=l157 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 4520 -100 0 1 {name=l158 sig_type=std_logic lab=vdda}
 T {weak load, trip near one VT of M28} 4580 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4500 -350 0 0 {name=M32 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4520 -380 0 1 {name=l175 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 4480 -350 0 0 {name=l176 sig_type=std_logic lab=en}
-C {lab_pin.sym} 4520 -320 0 1 {name=l177 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 4520 -350 0 1 {name=l178 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 4520 -380 0 1 {name=l159 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 4480 -350 0 0 {name=l160 sig_type=std_logic lab=en}
+C {lab_pin.sym} 4520 -320 0 1 {name=l161 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 4520 -350 0 1 {name=l162 sig_type=std_logic lab=vdda}
 T {holds dn high when disabled; a floating dn drew 3.6 uA through the next stage} 4580 -370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4500 100 0 0 {name=M28 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4520 70 0 1 {name=l179 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 4480 100 0 0 {name=l180 sig_type=std_logic lab=cp}
-C {lab_pin.sym} 4520 130 0 1 {name=l181 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 4520 100 0 1 {name=l182 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 4520 70 0 1 {name=l163 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 4480 100 0 0 {name=l164 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 4520 130 0 1 {name=l165 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 4520 100 0 1 {name=l166 sig_type=std_logic lab=vssa}
 C {capa.sym} 4500 400 0 0 {name=C21 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 4500 370 0 1 {name=l183 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 4500 430 0 1 {name=l184 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 4500 370 0 1 {name=l167 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 4500 430 0 1 {name=l168 sig_type=std_logic lab=vssa}
 T {wire estimate} 4560 410 0 0 0.2 0.2 {}
 T {SCHMITT TRIGGER} 4900 -560 0 0 0.3 0.3 {}
 T {gives done a fast edge from the slow dn} 4900 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4900 -300 0 0 {name=M30 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4920 -330 0 1 {name=l185 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 4880 -300 0 0 {name=l186 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 4920 -270 0 1 {name=l187 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 4920 -300 0 1 {name=l188 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 4920 -330 0 1 {name=l169 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 4880 -300 0 0 {name=l170 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 4920 -270 0 1 {name=l171 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 4920 -300 0 1 {name=l172 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4900 -100 0 0 {name=M33 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4920 -130 0 1 {name=l189 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 4880 -100 0 0 {name=l190 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 4920 -70 0 1 {name=l191 sig_type=std_logic lab=done}
-C {lab_pin.sym} 4920 -100 0 1 {name=l192 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 4920 -130 0 1 {name=l173 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 4880 -100 0 0 {name=l174 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 4920 -70 0 1 {name=l175 sig_type=std_logic lab=done}
+C {lab_pin.sym} 4920 -100 0 1 {name=l176 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4900 100 0 0 {name=M34 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4920 70 0 1 {name=l193 sig_type=std_logic lab=done}
-C {lab_pin.sym} 4880 100 0 0 {name=l194 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 4920 130 0 1 {name=l195 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 4920 100 0 1 {name=l196 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 4920 70 0 1 {name=l177 sig_type=std_logic lab=done}
+C {lab_pin.sym} 4880 100 0 0 {name=l178 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 4920 130 0 1 {name=l179 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 4920 100 0 1 {name=l180 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4900 300 0 0 {name=M29 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4920 270 0 1 {name=l197 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 4880 300 0 0 {name=l198 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 4920 330 0 1 {name=l199 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 4920 300 0 1 {name=l200 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 4920 270 0 1 {name=l181 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 4880 300 0 0 {name=l182 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 4920 330 0 1 {name=l183 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 4920 300 0 1 {name=l184 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5300 -300 0 0 {name=M35 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 5320 -330 0 1 {name=l201 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 5280 -300 0 0 {name=l202 sig_type=std_logic lab=done}
-C {lab_pin.sym} 5320 -270 0 1 {name=l203 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 5320 -300 0 1 {name=l204 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 5320 -330 0 1 {name=l185 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 5280 -300 0 0 {name=l186 sig_type=std_logic lab=done}
+C {lab_pin.sym} 5320 -270 0 1 {name=l187 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 5320 -300 0 1 {name=l188 sig_type=std_logic lab=vdda}
 T {hysteresis} 5380 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5300 300 0 0 {name=M36 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5320 270 0 1 {name=l205 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 5280 300 0 0 {name=l206 sig_type=std_logic lab=done}
-C {lab_pin.sym} 5320 330 0 1 {name=l207 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 5320 300 0 1 {name=l208 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 5320 270 0 1 {name=l189 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 5280 300 0 0 {name=l190 sig_type=std_logic lab=done}
+C {lab_pin.sym} 5320 330 0 1 {name=l191 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 5320 300 0 1 {name=l192 sig_type=std_logic lab=vssa}
 T {hysteresis} 5380 280 0 0 0.2 0.2 {}
 C {capa.sym} 5300 600 0 0 {name=C22 m=1 value=0.5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 5300 570 0 1 {name=l209 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 5300 630 0 1 {name=l210 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 5300 570 0 1 {name=l193 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 5300 630 0 1 {name=l194 sig_type=std_logic lab=vssa}
 T {wire estimate} 5360 610 0 0 0.2 0.2 {}
 C {capa.sym} 5300 800 0 0 {name=C23 m=1 value=0.5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 5300 770 0 1 {name=l211 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 5300 830 0 1 {name=l212 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 5300 770 0 1 {name=l195 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 5300 830 0 1 {name=l196 sig_type=std_logic lab=vssa}
 T {wire estimate} 5360 810 0 0 0.2 0.2 {}
 C {capa.sym} 5300 1000 0 0 {name=C24 m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 5300 970 0 1 {name=l213 sig_type=std_logic lab=done}
-C {lab_pin.sym} 5300 1030 0 1 {name=l214 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 5300 970 0 1 {name=l197 sig_type=std_logic lab=done}
+C {lab_pin.sym} 5300 1030 0 1 {name=l198 sig_type=std_logic lab=vssa}
 T {wire estimate} 5360 1010 0 0 0.2 0.2 {}
 T {Typed out by osc_ramp_sch.py. Change the script, not this file.} -500 -600 0 0 0.3 0.3 {}
