@@ -4,177 +4,288 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -400 0 0 {name=p_vdda lab=vdda}
-C {iopin.sym} -400 -360 0 0 {name=p_vssa lab=vssa}
-C {ipin.sym} -400 -320 0 0 {name=p_en lab=en}
-C {iopin.sym} -400 -280 0 0 {name=p_ibias lab=ibias}
-C {ipin.sym} -400 -240 0 0 {name=p_inp lab=inp}
-C {ipin.sym} -400 -200 0 0 {name=p_inn lab=inn}
-C {opin.sym} -400 -160 0 0 {name=p_out lab=out}
-T {ENABLE} -400 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 -100 0 0 {name=M20 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -280 -130 0 1 {name=l1 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} -320 -100 0 0 {name=l2 sig_type=std_logic lab=en}
-C {lab_pin.sym} -280 -70 0 1 {name=l3 sig_type=std_logic lab=enb}
-C {lab_pin.sym} -280 -100 0 1 {name=l4 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 100 0 0 {name=M19 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -280 70 0 1 {name=l5 sig_type=std_logic lab=enb}
-C {lab_pin.sym} -320 100 0 0 {name=l6 sig_type=std_logic lab=en}
-C {lab_pin.sym} -280 130 0 1 {name=l7 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -280 100 0 1 {name=l8 sig_type=std_logic lab=vssa}
-C {capa.sym} -300 400 0 0 {name=C2 m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} -300 370 0 1 {name=l9 sig_type=std_logic lab=en}
-C {lab_pin.sym} -300 430 0 1 {name=l10 sig_type=std_logic lab=vssa}
-T {wire estimate} -240 410 0 0 0.2 0.2 {}
-C {capa.sym} -300 600 0 0 {name=C3 m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} -300 570 0 1 {name=l11 sig_type=std_logic lab=enb}
-C {lab_pin.sym} -300 630 0 1 {name=l12 sig_type=std_logic lab=vssa}
-T {wire estimate} -240 610 0 0 0.2 0.2 {}
-T {BIAS} 0 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M1 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 270 0 1 {name=l13 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} -20 300 0 0 {name=l14 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 20 330 0 1 {name=l15 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 20 300 0 1 {name=l16 sig_type=std_logic lab=vssa}
-T {own diode on ibias, so the ramp mirror never sees this stage} 80 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=M2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 470 0 1 {name=l17 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} -20 500 0 0 {name=l18 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 20 530 0 1 {name=l19 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 20 500 0 1 {name=l20 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 300 0 0 {name=M3 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 270 0 1 {name=l21 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 480 300 0 0 {name=l22 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 520 330 0 1 {name=l23 sig_type=std_logic lab=nms}
-C {lab_pin.sym} 520 300 0 1 {name=l24 sig_type=std_logic lab=vssa}
-T {1:1 copy into the PMOS diode} 580 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 500 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 470 0 1 {name=l25 sig_type=std_logic lab=nms}
-C {lab_pin.sym} 480 500 0 0 {name=l26 sig_type=std_logic lab=en}
-C {lab_pin.sym} 520 530 0 1 {name=l27 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 520 500 0 1 {name=l28 sig_type=std_logic lab=vssa}
-T {short device cuts the leg, a long NMOS alone leaks at fast 85 C} 580 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=M5 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 -330 0 1 {name=l29 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 480 -300 0 0 {name=l30 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 520 -270 0 1 {name=l31 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 520 -300 0 1 {name=l32 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -100 0 0 {name=M6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 -130 0 1 {name=l33 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 480 -100 0 0 {name=l34 sig_type=std_logic lab=en}
-C {lab_pin.sym} 520 -70 0 1 {name=l35 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 520 -100 0 1 {name=l36 sig_type=std_logic lab=vdda}
-T {pulls pb up, tail and load off} 580 -120 0 0 0.2 0.2 {}
-C {capa.sym} 0 700 0 0 {name=C4 m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 0 670 0 1 {name=l37 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 0 730 0 1 {name=l38 sig_type=std_logic lab=vssa}
-T {wire estimate} 60 710 0 0 0.2 0.2 {}
-C {capa.sym} 500 700 0 0 {name=C5 m=1 value=0.5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 500 670 0 1 {name=l39 sig_type=std_logic lab=nms}
-C {lab_pin.sym} 500 730 0 1 {name=l40 sig_type=std_logic lab=vssa}
-T {wire estimate} 560 710 0 0 0.2 0.2 {}
-C {capa.sym} 500 900 0 0 {name=C6 m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 500 870 0 1 {name=l41 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 500 930 0 1 {name=l42 sig_type=std_logic lab=vssa}
-T {wire estimate} 560 910 0 0 0.2 0.2 {}
-T {INPUT STAGE} 1100 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -300 0 0 {name=M7 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 -330 0 1 {name=l43 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1080 -300 0 0 {name=l44 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 1120 -270 0 1 {name=l45 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1120 -300 0 1 {name=l46 sig_type=std_logic lab=vdda}
-T {tail 2 x ibias} 1180 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -100 0 0 {name=M8 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 -130 0 1 {name=l47 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 980 -100 0 0 {name=l48 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 1020 -70 0 1 {name=l49 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 1020 -100 0 1 {name=l50 sig_type=std_logic lab=vdda}
-T {|VGS| about 0.43 V at ss -40 C, ramp and vth fit below 0.4 V} 1080 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -100 0 0 {name=M9 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 -130 0 1 {name=l51 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1280 -100 0 0 {name=l52 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 1320 -70 0 1 {name=l53 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 1320 -100 0 1 {name=l54 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=M10 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 270 0 1 {name=l55 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 980 300 0 0 {name=l56 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 1020 330 0 1 {name=l57 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1020 300 0 1 {name=l58 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 300 0 0 {name=M11 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 270 0 1 {name=l59 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 1280 300 0 0 {name=l60 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 1320 330 0 1 {name=l61 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1320 300 0 1 {name=l62 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 500 0 0 {name=M15 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 470 0 1 {name=l63 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 1280 500 0 0 {name=l64 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 1320 530 0 1 {name=l65 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1320 500 0 1 {name=l66 sig_type=std_logic lab=vssa}
-C {capa.sym} 1100 700 0 0 {name=C7 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1100 670 0 1 {name=l67 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1100 730 0 1 {name=l68 sig_type=std_logic lab=vssa}
-T {wire estimate} 1160 710 0 0 0.2 0.2 {}
-C {capa.sym} 1100 900 0 0 {name=C8 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1100 870 0 1 {name=l69 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 1100 930 0 1 {name=l70 sig_type=std_logic lab=vssa}
-T {wire estimate} 1160 910 0 0 0.2 0.2 {}
-C {capa.sym} 1300 700 0 0 {name=C9 m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1300 670 0 1 {name=l71 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 1300 730 0 1 {name=l72 sig_type=std_logic lab=vssa}
-T {wire estimate} 1360 710 0 0 0.2 0.2 {}
-C {capa.sym} 1000 1100 0 0 {name=C10 m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1000 1070 0 1 {name=l73 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 1000 1130 0 1 {name=l74 sig_type=std_logic lab=vssa}
-T {wire estimate} 1060 1110 0 0 0.2 0.2 {}
-C {capa.sym} 1300 1100 0 0 {name=C11 m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1300 1070 0 1 {name=l75 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 1300 1130 0 1 {name=l76 sig_type=std_logic lab=vssa}
-T {wire estimate} 1360 1110 0 0 0.2 0.2 {}
-T {SECOND STAGE AND OUTPUT} 1900 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -300 0 0 {name=M14 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1920 -330 0 1 {name=l77 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1880 -300 0 0 {name=l78 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 1920 -270 0 1 {name=l79 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 1920 -300 0 1 {name=l80 sig_type=std_logic lab=vdda}
-T {2 x ibias} 1980 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -100 0 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1920 -130 0 1 {name=l81 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1880 -100 0 0 {name=l82 sig_type=std_logic lab=en}
-C {lab_pin.sym} 1920 -70 0 1 {name=l83 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 1920 -100 0 1 {name=l84 sig_type=std_logic lab=vdda}
-T {out held low when disabled} 1980 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 300 0 0 {name=M12 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1920 270 0 1 {name=l85 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 1880 300 0 0 {name=l86 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 1920 330 0 1 {name=l87 sig_type=std_logic lab=css}
-C {lab_pin.sym} 1920 300 0 1 {name=l88 sig_type=std_logic lab=vssa}
-T {twice M11, balanced against M14} 1980 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 500 0 0 {name=M13 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1920 470 0 1 {name=l89 sig_type=std_logic lab=css}
-C {lab_pin.sym} 1880 500 0 0 {name=l90 sig_type=std_logic lab=en}
-C {lab_pin.sym} 1920 530 0 1 {name=l91 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1920 500 0 1 {name=l92 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -100 0 0 {name=M18 l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2520 -130 0 1 {name=l93 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 2480 -100 0 0 {name=l94 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 2520 -70 0 1 {name=l95 sig_type=std_logic lab=out}
-C {lab_pin.sym} 2520 -100 0 1 {name=l96 sig_type=std_logic lab=vdda}
-T {L of 0.5u limits crowbar on the slow n2 edge} 2580 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 300 0 0 {name=M17 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2520 270 0 1 {name=l97 sig_type=std_logic lab=out}
-C {lab_pin.sym} 2480 300 0 0 {name=l98 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 2520 330 0 1 {name=l99 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 2520 300 0 1 {name=l100 sig_type=std_logic lab=vssa}
-C {capa.sym} 1900 700 0 0 {name=C12 m=1 value=0.5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1900 670 0 1 {name=l101 sig_type=std_logic lab=css}
-C {lab_pin.sym} 1900 730 0 1 {name=l102 sig_type=std_logic lab=vssa}
-T {wire estimate} 1960 710 0 0 0.2 0.2 {}
-C {capa.sym} 1900 900 0 0 {name=C13 m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1900 870 0 1 {name=l103 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 1900 930 0 1 {name=l104 sig_type=std_logic lab=vssa}
-T {wire estimate} 1960 910 0 0 0.2 0.2 {}
-C {capa.sym} 2500 600 0 0 {name=C1 m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 2500 570 0 1 {name=l105 sig_type=std_logic lab=out}
-C {lab_pin.sym} 2500 630 0 1 {name=l106 sig_type=std_logic lab=vssa}
-T {wire estimate} 2560 610 0 0 0.2 0.2 {}
-T {Typed out by comparator_sch.py. Change the script, not this file.} -500 -600 0 0 0.3 0.3 {}
+N -400 -500 -180 -500 {}
+N -180 -500 340 -500 {}
+N 340 -500 460 -500 {}
+N 460 -500 660 -500 {}
+N 660 -500 1260 -500 {}
+N 1260 -500 1380 -500 {}
+N 1380 -500 1560 -500 {}
+N 1560 -500 1720 -500 {}
+N -400 500 -180 500 {}
+N -180 500 80 500 {}
+N 80 500 180 500 {}
+N 180 500 340 500 {}
+N 340 500 600 500 {}
+N 600 500 720 500 {}
+N 720 500 860 500 {}
+N 860 500 1260 500 {}
+N 1260 500 1560 500 {}
+N 1560 500 1720 500 {}
+N -180 -200 -160 -200 {}
+N -180 200 -160 200 {}
+N -180 -500 -180 -230 {}
+N -180 230 -180 500 {}
+N -220 -200 -220 0 {}
+N -220 0 -220 200 {}
+N -380 0 -300 0 {}
+N -300 0 -220 0 {}
+N -180 -170 -180 0 {}
+N -180 0 -180 170 {}
+N -180 0 -130 0 {}
+N -130 0 -100 0 {}
+N -300 110 -300 130 {}
+N -300 0 -300 50 {}
+N -130 110 -130 130 {}
+N -130 0 -130 50 {}
+N 80 300 100 300 {}
+N 180 300 200 300 {}
+N 80 330 80 500 {}
+N 180 330 180 500 {}
+N 80 150 80 240 {}
+N 80 240 80 270 {}
+N 80 150 180 150 {}
+N 180 150 180 270 {}
+N 40 240 40 300 {}
+N 40 240 80 240 {}
+N 120 300 140 300 {}
+N -60 150 0 150 {}
+N 0 150 80 150 {}
+N 0 260 0 280 {}
+N 0 150 0 200 {}
+N 340 150 360 150 {}
+N 340 300 360 300 {}
+N 180 150 300 150 {}
+N 340 180 340 210 {}
+N 340 210 340 230 {}
+N 340 230 340 270 {}
+N 340 330 340 500 {}
+N 280 300 300 300 {}
+N 420 270 420 290 {}
+N 340 210 420 210 {}
+N 340 -300 360 -300 {}
+N 460 -300 480 -300 {}
+N 340 -500 340 -330 {}
+N 460 -500 460 -330 {}
+N 340 -270 340 -240 {}
+N 340 -240 340 -200 {}
+N 340 -200 340 -130 {}
+N 340 -130 340 120 {}
+N 300 -300 300 -240 {}
+N 300 -240 340 -240 {}
+N 460 -270 460 -200 {}
+N 340 -200 460 -200 {}
+N 400 -300 420 -300 {}
+N 420 -70 420 -50 {}
+N 340 -130 420 -130 {}
+N 300 -440 300 -300 {}
+N 300 -440 600 -440 {}
+N 600 -440 900 -440 {}
+N 900 -440 1180 -440 {}
+N 1180 -440 1180 -350 {}
+N 660 -350 680 -350 {}
+N 660 -500 660 -380 {}
+N 600 -440 600 -350 {}
+N 600 -350 620 -350 {}
+N 600 -150 620 -150 {}
+N 700 -150 720 -150 {}
+N 660 -320 660 -250 {}
+N 600 -250 660 -250 {}
+N 660 -250 690 -250 {}
+N 690 -250 720 -250 {}
+N 600 -250 600 -180 {}
+N 720 -250 720 -180 {}
+N 800 -190 800 -170 {}
+N 720 -250 800 -250 {}
+N 460 -150 500 -150 {}
+N 500 -150 560 -150 {}
+N 500 -50 500 -30 {}
+N 500 -150 500 -110 {}
+N 760 -150 860 -150 {}
+N 860 -150 900 -150 {}
+N 860 -50 860 -30 {}
+N 860 -150 860 -110 {}
+N 600 250 620 250 {}
+N 720 250 740 250 {}
+N 600 280 600 500 {}
+N 720 280 720 500 {}
+N 600 -120 600 20 {}
+N 600 20 600 60 {}
+N 600 60 600 190 {}
+N 600 190 600 220 {}
+N 560 190 560 250 {}
+N 560 190 600 190 {}
+N 600 190 680 190 {}
+N 680 190 680 250 {}
+N 520 80 520 100 {}
+N 520 20 600 20 {}
+N 720 -120 720 100 {}
+N 720 100 720 220 {}
+N 860 250 880 250 {}
+N 860 280 860 500 {}
+N 800 250 820 250 {}
+N 720 100 780 100 {}
+N 780 100 860 100 {}
+N 860 100 1000 100 {}
+N 1000 100 1200 100 {}
+N 1200 100 1200 150 {}
+N 860 100 860 220 {}
+N 1000 210 1000 230 {}
+N 1000 100 1000 150 {}
+N 1260 -350 1280 -350 {}
+N 1380 -350 1400 -350 {}
+N 1260 -500 1260 -380 {}
+N 1380 -500 1380 -380 {}
+N 1180 -350 1220 -350 {}
+N 1320 -350 1340 -350 {}
+N 1260 150 1280 150 {}
+N 1260 300 1280 300 {}
+N 1200 150 1220 150 {}
+N 1260 -320 1260 -250 {}
+N 1260 -250 1260 0 {}
+N 1260 0 1260 120 {}
+N 1380 -320 1380 -250 {}
+N 1260 -250 1380 -250 {}
+N 1260 180 1260 210 {}
+N 1260 210 1260 230 {}
+N 1260 230 1260 270 {}
+N 1260 330 1260 500 {}
+N 1200 300 1220 300 {}
+N 1320 270 1320 290 {}
+N 1260 210 1320 210 {}
+N 1400 100 1400 120 {}
+N 1400 0 1400 40 {}
+N 1560 -200 1580 -200 {}
+N 1560 150 1580 150 {}
+N 1560 -500 1560 -230 {}
+N 1560 180 1560 500 {}
+N 1520 -200 1520 0 {}
+N 1520 0 1520 150 {}
+N 1260 0 1320 0 {}
+N 1320 0 1400 0 {}
+N 1400 0 1520 0 {}
+N 1560 -170 1560 0 {}
+N 1560 0 1560 120 {}
+N 1560 0 1640 0 {}
+N 1640 0 1700 0 {}
+N 1640 100 1640 120 {}
+N 1640 0 1640 40 {}
+C {iopin.sym} -400 -500 0 0 {name=p_vdda lab=vdda}
+C {iopin.sym} -400 500 0 0 {name=p_vssa lab=vssa}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -200 0 0 {name=M20 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -160 -200 0 1 {name=l1 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 200 0 0 {name=M19 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -160 200 0 1 {name=l2 sig_type=std_logic lab=vssa}
+C {ipin.sym} -380 0 0 0 {name=p_en lab=en}
+C {lab_pin.sym} -100 0 0 1 {name=l3 sig_type=std_logic lab=enb}
+C {capa.sym} -300 80 0 0 {name=C2 m=1 value=10f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} -300 130 0 1 {name=l4 sig_type=std_logic lab=vssa}
+C {capa.sym} -130 80 0 0 {name=C3 m=1 value=10f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} -130 130 0 1 {name=l5 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 300 0 0 {name=M1 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 100 300 0 1 {name=l6 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 300 0 0 {name=M2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 200 300 0 1 {name=l7 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 120 300 0 0 {name=l8 sig_type=std_logic lab=enb}
+C {iopin.sym} -60 150 0 0 {name=p_ibias lab=ibias}
+C {capa.sym} 0 230 0 0 {name=C4 m=1 value=10f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 0 280 0 1 {name=l9 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 150 0 0 {name=M3 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 360 150 0 1 {name=l10 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 300 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 360 300 0 1 {name=l11 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 280 300 0 0 {name=l12 sig_type=std_logic lab=en}
+C {lab_wire.sym} 340 230 0 0 {name=l13 sig_type=std_logic lab=nms}
+C {capa.sym} 420 240 0 0 {name=C5 m=1 value=0.5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 420 290 0 1 {name=l14 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -300 0 0 {name=M5 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 360 -300 0 1 {name=l15 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 -300 0 0 {name=M6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 -300 0 1 {name=l16 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 400 -300 0 0 {name=l17 sig_type=std_logic lab=en}
+C {capa.sym} 420 -100 0 0 {name=C6 m=1 value=10f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 420 -50 0 1 {name=l18 sig_type=std_logic lab=vssa}
+C {lab_wire.sym} 900 -440 0 0 {name=l19 sig_type=std_logic lab=pb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 -350 0 0 {name=M7 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 -350 0 1 {name=l20 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 -150 0 0 {name=M8 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -150 0 1 {name=l21 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 -150 0 1 {name=M9 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 700 -150 0 0 {name=l22 sig_type=std_logic lab=vdda}
+C {lab_wire.sym} 690 -250 0 0 {name=l23 sig_type=std_logic lab=tail}
+C {capa.sym} 800 -220 0 0 {name=C7 m=1 value=2f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 800 -170 0 1 {name=l24 sig_type=std_logic lab=vssa}
+C {ipin.sym} 460 -150 0 0 {name=p_inp lab=inp}
+C {capa.sym} 500 -80 0 0 {name=C10 m=1 value=10f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 500 -30 0 1 {name=l25 sig_type=std_logic lab=vssa}
+C {ipin.sym} 900 -150 0 1 {name=p_inn lab=inn}
+C {capa.sym} 860 -80 0 0 {name=C11 m=1 value=10f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 860 -30 0 1 {name=l26 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 250 0 0 {name=M10 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 250 0 1 {name=l27 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 250 0 0 {name=M11 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 250 0 1 {name=l28 sig_type=std_logic lab=vssa}
+C {lab_wire.sym} 600 60 0 0 {name=l29 sig_type=std_logic lab=d1}
+C {capa.sym} 520 50 0 0 {name=C8 m=1 value=2f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 520 100 0 1 {name=l30 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 250 0 0 {name=M15 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 250 0 1 {name=l31 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 800 250 0 0 {name=l32 sig_type=std_logic lab=enb}
+C {lab_wire.sym} 780 100 0 0 {name=l33 sig_type=std_logic lab=n1}
+C {capa.sym} 1000 180 0 0 {name=C9 m=1 value=5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1000 230 0 1 {name=l34 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 -350 0 0 {name=M14 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 -350 0 1 {name=l35 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 -350 0 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1400 -350 0 1 {name=l36 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1320 -350 0 0 {name=l37 sig_type=std_logic lab=en}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 150 0 0 {name=M12 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 150 0 1 {name=l38 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 300 0 0 {name=M13 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 300 0 1 {name=l39 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1200 300 0 0 {name=l40 sig_type=std_logic lab=en}
+C {lab_wire.sym} 1260 230 0 0 {name=l41 sig_type=std_logic lab=css}
+C {capa.sym} 1320 240 0 0 {name=C12 m=1 value=0.5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1320 290 0 1 {name=l42 sig_type=std_logic lab=vssa}
+C {lab_wire.sym} 1320 0 0 0 {name=l43 sig_type=std_logic lab=n2}
+C {capa.sym} 1400 70 0 0 {name=C13 m=1 value=5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1400 120 0 1 {name=l44 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1540 -200 0 0 {name=M18 l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 -200 0 1 {name=l45 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 150 0 0 {name=M17 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 150 0 1 {name=l46 sig_type=std_logic lab=vssa}
+C {opin.sym} 1700 0 0 0 {name=p_out lab=out}
+C {capa.sym} 1640 70 0 0 {name=C1 m=1 value=10f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1640 120 0 1 {name=l47 sig_type=std_logic lab=vssa}
+T {ENABLE} -300 -470 0 0 0.3 0.3 {}
+T {minimum inverter} -330 260 0 0 0.2 0.2 {}
+T {10f wire estimate} -285 75 0 0 0.15 0.15 {}
+T {10f wire estimate} -115 75 0 0 0.15 0.15 {}
+T {BIAS} 0 -470 0 0 0.3 0.3 {}
+T {own diode on ibias, the ramp mirror never sees this stage} -120 360 0 0 0.2 0.2 {}
+T {M2 shorts ibias when disabled} 120 420 0 0 0.2 0.2 {}
+T {10f wire estimate} 15 225 0 0 0.15 0.15 {}
+T {1:1 copy into the PMOS diode} 360 95 0 0 0.2 0.2 {}
+T {short device cuts the leg, a long NMOS alone leaks at fast 85 C} 200 400 0 0 0.2 0.2 {}
+T {0.5f wire estimate} 435 235 0 0 0.15 0.15 {}
+T {pulls pb up, tail and load off} 380 -395 0 0 0.2 0.2 {}
+T {10f wire estimate} 435 -105 0 0 0.15 0.15 {}
+T {INPUT STAGE} 560 -470 0 0 0.3 0.3 {}
+T {tail 2 x ibias} 700 -395 0 0 0.2 0.2 {}
+T {|VGS| about 0.43 V at ss -40 C, ramp and vth fit below 0.4 V} 380 -210 0 0 0.2 0.2 {}
+T {2f wire estimate} 815 -225 0 0 0.15 0.15 {}
+T {10f wire estimate} 515 -85 0 0 0.15 0.15 {}
+T {10f wire estimate} 875 -85 0 0 0.15 0.15 {}
+T {1u / 1u mirror load} 560 330 0 0 0.2 0.2 {}
+T {2f wire estimate} 535 45 0 0 0.15 0.15 {}
+T {holds n1 low when disabled} 800 330 0 0 0.2 0.2 {}
+T {5f wire estimate} 1015 175 0 0 0.15 0.15 {}
+T {SECOND STAGE AND OUTPUT} 1200 -470 0 0 0.3 0.3 {}
+T {2 x ibias} 1180 -395 0 0 0.2 0.2 {}
+T {out held low when disabled} 1400 -395 0 0 0.2 0.2 {}
+T {twice M11, balanced against M14} 1290 90 0 0 0.2 0.2 {}
+T {short device cuts the leg} 1180 380 0 0 0.2 0.2 {}
+T {0.5f wire estimate} 1335 235 0 0 0.15 0.15 {}
+T {5f wire estimate} 1415 65 0 0 0.15 0.15 {}
+T {L of 0.5u limits crowbar on the slow n2 edge} 1450 -290 0 0 0.2 0.2 {}
+T {10f wire estimate} 1655 65 0 0 0.15 0.15 {}

@@ -4,321 +4,560 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -500 -400 0 0 {name=p_vdda lab=vdda}
-C {iopin.sym} -500 -360 0 0 {name=p_vssa lab=vssa}
-C {ipin.sym} -500 -320 0 0 {name=p_en lab=en}
-C {iopin.sym} -500 -280 0 0 {name=p_iramp lab=iramp}
-C {iopin.sym} -500 -240 0 0 {name=p_ramp lab=ramp}
-C {ipin.sym} -500 -200 0 0 {name=p_cmp lab=cmp}
-C {opin.sym} -500 -160 0 0 {name=p_osc lab=osc}
-T {ENABLE} -400 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 -100 0 0 {name=M2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -280 -130 0 1 {name=l1 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} -320 -100 0 0 {name=l2 sig_type=std_logic lab=en}
-C {lab_pin.sym} -280 -70 0 1 {name=l3 sig_type=std_logic lab=enb}
-C {lab_pin.sym} -280 -100 0 1 {name=l4 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 100 0 0 {name=M1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -280 70 0 1 {name=l5 sig_type=std_logic lab=enb}
-C {lab_pin.sym} -320 100 0 0 {name=l6 sig_type=std_logic lab=en}
-C {lab_pin.sym} -280 130 0 1 {name=l7 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -280 100 0 1 {name=l8 sig_type=std_logic lab=vssa}
-C {capa.sym} -300 400 0 0 {name=C6 m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} -300 370 0 1 {name=l9 sig_type=std_logic lab=en}
-C {lab_pin.sym} -300 430 0 1 {name=l10 sig_type=std_logic lab=vssa}
-T {wire estimate} -240 410 0 0 0.2 0.2 {}
-C {capa.sym} -300 600 0 0 {name=C9 m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} -300 570 0 1 {name=l11 sig_type=std_logic lab=enb}
-C {lab_pin.sym} -300 630 0 1 {name=l12 sig_type=std_logic lab=vssa}
-T {wire estimate} -240 610 0 0 0.2 0.2 {}
-C {capa.sym} -300 800 0 0 {name=C10 m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} -300 770 0 1 {name=l13 sig_type=std_logic lab=cmp}
-C {lab_pin.sym} -300 830 0 1 {name=l14 sig_type=std_logic lab=vssa}
-T {wire estimate} -240 810 0 0 0.2 0.2 {}
-T {RESET LATCH} 100 -560 0 0 0.3 0.3 {}
-T {qb = nor(cmp, q), q = nor(done, qb, enb), done and q next to the outputs} 100 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -300 0 0 {name=M3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 -330 0 1 {name=l15 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 80 -300 0 0 {name=l16 sig_type=std_logic lab=cmp}
-C {lab_pin.sym} 120 -270 0 1 {name=l17 sig_type=std_logic lab=a1}
-C {lab_pin.sym} 120 -300 0 1 {name=l18 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -100 0 0 {name=M4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 -130 0 1 {name=l19 sig_type=std_logic lab=a1}
-C {lab_pin.sym} 80 -100 0 0 {name=l20 sig_type=std_logic lab=q}
-C {lab_pin.sym} 120 -70 0 1 {name=l21 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 120 -100 0 1 {name=l22 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=M5 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 170 0 1 {name=l23 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 80 200 0 0 {name=l24 sig_type=std_logic lab=cmp}
-C {lab_pin.sym} 120 230 0 1 {name=l25 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 120 200 0 1 {name=l26 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 400 0 0 {name=M6 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 370 0 1 {name=l27 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 80 400 0 0 {name=l28 sig_type=std_logic lab=q}
-C {lab_pin.sym} 120 430 0 1 {name=l29 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 120 400 0 1 {name=l30 sig_type=std_logic lab=vssa}
-C {capa.sym} 100 600 0 0 {name=C11 m=1 value=0.5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 100 570 0 1 {name=l31 sig_type=std_logic lab=a1}
-C {lab_pin.sym} 100 630 0 1 {name=l32 sig_type=std_logic lab=vssa}
-T {wire estimate} 160 610 0 0 0.2 0.2 {}
-C {capa.sym} 100 800 0 0 {name=C12 m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 100 770 0 1 {name=l33 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 100 830 0 1 {name=l34 sig_type=std_logic lab=vssa}
-T {wire estimate} 160 810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -400 0 0 {name=M7 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 -430 0 1 {name=l35 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 480 -400 0 0 {name=l36 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 520 -370 0 1 {name=l37 sig_type=std_logic lab=b1}
-C {lab_pin.sym} 520 -400 0 1 {name=l38 sig_type=std_logic lab=vdda}
-T {q is held low when disabled} 580 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -200 0 0 {name=M8 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 -230 0 1 {name=l39 sig_type=std_logic lab=b1}
-C {lab_pin.sym} 480 -200 0 0 {name=l40 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 520 -170 0 1 {name=l41 sig_type=std_logic lab=b2}
-C {lab_pin.sym} 520 -200 0 1 {name=l42 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=M9 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 -30 0 1 {name=l43 sig_type=std_logic lab=b2}
-C {lab_pin.sym} 480 0 0 0 {name=l44 sig_type=std_logic lab=done}
-C {lab_pin.sym} 520 30 0 1 {name=l45 sig_type=std_logic lab=q}
-C {lab_pin.sym} 520 0 0 1 {name=l46 sig_type=std_logic lab=vdda}
-T {done on the device at q, so no stack node floats when the pulse ends} 580 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=M10 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 170 0 1 {name=l47 sig_type=std_logic lab=q}
-C {lab_pin.sym} 480 200 0 0 {name=l48 sig_type=std_logic lab=done}
-C {lab_pin.sym} 520 230 0 1 {name=l49 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 520 200 0 1 {name=l50 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 400 0 0 {name=M11 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 370 0 1 {name=l51 sig_type=std_logic lab=q}
-C {lab_pin.sym} 480 400 0 0 {name=l52 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 520 430 0 1 {name=l53 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 520 400 0 1 {name=l54 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 600 0 0 {name=M12 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 570 0 1 {name=l55 sig_type=std_logic lab=q}
-C {lab_pin.sym} 480 600 0 0 {name=l56 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 520 630 0 1 {name=l57 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 520 600 0 1 {name=l58 sig_type=std_logic lab=vssa}
-C {capa.sym} 500 800 0 0 {name=C13 m=1 value=0.5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 500 770 0 1 {name=l59 sig_type=std_logic lab=b1}
-C {lab_pin.sym} 500 830 0 1 {name=l60 sig_type=std_logic lab=vssa}
-T {wire estimate} 560 810 0 0 0.2 0.2 {}
-C {capa.sym} 500 1000 0 0 {name=C14 m=1 value=0.5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 500 970 0 1 {name=l61 sig_type=std_logic lab=b2}
-C {lab_pin.sym} 500 1030 0 1 {name=l62 sig_type=std_logic lab=vssa}
-T {wire estimate} 560 1010 0 0 0.2 0.2 {}
-C {capa.sym} 500 1200 0 0 {name=C15 m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 500 1170 0 1 {name=l63 sig_type=std_logic lab=q}
-C {lab_pin.sym} 500 1230 0 1 {name=l64 sig_type=std_logic lab=vssa}
-T {wire estimate} 560 1210 0 0 0.2 0.2 {}
-T {DRIVERS} 1000 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -100 0 0 {name=M14 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 -130 0 1 {name=l65 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 980 -100 0 0 {name=l66 sig_type=std_logic lab=q}
-C {lab_pin.sym} 1020 -70 0 1 {name=l67 sig_type=std_logic lab=rstb}
-C {lab_pin.sym} 1020 -100 0 1 {name=l68 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=M13 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 70 0 1 {name=l69 sig_type=std_logic lab=rstb}
-C {lab_pin.sym} 980 100 0 0 {name=l70 sig_type=std_logic lab=q}
-C {lab_pin.sym} 1020 130 0 1 {name=l71 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1020 100 0 1 {name=l72 sig_type=std_logic lab=vssa}
-C {capa.sym} 1000 400 0 0 {name=C16 m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1000 370 0 1 {name=l73 sig_type=std_logic lab=rstb}
-C {lab_pin.sym} 1000 430 0 1 {name=l74 sig_type=std_logic lab=vssa}
-T {wire estimate} 1060 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -300 0 0 {name=M17 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 -330 0 1 {name=l75 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1380 -300 0 0 {name=l76 sig_type=std_logic lab=rstb}
-C {lab_pin.sym} 1420 -270 0 1 {name=l77 sig_type=std_logic lab=rst}
-C {lab_pin.sym} 1420 -300 0 1 {name=l78 sig_type=std_logic lab=vdda}
-T {rst = nand(rstb, en) keeps the switch on as the ramp clamp when disabled} 1480 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -100 0 0 {name=M18 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 -130 0 1 {name=l79 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1380 -100 0 0 {name=l80 sig_type=std_logic lab=en}
-C {lab_pin.sym} 1420 -70 0 1 {name=l81 sig_type=std_logic lab=rst}
-C {lab_pin.sym} 1420 -100 0 1 {name=l82 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 100 0 0 {name=M15 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 70 0 1 {name=l83 sig_type=std_logic lab=rst}
-C {lab_pin.sym} 1380 100 0 0 {name=l84 sig_type=std_logic lab=rstb}
-C {lab_pin.sym} 1420 130 0 1 {name=l85 sig_type=std_logic lab=c3}
-C {lab_pin.sym} 1420 100 0 1 {name=l86 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 300 0 0 {name=M16 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 270 0 1 {name=l87 sig_type=std_logic lab=c3}
-C {lab_pin.sym} 1380 300 0 0 {name=l88 sig_type=std_logic lab=en}
-C {lab_pin.sym} 1420 330 0 1 {name=l89 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1420 300 0 1 {name=l90 sig_type=std_logic lab=vssa}
-C {capa.sym} 1400 500 0 0 {name=C17 m=1 value=0.5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1400 470 0 1 {name=l91 sig_type=std_logic lab=c3}
-C {lab_pin.sym} 1400 530 0 1 {name=l92 sig_type=std_logic lab=vssa}
-T {wire estimate} 1460 510 0 0 0.2 0.2 {}
-C {capa.sym} 1400 700 0 0 {name=C18 m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1400 670 0 1 {name=l93 sig_type=std_logic lab=rst}
-C {lab_pin.sym} 1400 730 0 1 {name=l94 sig_type=std_logic lab=vssa}
-T {wire estimate} 1460 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -100 0 0 {name=M20 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 -130 0 1 {name=l95 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1780 -100 0 0 {name=l96 sig_type=std_logic lab=rstb}
-C {lab_pin.sym} 1820 -70 0 1 {name=l97 sig_type=std_logic lab=osc}
-C {lab_pin.sym} 1820 -100 0 1 {name=l98 sig_type=std_logic lab=vdda}
-T {drives a standard-cell input} 1880 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=M19 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 70 0 1 {name=l99 sig_type=std_logic lab=osc}
-C {lab_pin.sym} 1780 100 0 0 {name=l100 sig_type=std_logic lab=rstb}
-C {lab_pin.sym} 1820 130 0 1 {name=l101 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1820 100 0 1 {name=l102 sig_type=std_logic lab=vssa}
-C {capa.sym} 1800 400 0 0 {name=C4 m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1800 370 0 1 {name=l103 sig_type=std_logic lab=osc}
-C {lab_pin.sym} 1800 430 0 1 {name=l104 sig_type=std_logic lab=vssa}
-T {wire estimate} 1860 410 0 0 0.2 0.2 {}
-T {RAMP, SWITCH AND STEERING} 2300 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -300 0 0 {name=M23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 -330 0 1 {name=l105 sig_type=std_logic lab=iramp}
-C {lab_pin.sym} 2280 -300 0 0 {name=l106 sig_type=std_logic lab=rstb}
-C {lab_pin.sym} 2320 -270 0 1 {name=l107 sig_type=std_logic lab=ramp}
-C {lab_pin.sym} 2320 -300 0 1 {name=l108 sig_type=std_logic lab=vssa}
-T {iramp into the ramp while charging} 2380 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -100 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2320 -130 0 1 {name=l109 sig_type=std_logic lab=iramp}
-C {lab_pin.sym} 2280 -100 0 0 {name=l110 sig_type=std_logic lab=rstb}
-C {lab_pin.sym} 2320 -70 0 1 {name=l111 sig_type=std_logic lab=cp}
-C {lab_pin.sym} 2320 -100 0 1 {name=l112 sig_type=std_logic lab=vdda}
-T {iramp into cp during reset, PMOS because its off leakage is 100x below an NMOS} 2380 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 200 0 0 {name=M21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 170 0 1 {name=l113 sig_type=std_logic lab=ramp}
-C {lab_pin.sym} 2280 200 0 0 {name=l114 sig_type=std_logic lab=rst}
-C {lab_pin.sym} 2320 230 0 1 {name=l115 sig_type=std_logic lab=sw}
-C {lab_pin.sym} 2320 200 0 1 {name=l116 sig_type=std_logic lab=vssa}
-T {stacked pair: 0.3 nA off leakage at ff 85 C, 2 kOhm on at ss 85 C 1.08 V} 2380 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 400 0 0 {name=M22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 370 0 1 {name=l117 sig_type=std_logic lab=sw}
-C {lab_pin.sym} 2280 400 0 0 {name=l118 sig_type=std_logic lab=rst}
-C {lab_pin.sym} 2320 430 0 1 {name=l119 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 2320 400 0 1 {name=l120 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cmim.sym} 2600 600 0 0 {name=C7 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2600 570 0 1 {name=l121 sig_type=std_logic lab=sw}
-C {lab_pin.sym} 2600 630 0 1 {name=l122 sig_type=std_logic lab=vssa}
-T {20 fF: both devices open together, and the edges of rst kicked sw to -0.31 V} 2660 610 0 0 0.2 0.2 {}
-C {capa.sym} 2600 900 0 0 {name=C19 m=1 value=0.5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 2600 870 0 1 {name=l123 sig_type=std_logic lab=sw}
-C {lab_pin.sym} 2600 930 0 1 {name=l124 sig_type=std_logic lab=vssa}
-T {wire estimate} 2660 910 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2900 250 0 0 {name=C1 model=cap_cmim w=41e-6 l=41e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2900 220 0 1 {name=l125 sig_type=std_logic lab=ramp}
-C {lab_pin.sym} 2900 280 0 1 {name=l126 sig_type=std_logic lab=vssa}
-T {2.5 pF of the 2.6 pF ramp node} 2960 260 0 0 0.2 0.2 {}
-C {capa.sym} 3200 250 0 0 {name=C3 m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 3200 220 0 1 {name=l127 sig_type=std_logic lab=ramp}
-C {lab_pin.sym} 3200 280 0 1 {name=l128 sig_type=std_logic lab=vssa}
-T {wire estimate} 3260 260 0 0 0.2 0.2 {}
-C {capa.sym} 3200 -200 0 0 {name=C5 m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 3200 -230 0 1 {name=l129 sig_type=std_logic lab=iramp}
-C {lab_pin.sym} 3200 -170 0 1 {name=l130 sig_type=std_logic lab=vssa}
-T {wire estimate} 3260 -190 0 0 0.2 0.2 {}
-T {PULSE TIMER} 3700 -560 0 0 0.3 0.3 {}
-T {cp charges from iramp until M28 pulls dn low, so the pulse tracks the period} 3700 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3700 250 0 0 {name=C2 model=cap_cmim w=5.5e-6 l=5.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3700 220 0 1 {name=l131 sig_type=std_logic lab=cp}
-C {lab_pin.sym} 3700 280 0 1 {name=l132 sig_type=std_logic lab=vssa}
-T {45 fF, about 54 ns at 500 nA} 3760 260 0 0 0.2 0.2 {}
-C {capa.sym} 3700 550 0 0 {name=C20 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 3700 520 0 1 {name=l133 sig_type=std_logic lab=cp}
-C {lab_pin.sym} 3700 580 0 1 {name=l134 sig_type=std_logic lab=vssa}
-T {wire estimate} 3760 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4100 250 0 0 {name=M25 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4120 220 0 1 {name=l135 sig_type=std_logic lab=cp}
-C {lab_pin.sym} 4080 250 0 0 {name=l136 sig_type=std_logic lab=dly}
-C {lab_pin.sym} 4120 280 0 1 {name=l137 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 4120 250 0 1 {name=l138 sig_type=std_logic lab=vssa}
-T {slow gate on purpose} 4180 230 0 0 0.2 0.2 {}
-T {CLEAR DELAY} 3700 900 0 0 0.3 0.3 {}
-T {cp is cleared once dly has risen through M25, some tens of ns after q falls, whatever cmp does} 3700 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3700 1200 0 0 {name=M37 l=8u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3720 1170 0 1 {name=l139 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 3680 1200 0 0 {name=l140 sig_type=std_logic lab=q}
-C {lab_pin.sym} 3720 1230 0 1 {name=l141 sig_type=std_logic lab=dly}
-C {lab_pin.sym} 3720 1200 0 1 {name=l142 sig_type=std_logic lab=vdda}
-T {weak and long, sets the delay with C28; a PMOS for its low gate leakage in power-down} 3780 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3700 1400 0 0 {name=M38 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3720 1370 0 1 {name=l143 sig_type=std_logic lab=dly}
-C {lab_pin.sym} 3680 1400 0 0 {name=l144 sig_type=std_logic lab=q}
-C {lab_pin.sym} 3720 1430 0 1 {name=l145 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 3720 1400 0 1 {name=l146 sig_type=std_logic lab=vssa}
-T {fast fall, so M25 opens as the pulse starts} 3780 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4000 1300 0 0 {name=C28 model=cap_cmim w=5.5e-6 l=5.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 4000 1270 0 1 {name=l147 sig_type=std_logic lab=dly}
-C {lab_pin.sym} 4000 1330 0 1 {name=l148 sig_type=std_logic lab=vssa}
-T {45 fF delay capacitor} 4060 1310 0 0 0.2 0.2 {}
-C {capa.sym} 4000 1600 0 0 {name=C26 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 4000 1570 0 1 {name=l149 sig_type=std_logic lab=dly}
-C {lab_pin.sym} 4000 1630 0 1 {name=l150 sig_type=std_logic lab=vssa}
-T {wire estimate} 4060 1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4100 650 0 0 {name=M26 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4120 620 0 1 {name=l151 sig_type=std_logic lab=cp}
-C {lab_pin.sym} 4080 650 0 0 {name=l152 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 4120 680 0 1 {name=l153 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 4120 650 0 1 {name=l154 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4500 -100 0 0 {name=M27 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4520 -130 0 1 {name=l155 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 4480 -100 0 0 {name=l156 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 4520 -70 0 1 {name=l157 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 4520 -100 0 1 {name=l158 sig_type=std_logic lab=vdda}
-T {weak load, trip near one VT of M28} 4580 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4500 -350 0 0 {name=M32 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4520 -380 0 1 {name=l159 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 4480 -350 0 0 {name=l160 sig_type=std_logic lab=en}
-C {lab_pin.sym} 4520 -320 0 1 {name=l161 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 4520 -350 0 1 {name=l162 sig_type=std_logic lab=vdda}
-T {holds dn high when disabled; a floating dn drew 3.6 uA through the next stage} 4580 -370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4500 100 0 0 {name=M28 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4520 70 0 1 {name=l163 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 4480 100 0 0 {name=l164 sig_type=std_logic lab=cp}
-C {lab_pin.sym} 4520 130 0 1 {name=l165 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 4520 100 0 1 {name=l166 sig_type=std_logic lab=vssa}
-C {capa.sym} 4500 400 0 0 {name=C21 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 4500 370 0 1 {name=l167 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 4500 430 0 1 {name=l168 sig_type=std_logic lab=vssa}
-T {wire estimate} 4560 410 0 0 0.2 0.2 {}
-T {SCHMITT TRIGGER} 4900 -560 0 0 0.3 0.3 {}
-T {gives done a fast edge from the slow dn} 4900 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4900 -300 0 0 {name=M30 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4920 -330 0 1 {name=l169 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 4880 -300 0 0 {name=l170 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 4920 -270 0 1 {name=l171 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 4920 -300 0 1 {name=l172 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4900 -100 0 0 {name=M33 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4920 -130 0 1 {name=l173 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 4880 -100 0 0 {name=l174 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 4920 -70 0 1 {name=l175 sig_type=std_logic lab=done}
-C {lab_pin.sym} 4920 -100 0 1 {name=l176 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4900 100 0 0 {name=M34 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4920 70 0 1 {name=l177 sig_type=std_logic lab=done}
-C {lab_pin.sym} 4880 100 0 0 {name=l178 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 4920 130 0 1 {name=l179 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 4920 100 0 1 {name=l180 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4900 300 0 0 {name=M29 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4920 270 0 1 {name=l181 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 4880 300 0 0 {name=l182 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 4920 330 0 1 {name=l183 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 4920 300 0 1 {name=l184 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5300 -300 0 0 {name=M35 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 5320 -330 0 1 {name=l185 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 5280 -300 0 0 {name=l186 sig_type=std_logic lab=done}
-C {lab_pin.sym} 5320 -270 0 1 {name=l187 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 5320 -300 0 1 {name=l188 sig_type=std_logic lab=vdda}
-T {hysteresis} 5380 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5300 300 0 0 {name=M36 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5320 270 0 1 {name=l189 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 5280 300 0 0 {name=l190 sig_type=std_logic lab=done}
-C {lab_pin.sym} 5320 330 0 1 {name=l191 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 5320 300 0 1 {name=l192 sig_type=std_logic lab=vssa}
-T {hysteresis} 5380 280 0 0 0.2 0.2 {}
-C {capa.sym} 5300 600 0 0 {name=C22 m=1 value=0.5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 5300 570 0 1 {name=l193 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 5300 630 0 1 {name=l194 sig_type=std_logic lab=vssa}
-T {wire estimate} 5360 610 0 0 0.2 0.2 {}
-C {capa.sym} 5300 800 0 0 {name=C23 m=1 value=0.5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 5300 770 0 1 {name=l195 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 5300 830 0 1 {name=l196 sig_type=std_logic lab=vssa}
-T {wire estimate} 5360 810 0 0 0.2 0.2 {}
-C {capa.sym} 5300 1000 0 0 {name=C24 m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 5300 970 0 1 {name=l197 sig_type=std_logic lab=done}
-C {lab_pin.sym} 5300 1030 0 1 {name=l198 sig_type=std_logic lab=vssa}
-T {wire estimate} 5360 1010 0 0 0.2 0.2 {}
-T {Typed out by osc_ramp_sch.py. Change the script, not this file.} -500 -600 0 0 0.3 0.3 {}
+N -400 -800 -180 -800 {}
+N -180 -800 220 -800 {}
+N 220 -800 620 -800 {}
+N 620 -800 1060 -800 {}
+N 1060 -800 1260 -800 {}
+N 1260 -800 1380 -800 {}
+N 1380 -800 1560 -800 {}
+N 1560 -800 3220 -800 {}
+N 3220 -800 3340 -800 {}
+N 3340 -800 3620 -800 {}
+N 3620 -800 3980 -800 {}
+N -400 800 -180 800 {}
+N -180 800 220 800 {}
+N 220 800 340 800 {}
+N 340 800 620 800 {}
+N 620 800 740 800 {}
+N 740 800 860 800 {}
+N 860 800 1060 800 {}
+N 1060 800 1260 800 {}
+N 1260 800 1560 800 {}
+N 1560 800 2020 800 {}
+N 2020 800 2120 800 {}
+N 2120 800 2620 800 {}
+N 2620 800 3620 800 {}
+N 3620 800 3980 800 {}
+N -180 -200 -160 -200 {}
+N -180 200 -160 200 {}
+N -180 -800 -180 -230 {}
+N -180 230 -180 800 {}
+N -220 -200 -220 0 {}
+N -220 0 -220 200 {}
+N -380 0 -300 0 {}
+N -300 0 -220 0 {}
+N -180 -170 -180 0 {}
+N -180 0 -180 170 {}
+N -180 0 -130 0 {}
+N -130 0 -100 0 {}
+N -300 110 -300 130 {}
+N -300 0 -300 50 {}
+N -130 110 -130 130 {}
+N -130 0 -130 50 {}
+N 220 -450 240 -450 {}
+N 220 -300 240 -300 {}
+N 220 300 240 300 {}
+N 340 300 360 300 {}
+N 220 -800 220 -480 {}
+N 220 330 220 800 {}
+N 340 330 340 800 {}
+N 220 -420 220 -390 {}
+N 220 -390 220 -375 {}
+N 220 -375 220 -330 {}
+N 280 -310 280 -290 {}
+N 220 -390 280 -390 {}
+N 280 -390 280 -370 {}
+N 220 -270 220 -100 {}
+N 220 -100 220 40 {}
+N 220 40 220 100 {}
+N 220 100 220 200 {}
+N 220 200 220 270 {}
+N 220 200 340 200 {}
+N 340 200 340 270 {}
+N 300 130 300 150 {}
+N 220 40 300 40 {}
+N 300 40 300 70 {}
+N -380 500 40 500 {}
+N 40 500 120 500 {}
+N 120 -450 120 300 {}
+N 120 300 120 500 {}
+N 120 -450 180 -450 {}
+N 120 300 180 300 {}
+N 40 610 40 630 {}
+N 40 500 40 550 {}
+N 620 -600 640 -600 {}
+N 620 -450 640 -450 {}
+N 620 -300 640 -300 {}
+N 620 300 640 300 {}
+N 740 300 760 300 {}
+N 860 300 880 300 {}
+N 620 -800 620 -630 {}
+N 620 330 620 800 {}
+N 740 330 740 800 {}
+N 860 330 860 800 {}
+N 560 -600 580 -600 {}
+N 620 -570 620 -540 {}
+N 620 -540 620 -525 {}
+N 620 -525 620 -480 {}
+N 680 -460 680 -440 {}
+N 620 -540 680 -540 {}
+N 680 -540 680 -520 {}
+N 620 -420 620 -390 {}
+N 620 -390 620 -375 {}
+N 620 -375 620 -330 {}
+N 680 -310 680 -290 {}
+N 620 -390 680 -390 {}
+N 680 -390 680 -370 {}
+N 620 -270 620 -150 {}
+N 620 -150 620 40 {}
+N 620 40 620 100 {}
+N 620 100 620 200 {}
+N 620 200 620 270 {}
+N 620 200 740 200 {}
+N 740 200 860 200 {}
+N 860 200 860 270 {}
+N 740 200 740 270 {}
+N 800 300 820 300 {}
+N 700 130 700 150 {}
+N 620 40 700 40 {}
+N 700 40 700 70 {}
+N 150 -150 620 -150 {}
+N 150 -300 150 -150 {}
+N 150 -300 180 -300 {}
+N 150 -150 150 380 {}
+N 150 380 280 380 {}
+N 280 300 280 380 {}
+N 280 300 300 300 {}
+N 220 -100 480 -100 {}
+N 480 -450 480 -100 {}
+N 480 -450 580 -450 {}
+N 480 -100 480 420 {}
+N 480 420 700 420 {}
+N 700 300 700 420 {}
+N 540 -300 580 -300 {}
+N 540 300 580 300 {}
+N 540 -300 540 300 {}
+N 540 300 540 650 {}
+N 1060 -300 1080 -300 {}
+N 1060 300 1080 300 {}
+N 1060 -800 1060 -330 {}
+N 1060 330 1060 800 {}
+N 1020 -300 1020 200 {}
+N 1020 200 1020 300 {}
+N 860 200 1020 200 {}
+N 1060 -270 1060 -100 {}
+N 1060 -100 1060 0 {}
+N 1060 0 1060 40 {}
+N 1060 40 1060 270 {}
+N 1100 130 1100 150 {}
+N 1060 40 1100 40 {}
+N 1100 40 1100 70 {}
+N 1260 -300 1280 -300 {}
+N 1380 -300 1400 -300 {}
+N 1260 200 1280 200 {}
+N 1260 350 1280 350 {}
+N 1260 -800 1260 -330 {}
+N 1380 -800 1380 -330 {}
+N 1260 380 1260 800 {}
+N 1320 -300 1340 -300 {}
+N 1200 350 1220 350 {}
+N 1060 0 1160 0 {}
+N 1160 -300 1220 -300 {}
+N 1160 200 1220 200 {}
+N 1160 -300 1160 0 {}
+N 1160 0 1160 200 {}
+N 1260 -270 1260 -200 {}
+N 1260 -200 1260 -140 {}
+N 1260 -140 1260 -100 {}
+N 1260 -100 1260 100 {}
+N 1260 100 1260 170 {}
+N 1380 -270 1380 -200 {}
+N 1260 -200 1380 -200 {}
+N 1260 230 1260 260 {}
+N 1260 260 1260 275 {}
+N 1260 275 1260 320 {}
+N 1320 330 1320 350 {}
+N 1260 260 1320 260 {}
+N 1320 260 1320 270 {}
+N 1320 -50 1320 -30 {}
+N 1260 -140 1320 -140 {}
+N 1320 -140 1320 -110 {}
+N 1560 -300 1580 -300 {}
+N 1560 300 1580 300 {}
+N 1560 -800 1560 -330 {}
+N 1560 330 1560 800 {}
+N 1520 -300 1520 0 {}
+N 1520 0 1520 300 {}
+N 1160 0 1520 0 {}
+N 1560 -270 1560 -50 {}
+N 1560 -50 1560 270 {}
+N 1560 -50 1640 -50 {}
+N 1640 -50 1700 -50 {}
+N 1640 60 1640 80 {}
+N 1640 -50 1640 0 {}
+N 1160 -700 1160 -300 {}
+N 1160 -700 1960 -700 {}
+N 1960 -700 2160 -700 {}
+N 2020 -450 2040 -450 {}
+N 2220 -450 2240 -450 {}
+N 1960 -700 1960 -450 {}
+N 1960 -450 1980 -450 {}
+N 2160 -700 2160 -450 {}
+N 2160 -450 2180 -450 {}
+N 2020 -600 2020 -480 {}
+N 2020 -600 2120 -600 {}
+N 2120 -600 2220 -600 {}
+N 2220 -600 2220 -480 {}
+N 2120 -660 2120 -600 {}
+N 2220 -600 2260 -600 {}
+N 2260 -650 2260 -600 {}
+N 2260 -650 2300 -650 {}
+N 2300 -590 2300 -570 {}
+N 2020 100 2040 100 {}
+N 2020 250 2040 250 {}
+N 2020 280 2020 800 {}
+N 2020 -420 2020 -200 {}
+N 2020 -200 2020 70 {}
+N 1260 100 1940 100 {}
+N 1940 100 1980 100 {}
+N 1940 100 1940 250 {}
+N 1940 250 1980 250 {}
+N 2020 130 2020 160 {}
+N 2020 160 2020 175 {}
+N 2020 175 2020 220 {}
+N 2020 160 2120 160 {}
+N 2120 160 2120 200 {}
+N 2120 260 2120 800 {}
+N 2200 260 2200 280 {}
+N 2120 160 2200 160 {}
+N 2200 160 2200 200 {}
+N 2020 -200 2100 -200 {}
+N 2100 -200 2320 -200 {}
+N 2320 -200 2400 -200 {}
+N 2320 -200 2320 -130 {}
+N 2320 -70 2320 -50 {}
+N 2400 -70 2400 -50 {}
+N 2400 -200 2400 -130 {}
+N 2400 -200 2500 -200 {}
+N 2220 -420 2220 -350 {}
+N 2220 -350 2600 -350 {}
+N 2600 -350 2650 -350 {}
+N 2650 -350 2680 -350 {}
+N 2680 -350 2840 -350 {}
+N 2840 -350 2980 -350 {}
+N 2980 -350 3120 -350 {}
+N 2600 -350 2600 -280 {}
+N 2600 -220 2600 -200 {}
+N 2680 -220 2680 -200 {}
+N 2680 -350 2680 -280 {}
+N 2840 0 2860 0 {}
+N 2980 0 3000 0 {}
+N 2840 -350 2840 -30 {}
+N 2980 -350 2980 -30 {}
+N 2840 30 2840 50 {}
+N 2980 30 2980 50 {}
+N 2920 0 2940 0 {}
+N 3220 -550 3240 -550 {}
+N 3340 -550 3360 -550 {}
+N 3220 0 3240 0 {}
+N 3220 -800 3220 -580 {}
+N 3340 -800 3340 -580 {}
+N 3220 30 3220 50 {}
+N 3160 -550 3180 -550 {}
+N 3290 -550 3300 -550 {}
+N 3290 -550 3290 -500 {}
+N 3220 -520 3220 -480 {}
+N 3220 -480 3220 -200 {}
+N 3220 -200 3220 -160 {}
+N 3220 -160 3220 -100 {}
+N 3220 -100 3220 -30 {}
+N 3340 -520 3340 -480 {}
+N 3220 -480 3340 -480 {}
+N 3120 -350 3120 0 {}
+N 3120 0 3180 0 {}
+N 3300 -70 3300 -50 {}
+N 3220 -160 3300 -160 {}
+N 3300 -160 3300 -130 {}
+N 2620 450 2640 450 {}
+N 2620 580 2640 580 {}
+N 2620 400 2620 420 {}
+N 2620 610 2620 800 {}
+N 1020 300 1020 720 {}
+N 1020 720 2540 720 {}
+N 2540 450 2540 580 {}
+N 2540 580 2540 720 {}
+N 2540 450 2580 450 {}
+N 2540 580 2580 580 {}
+N 2620 480 2620 515 {}
+N 2620 515 2620 550 {}
+N 2620 515 2680 515 {}
+N 2680 515 2680 530 {}
+N 2680 590 2680 610 {}
+N 2760 590 2760 610 {}
+N 2680 515 2760 515 {}
+N 2760 515 2760 530 {}
+N 2760 515 2860 515 {}
+N 2860 200 2860 515 {}
+N 2780 200 2860 200 {}
+N 2780 0 2780 200 {}
+N 2780 0 2800 0 {}
+N 3620 -450 3640 -450 {}
+N 3620 -300 3640 -300 {}
+N 3620 200 3640 200 {}
+N 3620 350 3640 350 {}
+N 3620 -800 3620 -480 {}
+N 3620 380 3620 800 {}
+N 3540 -450 3580 -450 {}
+N 3540 -300 3580 -300 {}
+N 3540 200 3580 200 {}
+N 3540 350 3580 350 {}
+N 3540 -450 3540 -300 {}
+N 3540 -300 3540 -100 {}
+N 3540 -100 3540 200 {}
+N 3540 200 3540 350 {}
+N 3220 -100 3540 -100 {}
+N 3620 -420 3620 -400 {}
+N 3620 -400 3620 -385 {}
+N 3620 -385 3620 -330 {}
+N 3620 -270 3620 0 {}
+N 3620 0 3620 60 {}
+N 3620 60 3620 170 {}
+N 3620 230 3620 275 {}
+N 3620 275 3620 300 {}
+N 3620 300 3620 320 {}
+N 3800 -350 3820 -350 {}
+N 3800 250 3820 250 {}
+N 3620 -400 3680 -400 {}
+N 3680 -400 3800 -400 {}
+N 3800 -400 3800 -380 {}
+N 3800 -320 3800 -300 {}
+N 3800 200 3800 220 {}
+N 3620 300 3680 300 {}
+N 3680 300 3800 300 {}
+N 3800 280 3800 300 {}
+N 3620 0 3720 0 {}
+N 3720 -350 3760 -350 {}
+N 3720 250 3760 250 {}
+N 3720 -350 3720 0 {}
+N 3720 0 3720 250 {}
+N 3680 -310 3680 -290 {}
+N 3620 -400 3680 -400 {}
+N 3680 -400 3680 -370 {}
+N 3680 410 3680 430 {}
+N 3680 300 3680 350 {}
+N 3860 90 3860 110 {}
+N 3720 0 3860 0 {}
+N 3860 0 3860 30 {}
+N 3720 250 3720 650 {}
+N 540 650 3720 650 {}
+C {iopin.sym} -400 -800 0 0 {name=p_vdda lab=vdda}
+C {iopin.sym} -400 800 0 0 {name=p_vssa lab=vssa}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -200 0 0 {name=M2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -160 -200 0 1 {name=l1 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 200 0 0 {name=M1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -160 200 0 1 {name=l2 sig_type=std_logic lab=vssa}
+C {ipin.sym} -380 0 0 0 {name=p_en lab=en}
+C {lab_pin.sym} -100 0 0 1 {name=l3 sig_type=std_logic lab=enb}
+C {capa.sym} -300 80 0 0 {name=C6 m=1 value=10f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} -300 130 0 1 {name=l4 sig_type=std_logic lab=vssa}
+C {capa.sym} -130 80 0 0 {name=C9 m=1 value=10f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} -130 130 0 1 {name=l5 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -450 0 0 {name=M3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 240 -450 0 1 {name=l6 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=M4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 240 -300 0 1 {name=l7 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=M5 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 300 0 1 {name=l8 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 300 0 0 {name=M6 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 360 300 0 1 {name=l9 sig_type=std_logic lab=vssa}
+C {lab_wire.sym} 220 -375 0 0 {name=l10 sig_type=std_logic lab=a1}
+C {capa.sym} 280 -340 0 0 {name=C11 m=1 value=0.5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 280 -290 0 1 {name=l11 sig_type=std_logic lab=vssa}
+C {lab_wire.sym} 220 100 0 0 {name=l12 sig_type=std_logic lab=qb}
+C {capa.sym} 300 100 0 0 {name=C12 m=1 value=5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 300 150 0 1 {name=l13 sig_type=std_logic lab=vssa}
+C {ipin.sym} -380 500 0 0 {name=p_cmp lab=cmp}
+C {capa.sym} 40 580 0 0 {name=C10 m=1 value=10f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 40 630 0 1 {name=l14 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -600 0 0 {name=M7 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 -600 0 1 {name=l15 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -450 0 0 {name=M8 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 -450 0 1 {name=l16 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=M9 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 -300 0 1 {name=l17 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=M10 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 300 0 1 {name=l18 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 300 0 0 {name=M11 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 760 300 0 1 {name=l19 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 300 0 0 {name=M12 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 300 0 1 {name=l20 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 560 -600 0 0 {name=l21 sig_type=std_logic lab=enb}
+C {lab_wire.sym} 620 -525 0 0 {name=l22 sig_type=std_logic lab=b1}
+C {capa.sym} 680 -490 0 0 {name=C13 m=1 value=0.5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 680 -440 0 1 {name=l23 sig_type=std_logic lab=vssa}
+C {lab_wire.sym} 620 -375 0 0 {name=l24 sig_type=std_logic lab=b2}
+C {capa.sym} 680 -340 0 0 {name=C14 m=1 value=0.5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 680 -290 0 1 {name=l25 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 800 300 0 0 {name=l26 sig_type=std_logic lab=enb}
+C {lab_wire.sym} 620 100 0 0 {name=l27 sig_type=std_logic lab=q}
+C {capa.sym} 700 100 0 0 {name=C15 m=1 value=5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 700 150 0 1 {name=l28 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -300 0 0 {name=M14 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1080 -300 0 1 {name=l29 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 300 0 0 {name=M13 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1080 300 0 1 {name=l30 sig_type=std_logic lab=vssa}
+C {lab_wire.sym} 1060 -100 0 0 {name=l31 sig_type=std_logic lab=rstb}
+C {capa.sym} 1100 100 0 0 {name=C16 m=1 value=10f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1100 150 0 1 {name=l32 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 -300 0 0 {name=M17 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 -300 0 1 {name=l33 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 -300 0 0 {name=M18 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1400 -300 0 1 {name=l34 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 200 0 0 {name=M15 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 200 0 1 {name=l35 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 350 0 0 {name=M16 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 350 0 1 {name=l36 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1320 -300 0 0 {name=l37 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1200 350 0 0 {name=l38 sig_type=std_logic lab=en}
+C {lab_wire.sym} 1260 -100 0 0 {name=l39 sig_type=std_logic lab=rst}
+C {lab_wire.sym} 1260 275 0 0 {name=l40 sig_type=std_logic lab=c3}
+C {capa.sym} 1320 300 0 0 {name=C17 m=1 value=0.5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1320 350 0 1 {name=l41 sig_type=std_logic lab=vssa}
+C {capa.sym} 1320 -80 0 0 {name=C18 m=1 value=5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1320 -30 0 1 {name=l42 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1540 -300 0 0 {name=M20 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 -300 0 1 {name=l43 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 300 0 0 {name=M19 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 300 0 1 {name=l44 sig_type=std_logic lab=vssa}
+C {opin.sym} 1700 -50 0 0 {name=p_osc lab=osc}
+C {capa.sym} 1640 30 0 0 {name=C4 m=1 value=10f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1640 80 0 1 {name=l45 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -450 0 0 {name=M23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2040 -450 0 1 {name=l46 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -450 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2240 -450 0 1 {name=l47 sig_type=std_logic lab=vdda}
+C {iopin.sym} 2120 -660 0 0 {name=p_iramp lab=iramp}
+C {capa.sym} 2300 -620 0 0 {name=C5 m=1 value=10f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 2300 -570 0 1 {name=l48 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 100 0 0 {name=M21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2040 100 0 1 {name=l49 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 250 0 0 {name=M22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2040 250 0 1 {name=l50 sig_type=std_logic lab=vssa}
+C {lab_wire.sym} 2020 175 0 0 {name=l51 sig_type=std_logic lab=sw}
+C {sg13g2_pr/cap_cmim.sym} 2120 230 0 0 {name=C7 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {capa.sym} 2200 230 0 0 {name=C19 m=1 value=0.5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 2200 280 0 1 {name=l52 sig_type=std_logic lab=vssa}
+C {lab_wire.sym} 2100 -200 0 0 {name=l53 sig_type=std_logic lab=ramp}
+C {sg13g2_pr/cap_cmim.sym} 2320 -100 0 0 {name=C1 model=cap_cmim w=41e-6 l=41e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2320 -50 0 1 {name=l54 sig_type=std_logic lab=vssa}
+C {capa.sym} 2400 -100 0 0 {name=C3 m=1 value=10f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 2400 -50 0 1 {name=l55 sig_type=std_logic lab=vssa}
+C {iopin.sym} 2500 -200 0 0 {name=p_ramp lab=ramp}
+C {lab_wire.sym} 2650 -350 0 0 {name=l56 sig_type=std_logic lab=cp}
+C {sg13g2_pr/cap_cmim.sym} 2600 -250 0 0 {name=C2 model=cap_cmim w=5.5e-6 l=5.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2600 -200 0 1 {name=l57 sig_type=std_logic lab=vssa}
+C {capa.sym} 2680 -250 0 0 {name=C20 m=1 value=2f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 2680 -200 0 1 {name=l58 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2820 0 0 0 {name=M25 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2860 0 0 1 {name=l59 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2960 0 0 0 {name=M26 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3000 0 0 1 {name=l60 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 2840 50 0 1 {name=l61 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 2980 50 0 1 {name=l62 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 2920 0 0 0 {name=l63 sig_type=std_logic lab=enb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -550 0 0 {name=M27 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3240 -550 0 1 {name=l64 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3320 -550 0 0 {name=M32 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3360 -550 0 1 {name=l65 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 0 0 0 {name=M28 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3240 0 0 1 {name=l66 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 3220 50 0 1 {name=l67 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 3160 -550 0 0 {name=l68 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 3290 -500 0 0 {name=l69 sig_type=std_logic lab=en}
+C {lab_wire.sym} 3220 -200 0 0 {name=l70 sig_type=std_logic lab=dn}
+C {capa.sym} 3300 -100 0 0 {name=C21 m=1 value=2f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 3300 -50 0 1 {name=l71 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 450 0 0 {name=M37 l=8u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2640 450 0 1 {name=l72 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 580 0 0 {name=M38 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2640 580 0 1 {name=l73 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 2620 400 0 1 {name=l74 sig_type=std_logic lab=vdda}
+C {lab_wire.sym} 2680 515 0 0 {name=l75 sig_type=std_logic lab=dly}
+C {sg13g2_pr/cap_cmim.sym} 2680 560 0 0 {name=C28 model=cap_cmim w=5.5e-6 l=5.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2680 610 0 1 {name=l76 sig_type=std_logic lab=vssa}
+C {capa.sym} 2760 560 0 0 {name=C26 m=1 value=2f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 2760 610 0 1 {name=l77 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -450 0 0 {name=M30 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3640 -450 0 1 {name=l78 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -300 0 0 {name=M33 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3640 -300 0 1 {name=l79 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 200 0 0 {name=M34 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3640 200 0 1 {name=l80 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 350 0 0 {name=M29 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3640 350 0 1 {name=l81 sig_type=std_logic lab=vssa}
+C {lab_wire.sym} 3620 -385 0 0 {name=l82 sig_type=std_logic lab=sp}
+C {lab_wire.sym} 3620 275 0 0 {name=l83 sig_type=std_logic lab=sn}
+C {lab_wire.sym} 3620 60 0 0 {name=l84 sig_type=std_logic lab=done}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3780 -350 0 0 {name=M35 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3820 -350 0 1 {name=l85 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3780 250 0 0 {name=M36 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3820 250 0 1 {name=l86 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 3800 -300 0 1 {name=l87 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 3800 200 0 1 {name=l88 sig_type=std_logic lab=vdda}
+C {capa.sym} 3680 -340 0 0 {name=C22 m=1 value=0.5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 3680 -290 0 1 {name=l89 sig_type=std_logic lab=vssa}
+C {capa.sym} 3680 380 0 0 {name=C23 m=1 value=0.5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 3680 430 0 1 {name=l90 sig_type=std_logic lab=vssa}
+C {capa.sym} 3860 60 0 0 {name=C24 m=1 value=5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 3860 110 0 1 {name=l91 sig_type=std_logic lab=vssa}
+T {ENABLE} -300 -760 0 0 0.3 0.3 {}
+T {minimum inverter, drives gates only} -330 260 0 0 0.2 0.2 {}
+T {10f wire estimate} -285 75 0 0 0.15 0.15 {}
+T {10f wire estimate} -115 75 0 0 0.15 0.15 {}
+T {RESET LATCH} 120 -760 0 0 0.3 0.3 {}
+T {qb = nor(cmp, q) and q = nor(done, qb, enb). done and q sit on the devices next to the outputs,} 120 -720 0 0 0.2 0.2 {}
+T {so no stack node is left floating when the pulse ends.} 120 -695 0 0 0.2 0.2 {}
+T {M3, M4 at 0.6u: two PMOS in series against one minimum NMOS} 120 460 0 0 0.2 0.2 {}
+T {0.5f wire estimate} 295 -345 0 0 0.15 0.15 {}
+T {5f wire estimate} 315 95 0 0 0.15 0.15 {}
+T {10f wire estimate} 55 575 0 0 0.15 0.15 {}
+T {q is held low when disabled} 650 -640 0 0 0.2 0.2 {}
+T {M7 to M9 at 0.9u: three PMOS in series} 560 460 0 0 0.2 0.2 {}
+T {0.5f wire estimate} 695 -495 0 0 0.15 0.15 {}
+T {0.5f wire estimate} 695 -345 0 0 0.15 0.15 {}
+T {5f wire estimate} 715 95 0 0 0.15 0.15 {}
+T {DRIVERS} 1000 -760 0 0 0.3 0.3 {}
+T {drives the switch and steering gates} 980 400 0 0 0.2 0.2 {}
+T {10f wire estimate} 1115 95 0 0 0.15 0.15 {}
+T {rst = nand(rstb, en) holds the switch on as the ramp clamp when disabled} 1180 -420 0 0 0.2 0.2 {}
+T {M15, M16 at 0.6u: two in series} 1180 440 0 0 0.2 0.2 {}
+T {0.5f wire estimate} 1335 295 0 0 0.15 0.15 {}
+T {5f wire estimate} 1335 -85 0 0 0.15 0.15 {}
+T {drives a standard-cell input} 1580 -345 0 0 0.2 0.2 {}
+T {10f wire estimate} 1655 25 0 0 0.15 0.15 {}
+T {RAMP, SWITCH AND STEERING} 1900 -760 0 0 0.3 0.3 {}
+T {iramp into the ramp while charging} 1760 -520 0 0 0.2 0.2 {}
+T {iramp into cp during reset, PMOS for its low off leakage} 2240 -520 0 0 0.2 0.2 {}
+T {10f wire estimate} 2315 -625 0 0 0.15 0.15 {}
+T {stacked pair, 0.3 nA off at ff 85 C, 2 kOhm on at ss 85 C 1.08 V} 1780 460 0 0 0.2 0.2 {}
+T {20 fF, both devices open together and the edges of rst kicked sw to -0.31 V} 1780 490 0 0 0.2 0.2 {}
+T {0.5f wire estimate} 2215 225 0 0 0.15 0.15 {}
+T {2.5 pF of the 2.6 pF ramp node} 2200 -40 0 0 0.2 0.2 {}
+T {10f wire estimate} 2415 -105 0 0 0.15 0.15 {}
+T {PULSE TIMER} 2700 -760 0 0 0.3 0.3 {}
+T {cp charges from iramp until M28 pulls dn low, so the pulse tracks the period} 2700 -740 0 0 0.2 0.2 {}
+T {45 fF, about 54 ns at 500 nA} 2470 -300 0 0 0.2 0.2 {}
+T {2f wire estimate} 2695 -255 0 0 0.15 0.15 {}
+T {clears cp in a few ns once dly is high} 2840 -95 0 0 0.2 0.2 {}
+T {holds cp low when disabled} 2960 60 0 0 0.2 0.2 {}
+T {weak load, trips near one VT of M28} 3250 -660 0 0 0.2 0.2 {}
+T {holds dn high when disabled} 3250 -640 0 0 0.2 0.2 {}
+T {short device, trip near its VT} 3240 60 0 0 0.2 0.2 {}
+T {2f wire estimate} 3315 -105 0 0 0.15 0.15 {}
+T {CLEAR DELAY} 2400 300 0 0 0.3 0.3 {}
+T {cp is cleared once dly has risen through M25, some tens of ns after q falls, whatever cmp does.} 2400 330 0 0 0.2 0.2 {}
+T {done then falls long after the latch has settled, and a comparator still high restarts the pulse.} 2400 350 0 0 0.2 0.2 {}
+T {weak and long, sets the delay with C28, a PMOS for its low gate leakage when disabled} 2250 395 0 0 0.2 0.2 {}
+T {fast fall, so M25 opens as the pulse starts} 2250 650 0 0 0.2 0.2 {}
+T {45 fF delay capacitor} 2700 600 0 0 0.2 0.2 {}
+T {2f wire estimate} 2775 555 0 0 0.15 0.15 {}
+T {slow gate on purpose} 2840 -75 0 0 0.2 0.2 {}
+T {SCHMITT TRIGGER} 3500 -760 0 0 0.3 0.3 {}
+T {gives done a fast edge from the slow dn} 3500 -740 0 0 0.2 0.2 {}
+T {PMOS at 0.3u against minimum NMOS} 3430 430 0 0 0.2 0.2 {}
+T {hysteresis} 3820 -400 0 0 0.2 0.2 {}
+T {hysteresis} 3820 180 0 0 0.2 0.2 {}
+T {0.5f wire estimate} 3695 -345 0 0 0.15 0.15 {}
+T {0.5f wire estimate} 3695 375 0 0 0.15 0.15 {}
+T {5f wire estimate} 3875 55 0 0 0.15 0.15 {}
