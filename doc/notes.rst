@@ -134,17 +134,35 @@ period is C_node V_TH / I_RAMP + t_off. The ramp node holds 2.6 pF in all
 (a 41 um x 41 um cap_cmim, the comparator gate, the switch and a wire
 estimate), which gives about 520 kHz at the typical corner.
 
-The reset is a latch, not a one-shot timed by gate delays:
+The reset is a latch, not a one-shot timed by gate delays. Each step hands
+over to the next in a fixed order:
 
 - ``cmp`` rising sets the latch (``q`` high). The switch closes and the
   ramp current is steered away from the ramp into a 45 fF timing capacitor
   (``cp``).
 - ``cp`` charges from the ramp current until the detector (M28 against the
-  weak load M27) trips near one NMOS threshold. This clears the latch, the
-  switch opens and the current goes back to the ramp.
-- ``cp`` is cleared only when ``q`` is low and ``cmp`` has fallen, so a
-  comparator that is still high at the end of the pulse holds the latch
-  without a second pulse.
+  weak load M27) pulls ``dn`` low near one NMOS threshold. A Schmitt
+  trigger (M29, M30, M33 to M36) turns the slow ``dn`` edge into a fast rise
+  of ``done``, which clears the latch. The switch opens and the current goes
+  back to the ramp.
+- ``cp`` is cleared by M25, whose gate ``dly`` rises through a long PMOS
+  (M37, 0.15 um / 8 um) into 45 fF (C28) once ``q`` has fallen. ``dn`` and
+  ``done`` return about 37 ns after the latch has settled (tt), well inside
+  the 2 us charging phase.
+- The clear does not wait for ``cmp``. If the comparator is still high when
+  ``done`` falls, the latch sets again and the ramp gets a second discharge,
+  so no state can hold the oscillator.
+
+In the latch and the drivers, each input that switches at the end of the
+pulse drives the device next to the gate output (``done`` on M9 next to
+``q``, ``q`` on M4 next to ``qb``, ``rstb`` on M15 next to ``rst``). No
+inner stack node is then left floating by that edge. In the first circuit
+``done`` drove the top of the ``q`` pull-up, and its node b1 was the first
+to run away in the simulation stops.
+
+Every net of both cells carries an estimated wire load to vssa: 0.5 fF
+inside a stack, 2 fF on a net local to one gate, 5 fF between groups and
+10 fF on ports and on nets that run the length of the cell.
 
 The pulse width is C_p V_x / I_RAMP, so it tracks the period rather than
 shrinking at the hot, slow corner. Because the ramp current flows into
@@ -201,7 +219,8 @@ With ``en`` low every bias leg is cut by a PMOS or a short NMOS, the
 comparator output is held low and the latch is held with ``q`` low. The
 switch gate is ``nand(rstb, en)``, so the switch itself is held closed and
 acts as the ramp clamp. No separate clamp device is used, because every
-extra NMOS on the ramp adds off leakage.
+extra NMOS on the ramp adds off leakage. M32 holds ``dn`` high, so
+``done`` is low, and ``dly`` is high, so M25 and M26 hold ``cp`` at 0 V.
 
 Measurements
 ~~~~~~~~~~~~

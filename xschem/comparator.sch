@@ -14,8 +14,8 @@ N 1380 -500 1560 -500 {}
 N 1560 -500 1720 -500 {}
 N -400 500 -180 500 {}
 N -180 500 80 500 {}
-N 80 500 180 500 {}
-N 180 500 340 500 {}
+N 80 500 220 500 {}
+N 220 500 340 500 {}
 N 340 500 600 500 {}
 N 600 500 720 500 {}
 N 720 500 860 500 {}
@@ -39,23 +39,23 @@ N -300 0 -300 50 {}
 N -130 110 -130 130 {}
 N -130 0 -130 50 {}
 N 80 300 100 300 {}
-N 180 300 200 300 {}
+N 220 300 240 300 {}
 N 80 330 80 500 {}
-N 180 330 180 500 {}
+N 220 330 220 500 {}
 N 80 150 80 240 {}
 N 80 240 80 270 {}
-N 80 150 180 150 {}
-N 180 150 180 270 {}
+N 80 150 220 150 {}
+N 220 150 220 270 {}
 N 40 240 40 300 {}
 N 40 240 80 240 {}
-N 120 300 140 300 {}
+N 150 300 180 300 {}
 N -60 150 0 150 {}
 N 0 150 80 150 {}
 N 0 260 0 280 {}
 N 0 150 0 200 {}
 N 340 150 360 150 {}
 N 340 300 360 300 {}
-N 180 150 300 150 {}
+N 220 150 300 150 {}
 N 340 180 340 210 {}
 N 340 210 340 230 {}
 N 340 230 340 270 {}
@@ -184,9 +184,9 @@ C {capa.sym} -130 80 0 0 {name=C3 m=1 value=10f footprint=1206 device="wire esti
 C {lab_pin.sym} -130 130 0 1 {name=l5 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 300 0 0 {name=M1 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 100 300 0 1 {name=l6 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 300 0 0 {name=M2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 200 300 0 1 {name=l7 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 120 300 0 0 {name=l8 sig_type=std_logic lab=enb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=M2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 300 0 1 {name=l7 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 150 300 0 0 {name=l8 sig_type=std_logic lab=enb}
 C {iopin.sym} -60 150 0 0 {name=p_ibias lab=ibias}
 C {capa.sym} 0 230 0 0 {name=C4 m=1 value=10f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 0 280 0 1 {name=l9 sig_type=std_logic lab=vssa}
@@ -263,10 +263,10 @@ T {10f wire estimate} -285 75 0 0 0.15 0.15 {}
 T {10f wire estimate} -115 75 0 0 0.15 0.15 {}
 T {BIAS} 0 -470 0 0 0.3 0.3 {}
 T {own diode on ibias, the ramp mirror never sees this stage} -120 360 0 0 0.2 0.2 {}
-T {M2 shorts ibias when disabled} 120 420 0 0 0.2 0.2 {}
+T {M2 shorts ibias when disabled} 150 350 0 0 0.2 0.2 {}
 T {10f wire estimate} 15 225 0 0 0.15 0.15 {}
 T {1:1 copy into the PMOS diode} 360 95 0 0 0.2 0.2 {}
-T {short device cuts the leg, a long NMOS alone leaks at fast 85 C} 200 400 0 0 0.2 0.2 {}
+T {short device cuts the leg, a long NMOS alone leaks at fast 85 C} 260 400 0 0 0.2 0.2 {}
 T {0.5f wire estimate} 435 235 0 0 0.15 0.15 {}
 T {pulls pb up, tail and load off} 380 -395 0 0 0.2 0.2 {}
 T {10f wire estimate} 435 -105 0 0 0.15 0.15 {}
