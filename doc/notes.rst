@@ -171,7 +171,7 @@ towards I_RAMP R_on.
 
 The comparator takes its own bias through an NMOS diode on ``ibias`` and
 copies it into a PMOS diode, which sets a 500 nA tail and a 500 nA second
-stage. The PMOS input pair (4 um / 1 um) needs about 0.43 V of |V_GS| at
+stage. The PMOS input pair (4 um / 1 um) needs a V_SG of about 0.43 V at
 ss, -40 C, so the ramp (0 to 0.4 V) and ``vth`` (0.35 V) stay in range at
 1.08 V.
 
@@ -247,8 +247,10 @@ from 0.35 V through 10 kOhm and ``osc`` driving a kit buffer. It runs at
 Results
 ~~~~~~~
 
-Schematic, osc bench, sign-off run of 25 December 2026, with C7 and C8 in
-place. Frequencies are at the corner's process and supply.
+Schematic, osc bench (``signoff sim``, runs kept as osc_tt, osc_slow and
+osc_fast), with the reset handover and wire estimates described above.
+Frequencies are at the corner's process and supply. The first circuit's
+figures are in brackets.
 
 .. list-table::
    :header-rows: 1
@@ -258,51 +260,127 @@ place. Frequencies are at the corner's process and supply.
      - slow
      - fast
    * - freq_khz at -40 / 27 / 85 C
-     - 412.9 / 524.6 / 620.8
-     - 335.3 / 427.6 / 507.9
-     - 518.6 / 656.2 / 771.4
+     - 408.0 / 518.2 / 613.2
+     - 331.2 / 422.2 / 501.3
+     - 512.5 / 648.4 / 762.2
    * - toff_share at -40 / 27 / 85 C (%)
-     - 5.89 / 5.72 / 5.52
-     - 6.02 / 5.86 / 5.68
-     - 5.81 / 5.66 / 5.42
+     - 6.80 / 6.65 / 6.45
+     - 6.99 / 6.87 / 6.71
+     - 6.65 / 6.50 / 6.25
    * - toff_fixed_share_27 (%)
-     - -0.96
-     - -0.88
-     - -1.04
+     - -0.92 (-0.96)
+     - -0.73 (-0.88)
+     - -1.06 (-1.04)
    * - ramp_left_mv at -40 / 85 C
-     - 0.0008 / 0.0132
-     - 0.0005 / 0.0176
-     - 0.0018 / 0.0233
+     - 0.0011 / 0.0076
+     - 0.0007 / 0.0076
+     - 0.0022 / 0.0107
    * - reset_ns_27
-     - 63.7
-     - 83.6
-     - 47.3
+     - 70.1 (63.7)
+     - 92.2 (83.6)
+     - 51.8 (47.3)
+   * - trip_ns_27
+     - 58.2
+     - 70.5
+     - 48.5
    * - ramp_slope_v_per_us_27
-     - 0.192
-     - 0.157
-     - 0.240
+     - 0.191
+     - 0.156
+     - 0.239
 
-Figures from scratch runs that are not in the bench:
+The frequency at 27 C fell by about 1.2% at tt, mostly from the longer
+reset (the Schmitt trigger trips lower on ``dn``, so ``cp`` charges further)
+and from the wire estimates on the ramp and ``iramp`` nodes.
 
-- Ramp-node leakage at ff, 85 C, 1.32 V, from single devices with 0.35 V
-  across them: 0.30 nA for the stacked switch, 9 pA for the PMOS steering
-  device and 19 pA of comparator gate current. That is 0.33 nA, about
-  0.05% of the 660 nA ramp current expected there, so the budget is met
-  only at its edge at the top of the ramp.
-- Whole wiltherm_analog from ``vdda`` at tt, 27 C: 2.36 uA, averaged over
-  four periods.
+Supply bench (``signoff sim``): active current 2.54 uA at tt (2.38 before)
+and 3.67 uA at fast; power-down current 2.26 nA at tt and 25.9 nA at fast
+(24.8 before). Linearity at fast: best-fit residual 0.887 C (0.893 before),
+chord error 1.16 C. The sign-off run of that bench stopped at its own
+30 minute time-out after 6 of its 11 temperatures, each point taking about
+5 CPU minutes with trtol=1, so the other five points were run in two
+scratch copies of the same deck.
+
+Reset sequence at tt (scratch transient of the osc bench's circuit), in ns
+from the rising edge of ``osc``:
+
+============== =====
+Event          ns
+============== =====
+``cmp`` low    11.5
+``dn`` low     65.5
+``done`` high  69.4
+``q`` low      69.8
+``rst`` low    70.1
+``dn`` high    107.4
+``done`` low   109.6
+============== =====
+
+The drivers and the latch settle within 0.7 ns of ``done``, and nothing
+else moves until ``cp`` is cleared 37 ns later.
+
+Leakage into and out of the ramp node at ff, 1.32 V, in the charging state
+(scratch transient, ramp held by a source at 0.05 / 0.2 / 0.3 V, positive
+out of the ramp). The deck used the first circuit's osc_ramp, whose ramp,
+switch and steering devices did not change:
+
+=============================== ========================= =========================
+Path                            27 C (nA)                 85 C (nA)
+=============================== ========================= =========================
+switch stack M21, M22           0.054 / 0.035 / 0.031     0.204 / 0.280 / 0.295
+M23 and the ``iramp`` node      -0.173 / -0.078 / -0.044  -0.246 / -0.113 / -0.066
+of which M24                    -0.004 / -0.003 / -0.002  -0.014 / -0.011 / -0.009
+comparator input gate           -0.009 / -0.007 / -0.005  -0.011 / -0.009 / -0.006
+C1                              0                         0
+=============================== ========================= =========================
+
+The current into the ramp through M23 barely moves with temperature and is
+most likely its own gate current (its gate sits at ``vdda``). Between 27 and
+85 C the net leak out of the ramp grows by about 0.21 nA at 0.2 V, almost
+all of it in the switch stack. That is a sixth of the 1.2 nA that bends the
+line at fast, so the oscillator side is not the main source and the residual
+did not move. Halving the switch width would save about 0.14 nA at the cost
+of twice the on-resistance, which was not judged worth it.
+
+Power-down current of the cells alone at ff, 1.32 V, 85 C (scratch
+transient, 30 to 40 us after the start with ``en`` low): comparator 3.8 nA,
+osc_ramp 14.1 nA (13.1 nA in the first circuit).
+
+C7 (20 fF on ``sw``) stays. Both switch devices still open on the same
+edge of ``rst``, and their channel charge has nowhere to go but ``sw``.
+With C7 the node dips to -0.046 V at tt. C8 went with the node ``cd``,
+because ``cp`` is now cleared by a single device.
+
+Scratch figures of the first circuit that still hold, since the devices
+concerned did not change:
+
 - The ``iramp`` node peaks at 0.66 V during the reset at ss, 1.08 V,
   -40 C, which leaves 0.42 V across the core's mirror.
 - Supply current at tt, 27 C, with a scratch mirror as bias: comparator
-  1.13 uA from ``vdda`` (plus the 0.25 uA of ``ibias``), osc_ramp 0.03 uA
-  on top of the ramp current.
-- Power-down at ff, 85 C, 1.32 V (operating point): comparator 3.8 nA,
-  osc_ramp 10.7 nA. The osc_ramp figure is off leakage of its minimum
-  short-channel NMOS devices at full supply.
+  1.13 uA from ``vdda`` (plus the 0.25 uA of ``ibias``).
 
 Design failures met
 ~~~~~~~~~~~~~~~~~~~
 
+- The oscillator locked at the fast corner (supply bench, first version of
+  this change, ``cp`` cleared through ``qb``). A comparator output still
+  high at the end of the first pulse after enable kept ``qb`` low, so
+  ``cp`` was never cleared, ``done`` stayed high, and the latch could not
+  set again. The ramp ran to 1.1 V and ``osc`` stopped. The first circuit
+  had the same dependence on ``cmp``. ``cp`` is now cleared from ``q``
+  alone, through the delay.
+- The power-down current at fast rose to 52.0 nA (supply bench, over the
+  50 nA limit). The delay then used two 0.15 um / 8 um NMOS devices on
+  ``rstb`` and an inverter with a 0.5 um long NMOS. osc_ramp alone drew
+  40.3 nA against 13.1 nA before: about 21 nA of gate current in the long
+  NMOS devices, whose gates sit at ``vdda`` while disabled, and 5.6 nA of
+  off current in the 0.5 um NMOS, whose threshold is only 0.15 V at fast.
+  One long PMOS on ``q`` (gate at 0 V while disabled, far lower gate
+  current) now drives M25 directly: 14.1 nA for the cell and 25.9 nA in the
+  supply bench.
+- A first delayed clear with one weak NMOS (0.15 um / 2 um) on ``qb``
+  cleared ``cp`` 1.3 ns after ``qb`` rose, and ``done`` fell 2.4 ns after
+  ``q``, no better than the race that it was meant to remove. The delay
+  now has its own 45 fF capacitor.
 - A single 2 um reset switch leaked 1.8 nA at ff, 85 C (0.27% of I_RAMP).
   Short NMOS leak about 0.8 nA/um at 0.35 V there, and longer ones leak
   more in this kit. We use a stacked pair of 1 um devices (0.30 nA).
@@ -317,8 +395,8 @@ Design failures met
   residue is read 1 ns before the latch falls.
 - With ``cp`` cleared by ``qb`` alone, a short ``done`` pulse could clear
   ``cp`` before ``q`` had fallen, and the pulse restarted (65 ns instead of
-  46 ns at 85 C in one run). ``cp`` is now cleared through ``qb`` and
-  ``rstb`` in series.
+  46 ns at 85 C in one run). ``cp`` was then cleared through ``qb`` and
+  ``rstb`` in series, and is now cleared from ``q`` after the delay.
 - Runs stopped with 'timestep too small' at switching events; see
   Simulation stops below for what was tried and what the configuration
   keeps.
@@ -326,7 +404,7 @@ Design failures met
   operating point had promised a few nA. With ``en`` low, the detector node
   ``dn`` of the pulse timer had no driver (M27 is off and M28 sees ``cp`` at
   0 V), so leakage took it to mid-supply in about 80 us and the inverter
-  M29/M30 conducted; a scratch transient read 2.3 nA 10 us after enable fell,
+  after it conducted; a scratch transient read 2.3 nA 10 us after enable fell,
   58 nA after 50 us and 3.6 uA after 100 us. M32, a minimum PMOS on ``en``,
   now holds ``dn`` high while disabled. The supply bench then read 2.19 nA at
   tt and 24.8 nA at fast (``signoff sim``, runs supply_tt and supply_fast).
@@ -415,22 +493,55 @@ some 7 us of simulated time a minute) had not stopped when they were ended
 to free the machine for the sign-off run; none reached 2.12 ms.
 
 The sign-off configuration therefore integrates with backward Euler
-(``method=gear maxord=1``), keeps reltol at 1e-4, and caps steps at 2 ns in
-the oscillator benches and at 20 ns in the whole-circuit benches. The
-stacked reset switch and the node between the timer's clear devices have
-20 fF each (C7, C8): the edges of ``rst`` kicked ``sw`` to -0.31 V and those
-of ``qb`` and ``rstb`` kicked ``cd`` to -0.20 V in a 30 us transient at tt,
-forward-biasing their junctions, which is worth avoiding on its own. None
-of this is proved to remove the stops; the sign-off run shows where it did.
+(``method=gear maxord=1``) and trtol=1, keeps reltol at 1e-4, and caps steps
+at 2 ns in the oscillator benches and at 20 ns in the whole-circuit benches.
+The first circuit also had 20 fF on ``cd`` (C8), whose edges kicked it to
+-0.20 V. That node is gone.
+
+With the reset handover above, the nodes that switch at the end of the
+pulse do so in a chain, and ``cp``, ``dn`` and ``done`` follow some 37 ns
+later. Every run of the new circuit went through, with the configuration's
+options in the transistor benches and with ``method=gear maxord=2 trtol=1``
+and no ``xtrtol`` in the whole-circuit deck:
+
+================================== ============ ===========================
+Run                                Went through Notes
+================================== ============ ===========================
+osc bench, tt, slow, fast          6 of 6       two transients a corner
+supply bench, tt and fast          2 of 2
+linearity bench, fast              11 of 11     points; the sign-off run
+                                                reached its 30 min time-out
+                                                after 6, the other 5 ran in
+                                                scratch copies
+demo deck (quick conversion)       3 of 3       code against edges in
+                                                the window: 130 / 130 at
+                                                tt, 83 / 83 at slow,
+                                                190 / 190 at fast
+1 ms oscillator-only transient     none stopped not finished: ended at
+                                                269 us at fast (about 200
+                                                cycles) and 554 us at slow
+                                                (about 180 cycles) to free
+                                                the machine; tt ended
+                                                after 49 minutes with its
+                                                time not recorded
+scratch transients, tt and fast    4 of 4       25 to 40 us each, on
+                                                this and earlier versions
+================================== ============ ===========================
 
 Not run
 ~~~~~~~
 
 - No mismatch samples, no supply sweep and no run with the extracted core.
-- The leakage and power-down figures above come from scratch operating
-  points, not from a committed bench.
-- The bench takes about 4 CPU minutes per corner with backward Euler and
-  the 2 ns step cap.
+- The leakage and cell power-down figures above come from scratch
+  transients, not from a committed bench.
+- The osc bench takes about 15 minutes of two cores per corner with
+  backward Euler, trtol=1 and the 2 ns step cap. The linearity bench at
+  fast needs about 50 CPU minutes, more than the time-out of its sign-off
+  run.
+- Linearity at tt was not run with the new circuit, nor the quick and
+  conversion benches. The demo runs were scratch copies of the demo deck
+  with ``method=gear maxord=2``, without ``set xtrtol=7`` and with the
+  deck's 15 ns step cap. The committed deck still sets ``xtrtol``.
 
 Controller and digital interface
 --------------------------------
