@@ -50,8 +50,9 @@ set wr_singlescale
 set wr_vecnames
 save v(osc) v(window) v(valid) v(timeout) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(code14) v(code15)
 
-* Steps are capped at 2 ns, so every reset pulse of the oscillator is resolved.
-tran 10n $&t_stop 0 2n
+* Steps are capped at 20 ns. trtol=1 shortens them at every edge, and the code is a count, so it
+* needs no finer cap; 2 ns made the conversions 1.6 times slower.
+tran 10n $&t_stop 0 20n
 
 * CODE
 let half = vdd_half

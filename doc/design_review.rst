@@ -82,3 +82,39 @@ The plan was reviewed before design work by reading and hand calculation, and a 
      - risks the conversion-time rows
      - The model bench measures enable-to-ready in a core transient at each corner and adds it to both conversion times
      - pending: the model bench is not built, and ``fast_conversion_time`` and ``slow_conversion_time`` stand in ``signoff/pending`` with this rule in their reason
+   * - S1
+     - Whole-circuit conversions and some oscillator transients stopped with 'timestep too small'. The kit's PSP103 has no Newton limiting, so at a latch flip inside one step a node inside a stack (b1 of the q pull-up) ran away to tens of volts and then NaN, from which ngspice 45 never recovers.
+     - blocks the whole-circuit rows
+     - Estimated wire load on every net of the leaf cells; the input that switches at the end of the pulse on the device next to the output; a reset handover in a fixed order with a Schmitt trigger after the pulse detector; trtol=1 in every transient
+     - every transient of the sign-off run goes to its end at every corner; rows ``conversion_fast`` and ``conversion_quick``
+   * - S2
+     - With backward Euler and the XSPICE bridges, ngspice 45 writes past its fourth state vector at the first time point and corrupts the solution.
+     - corrupts whole-circuit runs
+     - Decks with XSPICE code models integrate with the second-order gear rule
+     - ``quick``, ``supply_ramp`` and ``conversion`` at every corner that they run
+   * - S3
+     - At the fast corner the frequency fell 0.23 % below the line at 85 C only, a residual of 0.89 C against 0.6 C, which grew with temperature like an off-state leak.
+     - blocks residual at fast
+     - SEE_S3
+     - row ``residual`` (``linearity``) at every corner
+   * - S4
+     - The frequency moved 2.1 %/V with the supply at tt and 27 C (2.6 at -40 C), against the 1.0 %/V that the trim budget allows.
+     - risks trim2_error
+     - SEE_S4
+     - row ``s4_supply_sensitivity`` (``sensitivity`` at -40, 27 and 85 C) at every corner
+   * - S5
+     - The leaf schematics were typed out as sheets of net labels, so a reviewer could not follow the core's loop or the reset latch.
+     - review
+     - Drawn sheets with wires; the netlists compared device for device
+     - the sorted netlist comparison in the design notes
+   * - S6
+     - The quick bench ran 1.8 ms of the whole circuit at each corner and the osc bench ran twice a corner, so CI would have taken about an hour a corner with trtol=1.
+     - risks the CI time
+     - One settled quick conversion a corner, the supply ramp as a bench of its own, one osc run a corner, shorter linearity and supply runs
+     - CI time recorded in the README
+   * - S7
+     - The start-up sense node was pulled down by a stack on the core's own gate, so after a supply dip with en high the core could stay at zero current with ready high.
+     - risks the reading after a brown-out
+     - SEE_S7
+     - row ``s7_brownout`` (``brownout``: a 2 us dip to 0.5 V with en high) at every corner
+
