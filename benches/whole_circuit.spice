@@ -19,7 +19,8 @@ vclk clk_source 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 rclk clk_source clk 2k
 
 * RESET AND ENABLE
-* The deck that includes this file gives t_ramp, t_reset, t_stop and the source ven on enable_source.
+* The deck that includes this file gives t_ramp, t_reset, t_stop, the step cap t_max and the source
+* ven on enable_source.
 * Their edges sit a quarter period away from the clock's. Two breakpoints meant to coincide
 * differ by rounding, and with 2 ns steps ngspice could not step between them at 0.9 ms.
 vrst rst_source 0 pwl(0 0 {t_reset} 0 {t_reset + 5n} {vdd})
@@ -44,15 +45,14 @@ xdigital vddd 0 clk rst_n enable mode0 mode1 osc ready en
 
 .csparam vdd_half={vdd / 2}
 .csparam t_stop={t_stop}
+.csparam t_max={t_max}
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(osc) v(window) v(valid) v(timeout) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(code14) v(code15)
 
-* Steps are capped at 20 ns. trtol=1 shortens them at every edge, and the code is a count, so it
-* needs no finer cap; 2 ns made the conversions 1.6 times slower.
-tran 10n $&t_stop 0 20n
+tran 10n $&t_stop 0 $&t_max
 
 * CODE
 let half = vdd_half

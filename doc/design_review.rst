@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, and a second reading of the plan added cases C1 and C2. No circuit was simulated in either review. Each line below gives the failing case, its severity, the fix taken and the test or run that covers it. A test marked pending is listed in ``signoff/pending`` and does not run yet.
+The plan was reviewed before design work by reading and hand calculation, and a second reading of the plan added cases C1 and C2. No circuit was simulated in either review. The first circuit was then reviewed by running it at its corners and tracing its simulation stops, which added cases S1 to S7. Each line below gives the failing case, its severity, the fix taken and the test or run that covers it. A test marked pending is listed in ``signoff/pending`` and does not run yet.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ The plan was reviewed before design work by reading and hand calculation, and a 
      - With enable high and a 1 ms supply ramp, a wake counted from enable opens the window long before the core settles, and valid rises on a wrong code.
      - risks the reading after power-up
      - The wake counts 50 cycles from a synchronised ready, which the core takes from its start-up sense node; timeout when ready never comes
-     - row ``r8_supply_ramp``: ``quick`` runs a 1 ms supply ramp with enable high at every corner
+     - row ``r8_supply_ramp``: ``supply_ramp`` runs a 1 ms supply ramp with enable high at every corner
    * - R9
      - A design at the 330 kHz floor with a 9 % constant delay has its coarsest step at 85 C, and fails both resolution rows.
      - minor
@@ -76,7 +76,7 @@ The plan was reviewed before design work by reading and hand calculation, and a 
      - With enable high and a 1 ms supply ramp, a reset released at about 0.7 V lets ready rise within microseconds, and the whole quick reading is taken below 1.08 V with valid high and no timeout. A check against the oscillator edges of the same window agrees with the wrong code.
      - risks the reading after power-up
      - The system holds rst_n low until the supply has reached 1.08 V, and a conversion starts when enable is already high at the release of reset
-     - row ``r8_supply_ramp``: ``quick`` ramps the supply in 1 ms with enable high, holds reset until 1.08 V, and compares the code with the window times the frequency counted in a second conversion on the settled supply
+     - row ``r8_supply_ramp``: ``supply_ramp`` ramps the supply in 1 ms with enable high, holds reset until 1.08 V, and compares the code with the window times the frequency taken from the oscillator's periods once the supply has settled
    * - C2
      - The conversion-time rows assume 5 us from enable to ready, which nothing measures. A core whose ready comes after 35 us passes start-up yet runs past 2.1 ms in fast mode.
      - risks the conversion-time rows
@@ -95,12 +95,12 @@ The plan was reviewed before design work by reading and hand calculation, and a 
    * - S3
      - At the fast corner the frequency fell 0.23 % below the line at 85 C only, a residual of 0.89 C against 0.6 C, which grew with temperature like an off-state leak.
      - blocks residual at fast
-     - SEE_S3
+     - MPU, the switch that holds pb off in power-down, fed 1.04 nA into pb at ff and 85 C at 0.13 um; it is 2 um long now (0.05 nA). MST pulled 0.71 nA the other way and is stacked. The oscillator side leaks about 0.2 nA more at 85 than at 27 C
      - row ``residual`` (``linearity``) at every corner
    * - S4
      - The frequency moved 2.1 %/V with the supply at tt and 27 C (2.6 at -40 C), against the 1.0 %/V that the trim budget allows.
      - risks trim2_error
-     - SEE_S4
+     - Mirror units of 16 um / 16 um, a cascode on the iramp leg alone and a self-cascode top device on MC2 and MC3, whose drain followed the supply through pb
      - row ``s4_supply_sensitivity`` (``sensitivity`` at -40, 27 and 85 C) at every corner
    * - S5
      - The leaf schematics were typed out as sheets of net labels, so a reviewer could not follow the core's loop or the reset latch.
@@ -115,6 +115,6 @@ The plan was reviewed before design work by reading and hand calculation, and a 
    * - S7
      - The start-up sense node was pulled down by a stack on the core's own gate, so after a supply dip with en high the core could stay at zero current with ready high.
      - risks the reading after a brown-out
-     - SEE_S7
-     - row ``s7_brownout`` (``brownout``: a 2 us dip to 0.5 V with en high) at every corner
+     - The sense pull-down runs on sbias, a unit diode fed from vdda by four long PMOS in series, so it sinks a few nA whether or not the core runs
+     - rows ``s7_brownout`` (``brownout``: a 2 us dip to 0.5 V with en high) and ``s7_dead_core`` (a core started at zero current with the sense node charged) at every corner; the planted fault that wires the pull-down to g again
 

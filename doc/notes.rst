@@ -9,7 +9,7 @@ PTAT core
 Core
 ~~~~
 
-The core forces the PTAT voltage of a weak-inversion composite pair across R. M1 (one unit, 8 um / 2 um) sits under M2 (20 units as ng=20), both on the common gate g, so the pair's middle node x settles at U_T ln(1 + S) with S = 20. M3 is a copy of M2 with its source on R (node vr). A simple PMOS mirror of 24 um / 24 um units forces equal currents in the two branches, so V_R follows V_X.
+The core forces the PTAT voltage of a weak-inversion composite pair across R. M1 (one unit, 8 um / 2 um) sits under M2 (20 units as ng=20), both on the common gate g, so the pair's middle node x settles at U_T ln(1 + S) with S = 20. M3 is a copy of M2 with its source on R (node vr). A simple PMOS mirror of 16 um / 16 um units forces equal currents in the two branches, so V_R follows V_X.
 
 The kit's long-channel threshold is too low to bias M2 from a diode-connected pair (R1), so the common gate is driven through a level shift:
 
@@ -18,7 +18,7 @@ The kit's long-channel threshold is too low to bias M2 from a diode-connected pa
 - MC2 and MC3 are 8 um / 8 um so that the diode MC2 has a V_GS above 4 U_T. A wider MC2 dropped its V_DS into the weak-inversion triode region and left d2 14 mV below d3 at the fast corner.
 - Each of MC2 and MC3 has a self-cascode top device on the same gate (MC2T, MC3T, 64 um / 2 um, 32 times the W/L). MC3's drain is pb, which follows the supply, and a plain MC3 let d3 follow it far enough to move V_R by about 0.45 %/V at tt.
 
-The mirror units are 24 um long because the V_SD of MPA follows the supply while MPB sits at its own V_SG, and the channel-length modulation of MPA is most of what is left of V_R's supply sensitivity. Longer units cut it further but slow the loop (see the failures below). The iramp leg alone has PMOS cascodes (MCR1, MCR2, 8 um / 8 um) on pc, so iramp follows neither its own output voltage nor the supply. pc comes from MPC, a 1 um / 64 um diode on vsw fed by four unit NMOS in series on g (MB1 to MB4, about I_0/4), which puts MPR1 and MPR2 at 0.17 V of V_SD at ss and -40 C and 0.26 V at ff and 85 C. The wells of the mirror devices, MPC, the iramp cascodes and MPU are on vsw, so that MPEN also cuts their leakage in power-down.
+The mirror units are 16 um long because the V_SD of MPA follows the supply while MPB sits at its own V_SG, and the channel-length modulation of MPA is most of what is left of V_R's supply sensitivity. Longer units cut it further but slow the loop, whose time constant is set by the gate area on pb (see the failures below). The iramp leg alone has PMOS cascodes (MCR1, MCR2, 8 um / 8 um) on pc, so iramp follows neither its own output voltage nor the supply. pc comes from MPC, a 1 um / 64 um diode on vsw fed by four unit NMOS in series on g (MB1 to MB4, about I_0/4), which puts MPR1 and MPR2 at 0.17 V of V_SD at ss and -40 C and 0.26 V at ff and 85 C. The wells of the mirror devices, MPC, the iramp cascodes and MPU are on vsw, so that MPEN also cuts their leakage in power-down.
 
 iramp is two mirror units (2 I_0) and ibias one unit. The sense copy MPS is a quarter unit (I_0/4). Its pull-down is eight unit devices in series (MS1 to MS8) on sbias, a unit diode (MLD) fed from vdda by four 0.15 um / 40 um PMOS in series (MLK1 to MLK4, gates on en_b). The pull-down does not depend on the core and sinks 3 to 13 nA over corners and temperature, against an I_0/4 copy of 43 nA or more, so the sense node is high whenever the core runs and low whenever it does not. Two inverters give startb and ready. While startb is high and en is asserted, MST and MST2 pull pb low, which turns the whole mirror on. The leg carries no current once the sense node is high.
 
@@ -102,14 +102,14 @@ supply.powerdown_na         0.63                24.35     50 nA at fast
 
 At tt the core settles at I_0 = 248 nA and iramp is 496 nA into 0.35 V. The bias leg of the iramp cascodes (MB1 to MB4) adds about I_0/4 and the leaker 19 to 67 nA. With en low the cell alone draws 7.5 nA at ff, 85 C and 1.32 V, read 80 to 100 us after en falls in a scratch transient (8.0 nA before).
 
-Start-up now takes about 25 us instead of 3 us, because the 24 um units put nine times the gate area of the first mirror on pb and the loop settles to 1% more slowly. In the 1 ms supply ramp the core current reaches its 1% band before the supply passes 1.08 V, at every corner, so that case counts as zero.
+Start-up now takes 12 to 14 us instead of 3 us, because the 16 um units put four times the gate area of the first mirror on pb and the loop settles to 1% more slowly. After that the frequency approaches its end value with a time constant of about 3 us, so the oscillator benches count periods from 29 us or more after enable. In the 1 ms supply ramp the core current reaches its 1% band before the supply passes 1.08 V, at every corner, so that case counts as zero.
 
 The loop bench cannot cut a net inside the cell. It takes the loop gain from Blackman's relation at pb: Z_pb = Z_pb0 / (1 - T), where Z_pb0 is measured with node a held at AC ground by a 1 F capacitor. On a scratch copy of the first netlist with M3's gate cut (1 GH inductor closing DC, 1 F capacitor injecting AC) at tt, we got a DC loop gain of +0.249 and a peak of -12.1 dB, against +0.280 and -11.05 dB from the bench. The bench reads about 1 dB high, and a factor of 2 in the loop gain (6 dB) shows clearly. The cross-check was not repeated on the present mirror.
 
 Supply sensitivity
 ~~~~~~~~~~~~~~~~~~
 
-iramp into 0.35 V and into 0.66 V (the peak during the oscillator's reset), and V_R, each from operating points at 1.08 and 1.32 V, in %/V. Scratch decks with the corner's process at three temperatures, res and cap at the corner of that process, cell netlist of the drawn sheet (run folder /work/runs/core/final, sens_final4.txt). The first circuit gave 2.6 %/V for iramp and 1.25 %/V for V_R at tt and 27 C in the same deck.
+With the 24 um units that preceded the present 16 um ones: iramp into 0.35 V and into 0.66 V (the peak during the oscillator's reset), and V_R, each from operating points at 1.08 and 1.32 V, in %/V. Scratch decks with the corner's process at three temperatures, res and cap at the corner of that process, cell netlist of the drawn sheet (run folder /work/runs/core/final, sens_final4.txt). The first circuit gave 2.6 %/V for iramp and 1.25 %/V for V_R at tt and 27 C in the same deck.
 
 ======= ======= ================== ================== ===========
 Process Temp    iramp at 0.35 V    iramp at 0.66 V    V_R
@@ -154,13 +154,14 @@ Brown-out
 
 At 0.5 V the core does not reach zero current at any corner (V_R falls to 30 to 82 mV). Scratch runs of the first circuit with en held high recovered in 1.6 to 2.5 us from dips to 0.5 V and to 0 V at tt, slow and fast, in 3.9 us from 0.3 V held for 20 us, and at once from 0 V with a 100 us return. The returning supply probably pulls the mirror on through the capacitance of pb. The failure of the design review was shown only by forcing it: with the core's nodes held at zero current and the sense node charged (initial conditions, en high, settled supply), the first circuit stayed at V_R = 7.6 uV with ready high for 100 us at ss, 1.08 V and -40 C. At tt and ff it restarted on leakage. The present circuit came back to 74.0 mV in the same case.
 
+The bench therefore holds a second core, ``xdead``, on a settled supply with en high, started from that state: pb at the supply, g, a and vr at 0 V and the sense node charged (``.ic``). ``dead_us`` is the time until its V_R is last outside 1% of the first core's settled V_R. A core that has not started by the end of the run reads the whole run, 163 us, which fails the row ``s7_dead_core`` (at most 40 us). The planted fault ``tests/faults/sense_pulldown_on_core_gate.patch`` wires the pull-down to g again, as in the first circuit; in a scratch copy at the slow corner it read 163 us against 16.9 us for the present circuit.
+
 Known weak points
 ~~~~~~~~~~~~~~~~~
 
-- iramp moves 0.43 to 0.67 %/V with the supply, above the aim of 0.5 %/V at ss and at tt and -40 C. Longer units would lower it but slow start-up (32 um units settled in 46 us in a scratch run), and cascodes on the core's own legs are outside the simple mirror that the specification keeps.
-- V_R / (U_T ln 21) falls from about 1.20 at -40 C to 1.15 at 85 C (tt). Most of this is linear and trims out, but it adds to the curvature that the rhigh share was chosen against. The share should be checked again on the whole oscillator.
-- The supply bench counts 20 oscillator periods between 65 us and 105 us. At tt the last edge came at 103.4 us, so a frequency about 4% lower would leave the active current unmeasured.
-- The design review's brown-out case could not be made to fail with a supply dip, so the bench shows only that the present circuit recovers.
+- V_R moves up to 0.74 %/V with the supply at the slow corner (loop bench), so the oscillator's own sensitivity row has less margin there than elsewhere. Longer units would lower it but slow the loop, and cascodes on the core's own legs are outside the simple mirror that the specification keeps.
+- V_R / (U_T ln 21) falls from about 1.20 at -40 C to 1.15 at 85 C (tt). Most of this is linear and trims out, but it adds to the curvature that the rhigh share was chosen against.
+- A supply dip to 0.5 V never took the core to zero current, so the brown-out bench also starts a second core in the zero-current state with the sense node charged (``dead_us``). The first circuit stayed dead there at the slow corner and restarted on leakage at tt and fast.
 
 Design failures met
 ~~~~~~~~~~~~~~~~~~~
@@ -171,7 +172,7 @@ Design failures met
 - Supply sensitivity of V_R from MC3. MC3's drain follows the supply through pb. Longer MC2 and MC3 helped little, since the kit's long devices keep a large output conductance, and 32 um / 96 um put 6100 um2 of gate on a, which made start-up take 35 to 48 us at tt. The self-cascode top devices fixed it at 8 um / 8 um.
 - Start-up latch with cascoded core legs. With a cascode on the a leg, the 1 ms ramp at tt left the core at V_R = 9 mV with ready high: the cascode gate sat near vsw with its sink off and blocked the core while pb was low, and the sense copy read that as running. A cascoded sense copy cured it. Both cascodes were later removed, since the specification keeps a simple mirror for the core. With them iramp moved 0.12 to 0.23 %/V and start-up took 5 to 8 us.
 - Cascode on MPB. A wide-swing cascode on MPB sat in triode at ff and 85 C, where V_SG of MPB is only 0.33 V, and made leaks on pb count three times over. It was dropped.
-- Long mirror units. 48 um / 48 um units brought iramp to 0.50 %/V but took start-up to 101 us at every corner and the brown-out recovery past the end of its run. We settled on 24 um.
+- Long mirror units. 48 um / 48 um units brought iramp to 0.50 %/V but took start-up to 101 us at every corner and the brown-out recovery past the end of its run. 24 um units started in 25 us, but the frequency then took 60 us after enable to come within 1e-4 of its end value (time constant about 6 us at ff and 85 C), and a trim run that counted periods from 14 us read 16 to 28% high at slow and fast. Every oscillator bench would have needed twice its simulated time. With 16 um units start-up takes 12 to 14 us and V_R moves 0.46, 0.74 and 0.37 %/V at tt, slow and fast (loop bench), against 0.34, 0.56 and 0.30 with 24 um units.
 - Well leakage in power-down. With 24 um units in wells on vdda the fast supply bench read 49.7 nA (limit 50 nA): the well junctions held vsw at 0.42 V for more than 100 us after en fell. The mirror's wells are now on vsw, and the bench reads 24.4 nA.
 - Lower iramp at tt. iramp at tt fell 2.4% with the iramp cascode, and the supply bench then found no 21st oscillator edge before en fell. R was made 2.4% shorter.
 - Overlapping pins in the typed-out sheet. A cascode placed on the follower's coordinates merged iramp with vsw, and xschem returned 10 with no message. The placement was moved.
@@ -291,8 +292,8 @@ Measurements
 
 The osc bench (``benches/osc.spice``) holds wiltherm_analog with ``vth``
 from 0.35 V through 10 kOhm and ``osc`` driving a kit buffer. It runs at
-27 C for 20 periods and at -40 and 85 C for 6 periods, each counted from
-29 us after enable. The definitions are:
+27 C for 6 periods and at -40 and 85 C for 4 periods, each counted from
+29 us after enable, when the core has settled to 1e-4. The definitions are:
 
 - t_off runs from the ramp crossing ``vth`` to the fall of ``osc`` (the
   release of the switch). Shares are t_off over the period, in percent.
@@ -482,130 +483,98 @@ Design failures met
 Simulation stops
 ~~~~~~~~~~~~~~~~
 
-Runs stopped at switching events of the oscillator with 'timestep too
-small', blamed on the first free node of the deck (``en``, ``enable`` or
-``vth``) or on no cause at all. With ngspice's ``ngdebug`` set, each stop
-showed the solution vector full of NaN ('non-convergence, node en is nan'),
-and a stopped run never recovered at any smaller step. A stop is
-deterministic: the same deck stops at the same time on every run. It is not
-a memory fault: valgrind's memcheck saw no error in 3 us of a failing deck.
-Trapping invalid floating-point operations showed that the kit's PSP model
-evaluates square roots of negative numbers routinely (thousands of times in
-the first microseconds of a run that then went on normally, for instance in
-the JUNCAP2 recombination term), so the trap could not single out the iterate
-that poisoned the solution. The cause inside the model or the simulator was
-not found; the kit's issue tracker reports convergence fixes in a later PSP
-release than this kit's 103.6.
+Runs of the first circuit stopped with 'timestep too small' and a solution
+vector full of NaN, deterministically, about 60 ns after a rising edge of
+``osc``, where ``done``, ``q``, ``rst``, ``rstb``, ``cmp`` and ``cp``
+switched within 3 ns. The kit's PSP103 is an OSDI model without Newton
+limiting, so at a latch flip inside one step a stack node (b1 of the ``q``
+pull-up) overshot to tens of volts and the model returned NaN a few passes
+later. ngspice 45 hands the last iterate to OSDI models and does not restore
+it after a rejected step, so such a run never recovers. With backward Euler
+and the XSPICE bridges, ngspice 45 also writes past its fourth state vector
+at the first time point, which corrupts the solution of the whole-circuit
+decks. The traces are in the design review, findings S1 and S2.
 
-What each trial did, on decks that stopped (the osc bench at fast and at
-tt, a whole-circuit quick conversion at tt), counted as runs that went
-through over runs tried. The first rows were tried with the second-order
-gear rule that the configuration used then:
+We removed the trigger in the circuit and kept the options that lower the
+odds:
 
-================================================ ==========================
-Change                                           Went through
-================================================ ==========================
-abstol 1e-10 or 1e-12 (from 1e-14)               1 of 3; the linearity
-                                                 bench with 1e-10 and 1e-11
-                                                 stopped in 1 and 2 of its
-                                                 11 transients
-rshunt 1e12, cshunt 1e-16 or 1e-15, chgtol 1e-16 8 of 12
-itl4 100, gmin 1e-10, the KLU solver             0 of 3
-trapezoidal rule                                 0 of 2
-ideal resistors, or ideal capacitors for MIM     9 of 15
-backward Euler (gear of order 1)                 scratch osc decks at fast
-                                                 6 of 6, linearity at tt 11
-                                                 of 11 transients, osc at tt
-                                                 2 of 3 transients
-backward Euler and 20 fF on sw and cd            osc at tt 3 of 3
-                                                 transients; in the sign-off
-                                                 run osc 18 of 18 and
-                                                 linearity 31 of 33
-                                                 transients
-backward Euler with reltol 1e-3 or 3e-4          1 of 5 runs, osc at tt 0 of
-                                                 3 transients
-================================================ ==========================
+- Every net of the leaf cells carries its estimated wire load, the inner
+  stack nodes included.
+- The input that switches at the end of the pulse drives the device next to
+  the gate output, so no inner node is left floating by the edge.
+- The reset hands over in a fixed order (pulse timer, latch, then ``cp``
+  some 37 ns later), and a Schmitt trigger sharpens the detector's edge.
+- The transistor benches integrate with backward Euler and trtol=1, which
+  shortens the steps once an edge starts. The whole-circuit decks
+  (``benches/whole_circuit.spice``) use the second-order gear rule with
+  trtol=1, because of the state-vector overrun, and no ``xtrtol``.
 
-The whole-circuit decks have a second fault of their own. valgrind's
-memcheck, on a deck that holds only the controller's interface (adc_bridge,
-d_cosim with the Icarus shim, dac_bridge, resistors in place of the kit's
-buffers), reports 'Invalid write of size 8' at 0, 8 and 16 bytes past the end of
-a block that ngspice allocates at the start of the transient and whose size
-follows the number of equations (144, 296, 2,088 and 13,032 bytes for decks
-of growing size). Decks without d_cosim (an adc_bridge and a dac_bridge
-alone, or one PSP transistor) showed no error. The write corrupts the heap:
-one quick run at the slow corner ended with glibc's 'corrupted size vs.
-prev_size' abort after its stop, and in the whole deck memcheck also
-reports hundreds of reads of uninitialised values in the PSP model's
-evaluation. The stops reproduce all the same: the stopped fast-mode
-conversion, run again from another folder, stopped at the same time after
-the same number of time points. Whether the heap fault causes the stops of
-the whole-circuit decks was not settled, since the oscillator's own bench
-stops too without d_cosim.
+The whole-circuit decks met one more stop of a different kind. The supply
+ramp case stopped at exactly 0.9 ms (timestep 2.5e-21, 'trouble with node
+vddd#branch') with a 2 ns cap, with a 100 ns reset edge and with the
+trapezoidal rule, but went through with a 20 ns cap or with the reset
+moved 0.3 us later. At 0.9 ms the reset's breakpoint fell on a falling edge
+of the clock. The two times differ only by rounding, and with a 2 ns cap
+ngspice's least step is below the resolution of a double at 0.9 ms, so it
+could not step between them. The reset and enable edges of every
+whole-circuit deck now sit a quarter clock period off the clock's edges.
 
-The demonstration deck (one quick conversion at tt, settled supply) shows
-how narrow this is. With the step cap at 25, 20, 10, 5 or 2 ns, or with
-xtrtol at 5, it stopped between 10 and 256 us; with 15 ns it went through and
-read code 131 against 131 edges counted in the window (524 kHz). Scratch
-runs of the fast-mode conversion at tt stopped between 27 and 395 us with
-step caps of 5, 10, 11, 12, 13, 14, 15, 16, 17, 18, 19, 20, 21, 22, 23, 24,
-25, 26, 28, 30 and 40 ns, with vntol 1e-7, with abstol 1e-12 and with the
-second-order gear rule. The quick bench at the fast corner, by contrast, ran
-its whole 1.8 ms in the sign-off run. Runs with reltol 5e-5
-(at 332 us), with xtrtol 5 (at 389 us) and with xtrtol 1 (at about 98 us,
-some 7 us of simulated time a minute) had not stopped when they were ended
-to free the machine for the sign-off run; none reached 2.12 ms.
+Runs that went through over runs tried, with the present cells:
 
-The sign-off configuration therefore integrates with backward Euler
-(``method=gear maxord=1``) and trtol=1, keeps reltol at 1e-4, and caps steps
-at 2 ns in the oscillator benches and at 20 ns in the whole-circuit benches.
-The first circuit also had 20 fF on ``cd`` (C8), whose edges kicked it to
--0.20 V. That node is gone.
+=============================================== ============= ==============================
+Run                                             Went through  Notes
+=============================================== ============= ==============================
+osc bench, tt, slow, fast (old core)            6 of 6        two transients a corner
+supply bench, tt and fast (old core)            2 of 2
+linearity bench, fast (old core)                11 of 11      points, in the sign-off deck
+                                                              and scratch copies
+quick conversion, 15 ns cap, tt, slow, fast     3 of 3        130/130, 83/83, 190/190 codes
+(old core)                                                    against edges
+1 ms oscillator-only transient, fast and slow   2 of 2 to the ended at 269 us and 554 us
+(old core)                                      point reached (about 200 and 180 cycles)
+quick conversion at tt, 2 ns and 20 ns caps     2 of 2        134/134 both; 12.6 and 8.0 CPU
+(24 um core)                                                  minutes
+supply-ramp deck to 0.95 ms, tt                 2 of 4        stops at 0.9 ms explained above
+trim deck, slow corner at -40 C (24 um core)    0 of 1        stopped at 10.7 us, 'trouble
+                                                              with node enable'; not seen
+                                                              again with the 16 um core
+=============================================== ============= ==============================
 
-With the reset handover above, the nodes that switch at the end of the
-pulse do so in a chain, and ``cp``, ``dn`` and ``done`` follow some 37 ns
-later. Every run of the new circuit went through, with the configuration's
-options in the transistor benches and with ``method=gear maxord=2 trtol=1``
-and no ``xtrtol`` in the whole-circuit deck:
-
-================================== ============ ===========================
-Run                                Went through Notes
-================================== ============ ===========================
-osc bench, tt, slow, fast          6 of 6       two transients a corner
-supply bench, tt and fast          2 of 2
-linearity bench, fast              11 of 11     points; the sign-off run
-                                                reached its 30 min time-out
-                                                after 6, the other 5 ran in
-                                                scratch copies
-demo deck (quick conversion)       3 of 3       code against edges in
-                                                the window: 130 / 130 at
-                                                tt, 83 / 83 at slow,
-                                                190 / 190 at fast
-1 ms oscillator-only transient     none stopped not finished: ended at
-                                                269 us at fast (about 200
-                                                cycles) and 554 us at slow
-                                                (about 180 cycles) to free
-                                                the machine; tt ended
-                                                after 49 minutes with its
-                                                time not recorded
-scratch transients, tt and fast    4 of 4       25 to 40 us each, on
-                                                this and earlier versions
-================================== ============ ===========================
+The sign-off run of the present circuit is given in the README, and each of
+its transients is counted there.
 
 Not run
 ~~~~~~~
 
-- No mismatch samples, no supply sweep and no run with the extracted core.
+- No run with the extracted core.
 - The leakage and cell power-down figures above come from scratch
   transients, not from a committed bench.
-- The osc bench takes about 15 minutes of two cores per corner with
-  backward Euler, trtol=1 and the 2 ns step cap. The linearity bench at
-  fast needs about 50 CPU minutes, more than the time-out of its sign-off
-  run.
-- Linearity at tt was not run with the new circuit, nor the quick and
-  conversion benches. The demo runs were scratch copies of the demo deck
-  with ``method=gear maxord=2``, without ``set xtrtol=7`` and with the
-  deck's 15 ns step cap. The committed deck still sets ``xtrtol``.
+- The 1 ms oscillator-only transients were ended before 1 ms.
+
+Schematics
+----------
+
+The three leaf cells are drawn xschem sheets with wires, placed with throwaway scripts that are not kept. Ports, supplies and the enables use labels, and each internal net has one name tag so that benches can probe it by name. Before the sheets replaced the typed-out label sheets, each drawing was netlisted and compared with the netlist of the last typed-out sheet of the same circuit:
+
+.. code-block:: sh
+
+   diff <(grep -v '^\*' typed/CELL.spice | sort) <(grep -v '^\*' build/netlist/CELL.spice | sort)
+
+The comparison was empty for ptat_core, comparator and osc_ramp. Against the netlists of the first circuit (the same command on the netlists of the sheets before this change), the differences are the changes described above and nothing else:
+
+============ ======= ===== ===================================================================
+Cell         Removed Added What changed
+============ ======= ===== ===================================================================
+ptat_core    30      90    45 wire estimates; mirror units 16 um / 16 um with wells on vsw;
+                           iramp cascodes MCR1, MCR2 with their bias MPC and MB1 to MB4;
+                           MC2T, MC3T; MPU 2 um long; MST stacked with MST2; sense pull-down
+                           MS1 to MS8 on sbias from MLK1 to MLK4 and MLD; R segments 122.3 um
+                           and 8.0 um
+comparator   1       12    wire estimates (C1 of 2 fF on out became a 10 fF estimate)
+osc_ramp     8       30    18 wire estimates (C5 on iramp enlarged); C8 and M31 removed;
+                           Schmitt trigger M29, M30, M33 to M36; delayed clear M37, M38 and
+                           C28 driving M25; done on M9 next to q, enb on M7 at the top
+============ ======= ===== ===================================================================
 
 Controller and digital interface
 --------------------------------
