@@ -576,6 +576,34 @@ osc_ramp     8       30    18 wire estimates (C5 on iramp enlarged); C8 and M31 
                            C28 driving M25; done on M9 next to q, enb on M7 at the top
 ============ ======= ===== ===================================================================
 
+Mismatch
+--------
+
+Fixed-seed mismatch samples of the blocks, run outside CI with ``signoff sim --samples`` (``make mismatch`` runs the same set), one ngspice thread at a time: 30 samples at tt and 8 at slow and fast, with the nominal run beside them. Schematic netlists, 16 um mirror units.
+
+=================================== ============== ============== ==============
+Figure (sigma, and range)           tt (30)        slow (8)       fast (8)
+=================================== ============== ============== ==============
+V_R at 1.08 V (loop), mV            0.95 (1.03 %)  0.55 (0.74 %)  0.56 (0.52 %)
+iramp / 2 at the corner (loop), nA  2.93 (1.18 %)  1.68 (0.96 %)  2.12 (0.64 %)
+iramp / 2 at -40 C                  1.43 %         0.94 %         0.91 %
+iramp / 2 at 85 C                   1.01 %         0.67 %         0.63 %
+comparator offset, mV               5.86           5.38           5.04
+                                    (-13.6..7.2)   (-7.7..7.6)    (-7.8..6.7)
+comparator delay on the ramp, ns    22.1           20.4           19.5
+=================================== ============== ============== ==============
+
+The delay's spread is the offset seen through the ramp's slope (5.9 mV at 0.25 V/us is 23 ns), not a spread of the comparator's speed.
+
+What a two-point trim leaves: for each tt sample we took the core current at -40, 27 and 85 C, drew the chord through -40 and 85 C, and read 27 C from it. The reading's spread is 0.030 C (sigma; range 27.11 to 27.23 C, whose mean offset of 0.17 C is the nominal curvature, not mismatch), against the 0.3 C that the plan books for mismatch. The core's mismatch is almost a pure gain error, which the trim removes.
+
+Not run: the oscillator's own frequency over samples at -40, 27 and 85 C (the ``trim`` bench holds it, about 12 CPU minutes a sample), and the comparator's offset away from the corner's temperature. The comparator's offset moves the threshold by 1.7 % (sigma) of 0.35 V, which scales the charging time and so the frequency by the same factor. If the offset holds over temperature this is a gain error that the trim removes; how much it drifts was not measured, so the mismatch part of the trim budget is open until those samples are run. ibias was not sampled.
+
+Crossings
+---------
+
+Not run yet. ``benches/crossings.toml`` holds the corners (ss, 1.08 V, -40 C with wcs passives; ff, 1.08 V, 85 C; ss with bcs passives at 1.08 V and 85 C; ff with wcs passives at 1.32 V and 85 C) and ``make crossings`` runs startup, loop, brownout, osc and supply there. The slow corner of the sign-off run is the first of them. ``corner_crossings`` stays in ``signoff/pending`` until the others have run.
+
 Controller and digital interface
 --------------------------------
 

@@ -56,7 +56,7 @@ From the CI run of 25 December 2026 on commit af1dfcb (`.ci/run` on a clean clon
 
 <!-- RESULTS END -->
 
-A row whose runs did not all give a value reads 'not measured', and `signoff/pending` says why. The corners that did run are in the datasheet (doc/datasheet.rst): on the schematic, in the same run, the residual is 0.121 C at slow and 0.893 C at fast, and the quick conversions at fast read codes equal to the edges counted. The whole CI run takes about half an hour on 8 cores (see CI below).
+A row whose runs did not all give a value reads 'not measured', and `signoff/pending` says why. The datasheet (doc/datasheet.rst) gives the figures of each corner from the same run.
 
 Set-up and use
 --------------
@@ -68,7 +68,9 @@ make demo    # one quick conversion on transistors at tt, printing the code and 
 make test    # unit tests, the controller's sequence check, then signoff run on signoff/wiltherm.toml
 ```
 
-Both commands install the Python packages of `requirements.txt` first. `make sim BENCH=osc CORNER=tt` runs one bench at one corner. `make demo` took 8 minutes and printed code 131 against 131 edges counted, 524 kHz, on the schematic, on 25 December 2026.
+Both commands install the Python packages of `requirements.txt` first. `make sim BENCH=osc CORNER=tt` runs one bench at one corner. `make demo` runs the quick bench at tt, about 8 to 13 minutes of one core.
+
+Two targets run what CI leaves out, and their results are recorded in the design notes: `make crossings` runs each block's short benches at the crossings of the specification's ranges (benches/crossings.toml), and `make mismatch` runs fixed-seed mismatch samples of the core, the comparator and the oscillator.
 
 CI
 --
@@ -95,6 +97,8 @@ The resistor is rppd with an rhigh section, not the rppd with a 5% rsil section 
 Known problems
 --------------
 
-- Transients of the oscillator and of the whole circuit can stop with 'timestep too small' once ngspice's solution holds NaN, and decks with d_cosim make ngspice write past the end of a heap block (valgrind). The design notes give what was tried. The rows whose runs stopped stand in `signoff/pending` with 'tool:' reasons.
-- The residual from the best-fit line misses the specification at the fast corner on the schematic (0.89 C against 0.6 C); the cause is not found yet.
-- The model, the controller's own bench, its reset test and OpenROAD flow, the layout and the planted faults are not built yet, and stand in `signoff/pending`.
+- The oscillator's frequency moves 1.20 %/V with the supply at the slow corner and -40 C, against the 1 %/V of the design review's row (`s4_supply_sensitivity`, pending).
+- The residual from the best-fit line meets the specification at every corner, but at the fast corner (0.53 C) it is above the 0.48 C that we aim at, with the frequency still falling below the line at 85 C.
+- The kit's PSP103 has no Newton limiting, and ngspice 45 does not recover once a Newton pass returns NaN. The cells are drawn so that no stack node is left floating at a switching edge, and the options are set per deck; the design notes list the runs that stopped on the way.
+- Crossings and mismatch samples of the oscillator have not been run (see `signoff/pending` and the design notes).
+- The model, the controller's own bench, its reset test and OpenROAD flow, the layout and three of the four planted faults are not built yet, and stand in `signoff/pending`.
