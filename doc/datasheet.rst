@@ -3,7 +3,7 @@ Wiltherm datasheet
 
 Wiltherm is a duty-cycled temperature sensor for IHP SG13G2 sensor-node chips. A self-biased core forces U_T ln(1 + S), with S = 20, from a weak-inversion composite NMOS pair across an rppd resistor with an rhigh section. Two copies of that current charge a MIM capacitor in a relaxation oscillator, so the oscillator's frequency rises in proportion to absolute temperature. The controller powers the analog blocks, waits 50 clock cycles after the core reports ready, counts oscillator edges in a window of the 1 MHz system clock and powers the blocks down again. The code is the number of edges in the window.
 
-Every figure on this page comes from the schematic netlists (no layout exists yet) and names its run. The sign-off run is ``signoff run signoff/wiltherm.toml`` of 25 December 2026. The model that the specification asks for is not built, so no trimmed accuracy, resolution or conversion time is given here.
+Every figure on this page comes from the schematic netlists (no layout exists yet) and names its run. The sign-off run is ``.ci/run`` of commit 5d625cc on a clean clone, which ran ``signoff run signoff/wiltherm.toml``. The model that the specification asks for is not built, so no trimmed accuracy, resolution or conversion time is given here.
 
 Pins
 ----
@@ -26,55 +26,50 @@ timeout     out    ready or the oscillator's handover did not come in 64 cycles;
 Operation
 ---------
 
-A conversion takes the core's start-up (under 4 us in the startup bench), two clock cycles of synchronisation, 50 cycles of wake, the window and a handover of at most three oscillator periods and three clock cycles. The reading is the code divided by the window length, that is, the oscillator's mean frequency in the window. The frequency is close to proportional to absolute temperature, so a two-point trim turns it into degrees.
+A conversion takes the core's start-up (12 to 14 us to 1 % in the startup bench), two clock cycles of synchronisation, 50 cycles of wake, the window and a handover of at most three oscillator periods and three clock cycles. The reading is the code divided by the window length, that is, the oscillator's mean frequency in the window. The frequency is close to proportional to absolute temperature, so a two-point trim turns it into degrees.
 
 Characteristics
 ---------------
 
-Schematic, sign-off run of 25 December 2026, at the specification's corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast (ff, 1.32 V, 85 C, bcs). A bench that sweeps temperature keeps the corner's process and supply.
+Schematic, sign-off run of commit 5d625cc, at the specification's corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast (ff, 1.32 V, 85 C, bcs). A bench that sweeps temperature keeps the corner's process and supply.
 
 =========================================== ========= ========= ========= ==============
-Figure                                      tt        slow      fast      Specification
+Figure                                      tt        slow      fast      Limit
 =========================================== ========= ========= ========= ==============
-Oscillator frequency at 27 C (kHz)          524.6     427.6     656.2     330 or more
-Oscillator frequency at -40 C (kHz)         412.9     335.3     518.6
-Oscillator frequency at 85 C (kHz)          620.8     507.9     771.4
-Residual from the best-fit line (C)         see below 0.121     0.893     0.6 or less
-Chord error of a -40/85 C trim (C)          see below 0.159     1.170
-Start-up, enable to 1% of I_0 (us)          2.78      3.51      2.68      40 or less
-Core loop gain, peak (dB)                   -11.05    -11.55    -10.44    -3 or less
-Active current, analog blocks (uA)          2.38                3.39      4 or less at tt
-Power-down current, analog blocks (nA)      2.19                24.8      50 or less at fast
+Oscillator frequency at 27 C (kHz)          521.8     427.0     650.0     330 or more
+Oscillator frequency at -40 C (kHz)         408.5     333.2     510.8
+Oscillator frequency at 85 C (kHz)          619.5     508.5     767.7
+Residual from the best-fit line (C)         0.107     0.084     0.534     0.6 or less
+Chord error of a -40/85 C trim (C)          0.187     0.136     0.810
+Supply sensitivity, worst of -40/27/85 C    SENS_TT   SENS_SL   SENS_FA   1 %/V (review)
+Start-up, enable to 1% of I_0 (us)          12.27     13.79     12.03     40 or less
+Core loop gain, peak (dB)                   -10.96    -11.47    -10.36    -3 or less
+Active current, analog blocks (uA)          2.66                3.82      4 or less at tt
+Power-down current, analog blocks (nA)      0.69                25.4      50 or less at fast
 =========================================== ========= ========= ========= ==============
 
-The residual at tt has no figure from this run: two of the linearity bench's eleven transients at tt stopped with 'timestep too small' (see the design notes). In an earlier scratch run of the same bench at tt with backward Euler, before M32, C7 and C8 were added to osc_ramp, the residual was 0.135 C and the chord error 0.182 C.
-
-The residual misses the specification at the fast corner. The frequency there falls below the line above 60 C, by 0.89 C at 85 C. The cause has not been found yet.
+The residual's points lie 25 C apart (six temperatures). At the fast corner the 85 C point sits 0.53 C below the line.
 
 .. image:: frequency.png
 
-Frequency against temperature and residual from the best-fit line, at each corner's process and supply (linearity bench, sign-off run of 25 December 2026). The tt curve lacks the 85 C point, whose transient stopped before its measurement; the 72.5 C transient stopped after it.
+Frequency against temperature and residual from the best-fit line, at each corner's process and supply (linearity bench, the same sign-off run).
 
 Conversions
 -----------
 
-Whole circuit on transistors with the controller in Icarus through d_cosim, sign-off run of 25 December 2026. The quick bench ramps the supply in 1 ms with enable high and reset held until 1.08 V, then converts again on the settled supply.
+Whole circuit on transistors with the controller in Icarus through d_cosim, same sign-off run. The quick and fast-mode benches convert on a settled supply. The supply-ramp bench ramps the supply in 1 ms with enable high and reset held until 1.08 V, and compares the code with the window times the frequency taken from the oscillator's periods after the ramp.
 
 =================================== ============ ============ ============
 Figure                              tt           slow         fast
 =================================== ============ ============ ============
-Quick, code during the supply ramp  stopped      stopped      193
-Quick, edges counted in that window stopped      stopped      193
-Quick, code on the settled supply   stopped      stopped      193
-Quick, edges counted in that window stopped      stopped      193
-Fast mode, code against edges       stopped      not run      not run
+Quick, code against edges counted   130 / 130    84 / 84      192 / 192
+Supply ramp, code against edges     RAMP_TT      RAMP_SL      RAMP_FA
+Supply ramp, code against settled   RAMPE_TT     RAMPE_SL     RAMPE_FA
+Fast mode, code against edges       CONV_TT      not run      not run
 =================================== ============ ============ ============
-
-A stopped run ended with 'timestep too small' before its code (see the design notes); the fast-mode conversion runs at tt only. At fast the oscillator ran at 772 kHz in both windows.
 
 Not characterised
 -----------------
 
 - Trimmed accuracy, resolution and conversion time, which need the model.
-- Mismatch, noise and the supply sensitivity of the reading.
-- The extracted layout.
+- Noise, the oscillator's frequency over mismatch samples, and the extracted layout.

@@ -78,29 +78,30 @@ R is 1.17 times larger than U_T ln 21 / 250 nA because the pair's V_X is 1.13 to
 Results
 ~~~~~~~
 
-Schematic netlist of the drawn sheet, ``signoff sim`` of each bench at each corner (runs under build/signoff/core.BENCH.CORNER). The supply bench holds the whole analog part.
+Schematic netlist of the drawn sheet with 16 um mirror units, from the sign-off run of commit 5d625cc (``.ci/run`` on a clean clone, see the README). The resistor figures come from ``signoff sim`` of the resistor bench, which the sign-off run does not hold, with the same R. The supply bench holds the whole analog part.
 
 =========================== ========= ========= ========= =============
 Figure                      tt        slow      fast      Limit
 =========================== ========= ========= ========= =============
-startup.settle_us           25.29     26.81     25.05     40 us
-startup.case2_us (1 us)     25.00     26.68     24.28
-startup.vds2_ut             12.9      20.1      8.18      5 or more
-startup.vr_ratio            1.166     1.209     1.128
-loop.gain_db                -10.95    -11.46    -10.35    -3 dB
-loop.vds2_ut_m40            17.1      20.1      14.1      5 or more
-loop.vds2_ut_85             10.5      12.5      8.18      5 or more
-loop.vr_supply_pct_v        0.34      0.56      0.30
-brownout.recover_us         1.77      1.80      1.96      40 us
-brownout.vr_dip_mv          57.4      30.0      82.4
+startup.settle_us           12.27     13.79     12.03     40 us
+startup.case2_us (1 us)     11.35     13.36     10.79
+startup.vds2_ut             12.9      20.1      8.23      5 or more
+startup.vr_ratio            1.167     1.210     1.131
+loop.gain_db                -10.96    -11.47    -10.36    -3 dB
+loop.vds2_ut_m40            17.1      20.1      14.2      5 or more
+loop.vds2_ut_85             10.5      12.5      8.23      5 or more
+loop.vr_supply_pct_v        0.46      0.74      0.37
+brownout.recover_us         5.50      6.01      5.02      40 us
+brownout.dead_us            14.5      16.9      12.8      40 us
+brownout.vr_dip_mv          59.0      33.3      84.1
 resistor.r27_kohm           367.4     411.7     323.0
 resistor.tc1_ppm            -184.8    -224.3    -134.5
 resistor.bow_c              0.087     0.177     0.143
-supply.active_ua            2.48                3.52      4 uA at tt
-supply.powerdown_na         0.63                24.35     50 nA at fast
+supply.active_ua            2.66                3.82      4 uA at tt
+supply.powerdown_na         0.69                25.4      50 nA at fast
 =========================== ========= ========= ========= =============
 
-At tt the core settles at I_0 = 248 nA and iramp is 496 nA into 0.35 V. The bias leg of the iramp cascodes (MB1 to MB4) adds about I_0/4 and the leaker 19 to 67 nA. With en low the cell alone draws 7.5 nA at ff, 85 C and 1.32 V, read 80 to 100 us after en falls in a scratch transient (8.0 nA before).
+At tt the core settles at I_0 = 249 nA (startup bench). The bias leg of the iramp cascodes (MB1 to MB4) adds about I_0/4 and the leaker 19 to 67 nA. With en low the cell alone draws 7.5 nA at ff, 85 C and 1.32 V, read 80 to 100 us after en falls in a scratch transient (8.0 nA before).
 
 Start-up now takes 12 to 14 us instead of 3 us, because the 16 um units put four times the gate area of the first mirror on pb and the loop settles to 1% more slowly. After that the frequency approaches its end value with a time constant of about 3 us, so the oscillator benches count periods from 29 us or more after enable. In the 1 ms supply ramp the core current reaches its 1% band before the supply passes 1.08 V, at every corner, so that case counts as zero.
 
@@ -182,10 +183,9 @@ Design failures met
 What was run
 ~~~~~~~~~~~~
 
-- loop, startup, brownout and resistor at tt, slow and fast, and supply at tt and fast, through ``signoff sim`` on the netlist of the drawn sheet.
-- osc at tt, as a check that the oscillator still reads with the slower start-up: 414.7, 528.1 and 630.3 kHz at -40, 27 and 85 C (524.6 kHz at 27 C before), with its rows met.
-- The supply sensitivity table, the leakage table, the power-down transient of the cell alone and the forced zero-current case as scratch decks (corner libraries and options copied from the sign-off decks).
-- Not run: vt_length again (the cell is not in it), mismatch samples, the supply-ramp cases at other temperatures than the corner's, and any bench with the oscillator as the load apart from supply and osc at tt. The frequency's supply sensitivity and the residual at fast were not rerun here. The iramp and ibias loads in the core benches are NMOS diodes, not the ramp capacitor and its switch.
+- loop, startup, brownout and supply at their corners in the sign-off run of the 16 um circuit, and resistor at tt, slow and fast through ``signoff sim``.
+- The 24 um circuit through ``signoff sim`` on the way (figures in the failures above), and the supply sensitivity table, the leakage table, the power-down transient of the cell alone and the forced zero-current case as scratch decks (corner libraries and options copied from the sign-off decks).
+- Not run: vt_length again (the cell is not in it), the supply-ramp cases at other temperatures than the corner's, and the loop cross-check on the present mirror. The iramp and ibias loads in the core benches are NMOS diodes, not the ramp capacitor and its switch.
 
 Relaxation oscillator
 ---------------------
@@ -312,10 +312,9 @@ from 0.35 V through 10 kOhm and ``osc`` driving a kit buffer. It runs at
 Results
 ~~~~~~~
 
-Schematic, osc bench (``signoff sim``, runs kept as osc_tt, osc_slow and
-osc_fast), with the reset handover and wire estimates described above.
-Frequencies are at the corner's process and supply. The first circuit's
-figures are in brackets.
+Schematic, osc bench, sign-off run of commit 5d625cc (16 um core), with the
+reset handover and wire estimates described above. Frequencies are at the
+corner's process and supply. The first circuit's figures are in brackets.
 
 .. list-table::
    :header-rows: 1
@@ -325,45 +324,46 @@ figures are in brackets.
      - slow
      - fast
    * - freq_khz at -40 / 27 / 85 C
-     - 408.0 / 518.2 / 613.2
-     - 331.2 / 422.2 / 501.3
-     - 512.5 / 648.4 / 762.2
+     - 408.5 / 521.8 / 619.5
+     - 333.2 / 427.0 / 508.5
+     - 510.8 / 650.0 / 767.7
    * - toff_share at -40 / 27 / 85 C (%)
-     - 6.80 / 6.65 / 6.45
-     - 6.99 / 6.87 / 6.71
-     - 6.65 / 6.50 / 6.25
+     - 6.96 / 6.80 / 6.57
+     - 7.14 / 7.03 / 6.86
+     - 6.80 / 6.63 / 6.35
    * - toff_fixed_share_27 (%)
-     - -0.92 (-0.96)
-     - -0.73 (-0.88)
-     - -1.06 (-1.04)
+     - -0.99 (-0.96)
+     - -0.71 (-0.88)
+     - -1.18 (-1.04)
    * - ramp_left_mv at -40 / 85 C
-     - 0.0011 / 0.0076
-     - 0.0007 / 0.0076
-     - 0.0022 / 0.0107
+     - 0.0009 / 0.0070
+     - 0.0006 / 0.0065
+     - 0.0019 / 0.0108
    * - reset_ns_27
-     - 70.1 (63.7)
-     - 92.2 (83.6)
-     - 51.8 (47.3)
+     - 72.8 (63.7)
+     - 95.3 (83.6)
+     - 53.9 (47.3)
    * - trip_ns_27
-     - 58.2
-     - 70.5
-     - 48.5
+     - 57.4
+     - 69.4
+     - 48.1
    * - ramp_slope_v_per_us_27
-     - 0.191
-     - 0.156
-     - 0.239
+     - 0.192
+     - 0.157
+     - 0.238
 
-The frequency at 27 C fell by about 1.2% at tt, mostly from the longer
-reset (the Schmitt trigger trips lower on ``dn``, so ``cp`` charges further)
-and from the wire estimates on the ramp and ``iramp`` nodes.
+The reset is about 10 ns longer than in the first circuit, because the
+Schmitt trigger trips lower on ``dn`` and ``cp`` charges further. With the
+old core the frequency at 27 C fell by about 1.2 % at tt from this and the
+wire estimates.
 
-Supply bench (``signoff sim``): active current 2.54 uA at tt (2.38 before)
-and 3.67 uA at fast; power-down current 2.26 nA at tt and 25.9 nA at fast
-(24.8 before). Linearity at fast: best-fit residual 0.887 C (0.893 before),
-chord error 1.16 C. The sign-off run of that bench stopped at its own
-30 minute time-out after 6 of its 11 temperatures, each point taking about
-5 CPU minutes with trtol=1, so the other five points were run in two
-scratch copies of the same deck.
+Linearity, same sign-off run: best-fit residual 0.107 C at tt, 0.084 C at
+slow and 0.534 C at fast (0.893 C in the first circuit), chord error 0.187,
+0.136 and 0.810 C. At fast the 85 C point is still 0.53 C below the line,
+so a leak at the hot end remains, at a third of its first size; 0.48 C, the
+target that leaves 20 % of the limit, is not reached there. The
+oscillator's own leaks change by about 0.2 nA from 27 to 85 C (scratch
+operating points), so most of what remains is not on the ramp node.
 
 Reset sequence at tt (scratch transient of the osc bench's circuit), in ns
 from the rising edge of ``osc``:
@@ -536,9 +536,22 @@ quick conversion at tt, 2 ns and 20 ns caps     2 of 2        134/134 both; 12.6
 (24 um core)                                                  minutes
 supply-ramp deck to 0.95 ms, tt                 2 of 4        stops at 0.9 ms explained above
 trim deck, slow corner at -40 C (24 um core)    0 of 1        stopped at 10.7 us, 'trouble
-                                                              with node enable'; not seen
-                                                              again with the 16 um core
+                                                              with node enable'
+quick conversion at fast, 20 ns cap             0 of 1        stopped at 17.14 us, 35 ns
+(sign-off run, 16 um core)                                    after a rising edge of osc
+the same deck: gear 2 ns / trap 20 ns /         1 of 2        2 ns: 192/192 in 13.7 min;
+trap 2 ns / gear 20 ns with reltol 5e-5         finished      reltol 5e-5 stopped at 225 us;
+                                                              the two trap runs were ended
+                                                              unfinished after 25 min
+quick conversion, 2 ns cap, tt, slow, fast      3 of 3        130/130, 84/84, 192/192
+(sign-off run)
+supply-ramp deck, 20 ns cap, tt, slow, fast     2 of 3        slow stopped at 1.035 ms, just
+(sign-off run)                                                after a reset pulse
 =============================================== ============= ==============================
+
+Options still decide whether some of these runs go through, so the whole-circuit decks carry
+their own step cap: 2 ns for the quick and supply-ramp decks, which stopped at 20 ns, and 20 ns
+for the fast-mode conversion, whose 2.12 ms would take over an hour of one core at 2 ns.
 
 The sign-off run of the present circuit is given in the README, and each of
 its transients is counted there.
