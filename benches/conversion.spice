@@ -3,8 +3,8 @@ Wiltherm fast-mode conversion on a settled supply
 * SEQUENCE
 * The supply settles in 1 us, reset is released at 2.25 us and enable rises at 5.25 us. The conversion
 * ends about 2.07 ms later (wake of 50 cycles and a window of 2000 cycles of the 1 MHz clock).
-* At tt a 20 ns step cap stopped at 1.366 ms ('timestep too small'), so the deck takes the 2 ns
-* cap of the quick and supply-ramp decks, which went through at every corner.
+* At tt this deck stopped with 'timestep too small' at 1.366 ms with a 20 ns step cap and at
+* 37.4 us with the 2 ns cap that carried the quick deck through (design notes, Simulation stops).
 .param t_ramp=1u t_reset=2.25u t_stop=2.12m t_max=2n
 .param mode1=0 mode0=0
 ven enable_source 0 pwl(0 0 5.25u 0 5.255u {vdd})

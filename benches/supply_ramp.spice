@@ -5,9 +5,9 @@ Wiltherm quick conversion started during a 1 ms supply ramp
 * already high when the system releases reset at 1.08 V. The controller waits for ready and 50
 * clock cycles, so the window opens near the end of the ramp and closes by about 1.32 ms. The
 * post script takes the settled frequency from the oscillator periods 20 us after the ramp ends.
-* At the slow corner a 20 ns step cap stopped at 1.035 ms, just after a reset pulse ('timestep too
-* small'), as it did for the quick conversion at fast; 2 ns went through.
-.param t_ramp=1m t_reset={1m * 1.08 / vdd + 0.25u} t_stop={t_reset + 0.36m} t_max=2n
+* With a 20 ns step cap this deck went through at tt and fast and stopped at 1.035 ms at slow; with
+* 2 ns it stopped at 1.001 ms at tt (design notes, Simulation stops).
+.param t_ramp=1m t_reset={1m * 1.08 / vdd + 0.25u} t_stop={t_reset + 0.36m} t_max=20n
 .param mode1=1 mode0=0
 ven enable_source 0 pwl(0 0 1m {vdd})
 

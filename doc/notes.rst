@@ -547,11 +547,27 @@ quick conversion, 2 ns cap, tt, slow, fast      3 of 3        130/130, 84/84, 19
 (sign-off run)
 supply-ramp deck, 20 ns cap, tt, slow, fast     2 of 3        slow stopped at 1.035 ms, just
 (sign-off run)                                                after a reset pulse
+supply-ramp deck, 2 ns cap, tt, slow, fast      see notes     tt stopped at 1.001 ms
+(signoff sim)
+fast-mode conversion at tt, 20 ns cap           0 of 1        stopped at 1.366 ms
+(sign-off run)
+fast-mode conversion at tt, 2 ns cap            0 of 1        stopped at 37.4 us, before its
+(signoff sim)                                                 window; the quick deck is the
+                                                              same deck up to there
 =============================================== ============= ==============================
 
+So the trigger is rarer but not gone. The quick deck and the fast-mode
+deck differ only in the mode pins and the stop time until the window
+opens, and one went through while the other stopped at 37.4 us, so the
+odds move with round-off. The rows ``conversion_fast`` and ``r8_supply_ramp`` stand in
+``signoff/pending`` with a 'tool:' reason. Left to do: Newton limiting
+that the kit's PSP103 lacks, in a wrapper used only outside signoff, as the
+stand-in run of the fast-mode conversion.
+
 Options still decide whether some of these runs go through, so the whole-circuit decks carry
-their own step cap: 2 ns for the quick and supply-ramp decks, which stopped at 20 ns, and 20 ns
-for the fast-mode conversion, whose 2.12 ms would take over an hour of one core at 2 ns.
+their own step cap: 2 ns for the quick deck, which went through at every corner with it, 20 ns
+for the supply-ramp deck, which went through at two corners of three with it, and 2 ns for the
+fast-mode conversion, which stopped with either cap.
 
 The sign-off run of the present circuit is given in the README, and each of
 its transients is counted there.
