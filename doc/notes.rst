@@ -631,7 +631,22 @@ Not run: the oscillator's own frequency over samples at -40, 27 and 85 C (the ``
 Crossings
 ---------
 
-Not run yet. ``benches/crossings.toml`` holds the corners (ss, 1.08 V, -40 C with wcs passives; ff, 1.08 V, 85 C; ss with bcs passives at 1.08 V and 85 C; ff with wcs passives at 1.32 V and 85 C) and ``make crossings`` runs startup, loop, brownout, osc and supply there. The slow corner of the sign-off run is the first of them. ``corner_crossings`` stays in ``signoff/pending`` until the others have run.
+``benches/crossings.toml`` holds four corners that cross the specification's ranges, and ``make crossings`` runs startup, loop, brownout, osc and supply there: slow_cold (ss, 1.08 V, -40 C, wcs passives, the sign-off run's slow corner), fast_hot_low (ff, 1.08 V, 85 C, bcs), ss_passives_bcs (ss, 1.08 V, 85 C, bcs) and ff_passives_wcs (ff, 1.32 V, 85 C, wcs). Schematic, ``signoff sim`` of the 16 um circuit.
+
+=================== =========== ============ =============== ===============
+Figure              slow_cold   fast_hot_low ss_passives_bcs ff_passives_wcs
+=================== =========== ============ =============== ===============
+settle_us           13.79       12.31        14.94           13.52
+vds2_ut             20.1        8.24         14.0            6.62
+loop gain_db        -11.47      -10.34       -10.85          -10.45
+V_R %/V (loop)      0.74        0.37         0.99            0.34
+recover_us          6.01        4.72         6.02            5.14
+dead_us             16.9        13.0         17.9            14.3
+=================== =========== ============ =============== ===============
+
+The core works at every crossing and meets its rows there. M2's V_DS is smallest with fast transistors and slow passives (6.6 U_T against 5). V_R's supply sensitivity is largest with slow transistors and fast passives (0.99 %/V), which adds to the miss of the oscillator's own sensitivity row at the slow end.
+
+CROSS_OSC
 
 Controller and digital interface
 --------------------------------
