@@ -41,7 +41,7 @@ Oscillator frequency at -40 C (kHz)         408.5     333.2     510.8
 Oscillator frequency at 85 C (kHz)          619.5     508.5     767.7
 Residual from the best-fit line (C)         0.107     0.084     0.534     0.6 or less
 Chord error of a -40/85 C trim (C)          0.187     0.136     0.810
-Supply sensitivity, worst of -40/27/85 C    SENS_TT   SENS_SL   SENS_FA   1 %/V (review)
+Supply sensitivity, worst of -40/27/85 C    0.91      1.20      0.78      1 %/V (review)
 Start-up, enable to 1% of I_0 (us)          12.27     13.79     12.03     40 or less
 Core loop gain, peak (dB)                   -10.96    -11.47    -10.36    -3 or less
 Active current, analog blocks (uA)          2.66                3.82      4 or less at tt
@@ -63,10 +63,12 @@ Whole circuit on transistors with the controller in Icarus through d_cosim, same
 Figure                              tt           slow         fast
 =================================== ============ ============ ============
 Quick, code against edges counted   130 / 130    84 / 84      192 / 192
-Supply ramp, code against edges     RAMP_TT      RAMP_SL      RAMP_FA
-Supply ramp, code against settled   RAMPE_TT     RAMPE_SL     RAMPE_FA
-Fast mode, code against edges       CONV_TT      not run      not run
+Supply ramp, code against edges     130 / 130    stopped      192 / 192
+Supply ramp, code against settled   0.43 LSB     stopped      0.09 LSB
+Fast mode, code against edges       stopped      not run      not run
 =================================== ============ ============ ============
+
+A stopped run ended with 'timestep too small' before its code: the supply ramp at slow at 1.035 ms and the fast-mode conversion at 1.366 ms, both with a 20 ns step cap (see the design notes). The supply sensitivity misses the design review's 1 %/V at the slow corner.
 
 Not characterised
 -----------------
