@@ -646,7 +646,20 @@ dead_us             16.9        13.0         17.9            14.3
 
 The core works at every crossing and meets its rows there. M2's V_DS is smallest with fast transistors and slow passives (6.6 U_T against 5). V_R's supply sensitivity is largest with slow transistors and fast passives (0.99 %/V), which adds to the miss of the oscillator's own sensitivity row at the slow end.
 
-CROSS_OSC
+The oscillator and the supply bench at the same crossings (same runs):
+
+=========================== =========== ============ =============== ===============
+Figure                      slow_cold   fast_hot_low ss_passives_bcs ff_passives_wcs
+=========================== =========== ============ =============== ===============
+freq_khz at -40 / 27 / 85 C 333 / 427   510 / 649    524 / 667       324 / 415
+                            / 509       / 767        / 792           / 491
+toff_fixed_share_27 (%)     -0.71       -1.30        -0.35           -1.41
+ramp_left_mv at 85 C        0.0065      0.0766       0.0251          0.0067
+active_ua                   1.76        3.52         3.43            3.02
+powerdown_na                0.06        20.3         0.56            25.4
+=========================== =========== ============ =============== ===============
+
+Every transient went through, and every figure meets the row that holds it at the specification's corners (330 kHz, +-2 %, 0.1 mV, 4 uA and 50 nA). The ramp left after reset is largest with fast transistors at 1.08 V and 85 C (0.077 mV against 0.1 mV), where the reset pulse is shortest; we keep that case as a known weak point rather than a row, since the row of the design review is set at ss. The lowest frequency, 324 kHz at -40 C, comes with fast transistors and slow passives, and 27 C stays at 415 kHz.
 
 Controller and digital interface
 --------------------------------
