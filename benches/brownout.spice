@@ -61,6 +61,7 @@ let recover_us = (t_settle - t_back)*1e6
 if recover_us < 0
   let recover_us = 0
 end
+
 * CORE LEFT AT ZERO CURRENT
 * Timed against the first core's settled V_R. A core that has not started by the end of the run
 * reads the whole run, which fails the row as it should.
