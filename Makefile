@@ -11,7 +11,7 @@ CORNER  ?= tt
 
 XSCHEM := xschem --rcfile xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all setup netlist rtl sim demo test unit logic-check signoff crossings mismatch clean
+.PHONY: all setup netlist rtl sim demo test unit logic-check signoff crossings mismatch limited clean
 
 all: netlist rtl
 
@@ -80,6 +80,24 @@ mismatch: all
 			signoff sim $(CONFIG) $$bench --corner $$corner --samples 8 > build/mismatch/$$bench.$$corner.log 2>&1 || exit 1; \
 		done; \
 	done
+
+# Stand-in runs of the decks that stop in ngspice 45 inside sign-off (signoff/pending, 'tool:'
+# rows): the same decks at the same corners, outside signoff, with the Newton-limiting wrapper
+# around the kit's PSP103 (tools/psp103_limit.c). Their figures are quoted as coming from here.
+LIMITED_RUNS := conversion:tt quick:fast supply_ramp:tt
+
+build/limited/psp103_limit.osdi: tools/psp103_limit.c
+	@mkdir -p $(@D)
+	gcc -O2 -Wall -Wextra -Werror -shared -fPIC -o $@ $< -ldl -lm
+
+limited: all build/limited/psp103_limit.osdi
+	for run in $(LIMITED_RUNS); do \
+		bench=$${run%:*}; corner=$${run#*:}; \
+		python3 benches/limited.py $$bench $$corner build/limited/$$bench.$$corner \
+			> build/limited/$$bench.$$corner.log 2>&1 & \
+	done; wait
+	cat build/limited/*.log
+	@! grep -l "stopped\|Error\|Traceback" build/limited/*.log
 
 clean:
 	rm -rf build

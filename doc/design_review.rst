@@ -86,7 +86,7 @@ The plan was reviewed before design work by reading and hand calculation, and a 
      - Whole-circuit conversions and some oscillator transients stopped with 'timestep too small'. The kit's PSP103 has no Newton limiting, so at a latch flip inside one step a node inside a stack (b1 of the q pull-up) ran away to tens of volts and then NaN, from which ngspice 45 never recovers.
      - blocks the whole-circuit rows
      - Estimated wire load on every net of the leaf cells; the input that switches at the end of the pulse on the device next to the output; a reset handover in a fixed order with a Schmitt trigger after the pulse detector; trtol=1 in every transient
-     - every transistor-only transient and the quick conversions of the sign-off run go to their ends at every corner (``conversion_quick``); the fast-mode conversion and one supply-ramp corner still stop, so ``conversion_fast`` and ``r8_supply_ramp`` stand in ``signoff/pending`` with 'tool:' reasons
+     - every transistor-only transient of the sign-off run goes to its end at every corner, and the quick conversion at tt and slow (``conversion_quick``); the quick deck at fast, the fast-mode conversion and the supply ramp at tt still stop, so ``conversion_quick``, ``conversion_fast`` and ``r8_supply_ramp`` stand in ``signoff/pending`` with 'tool:' reasons, and ``make limited`` runs those decks outside the sign-off with a Newton-limiting wrapper around the kit's PSP103 (design notes, Simulation stops)
    * - S2
      - With backward Euler and the XSPICE bridges, ngspice 45 writes past its fourth state vector at the first time point and corrupts the solution.
      - corrupts whole-circuit runs
@@ -100,8 +100,8 @@ The plan was reviewed before design work by reading and hand calculation, and a 
    * - S4
      - The frequency moved 2.1 %/V with the supply at tt and 27 C (2.6 at -40 C), against the 1.0 %/V that the trim budget allows.
      - risks trim2_error
-     - Mirror units of 16 um / 16 um, a cascode on the iramp leg alone and a self-cascode top device on MC2 and MC3, whose drain followed the supply through pb
-     - row ``s4_supply_sensitivity`` (``sensitivity`` at -40, 27 and 85 C) at every corner; missed at the slow corner (1.20 %/V at -40 C) and pending
+     - Mirror units of 16 um / 16 um, a cascode on the iramp leg alone and a self-cascode top device on MC2 and MC3, whose drain followed the supply through pb; two more attempts are recorded in the design notes (24 um units; a faster comparator, which met the row but took the residual at fast over 0.6 C)
+     - row ``s4_supply_sensitivity`` (``sensitivity`` at -40, 27 and 85 C) at every corner; missed at the slow corner (1.20 %/V at -40 C) after three attempts, and pending
    * - S5
      - The leaf schematics were typed out as sheets of net labels, so a reviewer could not follow the core's loop or the reset latch.
      - review
@@ -115,6 +115,6 @@ The plan was reviewed before design work by reading and hand calculation, and a 
    * - S7
      - The start-up sense node was pulled down by a stack on the core's own gate, so after a supply dip with en high the core could stay at zero current with ready high.
      - risks the reading after a brown-out
-     - The sense pull-down runs on sbias, a unit diode fed from vdda by four long PMOS in series, so it sinks a few nA whether or not the core runs
+     - The sense pull-down runs on sbias, a unit diode fed from vdda by one 0.15 um / 160 um PMOS, so it sinks a few nA whether or not the core runs (a stack of four 40 um devices had floating inner nodes that the model's channel charge drove to -13.8 V)
      - rows ``s7_brownout`` (``brownout``: a 2 us dip to 0.5 V with en high) and ``s7_dead_core`` (a core started at zero current with the sense node charged) at every corner; the planted fault that wires the pull-down to g again
 

@@ -20,7 +20,7 @@ The kit's long-channel threshold is too low to bias M2 from a diode-connected pa
 
 The mirror units are 16 um long because the V_SD of MPA follows the supply while MPB sits at its own V_SG, and the channel-length modulation of MPA is most of what is left of V_R's supply sensitivity. Longer units cut it further but slow the loop, whose time constant is set by the gate area on pb (see the failures below). The iramp leg alone has PMOS cascodes (MCR1, MCR2, 8 um / 8 um) on pc, so iramp follows neither its own output voltage nor the supply. pc comes from MPC, a 1 um / 64 um diode on vsw fed by four unit NMOS in series on g (MB1 to MB4, about I_0/4), which puts MPR1 and MPR2 at 0.17 V of V_SD at ss and -40 C and 0.26 V at ff and 85 C. The wells of the mirror devices, MPC, the iramp cascodes and MPU are on vsw, so that MPEN also cuts their leakage in power-down.
 
-iramp is two mirror units (2 I_0) and ibias one unit. The sense copy MPS is a quarter unit (I_0/4). Its pull-down is eight unit devices in series (MS1 to MS8) on sbias, a unit diode (MLD) fed from vdda by four 0.15 um / 40 um PMOS in series (MLK1 to MLK4, gates on en_b). The pull-down does not depend on the core and sinks 3 to 13 nA over corners and temperature, against an I_0/4 copy of 43 nA or more, so the sense node is high whenever the core runs and low whenever it does not. Two inverters give startb and ready. While startb is high and en is asserted, MST and MST2 pull pb low, which turns the whole mirror on. The leg carries no current once the sense node is high.
+iramp is two mirror units (2 I_0) and ibias one unit. The sense copy MPS is a quarter unit (I_0/4). Its pull-down is eight unit devices in series (MS1 to MS8) on sbias, a unit diode (MLD) fed from vdda by one 0.15 um / 160 um PMOS (MLK1, gate on en_b). The pull-down does not depend on the core and sinks 3 to 13 nA over corners and temperature, against an I_0/4 copy of 43 nA or more, so the sense node is high whenever the core runs and low whenever it does not. Two inverters give startb and ready. While startb is high and en is asserted, MST and MST2 pull pb low, which turns the whole mirror on. The leg carries no current once the sense node is high.
 
 Power-down cuts the mirror supply (vsw) with MPEN, a 0.5 um PMOS chosen for its lower leakage when hot. Short NMOS switches pull g, a and the sense node to vssa, MPU (0.5 um / 2 um) ties pb to vsw so the mirror stays off, and the leaker is off with en_b high.
 
@@ -179,6 +179,7 @@ Design failures met
 - Overlapping pins in the typed-out sheet. A cascode placed on the follower's coordinates merged iramp with vsw, and xschem returned 10 with no message. The placement was moved.
 - Net names on the drawn sheet. xschem ignores a name on a wire and joins crossing wires only at a junction, so the first drawing came out with numbered nets and startb in two pieces. Each net now carries one net-name tag and every tee has a wire end on it.
 - Brown-out bench. With en fed through 10 kOhm from the dipping supply, the dip acts as a power-down and the core restarts from scratch. en now has its own source.
+- Leaker stack. The leaker was four 0.15 um / 40 um PMOS in series with their gates on en_b. When en rose, each device's channel formed at once in the quasi-static PSP103, and the channel charge came out of the floating nodes between them: sb1 went to -13.8 V at 7.50 us in the quick conversion at tt, in accepted time points of the kit's model. The same happened with the gates on vssa and the stack fed from vsw (-8.3 V), and with a switch under MLD (-3.4 V during the supply ramp). One 0.15 um / 160 um device has no inner node: its charge comes from vdda and from sbias, which carries the gates of MS1 to MS8, and sbias now dips to -0.23 V at the edge (scratch transients of the quick deck to 12 us, kit model). The run that found it was the first stand-in run with the Newton-limiting wrapper (Simulation stops), which stopped at 7.50 us because the accepted point lay beyond its clamp.
 
 What was run
 ~~~~~~~~~~~~
@@ -476,6 +477,36 @@ Design failures met
   An operating point can't show this, since it settles the floating node
   wherever the solver leaves it; the bench reads the current 80 to 100 us
   after enable falls.
+- The frequency moves 1.20 %/V with the supply at the slow corner and
+  -40 C (row ``s4_supply_sensitivity``, at most 1 %/V; CI run of 5d625cc),
+  and a faster comparator that met the row broke the residual at fast.
+  In the comparator bench at slow (``--at vdd=1.08,1.32``, bias 250 nA) the
+  delay on the ramp fell from 54.5 to 50.8 ns over the supply range: 15 ns/V,
+  or 0.51 %/V of the 3.0 us period at -40 C, beside 0.74 %/V from V_R. Most
+  of it was the first stage: the time from the crossing until ``n1``
+  reached 0.3 V went from 32.9 to 28.9 ns, because the comparator's current
+  rose 10% with the supply (1.095 to 1.205 uA), and ``n1`` had to charge
+  the 2 um2 gate of M12. Scratch runs of the same bench (run folder
+  /tmp/cmpx): M1 and M3 at 4 um / 8 um took the delay's change to 2.9 ns;
+  M12 at 1 um / 0.5 um as well (the same W/L, a quarter of the gate area)
+  kept 2.9 ns with a 3 ns shorter delay; a tail and second stage of four
+  times ``ibias`` as well (M7, M14 at 8 um / 2 um) took the delay to
+  38.5 ns and its change to 2.2 ns, for about 0.5 uA more at tt. With that
+  comparator the sensitivity bench read 0.83, 0.63 and 0.58 %/V worst at
+  slow, tt and fast (sign-off run of the working tree before this commit,
+  ``make test``), which meets the row, but the residual at fast rose from
+  0.534 to 0.638 C, over the specification's 0.6 C. The trip delay at fast
+  and 27 C fell from 48.1 to 35.4 ns, and the frequency at -40 and 85 C
+  fell against 27 C (514.65 / 655.10 / 773.17 kHz against 510.8 / 650.0 /
+  767.7): the old delay's share fell faster than 1/T and had been
+  offsetting part of the knee above 60 C (core, Leakage at the fast
+  corner). The comparator went back to its 500 nA stages. That was the
+  third attempt at the row, after the 16 um units with the iramp cascode
+  (1.20 %/V) and 24 um units (0.77 %/V at slow and -40 C in the
+  sensitivity bench, but 23 us to start at slow and a frequency that
+  settles too slowly for the oscillator benches; core, Design failures
+  met). Both changes together gave 0.42 %/V. The row stays in
+  ``signoff/pending`` with 1.20 %/V.
 - A control loop variable named ``temp`` made ngspice report a type error
   on the temperature option in every run. The loop variable is now
   ``celsius``.
@@ -560,9 +591,42 @@ So the trigger is rarer but not gone. The quick deck and the fast-mode
 deck differ only in the mode pins and the stop time until the window
 opens, and one went through while the other stopped at 37.4 us, so the
 odds move with round-off. The rows ``conversion_fast`` and ``r8_supply_ramp`` stand in
-``signoff/pending`` with a 'tool:' reason. Left to do: Newton limiting
-that the kit's PSP103 lacks, in a wrapper used only outside signoff, as the
-stand-in run of the fast-mode conversion.
+``signoff/pending`` with a 'tool:' reason, and the stand-in runs below take
+their place outside the sign-off.
+
+Stand-in runs with Newton limiting
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+``make limited`` runs the fast-mode conversion at tt and the supply-ramp
+deck at slow, the two cases that stopped inside the sign-off, outside
+``signoff`` and with a Newton-limiting wrapper around the kit's PSP103.
+``benches/limited.py`` sets each deck up as the sign-off does (the corner's
+kit libraries, supply and temperature from the limits file, the options and
+cells of ``signoff/wiltherm.toml``, the deck with its includes typed in),
+runs ngspice on one thread and then the bench's own post-processing.
+
+The wrapper (``tools/psp103_limit.c``) loads the kit's ``psp103.osdi``,
+exports a copy of its descriptors and replaces three entry points: the
+evaluation and the two right-hand-side loads. While a node voltage of an
+instance lies more than 5 V from the instance's bulk, or is not a number,
+those calls see the node clamped to bulk plus or minus 5 V, so the model is
+evaluated and linearised at the clamped point, as SPICE's own device
+limiting does; the evaluation then reports the iterate as limited, and
+ngspice counts it as not converged. An iterate in range passes untouched,
+so every accepted time point is the kit model's own, and a solution beyond
+the clamp is never accepted. ``tests/test_limited.py`` checks both: a kit
+inverter transient is the same to the last digit with and without the
+wrapper, and a drain held at 8 V, which the kit model accepts, does not
+converge with it.
+
+The first wrapper clamped at 2.5 V and then at 5 V, and both stopped the
+quick deck at tt at 7.50 us: the leaker stack's inner node had a real (in
+the model) excursion to -13.8 V there, which the clamp could not accept. The
+circuit was mended (core, Design failures met, 'Leaker stack'), and the
+limit stayed at 5 V, about four times the highest supply.
+
+The stand-in runs of the present netlists (fast-mode conversion at tt, quick conversion at fast,
+supply ramp at tt) were still running when this was written.
 
 Options still decide whether some of these runs go through, so the whole-circuit decks carry
 their own step cap: 2 ns for the quick deck, which went through at every corner with it, 20 ns
@@ -604,6 +668,8 @@ osc_ramp     8       30    18 wire estimates (C5 on iramp enlarged); C8 and M31 
                            Schmitt trigger M29, M30, M33 to M36; delayed clear M37, M38 and
                            C28 driving M25; done on M9 next to q, enb on M7 at the top
 ============ ======= ===== ===================================================================
+
+The same command against the netlists of the previous commit (a85e040) shows the one change of this commit in ptat_core: MLK2, MLK3, MLK4 and their wire estimates CW36 to CW38 removed, and MLK1 from sb1 to sbias at 160 um long instead of 40 um (core, Design failures met, 'Leaker stack'). comparator and osc_ramp compare empty.
 
 Mismatch
 --------

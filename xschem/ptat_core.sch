@@ -53,22 +53,10 @@ N -1180 -1000 1200 -1000 {}
 N -1180 -670 -1180 -640 {}
 N -1180 -640 -1180 -590 {}
 N -1180 -640 -740 -640 {}
-N -1060 -520 -1020 -520 {}
-N -1060 -440 -1020 -440 {}
-N -1060 -360 -1020 -360 {}
-N -1020 -520 -980 -520 {}
-N -1020 -440 -980 -440 {}
-N -1020 -360 -980 -360 {}
 N -1020 -260 -1020 -200 {}
 N -1020 -260 -1000 -260 {}
 N -1000 -860 -380 -860 {}
 N -1000 -260 -980 -260 {}
-N -980 -530 -980 -520 {}
-N -980 -520 -980 -510 {}
-N -980 -450 -980 -440 {}
-N -980 -440 -980 -430 {}
-N -980 -370 -980 -360 {}
-N -980 -360 -980 -350 {}
 N -980 -290 -980 -260 {}
 N -980 -260 -980 -230 {}
 N -980 -260 -900 -260 {}
@@ -356,13 +344,8 @@ C {capa.sym} -1500 -580 0 0 {name=CW8 m=1 value=10f footprint=1206 device="ceram
 C {sg13g2_pr/sg13_lv_pmos.sym} -1200 -700 0 0 {name=MI1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1200 -560 0 0 {name=MI1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {capa.sym} -1320 -590 0 0 {name=CW13 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1000 -560 0 0 {name=MLK1 l=40u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1000 -480 0 0 {name=MLK2 l=40u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {capa.sym} -1060 -490 0 0 {name=CW36 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1000 -400 0 0 {name=MLK3 l=40u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {capa.sym} -1060 -410 0 0 {name=CW37 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1000 -320 0 0 {name=MLK4 l=40u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {capa.sym} -1060 -330 0 0 {name=CW38 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1000 -560 0 0 {name=MLK1 l=160u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -980 -530 -980 -290 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1000 -200 0 0 {name=MLD l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {capa.sym} -900 -210 0 0 {name=CW14 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/sg13_lv_nmos.sym} -700 -560 0 0 {name=MST l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -474,15 +457,6 @@ C {lab_pin.sym} -1180 -530 0 1 {name=l13 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} -1320 -560 0 1 {name=l14 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} -980 -560 0 1 {name=l15 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -1020 -560 0 0 {name=l16 sig_type=std_logic lab=en_b}
-C {lab_pin.sym} -980 -480 0 1 {name=l17 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} -1020 -480 0 0 {name=l18 sig_type=std_logic lab=en_b}
-C {lab_pin.sym} -1060 -460 0 1 {name=l19 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -980 -400 0 1 {name=l20 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} -1020 -400 0 0 {name=l21 sig_type=std_logic lab=en_b}
-C {lab_pin.sym} -1060 -380 0 1 {name=l22 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -980 -320 0 1 {name=l23 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} -1020 -320 0 0 {name=l24 sig_type=std_logic lab=en_b}
-C {lab_pin.sym} -1060 -300 0 1 {name=l25 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} -980 -590 0 1 {name=l26 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -980 -200 0 1 {name=l27 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} -980 -170 0 1 {name=l28 sig_type=std_logic lab=vssa}
@@ -583,9 +557,6 @@ C {lab_wire.sym} -1600 -875 0 0 {name=l122 sig_type=std_logic lab=en_b}
 C {lab_wire.sym} -1000 -860 0 0 {name=l123 sig_type=std_logic lab=vsw}
 C {lab_wire.sym} -1430 -700 0 0 {name=l124 sig_type=std_logic lab=startb}
 C {lab_wire.sym} -1230 -700 0 0 {name=l125 sig_type=std_logic lab=sense}
-C {lab_wire.sym} -1020 -520 0 0 {name=l126 sig_type=std_logic lab=sb1}
-C {lab_wire.sym} -1020 -440 0 0 {name=l127 sig_type=std_logic lab=sb2}
-C {lab_wire.sym} -1020 -360 0 0 {name=l128 sig_type=std_logic lab=sb3}
 C {lab_wire.sym} -1000 -260 0 0 {name=l129 sig_type=std_logic lab=sbias}
 C {lab_wire.sym} -740 -440 0 0 {name=l130 sig_type=std_logic lab=st}
 C {lab_wire.sym} -550 -745 0 0 {name=l131 sig_type=std_logic lab=pb}
@@ -638,10 +609,11 @@ T {ready driver} -1460 -760 0 0 0.2 0.2 {}
 T {wire estimate} -1485 -590 0 0 0.15 0.15 {}
 T {sense inverter} -1260 -760 0 0 0.2 0.2 {}
 T {wire estimate} -1305 -600 0 0 0.15 0.15 {}
-T {leaker, 19 to 67 nA over corners} -1180 -470 0 0 0.2 0.2 {}
-T {wire estimate} -1045 -500 0 0 0.15 0.15 {}
-T {wire estimate} -1045 -420 0 0 0.15 0.15 {}
-T {wire estimate} -1045 -340 0 0 0.15 0.15 {}
+T {leaker, 19 to 67 nA over corners: one
+160u device, no inner node; a stack of four
+40u devices left its inner nodes floating,
+and the model's channel charge took them
+to -13.8 V when en switched} -1260 -500 0 0 0.2 0.2 {}
 T {unit diode} -1120 -170 0 0 0.2 0.2 {}
 T {wire estimate} -885 -220 0 0 0.15 0.15 {}
 T {start-up, pulls pb} -660 -580 0 0 0.2 0.2 {}

@@ -1,0 +1,3 @@
+* part
+r1 a 0 1k
+.end

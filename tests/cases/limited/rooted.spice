@@ -1,0 +1,2 @@
+* rooted
+r2 b 0 2k

@@ -73,7 +73,7 @@ make test    # unit tests, the controller's sequence check, then signoff run on 
 
 Both commands install the Python packages of `requirements.txt` first. `make sim BENCH=osc CORNER=tt` runs one bench at one corner. `make demo` runs the quick bench at tt, about 8 to 13 minutes of one core.
 
-Two targets run what CI leaves out, and their results are recorded in the design notes: `make crossings` runs each block's short benches at the crossings of the specification's ranges (benches/crossings.toml), and `make mismatch` runs fixed-seed mismatch samples of the core, the comparator and the oscillator.
+Three targets run what CI leaves out, and their results are recorded in the design notes: `make crossings` runs each block's short benches at the crossings of the specification's ranges (benches/crossings.toml), `make mismatch` runs fixed-seed mismatch samples of the core, the comparator and the oscillator, and `make limited` runs the stand-in for the whole-circuit decks that stop inside the sign-off (see Known problems). `make limited` builds a Newton-limiting wrapper around the kit's PSP103 with gcc (`tools/psp103_limit.c`) and runs the same decks at the same corners outside `signoff` with it (`benches/limited.py`); nothing of a `signoff` run loads it, and every figure it gives is quoted as coming from outside the sign-off.
 
 CI
 --
@@ -88,7 +88,8 @@ Layout of the project
 | `xschem/` | leaf cells ptat_core, comparator and osc_ramp, with their symbols |
 | `spice/` | relax_osc and wiltherm_analog, and the controller's standard-cell interface |
 | `rtl/`, `tb/` | the controller, its d_cosim wrapper and its sequence check |
-| `tests/` | unit tests of the post scripts, and the planted fault |
+| `tests/` | unit tests of the post scripts and of the stand-in runner, their cases, and the planted fault |
+| `tools/` | the Newton-limiting wrapper around the kit's PSP103, for the stand-in runs outside sign-off |
 | `benches/` | ngspice benches and their post scripts |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | design notes, design review and datasheet |
@@ -101,10 +102,10 @@ The resistor is rppd with an rhigh section, not the rppd with a 5% rsil section 
 Known problems
 --------------
 
-- The oscillator's frequency moves 1.20 %/V with the supply at the slow corner and -40 C, against the 1 %/V of the design review's row (`s4_supply_sensitivity`, pending).
+- The oscillator's frequency moves 1.20 %/V with the supply at the slow corner and -40 C, against the 1 %/V of the design review's row (`s4_supply_sensitivity`, pending after three attempts). A faster comparator met the row (0.83 %/V) but took the residual at fast over the specification's 0.6 C, and 24 um mirror units met it but slowed the loop too much for the oscillator benches; the design notes give the figures.
 - The residual from the best-fit line meets the specification at every corner, but at the fast corner (0.53 C) it is above the 0.48 C that we aim at, with the frequency still falling below the line at 85 C.
 - The kit's PSP103 has no Newton limiting, and ngspice 45 does not recover once a Newton pass returns NaN. The cells are drawn so that no stack node is left floating at a switching edge, and the options are set per deck; the design notes list the runs that stopped on the way.
 - The fast-mode conversion and the supply-ramp conversion at one corner still stop with 'timestep too small'; their rows stand in `signoff/pending` with 'tool:' reasons.
-- The oscillator's frequency over mismatch samples has not been run (see the design notes).
+- The oscillator's frequency over mismatch samples: see the design notes, Mismatch, for what was run.
 - CI needs about 250 to 300 CPU-minutes, more than a 2-core machine gives it.
 - The model, the controller's own bench, its reset test and OpenROAD flow, the layout and three of the four planted faults are not built yet, and stand in `signoff/pending`.
