@@ -101,7 +101,7 @@ The plan was reviewed before design work by reading and hand calculation, and a 
      - The frequency moved 2.1 %/V with the supply at tt and 27 C (2.6 at -40 C), against the 1.0 %/V that the trim budget allows.
      - risks trim2_error
      - Mirror units of 16 um / 16 um, a cascode on the iramp leg alone and a self-cascode top device on MC2 and MC3, whose drain followed the supply through pb; two more attempts are recorded in the design notes (24 um units; a faster comparator, which met the row but took the residual at fast over 0.6 C)
-     - row ``s4_supply_sensitivity`` (``sensitivity`` at -40, 27 and 85 C) at every corner; missed at the slow corner (1.20 %/V at -40 C) after three attempts, and pending
+     - row ``s4_supply_sensitivity`` (``sensitivity`` at -40, 27 and 85 C) at every corner; missed at the slow corner (1.19 %/V at -40 C) after three attempts, and pending
    * - S5
      - The leaf schematics were typed out as sheets of net labels, so a reviewer could not follow the core's loop or the reset latch.
      - review

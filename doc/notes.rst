@@ -493,7 +493,7 @@ Design failures met
   times ``ibias`` as well (M7, M14 at 8 um / 2 um) took the delay to
   38.5 ns and its change to 2.2 ns, for about 0.5 uA more at tt. With that
   comparator the sensitivity bench read 0.83, 0.63 and 0.58 %/V worst at
-  slow, tt and fast (sign-off run of the working tree before this commit,
+  slow, tt and fast (sign-off run of the working tree before commit b51d961,
   ``make test``), which meets the row, but the residual at fast rose from
   0.534 to 0.638 C, over the specification's 0.6 C. The trip delay at fast
   and 27 C fell from 48.1 to 35.4 ns, and the frequency at -40 and 85 C
@@ -506,7 +506,7 @@ Design failures met
   sensitivity bench, but 23 us to start at slow and a frequency that
   settles too slowly for the oscillator benches; core, Design failures
   met). Both changes together gave 0.42 %/V. The row stays in
-  ``signoff/pending`` with 1.20 %/V.
+  ``signoff/pending`` with 1.19 %/V (CI run of b51d961).
 - A control loop variable named ``temp`` made ngspice report a type error
   on the temperature option in every run. The loop variable is now
   ``celsius``.
@@ -625,13 +625,37 @@ the model) excursion to -13.8 V there, which the clamp could not accept. The
 circuit was mended (core, Design failures met, 'Leaker stack'), and the
 limit stayed at 5 V, about four times the highest supply.
 
-The stand-in runs of the present netlists (fast-mode conversion at tt, quick conversion at fast,
-supply ramp at tt) were still running when this was written.
+The same decks in ``signoff sim`` on the present netlists, and their stand-in runs (``make
+limited``, outside the sign-off, with the wrapper, schematic netlists, run beside other
+simulations so the times are upper bounds):
+
+=============================== ======================== =================================== ==================
+Deck and corner                 signoff sim              make limited, outside the sign-off  clamped iterates
+=============================== ======================== =================================== ==================
+fast-mode conversion, tt, 2 ns  stopped at 578.1 us      code 1043, 1043 edges (69.9 min)    18684 of 6.95e8
+quick conversion, fast, 2 ns    stopped at 298.8 us,     code 192, 192 edges (16.0 min)      2791 of 1.31e8
+                                'trouble with node vth'
+supply ramp, tt, 20 ns          stopped at 1.184 ms      code 130, 130 edges; 0.43 LSB from  2394 of 1.22e8
+                                                         the settled frequency (15.0 min)
+quick conversion, tt and slow   130 and 84, = edges      not needed
+supply ramp, slow and fast      84 and 192, = edges;     not needed
+                                0.69 and 0.09 LSB
+=============================== ======================== =================================== ==================
+
+Every figure in the third column comes from outside the sign-off, with the wrapper. The wrapper
+clamped one evaluation in 37,000 to 51,000. A trace of the quick deck at tt with the stack leaker
+(``WILTHERM_LIMIT_OBSERVE``, which reports the iterates beyond 5 V and clamps none) found them
+in osc_ramp's reset latch, Schmitt trigger and switch drivers and in the ``osc`` buffer, about
+once an oscillator period, and in the leaker stack. The
+same decks on the netlists with the faster comparator that was dropped (supply ramp at slow,
+quick conversion at tt and fast) also went through with the wrapper and read codes equal to
+their edges.
 
 Options still decide whether some of these runs go through, so the whole-circuit decks carry
-their own step cap: 2 ns for the quick deck, which went through at every corner with it, 20 ns
-for the supply-ramp deck, which went through at two corners of three with it, and 2 ns for the
-fast-mode conversion, which stopped with either cap.
+their own step cap: 2 ns for the quick deck, which went through at every corner with it until
+the leaker changed and now stops at fast, 20 ns for the supply-ramp deck, which goes through at
+two corners of three with it (which two moves with the circuit), and 2 ns for the fast-mode
+conversion, which stopped with either cap.
 
 The sign-off run of the present circuit is given in the README, and each of
 its transients is counted there.
@@ -669,12 +693,12 @@ osc_ramp     8       30    18 wire estimates (C5 on iramp enlarged); C8 and M31 
                            C28 driving M25; done on M9 next to q, enb on M7 at the top
 ============ ======= ===== ===================================================================
 
-The same command against the netlists of the previous commit (a85e040) shows the one change of this commit in ptat_core: MLK2, MLK3, MLK4 and their wire estimates CW36 to CW38 removed, and MLK1 from sb1 to sbias at 160 um long instead of 40 um (core, Design failures met, 'Leaker stack'). comparator and osc_ramp compare empty.
+The same command against the netlists of commit a85e040 shows the one change of commit b51d961 in ptat_core: MLK2, MLK3, MLK4 and their wire estimates CW36 to CW38 removed, and MLK1 from sb1 to sbias at 160 um long instead of 40 um (core, Design failures met, 'Leaker stack'). comparator and osc_ramp compare empty.
 
 Mismatch
 --------
 
-Fixed-seed mismatch samples of the blocks, run outside CI with ``signoff sim --samples`` (``make mismatch`` runs the same set), one ngspice thread at a time: 30 samples at tt and 8 at slow and fast, with the nominal run beside them. Schematic netlists, 16 um mirror units.
+Fixed-seed mismatch samples of the blocks, run outside CI with ``signoff sim --samples`` (``make mismatch`` runs the same set), one ngspice thread at a time: 30 samples at tt and 8 at slow and fast, with the nominal run beside them. Schematic netlists, 16 um mirror units; the table below is of the core (loop bench, with the four-device leaker that commit b51d961 replaced, which is outside the loop) and the comparator.
 
 =================================== ============== ============== ==============
 Figure (sigma, and range)           tt (30)        slow (8)       fast (8)
@@ -692,12 +716,31 @@ The delay's spread is the offset seen through the ramp's slope (5.9 mV at 0.25 V
 
 What a two-point trim leaves: for each tt sample we took the core current at -40, 27 and 85 C, drew the chord through -40 and 85 C, and read 27 C from it. The reading's spread is 0.030 C (sigma; range 27.11 to 27.23 C, whose mean offset of 0.17 C is the nominal curvature, not mismatch), against the 0.3 C that the plan books for mismatch. The core's mismatch is almost a pure gain error, which the trim removes.
 
-Not run: the oscillator's own frequency over samples at -40, 27 and 85 C (the ``trim`` bench holds it, about 12 CPU minutes a sample), and the comparator's offset away from the corner's temperature. The comparator's offset moves the threshold by 1.7 % (sigma) of 0.35 V, which scales the charging time and so the frequency by the same factor. If the offset holds over temperature this is a gain error that the trim removes; how much it drifts was not measured, so the mismatch part of the trim budget is open until those samples are run. ibias was not sampled.
+The oscillator's own frequency over samples (``trim`` bench: the analog blocks, three periods from 28 us at -40, 27 and 85 C), on the present circuit (the old comparator, the one-device leaker): 34 samples at tt, 22 of the fixed-seed draw that ``make mismatch`` runs and 12 of a second draw (``--seed 2``, seeds from 20001) run beside it to finish sooner, 8 at slow and 8 at fast. The runs of the first draw past sample 22 were stopped unfinished at the end of the session. Sigma with n - 1.
+
+=================================== ============== ============== ==============
+Figure (sigma, and range)           tt (34)        slow (8)       fast (8)
+=================================== ============== ============== ==============
+frequency at -40 C, kHz             7.55 (1.86 %)  4.58 (1.39 %)  7.45 (1.47 %)
+                                    (384.1..418.0) (319.0..333.7) (488.3..512.1)
+frequency at 27 C, kHz              8.96 (1.73 %)  5.22 (1.23 %)  8.37 (1.30 %)
+                                    (492.9..534.0) (411.6..428.7) (625.8..653.1)
+frequency at 85 C, kHz              10.16 (1.65 %) 5.79 (1.15 %)  9.28 (1.22 %)
+                                    (587.2..633.8) (492.1..511.3) (741.8..772.4)
+27 C read from the -40/85 C chord   0.046 C        0.032 C        0.071 C
+                                    (26.94..27.17) (26.79..26.89) (27.61..27.79)
+=================================== ============== ============== ==============
+
+What a two-point trim leaves of it: for each sample we drew the chord through its -40 and 85 C frequencies and read 27 C from it. The reading's spread is the last row, 0.03 to 0.07 C (sigma), against the 0.3 C that the plan books for mismatch; its mean (27.07, 26.84 and 27.72 C at tt, slow and fast) is the nominal curvature, not mismatch. The frequency's spread (1.2 to 1.9 %) is almost a pure gain error, which the trim removes. The comparator's offset (1.7 % of the threshold, sigma) is part of that gain error; its drift with temperature is inside these samples, since each sample keeps its devices at all three temperatures. The slow and fast columns rest on 8 samples each.
+
+The same comparator bench on the faster comparator that was tried and dropped (supply sensitivity, oscillator notes) gave an offset sigma of 5.88, 5.42 and 5.02 mV at tt, slow and fast (30, 8 and 8 samples), the same as the kept one within the sampling.
+
+Not run: ibias over samples, and the core's samples again after the leaker change (the leaker is outside the loop).
 
 Crossings
 ---------
 
-``benches/crossings.toml`` holds four corners that cross the specification's ranges, and ``make crossings`` runs startup, loop, brownout, osc and supply there: slow_cold (ss, 1.08 V, -40 C, wcs passives, the sign-off run's slow corner), fast_hot_low (ff, 1.08 V, 85 C, bcs), ss_passives_bcs (ss, 1.08 V, 85 C, bcs) and ff_passives_wcs (ff, 1.32 V, 85 C, wcs). Schematic, ``signoff sim`` of the 16 um circuit.
+``benches/crossings.toml`` holds four corners that cross the specification's ranges, and ``make crossings`` runs startup, loop, brownout, osc and supply there: slow_cold (ss, 1.08 V, -40 C, wcs passives, the sign-off run's slow corner), fast_hot_low (ff, 1.08 V, 85 C, bcs), ss_passives_bcs (ss, 1.08 V, 85 C, bcs) and ff_passives_wcs (ff, 1.32 V, 85 C, wcs). Schematic, ``signoff sim`` of the 16 um circuit with the four-device leaker that commit b51d961 replaced; they were not run again, and of these figures the leaker can move only ``dead_us`` and ``recover_us``.
 
 =================== =========== ============ =============== ===============
 Figure              slow_cold   fast_hot_low ss_passives_bcs ff_passives_wcs
