@@ -11,13 +11,17 @@
  * descriptors and replaces three entry points of each:
  *   eval, load_spice_rhs_dc, load_spice_rhs_tran
  * While any node voltage of an instance (terminal or internal; branch currents are left alone)
- * lies more than LIMIT_V from the instance's bulk (or is not a number), each of those calls sees the node clamped to bulk +/- LIMIT_V, so that the model is
- * evaluated and linearised at the clamped point, as SPICE's own device limiting does. eval then
+ * lies more than LIMIT_V from the instance's bulk (or is not a number), each of those calls sees
+ * the node clamped to bulk +/- LIMIT_V, so that the model is evaluated and linearised at the
+ * clamped point, as SPICE's own device limiting does. eval then
  * also reports EVAL_RET_FLAG_LIM, so ngspice counts the iterate as not converged. An iterate that
  * needs no clamp is passed through untouched, so every accepted time point is the kit model's own.
  *
  * The clamp writes into ngspice's solution vector for the length of one call and restores it;
  * ngspice must run its device loads on one thread (OMP_NUM_THREADS=1, set num_threads=1).
+ *
+ * WILTHERM_LIMIT_OBSERVE reports the iterates that would be clamped and clamps none;
+ * WILTHERM_LIMIT_TRACE=N prints the first N clamped evaluations with their instance and node.
  *
  * The structures below are the leading fields of the OSDI 0.4 descriptor, in the order of the
  * OSDI specification; the wrapper checks the kit's version and descriptor size before use.
@@ -32,11 +36,11 @@
 #include <string.h>
 #include <strings.h>
 
-/* A node further than this from bulk is clamped. A high-impedance stack node of the leaker
- * (xmlk1, xmlk2) legitimately coupled down to -1.31 V, 2.51 V from its bulk, during the quick
- * conversion at tt, so the limit stands well clear of any voltage that the supply range and
- * coupling allow (four times the 1.32 V of the fast corner), and well below the tens of volts of
- * the runaways. */
+/* A node further than this from bulk is clamped. A point beyond the clamp is never accepted, so
+ * the limit must stand clear of every voltage that the model accepts: the first circuit's leaker
+ * stack had accepted points 13.8 V below ground (design notes, 'Leaker stack'), and with a 2.5 V
+ * limit the quick conversion stopped there. 5 V is about four times the 1.32 V of the fast
+ * corner, and well below the tens of volts of the runaways. */
 #define LIMIT_V 5.0
 
 #define EVAL_RET_FLAG_LIM 1u
