@@ -179,7 +179,7 @@ Design failures met
 - Overlapping pins in the typed-out sheet. A cascode placed on the follower's coordinates merged iramp with vsw, and xschem returned 10 with no message. The placement was moved.
 - Net names on the drawn sheet. xschem ignores a name on a wire and joins crossing wires only at a junction, so the first drawing came out with numbered nets and startb in two pieces. Each net now carries one net-name tag and every tee has a wire end on it.
 - Brown-out bench. With en fed through 10 kOhm from the dipping supply, the dip acts as a power-down and the core restarts from scratch. en now has its own source.
-- Leaker stack. The leaker was four 0.15 um / 40 um PMOS in series with their gates on en_b. When en rose, each device's channel formed at once in the quasi-static PSP103, and the channel charge came out of the floating nodes between them: sb1 went to -13.8 V at 7.50 us in the quick conversion at tt, in accepted time points of the kit's model. The same happened with the gates on vssa and the stack fed from vsw (-8.3 V), and with a switch under MLD (-3.4 V during the supply ramp). One 0.15 um / 160 um device has no inner node: its charge comes from vdda and from sbias, which carries the gates of MS1 to MS8, and sbias now dips to -0.23 V at the edge (scratch transients of the quick deck to 12 us, kit model). The run that found it was the first stand-in run with the Newton-limiting wrapper (Simulation stops), which stopped at 7.50 us because the accepted point lay beyond its clamp.
+- Leaker stack. The leaker was four 0.15 um / 40 um PMOS in series with their gates on en_b. When en rose, each device's channel formed at once in the quasi-static PSP103, and the channel charge came out of the floating nodes between them: sb1 went to -13.8 V at 7.50 us in the quick conversion at tt, in accepted time points of the kit's model. The same happened with the gates on vssa and the stack fed from vsw (-8.3 V), and with a switch under MLD (-3.4 V during the supply ramp). One 0.15 um / 160 um device has no inner node: its charge comes from vdda and from sbias, which carries the gates of MS1 to MS8, and sbias now dips to -0.23 V at the edge (scratch transients of the quick deck to 12 us on the schematic netlists, kit model). The run that found it was the first stand-in run with the Newton-limiting wrapper (Simulation stops), which stopped at 7.50 us because the accepted point lay beyond its clamp.
 
 What was run
 ~~~~~~~~~~~~
@@ -480,19 +480,19 @@ Design failures met
 - The frequency moves 1.20 %/V with the supply at the slow corner and
   -40 C (row ``s4_supply_sensitivity``, at most 1 %/V; CI run of 5d625cc),
   and a faster comparator that met the row broke the residual at fast.
-  In the comparator bench at slow (``--at vdd=1.08,1.32``, bias 250 nA) the
+  In the comparator bench at slow (schematic, ``--at vdd=1.08,1.32``, bias 250 nA) the
   delay on the ramp fell from 54.5 to 50.8 ns over the supply range: 15 ns/V,
   or 0.51 %/V of the 3.0 us period at -40 C, beside 0.74 %/V from V_R. Most
   of it was the first stage: the time from the crossing until ``n1``
   reached 0.3 V went from 32.9 to 28.9 ns, because the comparator's current
   rose 10% with the supply (1.095 to 1.205 uA), and ``n1`` had to charge
-  the 2 um2 gate of M12. Scratch runs of the same bench (run folder
+  the 2 um2 gate of M12. Scratch runs of the same bench on the schematic netlist (run folder
   /tmp/cmpx): M1 and M3 at 4 um / 8 um took the delay's change to 2.9 ns;
   M12 at 1 um / 0.5 um as well (the same W/L, a quarter of the gate area)
   kept 2.9 ns with a 3 ns shorter delay; a tail and second stage of four
   times ``ibias`` as well (M7, M14 at 8 um / 2 um) took the delay to
   38.5 ns and its change to 2.2 ns, for about 0.5 uA more at tt. With that
-  comparator the sensitivity bench read 0.83, 0.63 and 0.58 %/V worst at
+  comparator the sensitivity bench read (schematic) 0.83, 0.63 and 0.58 %/V worst at
   slow, tt and fast (sign-off run of the working tree before commit b51d961,
   ``make test``), which meets the row, but the residual at fast rose from
   0.534 to 0.638 C, over the specification's 0.6 C. The trip delay at fast
@@ -716,7 +716,7 @@ The delay's spread is the offset seen through the ramp's slope (5.9 mV at 0.25 V
 
 What a two-point trim leaves: for each tt sample we took the core current at -40, 27 and 85 C, drew the chord through -40 and 85 C, and read 27 C from it. The reading's spread is 0.030 C (sigma; range 27.11 to 27.23 C, whose mean offset of 0.17 C is the nominal curvature, not mismatch), against the 0.3 C that the plan books for mismatch. The core's mismatch is almost a pure gain error, which the trim removes.
 
-The oscillator's own frequency over samples (``trim`` bench: the analog blocks, three periods from 28 us at -40, 27 and 85 C), on the present circuit (the old comparator, the one-device leaker): 34 samples at tt, 22 of the fixed-seed draw that ``make mismatch`` runs and 12 of a second draw (``--seed 2``, seeds from 20001) run beside it to finish sooner, 8 at slow and 8 at fast. The runs of the first draw past sample 22 were stopped unfinished at the end of the session. Sigma with n - 1.
+The oscillator's own frequency over samples (``trim`` bench: the analog blocks, three periods from 28 us at -40, 27 and 85 C), on the schematic netlists of the present circuit (the old comparator, the one-device leaker): 34 samples at tt, 22 of the fixed-seed draw that ``make mismatch`` runs and 12 of a second draw (``--seed 2``, seeds from 20001) run beside it to finish sooner, 8 at slow and 8 at fast. The runs of the first draw past sample 22 were stopped unfinished at the end of the session. Sigma with n - 1.
 
 =================================== ============== ============== ==============
 Figure (sigma, and range)           tt (34)        slow (8)       fast (8)

@@ -29,11 +29,10 @@ def test_missing_include_fails(tmp_path):
 
 
 @pytest.fixture(scope="module")
-def wrapper(tmp_path_factory):
-    out = tmp_path_factory.mktemp("wrapper") / "psp103_limit.osdi"
-    subprocess.run(["gcc", "-O2", "-Wall", "-Werror", "-shared", "-fPIC", "-o", str(out),
-                    str(ROOT / "tools" / "psp103_limit.c"), "-ldl", "-lm"], check=True)
-    return out
+def wrapper():
+    # the Makefile's own rule, so that the test builds the wrapper as make limited does
+    subprocess.run(["make", "-s", "-C", str(ROOT), "build/limited/psp103_limit.osdi"], check=True)
+    return limited.WRAPPER
 
 
 def simulate(folder, psp103, hi=1.2, env=None):

@@ -21,7 +21,8 @@
  * ngspice must run its device loads on one thread (OMP_NUM_THREADS=1, set num_threads=1).
  *
  * WILTHERM_LIMIT_OBSERVE reports the iterates that would be clamped and clamps none;
- * WILTHERM_LIMIT_TRACE=N prints the first N clamped evaluations with their instance and node.
+ * WILTHERM_LIMIT_TRACE=N prints the first N clamped evaluations with their instance and node;
+ * WILTHERM_LIMIT_LIST prints each descriptor's nodes when the library loads.
  *
  * The structures below are the leading fields of the OSDI 0.4 descriptor, in the order of the
  * OSDI specification; the wrapper checks the kit's version and descriptor size before use.
@@ -225,21 +226,23 @@ static uint32_t eval_at(uint32_t d, void *handle, void *inst, void *model, SimIn
     *kit_log = osdi_log;
     total_evals++;
     int n = clamp(d, inst, info->prev_solve, saved, where);
-    if (n && observe_only)
-        restore(info->prev_solve, saved, where, n);
-    uint32_t flags = kit[d].eval(handle, inst, model, info);
     if (n && trace_left > 0) {
         trace_left--;
         for (int j = 0; j < n; j++)
-            fprintf(stderr, "psp103_limit: t=%.9g %s node %u at %.6g clamped to %.6g\n",
-                    info->abstime, ((Handle *)handle)->name, where[j], saved[j],
+            fprintf(stderr, "psp103_limit: t=%.9g %s node %u at %.6g %s %.6g\n", info->abstime,
+                    ((Handle *)handle)->name, where[j], saved[j],
+                    observe_only ? "would be clamped to" : "clamped to",
                     info->prev_solve[where[j]]);
     }
-    if (n) {
+    if (n && observe_only)
         restore(info->prev_solve, saved, where, n);
+    uint32_t flags = kit[d].eval(handle, inst, model, info);
+    if (n) {
         clamped_evals++;
-        if (!observe_only)
+        if (!observe_only) {
+            restore(info->prev_solve, saved, where, n);
             flags |= EVAL_RET_FLAG_LIM;
+        }
     }
     return flags;
 }
@@ -321,7 +324,6 @@ __attribute__((constructor)) static void load_kit(void)
     copy_table(lib, "OSDI_DISCIPLINES", OSDI_DISCIPLINES, &OSDI_DISCIPLINES_LEN, 40);
     copy_table(lib, "OSDI_ATTRIBUTES", OSDI_ATTRIBUTES, &OSDI_ATTRIBUTES_LEN, 24);
     kit_log = (void **)symbol(lib, "osdi_log");
-    /* WILTHERM_LIMIT_OBSERVE: report the iterates that would be clamped, and clamp none */
     observe_only = getenv("WILTHERM_LIMIT_OBSERVE") != NULL;
     if (getenv("WILTHERM_LIMIT_TRACE"))
         trace_left = atol(getenv("WILTHERM_LIMIT_TRACE"));

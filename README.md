@@ -106,6 +106,6 @@ Known problems
 - The residual from the best-fit line meets the specification at every corner, but at the fast corner (0.53 C) it is above the 0.48 C that we aim at, with the frequency still falling below the line at 85 C.
 - The kit's PSP103 has no Newton limiting, and ngspice 45 does not recover once a Newton pass returns NaN. The cells are drawn so that no stack node is left floating at a switching edge, and the options are set per deck; the design notes list the runs that stopped on the way.
 - The fast-mode conversion at tt, the quick conversion at fast and the supply-ramp conversion at tt stop with 'timestep too small' inside the sign-off; the corner at which they stop moves with each change of the circuit. Their rows stand in `signoff/pending` with 'tool:' reasons, and `make limited` runs the same decks outside the sign-off with the Newton-limiting wrapper, where each went through with its code equal to the edges counted (design notes, Simulation stops).
-- Mismatch moves the oscillator's frequency by 1.2 to 1.9 % (sigma), and a two-point trim at -40 and 85 C leaves 0.03 to 0.07 C of it at 27 C (trim bench, 34 samples at tt and 8 at slow and fast, outside CI; design notes, Mismatch). ibias was not sampled.
+- Mismatch moves the oscillator's frequency by 1.2 to 1.9 % (sigma), and a two-point trim at -40 and 85 C leaves 0.03 to 0.07 C of it at 27 C (trim bench on the schematic netlists, 34 samples at tt and 8 at slow and fast, outside CI; design notes, Mismatch). ibias was not sampled.
 - CI needs about 250 to 300 CPU-minutes, more than a 2-core machine gives it.
 - The model, the controller's own bench, its reset test and OpenROAD flow, the layout and three of the four planted faults are not built yet, and stand in `signoff/pending`.
