@@ -24,7 +24,7 @@ Results
 
 <!-- RESULTS BEGIN: typed by doc/results_table.py -->
 
-From the CI run of 25 December 2026 on commit b51d961 (`.ci/run` on a clean clone with an empty HOME, which runs `signoff run signoff/wiltherm.toml`; it ended SIGNOFF OPEN, and the commit after it changes only the docs, the plots' run and the reasons in `signoff/pending`), on the schematic netlists (no extracted layout exists yet). Status and limits are signoff's words; a row whose corner did not run says so.
+From the CI run of 25 December 2026 on commit abb568f (`.ci/run` on a clean clone with shared beside it and an empty HOME, which runs `signoff run signoff/wiltherm.toml`; it ended SIGNOFF OPEN, with the same table as the run of b51d961, and the commit after it changes only this README), on the schematic netlists (no extracted layout exists yet). Status and limits are signoff's words; a row whose corner did not run says so.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -78,7 +78,7 @@ Three targets run what CI leaves out, and their results are recorded in the desi
 CI
 --
 
-CI runs `.ci/run`, which installs the Python packages (and make, python3 and gcc where they are missing), checks the tools and calls `make test`. On a clean clone with an empty HOME, on 25 December 2026, the run of commit b51d961 took 62 minutes 28 seconds on 8 cores and 265 minutes of CPU time (user and system), while the stand-in runs of `make limited` and mismatch samples ran beside it for all of that hour, so the wall time is an upper bound. That is above the 200 CPU-minutes that would let CI land on a 2-core machine within its two hours. In the CI run of 5d625cc, whose benches are the same, the longest runs were the six-point linearity bench (about 30 CPU-minutes a corner) and the sensitivity bench (about 25); the fast-mode conversion now stops at 578 us. Times of single runs were not taken in this run.
+CI runs `.ci/run`, which installs the Python packages (and make, python3 and gcc where they are missing), checks the tools and calls `make test`. On a clean clone with an empty HOME, on 25 December 2026, the run of commit abb568f took 46 minutes 37 seconds on 8 cores with nothing else running, and 259 minutes of CPU time (user and system); the run of b51d961, beside the stand-in and mismatch runs, took 62 minutes 28 seconds and 265 CPU-minutes. That is above the 200 CPU-minutes that would let CI land on a 2-core machine within its two hours. In the CI run of 5d625cc, whose benches are the same, the longest runs were the six-point linearity bench (about 30 CPU-minutes a corner) and the sensitivity bench (about 25); the fast-mode conversion now stops at 578 us. Times of single runs were not taken in this run.
 
 Layout of the project
 ---------------------
