@@ -6,14 +6,17 @@ export PDK := ihp-sg13g2
 CONFIG  := signoff/wiltherm.toml
 LEAVES  := ptat_core comparator osc_ramp
 NETLIST := $(LEAVES:%=build/netlist/%.spice)
+DRAWN   := ptat_core
+GDS     := $(DRAWN:%=build/gds/%.gds)
+MERGED  := $(DRAWN:%=build/merged/%.spice)
 BENCH   ?= osc
 CORNER  ?= tt
 
 XSCHEM := xschem --rcfile xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all setup netlist rtl sim demo test unit logic-check signoff crossings mismatch limited clean
+.PHONY: all setup netlist gds extracted rtl sim demo test unit logic-check layout-rules signoff crossings mismatch limited clean
 
-all: netlist rtl
+all: netlist gds extracted rtl
 
 setup:
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -25,6 +28,29 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) -o $(@D) -N $(@F) $< > $@.log 2>&1
 	@grep -q '^\.subckt $*\b' $@ || { cat $@.log; echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+gds: $(GDS)
+
+# The kit's PCells register themselves from KLAYOUT_PATH
+build/gds/%.gds: layout/%.py
+	@mkdir -p $(@D)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $< -rd out=$@
+
+extracted: $(MERGED)
+.SECONDARY: $(DRAWN:%=build/extracted/%.spice)
+
+# The netlist that the benches simulate: Magic's extraction through signoff, with the fingers
+# of each drawn array merged back into one device as in the schematic (2.4 times faster)
+build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice layout/extract.toml
+	signoff extract layout/extract.toml $*
+
+build/merged/%.spice: build/extracted/%.spice tools/merge_parallel.py
+	@mkdir -p $(@D)
+	python3 tools/merge_parallel.py $< $@
+
+# Picture of the drawn core for the docs, committed with this rule
+doc/ptat_core.png: build/gds/ptat_core.gds doc/layout_png.py
+	klayout -zz -r doc/layout_png.py -rd gds=$< -rd png=$@
 
 rtl: build/rtl/wiltherm_ctrl_cosim.vvp
 
@@ -38,8 +64,12 @@ sim: all
 demo: setup all
 	signoff sim $(CONFIG) quick --corner tt
 
-unit: setup logic-check
+unit: setup logic-check layout-rules
 	python3 -m pytest -q tests
+
+# LU.b and the wide-line spaces, measured by the project's own script on every drawn cell
+layout-rules: $(GDS)
+	for gds in $(GDS); do python3 tools/layout_rules.py $$gds || exit 1; done
 
 # Icarus check of the controller's sequences; it prints PASS only when every case held
 logic-check: build/rtl/wiltherm_ctrl_check.vvp
@@ -51,11 +81,13 @@ build/rtl/wiltherm_ctrl_check.vvp: rtl/wiltherm_ctrl.sv tb/wiltherm_ctrl_check.s
 	iverilog -g2012 -o $@ tb/wiltherm_ctrl_check.sv rtl/wiltherm_ctrl.sv
 
 signoff: all
+	signoff run signoff/ptat_core.toml
 	signoff run $(CONFIG)
 
 test: all unit
 	@echo "--- signoff/pending"
 	@cat signoff/pending
+	signoff run signoff/ptat_core.toml
 	signoff run $(CONFIG)
 
 # OUTSIDE CI

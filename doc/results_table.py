@@ -26,8 +26,10 @@ def main():
     head, rest = text.split(BEGIN)
     _, tail = rest.split(END)
     body = (
-        f"{BEGIN}\n\nFrom {sys.argv[2]}, on the schematic netlists (no extracted layout exists yet). "
-        "Status and limits are signoff's words; a row whose corner did not run says so.\n\n"
+        f"{BEGIN}\n\nFrom {sys.argv[2]}. Every bench that holds the PTAT core simulates its extracted "
+        "layout (capacitance only, from signoff's Magic extraction), with the comparator and osc_ramp "
+        "as schematic netlists. Status and limits are signoff's words; a row whose corner did not run "
+        "says so.\n\n"
         f"{table}\n\n{END}"
     )
     readme.write_text(head + body + tail)

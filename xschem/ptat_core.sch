@@ -17,7 +17,6 @@ N -1680 -1000 -1480 -1000 {}
 N -1680 -900 -1680 -875 {}
 N -1680 -875 -1680 -850 {}
 N -1680 -875 -1620 -875 {}
-N -1620 -875 -1620 -855 {}
 N -1620 -875 -1600 -875 {}
 N -1600 -875 -1560 -875 {}
 N -1560 -930 -1560 -875 {}
@@ -38,9 +37,7 @@ N -1380 -1000 -1380 -730 {}
 N -1380 -1000 -1180 -1000 {}
 N -1380 -670 -1380 -610 {}
 N -1380 -610 -1380 -590 {}
-N -1320 -640 -1320 -620 {}
 N -1320 -640 -1180 -640 {}
-N -1300 -860 -1300 -840 {}
 N -1300 -860 -1000 -860 {}
 N -1240 -700 -1240 -610 {}
 N -1240 -700 -1230 -700 {}
@@ -60,7 +57,6 @@ N -1000 -260 -980 -260 {}
 N -980 -290 -980 -260 {}
 N -980 -260 -980 -230 {}
 N -980 -260 -900 -260 {}
-N -900 -260 -900 -240 {}
 N -900 -260 -440 -260 {}
 N -760 -440 -760 -410 {}
 N -760 -440 -740 -440 {}
@@ -76,7 +72,6 @@ N -680 -530 -680 -520 {}
 N -680 -520 -680 -510 {}
 N -680 -520 -650 -520 {}
 N -680 -450 -680 -440 {}
-N -650 -520 -620 -520 {}
 N -600 -610 -500 -610 {}
 N -550 -745 -420 -745 {}
 N -500 -610 -500 -590 {}
@@ -127,33 +122,11 @@ N -380 -40 -380 -30 {}
 N -380 -40 -360 -40 {}
 N -380 30 -380 900 {}
 N -380 900 20 900 {}
-N -360 -520 -340 -520 {}
-N -360 -440 -340 -440 {}
-N -360 -360 -340 -360 {}
-N -360 -280 -340 -280 {}
-N -360 -200 -340 -200 {}
-N -360 -120 -340 -120 {}
-N -360 -40 -340 -40 {}
 N -180 -860 -180 -830 {}
 N -180 -860 20 -860 {}
 N -180 -770 -180 -745 {}
 N -180 -745 -100 -745 {}
-N -100 -745 -100 -720 {}
 N -100 -745 -20 -745 {}
-N -40 -520 -10 -520 {}
-N -40 -440 -10 -440 {}
-N -40 -360 -10 -360 {}
-N -40 -280 -10 -280 {}
-N -40 -200 -10 -200 {}
-N -40 -120 -10 -120 {}
-N -40 -40 -10 -40 {}
-N -40 40 -10 40 {}
-N -40 120 -10 120 {}
-N -40 200 -10 200 {}
-N -40 280 -10 280 {}
-N -40 360 -10 360 {}
-N -40 440 -10 440 {}
-N -40 520 -10 520 {}
 N -20 -800 -20 -745 {}
 N -20 -745 20 -745 {}
 N -10 -520 20 -520 {}
@@ -235,12 +208,8 @@ N 220 -360 220 -350 {}
 N 220 -360 240 -360 {}
 N 220 -290 220 900 {}
 N 220 900 460 900 {}
-N 240 -520 260 -520 {}
-N 240 -440 260 -440 {}
-N 240 -360 260 -360 {}
 N 300 -610 300 -590 {}
 N 300 -590 300 -500 {}
-N 300 -590 340 -590 {}
 N 300 -500 300 -400 {}
 N 300 -500 360 -500 {}
 N 300 -400 420 -400 {}
@@ -274,9 +243,6 @@ N 460 0 460 10 {}
 N 460 0 480 0 {}
 N 460 70 460 900 {}
 N 460 900 1200 900 {}
-N 480 -160 500 -160 {}
-N 480 -80 500 -80 {}
-N 480 0 500 0 {}
 N 540 -630 720 -630 {}
 N 580 -800 580 -745 {}
 N 580 -745 780 -745 {}
@@ -286,7 +252,6 @@ N 620 -860 620 -830 {}
 N 620 -860 820 -860 {}
 N 620 -770 620 -520 {}
 N 620 -520 1140 -520 {}
-N 640 -260 640 -220 {}
 N 640 -260 660 -260 {}
 N 660 -480 660 -400 {}
 N 660 -480 680 -480 {}
@@ -307,9 +272,6 @@ N 720 -360 740 -360 {}
 N 720 -290 720 -280 {}
 N 720 -280 720 -270 {}
 N 720 -280 740 -280 {}
-N 740 -440 760 -440 {}
-N 740 -360 760 -360 {}
-N 740 -280 760 -280 {}
 N 780 -800 780 -745 {}
 N 780 -745 980 -745 {}
 N 780 -680 780 -630 {}
@@ -322,7 +284,6 @@ N 820 -730 870 -730 {}
 N 820 -650 820 -610 {}
 N 820 -610 1020 -610 {}
 N 870 -730 920 -730 {}
-N 920 -730 920 -710 {}
 N 920 -730 1020 -730 {}
 N 980 -800 980 -745 {}
 N 980 -680 980 -630 {}
@@ -335,24 +296,17 @@ N 1140 -610 1200 -610 {}
 N 1140 -520 1200 -520 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1700 -930 0 0 {name=MENP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1700 -820 0 0 {name=MENN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {capa.sym} -1770 -845 0 0 {name=CW5 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {capa.sym} -1620 -825 0 0 {name=CW9 m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1500 -930 0 0 {name=MPEN l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1400 -700 0 0 {name=MI2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1400 -560 0 0 {name=MI2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {capa.sym} -1500 -580 0 0 {name=CW8 m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1200 -700 0 0 {name=MI1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1200 -560 0 0 {name=MI1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {capa.sym} -1320 -590 0 0 {name=CW13 m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1000 -560 0 0 {name=MLK1 l=160u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -980 -530 -980 -290 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1000 -200 0 0 {name=MLD l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {capa.sym} -900 -210 0 0 {name=CW14 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/sg13_lv_nmos.sym} -700 -560 0 0 {name=MST l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -700 -480 0 0 {name=MST2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -780 -380 0 0 {name=MSTE l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {capa.sym} -620 -490 0 0 {name=CW22 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {capa.sym} -720 -410 0 0 {name=CW15 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 -800 0 0 {name=MPS l=16u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 -800 0 0 {name=MPU l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -800 0 0 {name=MPB l=16u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -361,31 +315,17 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 400 -800 0 0 {name=MPC l=64u w=1u ng=1 m=1 model=
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -800 0 0 {name=MPI l=16u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -800 0 0 {name=MPR1 l=16u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -800 0 0 {name=MPR2 l=16u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {capa.sym} -1300 -810 0 0 {name=CW10 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {capa.sym} -100 -690 0 0 {name=CW1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -680 0 0 {name=MCR1 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -680 0 0 {name=MCR2 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {capa.sym} 540 -600 0 0 {name=CW11 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {capa.sym} 920 -680 0 0 {name=CW16 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {capa.sym} 1140 -580 0 0 {name=CW6 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {capa.sym} 1140 -490 0 0 {name=CW7 m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/sg13_lv_nmos.sym} -520 -560 0 0 {name=MSC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {capa.sym} -600 -580 0 0 {name=CW12 m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 -560 0 0 {name=MS1 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 -480 0 0 {name=MS2 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {capa.sym} -340 -490 0 0 {name=CW29 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 -400 0 0 {name=MS3 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {capa.sym} -340 -410 0 0 {name=CW30 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 -320 0 0 {name=MS4 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {capa.sym} -340 -330 0 0 {name=CW31 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 -240 0 0 {name=MS5 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {capa.sym} -340 -250 0 0 {name=CW32 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 -160 0 0 {name=MS6 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {capa.sym} -340 -170 0 0 {name=CW33 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 -80 0 0 {name=MS7 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {capa.sym} -340 -90 0 0 {name=CW34 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 0 0 0 {name=MS8 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {capa.sym} -340 -10 0 0 {name=CW35 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 40 -560 0 1 {name=MC3T l=2u w=64u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 40 -480 0 1 {name=MC3 l=8u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 40 -400 0 1 {name=M3 l=2u w=160u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -393,81 +333,49 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 200 -560 0 0 {name=MC2T l=2u w=64u ng=1 m=1 model
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -480 0 0 {name=MC2 l=8u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -400 0 0 {name=M2 l=2u w=160u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -320 0 0 {name=M1 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {capa.sym} -40 -490 0 0 {name=CW18 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {capa.sym} -40 -410 0 0 {name=CW20 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {capa.sym} -40 -330 0 0 {name=CW4 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {capa.sym} 260 -490 0 0 {name=CW17 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {capa.sym} 260 -410 0 0 {name=CW19 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {capa.sym} 260 -330 0 0 {name=CW21 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 -470 0 0 {name=MAC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {capa.sym} 340 -560 0 0 {name=CW3 m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/rppd.sym} 20 -320 0 0 {name=R1 w=1e-6 l=122.3e-6 model=rppd body=vssa spiceprefix=X m=1 b=0}
 C {sg13g2_pr/rppd.sym} 20 -240 0 0 {name=R2 w=1e-6 l=122.3e-6 model=rppd body=vssa spiceprefix=X m=1 b=0}
-C {capa.sym} -40 -250 0 0 {name=CW39 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/rppd.sym} 20 -160 0 0 {name=R3 w=1e-6 l=122.3e-6 model=rppd body=vssa spiceprefix=X m=1 b=0}
-C {capa.sym} -40 -170 0 0 {name=CW40 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/rppd.sym} 20 -80 0 0 {name=R4 w=1e-6 l=122.3e-6 model=rppd body=vssa spiceprefix=X m=1 b=0}
-C {capa.sym} -40 -90 0 0 {name=CW41 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/rppd.sym} 20 0 0 0 {name=R5 w=1e-6 l=122.3e-6 model=rppd body=vssa spiceprefix=X m=1 b=0}
-C {capa.sym} -40 -10 0 0 {name=CW42 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/rppd.sym} 20 80 0 0 {name=R6 w=1e-6 l=122.3e-6 model=rppd body=vssa spiceprefix=X m=1 b=0}
-C {capa.sym} -40 70 0 0 {name=CW43 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/rppd.sym} 20 160 0 0 {name=R7 w=1e-6 l=122.3e-6 model=rppd body=vssa spiceprefix=X m=1 b=0}
-C {capa.sym} -40 150 0 0 {name=CW44 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/rppd.sym} 20 240 0 0 {name=R8 w=1e-6 l=122.3e-6 model=rppd body=vssa spiceprefix=X m=1 b=0}
-C {capa.sym} -40 230 0 0 {name=CW45 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/rppd.sym} 20 320 0 0 {name=R9 w=1e-6 l=122.3e-6 model=rppd body=vssa spiceprefix=X m=1 b=0}
-C {capa.sym} -40 310 0 0 {name=CW46 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/rppd.sym} 20 400 0 0 {name=R10 w=1e-6 l=122.3e-6 model=rppd body=vssa spiceprefix=X m=1 b=0}
-C {capa.sym} -40 390 0 0 {name=CW47 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/rhigh.sym} 20 480 0 0 {name=RH1 w=0.5e-6 l=8.0e-6 model=rhigh body=vssa spiceprefix=X m=1 b=0}
-C {capa.sym} -40 470 0 0 {name=CW48 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/rhigh.sym} 20 560 0 0 {name=RH2 w=0.5e-6 l=8.0e-6 model=rhigh body=vssa spiceprefix=X m=1 b=0}
-C {capa.sym} -40 550 0 0 {name=CW49 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 -400 0 0 {name=MSF l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 -200 0 0 {name=MK1 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 -120 0 0 {name=MK2 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {capa.sym} 500 -130 0 0 {name=CW23 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 -40 0 0 {name=MK3 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {capa.sym} 500 -50 0 0 {name=CW24 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 40 0 0 {name=MK4 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {capa.sym} 500 30 0 0 {name=CW25 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 -200 0 0 {name=MGC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {capa.sym} 640 -190 0 0 {name=CW2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -480 0 0 {name=MB1 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -400 0 0 {name=MB2 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {capa.sym} 760 -410 0 0 {name=CW26 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -320 0 0 {name=MB3 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {capa.sym} 760 -330 0 0 {name=CW27 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -240 0 0 {name=MB4 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {capa.sym} 760 -250 0 0 {name=CW28 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} -1680 -930 0 1 {name=l1 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -1680 -820 0 1 {name=l2 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} -1680 -790 0 1 {name=l3 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -1770 -815 0 1 {name=l4 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -1620 -795 0 1 {name=l5 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} -1480 -930 0 1 {name=l6 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -1380 -700 0 1 {name=l7 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -1380 -560 0 1 {name=l8 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} -1380 -530 0 1 {name=l9 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -1500 -550 0 1 {name=l10 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} -1180 -700 0 1 {name=l11 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -1180 -560 0 1 {name=l12 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} -1180 -530 0 1 {name=l13 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -1320 -560 0 1 {name=l14 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} -980 -560 0 1 {name=l15 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -1020 -560 0 0 {name=l16 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} -980 -590 0 1 {name=l26 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -980 -200 0 1 {name=l27 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} -980 -170 0 1 {name=l28 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -900 -180 0 1 {name=l29 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} -680 -560 0 1 {name=l30 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} -680 -480 0 1 {name=l31 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} -760 -380 0 1 {name=l32 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} -800 -380 0 0 {name=l33 sig_type=std_logic lab=en}
 C {lab_pin.sym} -760 -350 0 1 {name=l34 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -620 -460 0 1 {name=l35 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -720 -380 0 1 {name=l36 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} -380 -800 0 1 {name=l37 sig_type=std_logic lab=vsw}
 C {lab_pin.sym} -180 -800 0 1 {name=l38 sig_type=std_logic lab=vsw}
 C {lab_pin.sym} 20 -800 0 1 {name=l39 sig_type=std_logic lab=vsw}
@@ -477,33 +385,19 @@ C {lab_pin.sym} 620 -800 0 1 {name=l42 sig_type=std_logic lab=vsw}
 C {lab_pin.sym} 820 -800 0 1 {name=l43 sig_type=std_logic lab=vsw}
 C {lab_pin.sym} 1020 -800 0 1 {name=l44 sig_type=std_logic lab=vsw}
 C {lab_pin.sym} -220 -800 0 0 {name=l45 sig_type=std_logic lab=en}
-C {lab_pin.sym} -1300 -780 0 1 {name=l46 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -100 -660 0 1 {name=l47 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 820 -680 0 1 {name=l48 sig_type=std_logic lab=vsw}
 C {lab_pin.sym} 1020 -680 0 1 {name=l49 sig_type=std_logic lab=vsw}
-C {lab_pin.sym} 540 -570 0 1 {name=l50 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 920 -650 0 1 {name=l51 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1140 -550 0 1 {name=l52 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1140 -460 0 1 {name=l53 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} -500 -560 0 1 {name=l54 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} -540 -560 0 0 {name=l55 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} -500 -530 0 1 {name=l56 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -600 -550 0 1 {name=l57 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} -380 -560 0 1 {name=l58 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} -380 -480 0 1 {name=l59 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -340 -460 0 1 {name=l60 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} -380 -400 0 1 {name=l61 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -340 -380 0 1 {name=l62 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} -380 -320 0 1 {name=l63 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -340 -300 0 1 {name=l64 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} -380 -240 0 1 {name=l65 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -340 -220 0 1 {name=l66 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} -380 -160 0 1 {name=l67 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -340 -140 0 1 {name=l68 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} -380 -80 0 1 {name=l69 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -340 -60 0 1 {name=l70 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} -380 0 0 1 {name=l71 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -340 20 0 1 {name=l72 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 20 -560 0 0 {name=l73 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 20 -480 0 0 {name=l74 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 20 -400 0 0 {name=l75 sig_type=std_logic lab=vssa}
@@ -511,47 +405,22 @@ C {lab_pin.sym} 220 -560 0 1 {name=l76 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 220 -480 0 1 {name=l77 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 220 -400 0 1 {name=l78 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 220 -320 0 1 {name=l79 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -40 -460 0 1 {name=l80 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -40 -380 0 1 {name=l81 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -40 -300 0 1 {name=l82 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 260 -460 0 1 {name=l83 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 260 -380 0 1 {name=l84 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 260 -300 0 1 {name=l85 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 360 -470 0 1 {name=l86 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 320 -470 0 0 {name=l87 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 360 -440 0 1 {name=l88 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 340 -530 0 1 {name=l89 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -40 -220 0 1 {name=l90 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -40 -140 0 1 {name=l91 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -40 -60 0 1 {name=l92 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -40 20 0 1 {name=l93 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -40 100 0 1 {name=l94 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -40 180 0 1 {name=l95 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -40 260 0 1 {name=l96 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -40 340 0 1 {name=l97 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -40 420 0 1 {name=l98 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -40 500 0 1 {name=l99 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -40 580 0 1 {name=l100 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 460 -400 0 1 {name=l101 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 460 -430 0 1 {name=l102 sig_type=std_logic lab=vsw}
 C {lab_pin.sym} 460 -200 0 1 {name=l103 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 460 -120 0 1 {name=l104 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 500 -100 0 1 {name=l105 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 460 -40 0 1 {name=l106 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 500 -20 0 1 {name=l107 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 460 40 0 1 {name=l108 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 500 60 0 1 {name=l109 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 580 -200 0 1 {name=l110 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 540 -200 0 0 {name=l111 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 580 -170 0 1 {name=l112 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 640 -160 0 1 {name=l113 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 720 -480 0 1 {name=l114 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 720 -400 0 1 {name=l115 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 760 -380 0 1 {name=l116 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 720 -320 0 1 {name=l117 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 760 -300 0 1 {name=l118 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 720 -240 0 1 {name=l119 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 760 -220 0 1 {name=l120 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 720 -210 0 1 {name=l121 sig_type=std_logic lab=vssa}
 C {lab_wire.sym} -1600 -875 0 0 {name=l122 sig_type=std_logic lab=en_b}
 C {lab_wire.sym} -1000 -860 0 0 {name=l123 sig_type=std_logic lab=vsw}
@@ -602,25 +471,18 @@ C {opin.sym} 1200 -520 0 0 {name=p4 lab=ibias}
 C {iopin.sym} -1800 -1000 0 0 {name=p5 lab=vdda}
 C {iopin.sym} -1800 900 0 0 {name=p6 lab=vssa}
 T {en inverter} -1660 -960 0 0 0.2 0.2 {}
-T {wire estimate} -1755 -855 0 0 0.15 0.15 {}
-T {wire estimate} -1605 -835 0 0 0.15 0.15 {}
 T {supply cut, L 0.5u for low leakage hot} -1460 -990 0 0 0.2 0.2 {}
 T {ready driver} -1460 -760 0 0 0.2 0.2 {}
-T {wire estimate} -1485 -590 0 0 0.15 0.15 {}
 T {sense inverter} -1260 -760 0 0 0.2 0.2 {}
-T {wire estimate} -1305 -600 0 0 0.15 0.15 {}
 T {leaker, 19 to 67 nA over corners: one
 160u device, no inner node; a stack of four
 40u devices left its inner nodes floating,
 and the model's channel charge took them
 to -13.8 V when en switched} -1260 -500 0 0 0.2 0.2 {}
 T {unit diode} -1120 -170 0 0 0.2 0.2 {}
-T {wire estimate} -885 -220 0 0 0.15 0.15 {}
 T {start-up, pulls pb} -660 -580 0 0 0.2 0.2 {}
 T {stacked: one 0.13u device leaked 0.7 nA from pb at ff 85 C} -660 -500 0 0 0.2 0.2 {}
 T {leg off with en low} -840 -330 0 0 0.2 0.2 {}
-T {wire estimate} -605 -500 0 0 0.15 0.15 {}
-T {wire estimate} -705 -420 0 0 0.15 0.15 {}
 T {1:4 sense copy} -360 -840 0 0 0.2 0.2 {}
 T {unit, 16 um long: longer units cut the supply sensitivity but slow the loop} 40 -840 0 0 0.2 0.2 {}
 T {unit} 240 -840 0 0 0.2 0.2 {}
@@ -629,23 +491,9 @@ T {iramp, 2 units} 840 -840 0 0 0.2 0.2 {}
 T {holds the mirror off, L 2u: at 0.13u it leaked 1 nA into pb at ff 85 C} -240 -890 0 0 0.2 0.2 {}
 T {The mirror's well is on vsw, so that MPEN cuts its leakage in power-down.} -240 -920 0 0 0.2 0.2 {}
 T {sets MPR1 and MPR2 at 0.17 V of V_SD at ss -40 C} 440 -890 0 0 0.2 0.2 {}
-T {wire estimate} -1285 -820 0 0 0.15 0.15 {}
-T {wire estimate} -85 -700 0 0 0.15 0.15 {}
 T {iramp cascode, saturated to 0.66 V at slow} 840 -700 0 0 0.2 0.2 {}
-T {wire estimate} 555 -610 0 0 0.15 0.15 {}
-T {wire estimate} 935 -690 0 0 0.15 0.15 {}
-T {wire estimate} 1155 -590 0 0 0.15 0.15 {}
-T {wire estimate} 1155 -500 0 0 0.15 0.15 {}
 T {sense to vssa} -580 -520 0 0 0.2 0.2 {}
-T {wire estimate} -585 -590 0 0 0.15 0.15 {}
 T {pull-down, 8 units in series, 3 to 13 nA} -300 -560 0 0 0.2 0.2 {}
-T {wire estimate} -325 -500 0 0 0.15 0.15 {}
-T {wire estimate} -325 -420 0 0 0.15 0.15 {}
-T {wire estimate} -325 -340 0 0 0.15 0.15 {}
-T {wire estimate} -325 -260 0 0 0.15 0.15 {}
-T {wire estimate} -325 -180 0 0 0.15 0.15 {}
-T {wire estimate} -325 -100 0 0 0.15 0.15 {}
-T {wire estimate} -325 -20 0 0 0.15 0.15 {}
 T {keeps d3 still as pb follows the supply} -260 -600 0 0 0.2 0.2 {}
 T {matched to MC2} -160 -500 0 0 0.2 0.2 {}
 T {matched to M2} -160 -420 0 0 0.2 0.2 {}
@@ -653,37 +501,11 @@ T {self-cascode top, W/L 32 times MC2} 280 -570 0 0 0.2 0.2 {}
 T {V_GS above 4 U_T, so D2 = D3} 380 -560 0 0 0.2 0.2 {}
 T {20 units of M1} 480 -330 0 0 0.2 0.2 {}
 T {unit, W/L 4 for weak inversion} 280 -290 0 0 0.2 0.2 {}
-T {wire estimate} -25 -500 0 0 0.15 0.15 {}
-T {wire estimate} -25 -420 0 0 0.15 0.15 {}
-T {wire estimate} -25 -340 0 0 0.15 0.15 {}
-T {wire estimate} 275 -500 0 0 0.15 0.15 {}
-T {wire estimate} 275 -420 0 0 0.15 0.15 {}
-T {wire estimate} 275 -340 0 0 0.15 0.15 {}
 T {a to vssa} 380 -480 0 0 0.2 0.2 {}
-T {wire estimate} 355 -570 0 0 0.15 0.15 {}
 T {rppd segments, 1 um x 122.3 um} 60 -300 0 0 0.2 0.2 {}
-T {wire estimate} -25 -260 0 0 0.15 0.15 {}
-T {wire estimate} -25 -180 0 0 0.15 0.15 {}
-T {wire estimate} -25 -100 0 0 0.15 0.15 {}
-T {wire estimate} -25 -20 0 0 0.15 0.15 {}
-T {wire estimate} -25 60 0 0 0.15 0.15 {}
-T {wire estimate} -25 140 0 0 0.15 0.15 {}
-T {wire estimate} -25 220 0 0 0.15 0.15 {}
-T {wire estimate} -25 300 0 0 0.15 0.15 {}
-T {wire estimate} -25 380 0 0 0.15 0.15 {}
 T {rhigh 12% of R, least worst-corner bow} 60 460 0 0 0.2 0.2 {}
-T {wire estimate} -25 460 0 0 0.15 0.15 {}
-T {wire estimate} -25 540 0 0 0.15 0.15 {}
 T {level shift, long for V_GS} 480 -440 0 0 0.2 0.2 {}
 T {follower sink, 4 units in series} 540 -210 0 0 0.2 0.2 {}
-T {wire estimate} 515 -140 0 0 0.15 0.15 {}
-T {wire estimate} 515 -60 0 0 0.15 0.15 {}
-T {wire estimate} 515 20 0 0 0.15 0.15 {}
 T {g to vssa} 560 -150 0 0 0.2 0.2 {}
-T {wire estimate} 655 -200 0 0 0.15 0.15 {}
 T {bias sink, I_0/4, sets pc with MPC} 820 -470 0 0 0.2 0.2 {}
-T {wire estimate} 775 -420 0 0 0.15 0.15 {}
-T {wire estimate} 775 -340 0 0 0.15 0.15 {}
-T {wire estimate} 775 -260 0 0 0.15 0.15 {}
 T {ptat_core: self-biased PTAT core, composite pair M1, M2, M3 over R} -1800 -1100 0 0 0.4 0.4 {}
-T {Every capacitor marked wire estimate is an estimated wire load.} -1800 -1060 0 0 0.25 0.25 {}

@@ -1,0 +1,24 @@
+# Run as: klayout -zz -r doc/layout_png.py -rd gds=build/gds/ptat_core.gds -rd png=doc/ptat_core.png
+import os
+
+import pya
+
+view = pya.LayoutView()
+view.load_layout(gds, True)
+view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                                   "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.max_hier()
+
+# hide implant, marker and text layers, which only clutter a small picture
+shown = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (31, 0), (128, 0)}
+iterator = view.begin_layers()
+while not iterator.at_end():
+    properties = iterator.current()
+    properties.visible = (properties.source_layer, properties.source_datatype) in shown
+    view.set_layer_properties(iterator, properties)
+    iterator.next()
+
+view.zoom_fit()
+view.save_image(png, 900, 860)

@@ -1,0 +1,458 @@
+# Run as: klayout -zz -r layout/ptat_core.py -rd out=build/gds/ptat_core.gds
+# (KLAYOUT_PATH must point at the kit's klayout folder, which registers its SG13_dev PCells)
+#
+# Floorplan, bottom to top: the resistor array on the left, NMOS rows with a substrate tie
+# strip under each, then the PMOS rows in two n-wells (vsw and vdda). Every row has a wiring
+# channel of Metal3 tracks below it (drains and sources, via Metal2 stubs from pads under the
+# devices) and one above it (gates). Nets that leave a channel run on Metal2 spines at the
+# right-hand edge.
+#
+# Matching patterns:
+# - Composite pair: 41 units of 8 um / 2 um in three rows. The middle row has M1 at its centre
+#   and the whole array has 180-degree symmetry about M1, so the centroids of M1, M2 and M3
+#   fall on one point and a linear gradient in any direction cancels in V_PTAT.
+# - PMOS mirror: each 16 um unit is drawn as two 8 um halves in two rows, again point-symmetric
+#   (A B R I R over R I R B A), so that MPA, MPB, the ramp pair and MPI share one centroid.
+# - Resistor: ten rppd segments in a row, chained in a serpentine; the two rhigh segments sit
+#   at its ends, half-way up, so that both sections share the array's centroid.
+# - Every row ends in a dummy device or segment with all its terminals on its rail.
+
+import pya
+
+OUT = globals().get("out", "build/gds/ptat_core.gds")
+
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+top = layout.create_cell("ptat_core")
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
+    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0),
+    "Metal2.pin": (10, 2), "Metal2.text": (10, 25),
+}
+layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+TRACK = 0.55     # Metal3 track pitch in a channel
+SPINE = 0.8      # Metal2 spine pitch
+GAP = 1.0        # between devices in a row
+
+
+def box(name, x0, y0, x1, y1):
+    top.shapes(layer[name]).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def via1(x, y):
+    box("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    box("Metal1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+    box("Metal2", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
+
+def via2(x, y):
+    box("Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    box("Metal2", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+    box("Metal3", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
+
+def vertical(name, x, y0, y1, width=0.24):
+    box(name, x - width / 2, y0, x + width / 2, y1)
+
+
+def horizontal(name, y, x0, x1, width=0.24):
+    box(name, x0, y - width / 2, x1, y + width / 2)
+
+
+# PCELLS
+pcells = {}
+
+
+def pcell(kind, **params):
+    key = (kind, tuple(sorted(params.items())))
+    if key not in pcells:
+        cell = layout.create_cell(kind, "SG13_dev", params)
+        if cell is None:
+            raise SystemExit(f"no PCell {kind}: is KLAYOUT_PATH set to the kit's klayout folder?")
+        pcells[key] = cell
+    return pcells[key]
+
+
+def shapes_of(cell, name, dx, dy):
+    found = set()
+    iterator = cell.begin_shapes_rec(layer[name])
+    while not iterator.at_end():
+        shape_box = iterator.shape().dbbox().transformed(iterator.dtrans()).moved(dx, dy)
+        found.add((round(shape_box.left, 3), round(shape_box.bottom, 3),
+                   round(shape_box.right, 3), round(shape_box.top, 3)))
+        iterator.next()
+    return sorted(found)
+
+
+class Mos:
+    """One PCell transistor; nets are its diffusion stripes left to right, then its gate."""
+
+    def __init__(self, name, kind, w, l, stripes, gate, ng=1):
+        self.name, self.kind, self.stripes, self.gate = name, kind, stripes, gate
+        self.cell = pcell(kind, w=w, l=l, ng=str(ng))
+        bbox = self.cell.dbbox()
+        self.left, self.right = bbox.left, bbox.right
+        assert len(stripes) == ng + 1, name
+
+    def place(self, x, y):
+        dx = x - self.left
+        top.insert(pya.DCellInstArray(self.cell.cell_index(), pya.DTrans(dx, y)))
+        metal = [b for b in shapes_of(self.cell, "Metal1", dx, y) if b[3] - b[1] > 0.2]
+        self.stripe_boxes = sorted({(b[0], b[1], b[2], b[3]) for b in metal})[:len(self.stripes)]
+        active = shapes_of(self.cell, "Activ", dx, y)
+        self.active_top = max(b[3] for b in active)
+        self.active_bottom = min(b[1] for b in active)
+        self.fingers = shapes_of(self.cell, "GatPoly", dx, y)
+        return x + (self.right - self.left)
+
+
+def dummy(kind, rail, w="8u", l="2u"):
+    return Mos("dummy", kind, w, l, [rail, rail], rail)
+
+
+# ROWS
+class Row:
+    """Devices side by side, aligned on their active bottoms, with a channel below and above."""
+
+    def __init__(self, name, devices):
+        self.name, self.devices = name, devices
+        self.bottom_nets = list(dict.fromkeys(n for d in devices for n in d.stripes))
+        self.gate_runs = []
+        for device in devices:
+            run = self.gate_runs[-1] if self.gate_runs else None
+            if run and run[0].gate == device.gate and run[0].cell.dbbox().height() == device.cell.dbbox().height():
+                run.append(device)
+            else:
+                self.gate_runs.append([device])
+        self.top_nets = list(dict.fromkeys(run[0].gate for run in self.gate_runs))
+
+    def height(self):
+        device_height = max(d.cell.dbbox().height() for d in self.devices)
+        return (len(self.bottom_nets) * TRACK + 2.2) + device_height + 1.0 + (len(self.top_nets) * TRACK + 0.6)
+
+    def place(self, x, y):
+        """Place with the bottom channel starting at y; returns the row's top edge."""
+        self.bottom_tracks = {net: y + 0.4 + i * TRACK for i, net in enumerate(reversed(self.bottom_nets))}
+        device_y = y + len(self.bottom_nets) * TRACK + 2.2
+        cursor = x
+        for device in self.devices:
+            cursor = device.place(cursor, device_y) + GAP
+        self.right = cursor
+        highest = max(d.active_top for d in self.devices) + 1.0
+        self.top_tracks = {net: highest + 0.3 + i * TRACK for i, net in enumerate(self.top_nets)}
+        self.stubs = []
+
+        # source and drain pads, staggered so that close stripes keep Metal1 space
+        for device in self.devices:
+            for index, (stripe, net) in enumerate(zip(device.stripe_boxes, device.stripes)):
+                xc = (stripe[0] + stripe[2]) / 2
+                yc = device.active_bottom - 0.55 - 0.7 * (index % 2)
+                box("Metal1", stripe[0], yc, stripe[2], stripe[1] + 0.2)
+                via1(xc, yc)
+                track = self.bottom_tracks[net]
+                vertical("Metal2", xc, track, yc)
+                via2(xc, track)
+                self.stubs.append((net, xc, track))
+
+        # gate contacts, one Metal1 bar for each run of devices on the same gate
+        for run in self.gate_runs:
+            bar_y = run[0].active_top + 0.45
+            xs = []
+            for device in run:
+                for finger in device.fingers:
+                    xs.extend(gate_contacts(finger, device.active_top))
+            box("Metal1", min(xs) - 0.13, bar_y - 0.2, max(xs) + 0.13, bar_y + 0.2)
+            net = run[0].gate
+            track = self.top_tracks[net]
+            via1(xs[0], bar_y)
+            vertical("Metal2", xs[0], bar_y, track)
+            via2(xs[0], track)
+            self.stubs.append((net, xs[0], track))
+        return max(self.top_tracks.values()) + 0.6
+
+
+def gate_contacts(finger, active_top):
+    """Poly extension above the active with up to four contacts; returns their x centres."""
+    x0, _, x1, _ = finger
+    length = x1 - x0
+    count = max(1, min(4, int((length - 0.14 + 0.18) / 0.34)))
+    span = count * 0.34 - 0.18
+    first = (x0 + x1) / 2 - span / 2 + 0.08
+    centres = [first + i * 0.34 for i in range(count)]
+    pad_half = max(length, 0.30) / 2
+    middle = (x0 + x1) / 2
+    box("GatPoly", x0, active_top, x1, active_top + 0.30)
+    box("GatPoly", middle - pad_half, active_top + 0.30, middle + pad_half, active_top + 0.60)
+    for xc in centres:
+        box("Cont", xc - 0.08, active_top + 0.37, xc + 0.08, active_top + 0.53)
+    return centres
+
+
+def substrate_tie(x0, x1, y):
+    """P+ strip on Metal1, 0.6 um high, centred on y."""
+    box("Activ", x0, y - 0.3, x1, y + 0.3)
+    box("pSD", x0 - 0.1, y - 0.4, x1 + 0.1, y + 0.4)
+    box("Metal1", x0, y - 0.25, x1, y + 0.25)
+    contact_row(x0, x1, y)
+
+
+def well_tie(x0, x1, y):
+    """N+ strip inside an n-well on Metal1."""
+    box("Activ", x0, y - 0.3, x1, y + 0.3)
+    box("Metal1", x0, y - 0.25, x1, y + 0.25)
+    contact_row(x0, x1, y)
+
+
+def contact_row(x0, x1, y):
+    x = x0 + 0.15
+    while x + 0.31 <= x1:
+        box("Cont", x, y - 0.08, x + 0.16, y + 0.08)
+        x += 0.5
+
+
+# DEVICES
+def nunit(name, left, gate, right):
+    return Mos(name, "nmos", "8u", "2u", [left, right], gate)
+
+
+def composite_row(pattern):
+    nets = {"1": ("vssa", "x"), "2": ("x", "d2"), "3": ("vr", "d3")}
+    devices = [dummy("nmos", "vssa")]
+    for index, unit in enumerate(pattern):
+        devices.append(nunit(f"M{unit}.{index}", nets[unit][0], "g", nets[unit][1]))
+    devices.append(dummy("nmos", "vssa"))
+    return Row("composite", devices)
+
+
+def mirror_row(pattern):
+    nets = {"A": "a", "B": "pb", "R": "ir", "I": "ibias"}
+    devices = [dummy("pmos", "vsw", "8u", "16u")]
+    for unit in pattern:
+        devices.append(Mos("MP" + unit, "pmos", "8u", "16u", ["vsw", nets[unit]], "pb"))
+    devices.append(dummy("pmos", "vsw", "8u", "16u"))
+    return Row("mirror", devices)
+
+
+# Rows are listed bottom to top. The start-up and ready devices sit at the right-hand ends of
+# their rows, next to the spines, to keep the sense and pb wiring short: the sense node is
+# pulled down by a current of a few nA, so its capacitance sets the dead-core restart time.
+nmos_rows = [
+    composite_row("32323232323232"),
+    composite_row("2323231323232"),
+    composite_row("23232323232323"),
+    Row("cascodes", [
+        dummy("nmos", "vssa"),
+        Mos("MC2T", "nmos", "64u", "2u", ["c2", "a"] * 4 + ["c2"], "a", ng=8),
+        Mos("MC2", "nmos", "8u", "8u", ["d2", "c2"], "a"),
+        Mos("MC3", "nmos", "8u", "8u", ["d3", "c3"], "a"),
+        Mos("MC3T", "nmos", "64u", "2u", ["c3", "pb"] * 4 + ["c3"], "a", ng=8),
+        dummy("nmos", "vssa"),
+    ]),
+    Row("stacks", [dummy("nmos", "vssa")]
+        + [nunit(f"MK{i}", f"k{i}" if i < 4 else "vssa", "g", "g" if i == 1 else f"k{i - 1}") for i in range(1, 5)]
+        + [nunit(f"MB{i}", f"b{i}" if i < 4 else "vssa", "g", "pc" if i == 1 else f"b{i - 1}") for i in range(1, 5)]
+        + [nunit("MLD", "vssa", "sbias", "sbias")]
+        + [nunit(f"MS{i}", f"s{i}" if i < 8 else "vssa", "sbias", "sense" if i == 1 else f"s{i - 1}") for i in range(8, 0, -1)]
+        + [dummy("nmos", "vssa")]),
+    Row("switches", [
+        Mos("MSF", "nmos", "0.15u", "40u", ["g", "vsw"], "a"),
+        Mos("MENN", "nmos", "0.5u", "0.13u", ["vssa", "en_b"], "en"),
+        Mos("MI2N", "nmos", "0.5u", "0.13u", ["vssa", "ready"], "startb"),
+        Mos("MSTE", "nmos", "0.5u", "0.13u", ["vssa", "st"], "en"),
+        Mos("MST2", "nmos", "0.5u", "0.13u", ["st", "st1"], "startb"),
+        Mos("MST", "nmos", "0.5u", "0.13u", ["st1", "pb"], "startb"),
+        Mos("MAC", "nmos", "0.5u", "0.13u", ["vssa", "a"], "en_b"),
+        Mos("MGC", "nmos", "0.5u", "0.13u", ["vssa", "g"], "en_b"),
+        Mos("MI1N", "nmos", "0.5u", "0.13u", ["vssa", "startb"], "sense"),
+        Mos("MSC", "nmos", "0.5u", "0.13u", ["vssa", "sense"], "en_b"),
+    ]),
+]
+
+vdda_rows = [
+    Row("supply", [
+        Mos("MPEN", "pmos", "2u", "0.5u", ["vdda", "vsw"], "en_b"),
+        Mos("MENP", "pmos", "1u", "0.13u", ["vdda", "en_b"], "en"),
+        Mos("MI2P", "pmos", "1u", "0.13u", ["vdda", "ready"], "startb"),
+        Mos("MI1P", "pmos", "1u", "0.13u", ["vdda", "startb"], "sense"),
+    ]),
+    # the 160 um leaker runs on past the spines, so that they stay close to the other rows
+    Row("leaker", [Mos("MLK1", "pmos", "0.15u", "160u", ["vdda", "sbias"], "en_b")]),
+]
+
+vsw_rows = [
+    Row("bias", [
+        Mos("MPC", "pmos", "1u", "64u", ["vsw", "pc"], "pc"),
+        Mos("MCR1", "pmos", "8u", "8u", ["ir", "iramp"], "pc"),
+        Mos("MCR2", "pmos", "8u", "8u", ["ir", "iramp"], "pc"),
+        Mos("MPU", "pmos", "0.5u", "2u", ["vsw", "pb"], "en"),
+        Mos("MPS", "pmos", "4u", "16u", ["vsw", "sense"], "pb"),
+    ]),
+    mirror_row("ABRIR"),
+    mirror_row("RIRBA"),
+]
+
+
+# RESISTOR
+def resistor_array(x, y):
+    """Ten rppd segments in a serpentine from vr to r10, rhigh at both ends, dummies outside."""
+    stubs = []
+    segment = pcell("rppd", w="1u", l="122.3u", b="0")
+    high = pcell("rhigh", w="0.5u", l="8u", b="0")
+    pitch = 2.0
+    length = 122.3
+    high_y = y + length / 2 - 4.0
+    columns = ["D", "H1"] + [f"P{i}" for i in range(1, 11)] + ["H2", "D"]
+    ends = {}
+    for index, column in enumerate(columns):
+        cx = x + index * pitch
+        if column.startswith("H"):
+            top.insert(pya.DCellInstArray(high.cell_index(), pya.DTrans(cx + 0.25, high_y)))
+            ends[column] = (cx + 0.5, high_y - 0.28, high_y + 8.28)
+        else:
+            top.insert(pya.DCellInstArray(segment.cell_index(), pya.DTrans(cx, y)))
+            ends[column + str(index)] = (cx + 0.5, y - 0.28, y + length + 0.28)
+    bottom, top_end = y - 0.28, y + length + 0.28
+
+    # serpentine jumpers on Metal1
+    for i in range(1, 10):
+        left, right = ends[f"P{i}{i + 1}"], ends[f"P{i + 1}{i + 2}"]
+        level = top_end if i % 2 else bottom
+        box("Metal1", left[0] - 0.48, level - 0.15, right[0] + 0.48, level + 0.15)
+
+    # r10 from P10 up to H2, r11 across the top of the rhigh pair
+    p10, h1, h2 = ends["P1011"], ends["H1"], ends["H2"]
+    via1(p10[0], bottom)
+    vertical("Metal2", p10[0], bottom, h2[1] - 0.6, 0.3)
+    horizontal("Metal2", h2[1] - 0.6, p10[0] - 0.15, h2[0] + 0.15, 0.3)
+    vertical("Metal2", h2[0], h2[1] - 0.6, h2[1], 0.3)
+    via1(h2[0], h2[1])
+    via1(h2[0], h2[2])
+    via1(h1[0], h1[2])
+    vertical("Metal2", h2[0], h2[2], h2[2] + 0.6, 0.3)
+    vertical("Metal2", h1[0], h1[2], h1[2] + 0.6, 0.3)
+    horizontal("Metal2", h2[2] + 0.6, h1[0] - 0.15, h2[0] + 0.15, 0.3)
+
+    # terminals to the channel: vr at P1, vssa at H1 and at both ends of each dummy
+    via1(ends["P12"][0], bottom)
+    stubs.append(("vr", ends["P12"][0], bottom))
+    via1(h1[0], h1[1])
+    stubs.append(("vssa", h1[0], h1[1]))
+    for key in ("D0", "D13"):
+        xc = ends[key][0]
+        via1(xc, bottom)
+        via1(xc, top_end)
+        vertical("Metal2", xc, bottom, top_end, 0.3)
+        stubs.append(("vssa", xc, bottom))
+    return stubs, x + len(columns) * pitch, top_end + 1.0
+
+
+# ASSEMBLY
+RESISTOR_X = 0.0
+ROWS_X = 32.0
+y = 0.0
+
+# resistor channel, then the array
+resistor_stubs, _, resistor_top = resistor_array(RESISTOR_X, 4.0)
+channel = {"vr": 1.2, "vssa": 0.6}
+tracks = []       # (net, y, x0, x1)
+for net, xc, y_from in resistor_stubs:
+    vertical("Metal2", xc, channel[net], y_from)
+    via2(xc, channel[net])
+    tracks.append((net, channel[net], [xc]))
+
+rows = nmos_rows + vdda_rows + vsw_rows
+centre = ROWS_X + max(sum(d.right - d.left + GAP for d in row.devices) for row in nmos_rows) / 2
+tie_strips = []   # (net, y, x0, x1)
+y = 2.0
+for row in nmos_rows:
+    tie_strips.append(("vssa", y + 0.4))
+    width = sum(d.right - d.left + GAP for d in row.devices) - GAP
+    start = centre - width / 2 if row.name == "composite" else ROWS_X
+    y = row.place(start, y + 1.2) + 0.2
+
+nwell_vdda = [y + 2.5]
+y += 3.5
+for row in vdda_rows:
+    tie_strips.append(("vdda", y + 0.4))
+    y = row.place(ROWS_X, y + 1.2) + 0.2
+nwell_vdda.append(y + 0.5)
+
+nwell_vsw = [y + 3.5]
+y += 4.5
+for row in vsw_rows:
+    tie_strips.append(("vsw", y + 0.4))
+    y = row.place(ROWS_X, y + 1.2) + 0.2
+nwell_vsw.append(y + 0.5)
+
+rows_right = max(row.right for row in rows if row.name != "leaker")
+for net, ty in tie_strips:
+    if net == "vssa":
+        substrate_tie(ROWS_X - 1.0, rows_right, ty)
+    elif net == "vdda":
+        well_tie(ROWS_X - 1.0, max(row.right for row in vdda_rows) - GAP, ty)
+    else:
+        well_tie(ROWS_X - 1.0, rows_right, ty)
+box("NWell", ROWS_X - 2.0, nwell_vsw[0], rows_right + 1.0, nwell_vsw[1])
+box("NWell", ROWS_X - 2.0, nwell_vdda[0], max(row.right for row in vdda_rows) + 1.0, nwell_vdda[1])
+
+# channel tracks: one for each net on each side of each row
+for row in rows:
+    by_net = {}
+    for net, xc, ty in row.stubs:
+        by_net.setdefault((net, ty), []).append(xc)
+    for (net, ty), xs in by_net.items():
+        tracks.append((net, ty, xs))
+
+# SPINES
+PORTS = ["vdda", "vssa", "en", "iramp", "ibias", "ready"]
+channels_of = {}
+for net, ty, xs in tracks:
+    channels_of.setdefault(net, set()).add(ty)
+spine_nets = sorted(n for n in channels_of if len(channels_of[n]) > 1 or n in PORTS)
+for net, _ in tie_strips:
+    if net not in spine_nets:
+        spine_nets.append(net)
+spine_x = {net: rows_right + 3.0 + i * SPINE for i, net in enumerate(spine_nets)}
+
+for net, ty, xs in tracks:
+    ends = xs + [spine_x[net]] if net in spine_x else xs
+    x0, x1 = min(ends), max(ends)
+    if x1 - x0 < 1.0:
+        x1 = x0 + 1.0
+    horizontal("Metal3", ty, x0 - 0.145, x1 + 0.145)
+    if net in spine_x:
+        via2(spine_x[net], ty)
+
+for net, ty in tie_strips:
+    box("Metal1", rows_right, ty - 0.25, spine_x[net] + 0.2, ty + 0.25)
+    via1(spine_x[net], ty)
+
+heights = {}
+for net, ty, _ in tracks:
+    heights.setdefault(net, []).append(ty)
+for net, ty in tie_strips:
+    heights.setdefault(net, []).append(ty)
+cell_top = y + 1.0
+for net in spine_nets:
+    low, high = min(heights[net]), max(heights[net])
+    if net in PORTS:
+        high = cell_top
+    vertical("Metal2", spine_x[net], low - 0.145, high, 0.3)
+
+# PORTS
+for net in PORTS:
+    xc = spine_x[net]
+    box("Metal2.pin", xc - 0.15, cell_top - 1.0, xc + 0.15, cell_top)
+    top.shapes(layer["Metal2.text"]).insert(pya.DText(net, pya.DTrans(xc, cell_top - 0.5)))
+
+# inner nets that the benches probe, labelled so that a changed layout keeps their names
+for net in ["vr", "x", "d2", "g", "a", "pb", "vsw", "sense"]:
+    middle = (min(heights[net]) + max(heights[net])) / 2
+    top.shapes(layer["Metal2.text"]).insert(pya.DText(net, pya.DTrans(spine_x[net], middle)))
+
+layout.write(OUT)
+print(f"{OUT}: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um, "
+      f"{len(spine_nets)} spines, {len(tracks)} tracks")
