@@ -82,6 +82,14 @@ def typed_in(path):
     return lines
 
 
+
+def cell_netlist(config, cell):
+    """The netlist that sign-off simulates: a drawn cell's extracted one, else its schematic."""
+    for entry in config.get("cell", []):
+        if entry["name"] == cell and entry.get("extracted"):
+            return ROOT / entry["extracted"].format(cell=cell)
+    return ROOT / config["library"]["schematic"].format(cell=cell)
+
 def main(argv):
     if len(argv) != 3:
         raise SystemExit(__doc__)
@@ -100,7 +108,7 @@ def main(argv):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    cells = [ROOT / config["library"]["schematic"].format(cell=cell) for cell in config["library"]["cells"]]
+    cells = [cell_netlist(config, cell) for cell in config["library"]["cells"]]
     deck = [
         corner_header(corner),
         f".option seed=1 {config['spice']['options']}",

@@ -117,4 +117,13 @@ The plan was reviewed before design work by reading and hand calculation, and a 
      - risks the reading after a brown-out
      - The sense pull-down runs on sbias, a unit diode fed from vdda by one 0.15 um / 160 um PMOS, so it sinks a few nA whether or not the core runs (a stack of four 40 um devices had floating inner nodes that the model's channel charge drove to -13.8 V)
      - rows ``s7_brownout`` (``brownout``: a 2 us dip to 0.5 V with en high) and ``s7_dead_core`` (a core started at zero current with the sense node charged) at every corner; the planted fault that wires the pull-down to g again
-
+   * - L1
+     - In the first floorplan of the drawn core the sense node ran across the whole cell and carried 193 fF. Its pull-down sinks a few nA, so a core left at zero current took 57.5 us to restart at slow (limit 40 us).
+     - risks the reading after a brown-out
+     - The vdda well sits between the NMOS rows and the vsw well, and the start-up and ready devices stand at the ends of their rows next to the spines (78 fF)
+     - row ``s7_dead_core`` on the extracted core at every corner
+   * - L2
+     - Magic's netlist of the drawn core holds every finger as a device (120 instead of the schematic's 49), and the benches that hold the core ran 2.4 times longer, against a CI time already over its aim.
+     - risks the CI time
+     - The fingers that share every net, model, length and finger width are merged into one multi-finger device before simulation, with their junction areas summed, and dummies with all terminals on one net are dropped, as LVS drops them (Magic booked every tie strip's diffusion on them, which took an operating point to NaN); capacitors and resistors stay as Magic wrote them
+     - the merge script's tests; the startup bench at tt gives V_R and the current of Magic's own netlist to five digits; CI time recorded in the README

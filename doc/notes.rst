@@ -188,6 +188,68 @@ What was run
 - The 24 um circuit through ``signoff sim`` on the way (figures in the failures above), and the supply sensitivity table, the leakage table, the power-down transient of the cell alone and the forced zero-current case as scratch decks (corner libraries and options copied from the sign-off decks).
 - Not run: vt_length again (the cell is not in it), the supply-ramp cases at other temperatures than the corner's, and the loop cross-check on the present mirror. The iramp and ibias loads in the core benches are NMOS diodes, not the ramp capacitor and its switch.
 
+Layout of the PTAT core
+-----------------------
+
+The core, its resistor and the start-up leg are drawn by ``layout/ptat_core.py``, which places the kit's PCells one at a time with the KLayout Python API and draws the wiring of this cell only (``make gds``). The cell is 195.6 um by 187.9 um.
+
+.. image:: ptat_core.png
+
+Floorplan
+~~~~~~~~~
+
+- The resistor array stands on the left. The NMOS rows are stacked to its right, bottom to top: the three rows of the composite pair, the cascodes (MC2T, MC2, MC3, MC3T), the stacks (MK, MB, MLD, MS) and the switches. A P+ tie strip runs under every NMOS row.
+- Above them are two n-wells, each with an N+ tie strip under every row. The vdda well holds the enable inverter, the ready inverters and MPEN in one row, and the 160 um leaker in a row of its own. The vsw well holds the bias row (MPC, MCR1, MCR2, MPU, MPS) and the two mirror rows.
+- Each row has a wiring channel below it and one above it. Drains and sources reach the lower channel's Metal3 tracks through Metal1 pads and Metal2 stubs, staggered so that the stripes of a 0.13 um device keep their Metal1 space. The gates of a run of devices on one net share a Metal1 bar, which reaches the upper channel the same way. Nets that leave a channel run on Metal2 spines at the right-hand edge.
+- The ports are labelled on Metal2 at the top of their spines. The inner nets that benches probe (vr, x, d2, g, a, pb, vsw, sense) are labelled on their spines as well.
+
+Matching
+~~~~~~~~
+
+- The composite pair is 41 units of 8 um / 2 um in three rows of 14, 13 and 14 units, with a dummy at each end of each row. M1 sits in the middle of the middle row, and the array has 180-degree symmetry about it, so the centroids of M1, M2 and M3 fall on one point and a linear gradient in any direction cancels in V_PTAT.
+- The 16 um mirror units are drawn as two 8 um / 16 um halves each, in two rows (A B R I R over R I R B A, dummies at the ends). MPA, MPB, the ramp pair MPR1 and MPR2, and MPI then share one centroid.
+- MC2 and MC3 sit side by side, between MC2T and MC3T.
+- The ten rppd segments stand in a row, chained as a serpentine from vr to r10, with a dummy segment at each end. The two rhigh segments sit at the two ends of the row, half-way up, so that the rppd and rhigh sections share one centroid.
+
+Sign-off of the block
+~~~~~~~~~~~~~~~~~~~~~
+
+``signoff/ptat_core.toml`` (kind analog) runs the kit's DRC, LVS against the sheet's netlist, and extraction of capacitance only, and holds the start-up row on the extracted cell at the three corners. The planted fault ``tests/faults/resistor_via_missing.patch`` leaves out the via between the vr stub and the first rppd segment, and LVS catches it.
+
+The project's own rule script (``tools/layout_rules.py``, run by ``make test``) measures LU.b and the spaces beside wide lines on the GDS. On the drawn core it reads a largest distance of 13.45 um from N+ area to a substrate tie (limit 20 um), and finds no Metal1 to Metal5 or TopMetal2 line beside a wide line closer than twice the rule.
+
+Extracted netlist
+~~~~~~~~~~~~~~~~~
+
+Magic's netlist (``signoff extract`` through ``layout/extract.toml``) holds every finger as its own device: 120 transistor fingers, 14 resistor segments and 327 capacitors. Each bench that holds the core then ran 2.4 times longer than on the schematic (startup bench at tt, 71 s against 28 s). ``tools/merge_parallel.py`` merges the fingers that share their model, length, gate, bulk and diffusion nets into one device with the summed width, finger count and junction areas, as the schematic writes them, and drops the 14 dummy fingers whose four terminals share one net, as LVS does (47 devices). It leaves every capacitor and resistor as Magic wrote it. Both sign-off configurations simulate that netlist through their ``extracted`` key. On the startup bench at tt the merged netlist (dummies still in) ran in 30 s, with V_R and the current equal to Magic's netlist to five digits and the start-up time 0.9 % shorter (12.63 against 12.74 us).
+
+The largest wiring capacitances of the extracted core, to every other net, are vssa 832 fF, vsw 384 fF, pb 310 fF, g 272 fF, a 195 fF, vr 163 fF and sense 78 fF.
+
+Extracted against schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Loop bench through ``signoff sim`` with and without ``--schematic``, on this commit's netlists (the schematic without its estimated wire loads). The residual on the extracted core is from ``signoff sim`` of the linearity bench on Magic's unmerged netlist, and on the schematic from the CI run of abb568f (with the wire estimates).
+
+============================== =============== =============== ===============
+Figure (extracted / schematic) tt              slow            fast
+============================== =============== =============== ===============
+I_0 at the corner (nA)         248.50 / 248.61 174.44 / 174.58 329.42 / 329.52
+V_R at 1.08 V (mV)             91.801 / 91.860 73.918 / 73.985 106.10 / 106.15
+V_R against supply (%/V)       0.51 / 0.46     0.82 / 0.74     0.39 / 0.37
+Residual (C)                   0.109 / 0.108   0.081 / 0.084   0.540 / 0.533
+============================== =============== =============== ===============
+
+The current and V_R move by less than 0.1 %, and the residual by at most 0.007 C, well under 0.1 C. V_R moves about 10 % more with the supply on the extracted core, which adds to the supply sensitivity that the S4 row holds.
+
+Design failures met
+~~~~~~~~~~~~~~~~~~~
+
+- Resistor end pads. The first script placed the vias and jumpers at the rppd's SalBlock end, 0.3 um beyond its Metal1 pad, so the dummies hung open at their top ends. LVS counted 3 rppd against 1 and DRC found M1.b and M1.d at those pads. The pads are now taken at l + 0.28 um, the centre of the PCell's own Metal1.
+- Short track. A track ran from its stub only, so where the spine lay to the left of the stub (sbias at the leaker's far end) it missed the spine. LVS split sbias, and DRC found M3.d on the short piece. Every track now spans its stubs and its spine.
+- LU.a at the leaker. With the leaker run past the spines, its far end lay more than 20 um from the vdda well tie. The tie strip now runs the leaker's whole length.
+- Shorted dummies. Magic books the whole diffusion of a net on one device of that net, and on this cell that is a dummy: the vssa dummies carried 483 um2 and 2.3 mm of junction perimeter (every substrate tie strip) and the vsw dummies 251 um2 and 1.3 mm (the n-well ties). The junction has no voltage across it, yet in the first CI run on the extracted core the sensitivity bench's operating point at ss, -40 C and 1.32 V went to NaN after gmin and source stepping, and the quick conversion stopped at 34.7 us at tt and at 145 us at slow, where it had gone through on the schematic. The same operating point with the dummies dropped, or on the schematic, converged at once. The merge now drops a device whose four terminals share one net, as LVS does. With them dropped the quick conversion at slow went through (84 / 84), and the one at tt stopped later, at 96.0 us (``signoff sim``), which is the stop of the design review's finding S1 and no longer the dummies.
+- Sense wiring. In the first floorplan the sense node ran from the switches row at the bottom to the ready row at the top, 193 fF in all. The sense pull-down sinks a few nA, so the dead-core restart at slow took 57.5 us (limit 40 us) and the 1 us supply ramp at slow took 27.1 us to start. The vdda well now sits between the NMOS rows and the vsw well, and the start-up and ready devices sit at the right-hand ends of their rows beside the spines. sense fell to 78 fF, the dead-core restart at slow to 35.4 us and the start-up at slow to 14.0 us (``signoff sim`` on Magic's netlist).
+
 Relaxation oscillator
 ---------------------
 
@@ -694,6 +756,8 @@ osc_ramp     8       30    18 wire estimates (C5 on iramp enlarged); C8 and M31 
 ============ ======= ===== ===================================================================
 
 The same command against the netlists of commit a85e040 shows the one change of commit b51d961 in ptat_core: MLK2, MLK3, MLK4 and their wire estimates CW36 to CW38 removed, and MLK1 from sb1 to sbias at 160 um long instead of 40 um (core, Design failures met, 'Leaker stack'). comparator and osc_ramp compare empty.
+
+When the core was drawn its 46 estimated wire loads (CW1 to CW49) came off its sheet, together with the wires and labels that served them alone. The same command against the netlist of commit 4c32942 shows those 46 capacitors removed and nothing else. The extracted netlist carries the wiring capacitance instead (Layout of the PTAT core).
 
 Mismatch
 --------

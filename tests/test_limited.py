@@ -28,6 +28,16 @@ def test_missing_include_fails(tmp_path):
         limited.typed_in(deck)
 
 
+def test_drawn_cell_runs_its_extracted_netlist():
+    config = {"library": {"cells": ["core", "comparator"], "schematic": "build/netlist/{cell}.spice"},
+              "cell": [{"name": "core", "layout": "core.gds", "extracted": "build/merged/{cell}.spice"},
+                       {"name": "comparator", "layout": ""}]}
+    assert limited.cell_netlist(config, "core") == ROOT / "build/merged/core.spice"
+    assert limited.cell_netlist(config, "comparator") == ROOT / "build/netlist/comparator.spice"
+    del config["cell"]
+    assert limited.cell_netlist(config, "core") == ROOT / "build/netlist/core.spice"
+
+
 @pytest.fixture(scope="module")
 def wrapper():
     # the Makefile's own rule, so that the test builds the wrapper as make limited does

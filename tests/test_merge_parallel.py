@@ -27,7 +27,8 @@ def devices(path):
 def test_parallel_fingers_merge_with_areas_on_their_nets(tmp_path):
     result, target = run(CASES / "units.spice", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert "6 fingers as 3 devices" in result.stdout
+    assert "6 fingers as 3 devices, 1 shorted dummy fingers dropped" in result.stdout
+    assert "X6" not in devices(target)
     merged = devices(target)["X0"]
     assert float(merged["w"]) == pytest.approx(32e-6)
     assert merged["ng"] == "4"

@@ -7,7 +7,10 @@ Magic writes each finger of a drawn array as its own instance (M2 of the core be
 instances of 8 um / 2 um). Instances with the same model, length and finger width on the same
 gate and bulk, with the same two diffusion nets in either order, become one instance with the
 summed width, finger count, junction areas and perimeters, as the schematic writes them.
-Every other line is copied unchanged.
+A dummy with all four terminals on one net is dropped, as LVS drops it: Magic books the whole
+diffusion of its net on it, tie strips included (up to 480 um2 and 2.3 mm of perimeter here),
+and that junction, although it has no voltage across it, took the kit's PSP103 to NaN in the
+operating point at ss, -40 C and 1.32 V. Every other line is copied unchanged.
 """
 
 import re
@@ -62,10 +65,14 @@ def merge(lines):
     groups = {}
     order = []
     output = []
+    dummies = 0
     for line in lines:
         fields = line.split()
         if len(fields) > 5 and line[:1] in "Xx" and fields[5] in MODELS:
             name, key, fingers, numbers, extra = parse_device(line)
+            if len(set(fields[1:5])) == 1:
+                dummies += fingers
+                continue
             if key not in groups:
                 groups[key] = {"name": name, "ng": 0, "extra": extra,
                                "sums": dict.fromkeys(numbers, 0.0)}
@@ -95,7 +102,7 @@ def merge(lines):
                 f"pd={sums['pd']:.6g} ps={sums['ps']:.6g}")
         text += "".join(f" {key}={item}" for key, item in group["extra"].items())
         merged.append(text)
-    return merged, sum(groups[key]["ng"] for key in order), len(order)
+    return merged, sum(groups[key]["ng"] for key in order), len(order), dummies
 
 
 def main():
@@ -104,11 +111,11 @@ def main():
     source, target = Path(sys.argv[1]), Path(sys.argv[2])
     try:
         lines = source.read_text().splitlines()
-        merged, fingers, devices = merge(lines)
+        merged, fingers, devices, dummies = merge(lines)
     except (OSError, UnicodeDecodeError, NetlistError) as error:
         sys.exit(f"merge_parallel: {source}: {error}")
     target.write_text("* Parallel fingers merged by tools/merge_parallel.py\n" + "\n".join(merged) + "\n")
-    print(f"{target}: {fingers} fingers as {devices} devices")
+    print(f"{target}: {fingers} fingers as {devices} devices, {dummies} shorted dummy fingers dropped")
 
 
 if __name__ == "__main__":

@@ -64,14 +64,15 @@ A row whose runs did not all give a value reads 'not measured', and `signoff/pen
 Set-up and use
 --------------
 
-The machine needs ngspice with d_cosim, xschem, Icarus Verilog, the IHP SG13G2 kit under `PDK_ROOT` and the sign-off command `signoff`, which this project needs and does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The machine needs ngspice with d_cosim, xschem, Icarus Verilog, KLayout with its Python module, the IHP SG13G2 kit under `PDK_ROOT` and the sign-off command `signoff` (which runs Magic and Netgen for the layout), which this project needs and does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ```
 make demo    # one quick conversion on transistors at tt, printing the code and the frequency
-make test    # unit tests, the controller's sequence check, then signoff run on signoff/wiltherm.toml
+make test    # unit tests, the layout rule script, the controller's sequence check, then signoff run
+             # on signoff/ptat_core.toml (the drawn core) and on signoff/wiltherm.toml
 ```
 
-Both commands install the Python packages of `requirements.txt` first. `make sim BENCH=osc CORNER=tt` runs one bench at one corner. `make demo` runs the quick bench at tt, about 8 to 13 minutes of one core.
+Both commands install the Python packages of `requirements.txt` first. `make sim BENCH=osc CORNER=tt` runs one bench at one corner. `make gds` draws the core into build/gds, `make extracted` extracts it and merges the fingers of its arrays into the netlist that the benches simulate, and `make doc/ptat_core.png` renders the picture in the design notes. `make demo` runs the quick bench at tt, about 8 to 13 minutes of one core.
 
 Three targets run what CI leaves out, and their results are recorded in the design notes: `make crossings` runs each block's short benches at the crossings of the specification's ranges (benches/crossings.toml), `make mismatch` runs fixed-seed mismatch samples of the core, the comparator and the oscillator, and `make limited` runs the stand-in for the whole-circuit decks that stop inside the sign-off (see Known problems). `make limited` builds a Newton-limiting wrapper around the kit's PSP103 with gcc (`tools/psp103_limit.c`) and runs the same decks at the same corners outside `signoff` with it (`benches/limited.py`); nothing of a `signoff` run loads it, and every figure it gives is quoted as coming from outside the sign-off.
 
@@ -88,10 +89,11 @@ Layout of the project
 | `xschem/` | leaf cells ptat_core, comparator and osc_ramp, with their symbols |
 | `spice/` | relax_osc and wiltherm_analog, and the controller's standard-cell interface |
 | `rtl/`, `tb/` | the controller, its d_cosim wrapper and its sequence check |
-| `tests/` | unit tests of the post scripts and of the stand-in runner, their cases, and the planted fault |
-| `tools/` | the Newton-limiting wrapper around the kit's PSP103, for the stand-in runs outside sign-off |
+| `layout/` | the drawing script of the PTAT core, and the configuration that extracts it for the merge |
+| `tests/` | unit tests of the post scripts, the stand-in runner, the rule script and the merge, their cases, and the planted faults |
+| `tools/` | the LU.b and wide-line rule script, the finger merge of the extracted netlist, and the Newton-limiting wrapper around the kit's PSP103 for the stand-in runs outside sign-off |
 | `benches/` | ngspice benches and their post scripts |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the configurations of the sensor and of the drawn core, the locked limits and the pending list |
 | `doc/` | design notes, design review and datasheet |
 
 Resistor
@@ -108,4 +110,4 @@ Known problems
 - The fast-mode conversion at tt, the quick conversion at fast and the supply-ramp conversion at tt stop with 'timestep too small' inside the sign-off; the corner at which they stop moves with each change of the circuit. Their rows stand in `signoff/pending` with 'tool:' reasons, and `make limited` runs the same decks outside the sign-off with the Newton-limiting wrapper, where each went through with its code equal to the edges counted (design notes, Simulation stops).
 - Mismatch moves the oscillator's frequency by 1.2 to 1.9 % (sigma), and a two-point trim at -40 and 85 C leaves 0.03 to 0.07 C of it at 27 C (trim bench on the schematic netlists, 34 samples at tt and 8 at slow and fast, outside CI; design notes, Mismatch). ibias was not sampled.
 - CI needs about 250 to 300 CPU-minutes, more than a 2-core machine gives it.
-- The model, the controller's own bench, its reset test and OpenROAD flow, the layout and three of the four planted faults are not built yet, and stand in `signoff/pending`.
+- The model, the controller's own bench, its reset test and OpenROAD flow, and two of the four planted faults (the one that moves a figure of the model and the logic fault) are not built yet, and stand in `signoff/pending`.
