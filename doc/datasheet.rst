@@ -3,7 +3,7 @@ Wiltherm datasheet
 
 Wiltherm is a duty-cycled temperature sensor for IHP SG13G2 sensor-node chips. A self-biased core forces U_T ln(1 + S), with S = 20, from a weak-inversion composite NMOS pair across an rppd resistor with an rhigh section. Two copies of that current charge a MIM capacitor in a relaxation oscillator, so the oscillator's frequency rises in proportion to absolute temperature. The controller powers the analog blocks, waits 50 clock cycles after the core reports ready, counts oscillator edges in a window of the 1 MHz system clock and powers the blocks down again. The code is the number of edges in the window.
 
-Every figure on this page comes from the schematic netlists (no layout exists yet) and names its run. The sign-off run is ``.ci/run`` of commit b51d961 on a clean clone, which ran ``signoff run signoff/wiltherm.toml`` and ended SIGNOFF OPEN. The model that the specification asks for is not built, so no trimmed accuracy, resolution or conversion time is given here.
+Every figure on this page names its run. The PTAT core is drawn, and every bench that holds it simulates its extracted layout (capacitance only), with the comparator and osc_ramp as schematic netlists. The sign-off run is ``.ci/run`` of commit c6a84f6 on a clean clone, which ran ``signoff run`` on ``signoff/ptat_core.toml`` (SIGNOFF PASS) and on ``signoff/wiltherm.toml`` (SIGNOFF OPEN). The model that the specification asks for is not built, so no trimmed accuracy, resolution or conversion time is given here.
 
 Pins
 ----
@@ -31,24 +31,24 @@ A conversion takes the core's start-up (12 to 14 us to 1 % in the startup bench)
 Characteristics
 ---------------
 
-Schematic, sign-off run of commit b51d961, at the specification's corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast (ff, 1.32 V, 85 C, bcs). A bench that sweeps temperature keeps the corner's process and supply.
+Extracted core with the rest as schematic, sign-off run of commit c6a84f6, at the specification's corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast (ff, 1.32 V, 85 C, bcs). A bench that sweeps temperature keeps the corner's process and supply.
 
 =========================================== ========= ========= ========= ==============
 Figure                                      tt        slow      fast      Limit
 =========================================== ========= ========= ========= ==============
-Oscillator frequency at 27 C (kHz)          521.8     427.0     650.0     330 or more
-Oscillator frequency at -40 C (kHz)         408.5     333.2     510.8
-Oscillator frequency at 85 C (kHz)          619.5     508.5     767.7
-Residual from the best-fit line (C)         0.108     0.084     0.533     0.6 or less
-Chord error of a -40/85 C trim (C)          0.188     0.135     0.811
-Supply sensitivity, worst of -40/27/85 C    0.91      1.19      0.78      1 %/V (review)
-Start-up, enable to 1% of I_0 (us)          12.23     13.81     11.96     40 or less
-Core loop gain, peak (dB)                   -10.96    -11.47    -10.36    -3 or less
-Active current, analog blocks (uA)          2.66                3.82      4 or less at tt
-Power-down current, analog blocks (nA)      0.69                25.4      50 or less at fast
+Oscillator frequency at 27 C (kHz)          521.6     426.8     649.9     330 or more
+Oscillator frequency at -40 C (kHz)         408.4     333.0     510.8
+Oscillator frequency at 85 C (kHz)          619.3     508.2     767.6
+Residual from the best-fit line (C)         0.108     0.080     0.540     0.6 or less
+Chord error of a -40/85 C trim (C)          0.187     0.128     0.822
+Supply sensitivity, worst of -40/27/85 C    0.94      1.26      0.77      1 %/V (review)
+Start-up, enable to 1% of I_0 (us)          12.61     13.83     12.42     40 or less
+Core loop gain, peak (dB)                   -10.96    -11.46    -10.36    -3 or less
+Active current, analog blocks (uA)          2.66                3.83      4 or less at tt
+Power-down current, analog blocks (nA)      0.70                25.3      50 or less at fast
 =========================================== ========= ========= ========= ==============
 
-The residual's points lie 25 C apart (six temperatures). At the fast corner the 85 C point sits 0.53 C below the line.
+The residual's points lie 25 C apart (six temperatures). At the fast corner the 85 C point sits 0.54 C below the line. The layout of the core is pictured in the design notes (Layout of the PTAT core).
 
 .. image:: frequency.png
 
@@ -62,16 +62,16 @@ Whole circuit on transistors with the controller in Icarus through d_cosim, same
 =================================== ============ ============ ============
 Figure                              tt           slow         fast
 =================================== ============ ============ ============
-Quick, code against edges counted   130 / 130    84 / 84      stopped
-Supply ramp, code against edges     stopped      84 / 84      192 / 192
-Supply ramp, code against settled   stopped      0.69 LSB     0.09 LSB
+Quick, code against edges counted   stopped      84 / 84      192 / 192
+Supply ramp, code against edges     130 / 130    84 / 84      stopped
+Supply ramp, code against settled   0.39 LSB     0.75 LSB     stopped
 Fast mode, code against edges       stopped      not run      not run
 =================================== ============ ============ ============
 
-A stopped run ended with 'timestep too small' before its code: the quick conversion at fast at 298.8 us and the fast-mode conversion at tt at 578.1 us, both with a 2 ns step cap, and the supply ramp at tt at 1.184 ms with a 20 ns cap (see the design notes, Simulation stops). The same three decks went through outside the sign-off, with a Newton-limiting wrapper around the kit's PSP103 (``make limited``): quick at fast 192 / 192, supply ramp at tt 130 / 130 and 0.43 LSB from the settled frequency, fast mode at tt 1043 / 1043. Those three figures are not from the sign-off run. The supply sensitivity misses the design review's 1 %/V at the slow corner.
+A stopped run ended with 'timestep too small' before its code: the quick conversion at tt at 96.0 us and the fast-mode conversion at tt at 675.1 us, both with a 2 ns step cap, and the supply ramp at fast at 1.094 ms with a 20 ns cap (see the design notes, Simulation stops). The same decks went through outside the sign-off, with a Newton-limiting wrapper around the kit's PSP103 (``make limited``, same netlists): quick at tt 130 / 130, supply ramp at fast 192 / 192 and 0.13 LSB from the settled frequency, fast mode at tt 1043 / 1043. Those three figures are not from the sign-off run. The supply sensitivity misses the design review's 1 %/V at the slow corner.
 
 Not characterised
 -----------------
 
 - Trimmed accuracy, resolution and conversion time, which need the model.
-- Noise and the extracted layout. Mismatch was sampled outside the sign-off: the frequency moves 1.2 to 1.9 % (sigma) and a -40/85 C trim leaves 0.03 to 0.07 C of it at 27 C (design notes, Mismatch).
+- Noise. Mismatch was sampled outside the sign-off, on the schematic netlists: the frequency moves 1.2 to 1.9 % (sigma) and a -40/85 C trim leaves 0.03 to 0.07 C of it at 27 C (design notes, Mismatch).

@@ -214,7 +214,7 @@ Matching
 Sign-off of the block
 ~~~~~~~~~~~~~~~~~~~~~
 
-``signoff/ptat_core.toml`` (kind analog) runs the kit's DRC, LVS against the sheet's netlist, and extraction of capacitance only, and holds the start-up row on the extracted cell at the three corners. The planted fault ``tests/faults/resistor_via_missing.patch`` leaves out the via between the vr stub and the first rppd segment, and LVS catches it.
+``signoff/ptat_core.toml`` (kind analog) runs the kit's DRC, LVS against the sheet's netlist, and extraction of capacitance only, and holds the start-up row on the extracted cell at the three corners. In the CI run of c6a84f6 it ended SIGNOFF PASS, with start-up from 12.42 us (fast) to 13.83 us (slow) and an area of 36,745 um2. The planted fault ``tests/faults/resistor_via_missing.patch`` leaves out the via between the vr stub and the first rppd segment, and LVS catches it.
 
 The project's own rule script (``tools/layout_rules.py``, run by ``make test``) measures LU.b and the spaces beside wide lines on the GDS. On the drawn core it reads a largest distance of 13.45 um from N+ area to a substrate tie (limit 20 um), and finds no Metal1 to Metal5 or TopMetal2 line beside a wide line closer than twice the rule.
 
@@ -228,7 +228,7 @@ The largest wiring capacitances of the extracted core, to every other net, are v
 Extracted against schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Loop bench through ``signoff sim`` with and without ``--schematic``, on this commit's netlists (the schematic without its estimated wire loads). The residual on the extracted core is from ``signoff sim`` of the linearity bench on Magic's unmerged netlist, and on the schematic from the CI run of abb568f (with the wire estimates).
+Loop bench through ``signoff sim`` with and without ``--schematic``, on this commit's netlists (the schematic without its estimated wire loads). The residual on the extracted core is from the CI run of c6a84f6 (merged fingers), and on the schematic from the CI run of abb568f (with the wire estimates). ``signoff sim`` of the linearity bench on Magic's unmerged netlist read 0.109, 0.081 and 0.540 C.
 
 ============================== =============== =============== ===============
 Figure (extracted / schematic) tt              slow            fast
@@ -236,10 +236,10 @@ Figure (extracted / schematic) tt              slow            fast
 I_0 at the corner (nA)         248.50 / 248.61 174.44 / 174.58 329.42 / 329.52
 V_R at 1.08 V (mV)             91.801 / 91.860 73.918 / 73.985 106.10 / 106.15
 V_R against supply (%/V)       0.51 / 0.46     0.82 / 0.74     0.39 / 0.37
-Residual (C)                   0.109 / 0.108   0.081 / 0.084   0.540 / 0.533
+Residual (C)                   0.108 / 0.108   0.080 / 0.084   0.540 / 0.533
 ============================== =============== =============== ===============
 
-The current and V_R move by less than 0.1 %, and the residual by at most 0.007 C, well under 0.1 C. V_R moves about 10 % more with the supply on the extracted core, which adds to the supply sensitivity that the S4 row holds.
+The current and V_R move by less than 0.1 %, and the residual by at most 0.007 C, well under 0.1 C. V_R moves about 10 % more with the supply on the extracted core, and the frequency's supply sensitivity at slow and -40 C rose from 1.19 to 1.26 %/V (S4 row, CI run of c6a84f6). Its cause in the extracted netlist was not traced.
 
 Design failures met
 ~~~~~~~~~~~~~~~~~~~
@@ -659,8 +659,8 @@ their place outside the sign-off.
 Stand-in runs with Newton limiting
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-``make limited`` runs the fast-mode conversion at tt and the supply-ramp
-deck at slow, the two cases that stopped inside the sign-off, outside
+``make limited`` runs the decks that stop inside the sign-off (now the
+fast-mode and quick conversions at tt and the supply ramp at fast) outside
 ``signoff`` and with a Newton-limiting wrapper around the kit's PSP103.
 ``benches/limited.py`` sets each deck up as the sign-off does (the corner's
 kit libraries, supply and temperature from the limits file, the options and
@@ -687,25 +687,24 @@ the model) excursion to -13.8 V there, which the clamp could not accept. The
 circuit was mended (core, Design failures met, 'Leaker stack'), and the
 limit stayed at 5 V, about four times the highest supply.
 
-The same decks in ``signoff sim`` on the present netlists, and their stand-in runs (``make
-limited``, outside the sign-off, with the wrapper, schematic netlists, run beside other
-simulations so the times are upper bounds):
+The same decks in the CI run of c6a84f6 (extracted core, rest as schematic), and their stand-in runs on the same netlists (``make limited``, outside the sign-off, with the wrapper, run beside the CI run, so the times are upper bounds):
 
 =============================== ======================== =================================== ==================
-Deck and corner                 signoff sim              make limited, outside the sign-off  clamped iterates
+Deck and corner                 CI run of c6a84f6        make limited, outside the sign-off  clamped iterates
 =============================== ======================== =================================== ==================
-fast-mode conversion, tt, 2 ns  stopped at 578.1 us      code 1043, 1043 edges (69.9 min)    18684 of 6.95e8
-quick conversion, fast, 2 ns    stopped at 298.8 us,     code 192, 192 edges (16.0 min)      2791 of 1.31e8
-                                'trouble with node vth'
-supply ramp, tt, 20 ns          stopped at 1.184 ms      code 130, 130 edges; 0.43 LSB from  2394 of 1.22e8
-                                                         the settled frequency (15.0 min)
-quick conversion, tt and slow   130 and 84, = edges      not needed
-supply ramp, slow and fast      84 and 192, = edges;     not needed
-                                0.69 and 0.09 LSB
+fast-mode conversion, tt, 2 ns  stopped at 675.1 us      code 1043, 1043 edges (55.8 min)    22476 of 6.84e8
+quick conversion, tt, 2 ns      stopped at 96.04 us      code 130, 130 edges (8.4 min)       2922 of 1.10e8
+supply ramp, fast, 20 ns        stopped at 1.0937 ms     code 192, 192 edges; 0.13 LSB from  3551 of 1.33e8
+                                                         the settled frequency (9.9 min)
+quick conversion, slow and fast 84 and 192, = edges      not needed
+supply ramp, tt and slow        130 and 84, = edges;     not needed
+                                0.39 and 0.75 LSB
 =============================== ======================== =================================== ==================
+
+On the schematic core (CI run of b51d961) the stops were elsewhere: the fast-mode conversion at 578.1 us, the quick conversion at fast at 298.8 us and the supply ramp at tt at 1.184 ms. The stand-in runs of those decks on the schematic netlists read code 1043 against 1043 edges (69.9 min, 18684 of 6.95e8 iterates clamped), 192 against 192 (16.0 min, 2791 of 1.31e8) and 130 against 130 with 0.43 LSB from the settled frequency (15.0 min, 2394 of 1.22e8).
 
 Every figure in the third column comes from outside the sign-off, with the wrapper. The wrapper
-clamped one evaluation in 37,000 to 51,000. A trace of the quick deck at tt with the stack leaker
+clamped one evaluation in 30,000 to 51,000. A trace of the quick deck at tt with the stack leaker
 (``WILTHERM_LIMIT_OBSERVE``, which reports the iterates beyond 5 V and clamps none) found them
 in osc_ramp's reset latch, Schmitt trigger and switch drivers and in the ``osc`` buffer, about
 once an oscillator period, and in the leaker stack. The

@@ -24,38 +24,38 @@ Results
 
 <!-- RESULTS BEGIN: typed by doc/results_table.py -->
 
-From the CI run of 25 December 2026 on commit abb568f (`.ci/run` on a clean clone with shared beside it and an empty HOME, which runs `signoff run signoff/wiltherm.toml`; it ended SIGNOFF OPEN, with the same table as the run of b51d961, and the commit after it changes only this README), on the schematic netlists (no extracted layout exists yet). Status and limits are signoff's words; a row whose corner did not run says so.
+From the CI run of 25 December 2026 on commit c6a84f6 (`.ci/run` on a clean clone with shared beside it and an empty HOME). It ran `signoff run signoff/ptat_core.toml` first, which ended SIGNOFF PASS (zero DRC errors, an LVS match, extraction, and start-up on the extracted core from 12.42 to 13.83 us), and then `signoff run signoff/wiltherm.toml`, which ended SIGNOFF OPEN with the table below. The commit after it changes only the docs, the reasons in signoff/pending and the list of stand-in runs of `make limited`. Every bench that holds the PTAT core simulates its extracted layout (capacitance only, from signoff's Magic extraction), with the comparator and osc_ramp as schematic netlists. Status and limits are signoff's words: it writes 'on the schematic' where a run also holds a cell with no layout (the comparator and osc_ramp), and the core in such a run is still the extracted one. A row whose corner did not run says so.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Start-up, later of enable and VDD at 1.08 V until the PTAT current is within 1% of its settled value (extracted core) | at most 40 | 13.813 | us | slow | 11.956 | 13.813 | met on the schematic |
-| Largest residual of oscillator frequency from its best-fit line over -40 to 85 C, in C (extracted core, rest as schematic) | at most 0.6 | 0.5329 | C | fast | 0.083946 | 0.5329 | met on the schematic |
+| Start-up, later of enable and VDD at 1.08 V until the PTAT current is within 1% of its settled value (extracted core) | at most 40 | 13.832 | us | slow | 12.419 | 13.832 | met |
+| Largest residual of oscillator frequency from its best-fit line over -40 to 85 C, in C (extracted core, rest as schematic) | at most 0.6 | 0.5396 | C | fast | 0.080255 | 0.5396 | met on the schematic |
 | Largest error after a two-point trim at -40 and 85 C at 1.2 V, slow mode, read at 1.08 to 1.32 V, mismatch included (model) | at most 2 |  | C |  |  |  | not measured |
 | Fast mode, enable to valid code (model) | at most 2.1 |  | ms |  |  |  | not measured |
 | Fast mode, coarsest step over -40 to 85 C, in C per LSB (model) | at most 0.5 |  | C |  |  |  | not measured |
 | Slow mode, enable to valid code (model) | at most 10.1 |  | ms |  |  |  | not measured |
 | Slow mode, coarsest step over -40 to 85 C, in C per LSB (model) | at most 0.1 |  | C |  |  |  | not measured |
-| Active supply current of the analog blocks (transistors) | at most 4 | 2.6592 | uA | tt | 2.6592 | 2.6592 | met on the schematic |
-| Power-down supply current of the analog blocks (transistors) | at most 50 | 25.361 | nA | fast | 25.361 | 25.361 | met on the schematic |
+| Active supply current of the analog blocks (transistors) | at most 4 | 2.6607 | uA | tt | 2.6607 | 2.6607 | met on the schematic |
+| Power-down supply current of the analog blocks (transistors) | at most 50 | 25.312 | nA | fast | 25.312 | 25.312 | met on the schematic |
 | Oscillator frequency, model against transistors, at the corner | at most 2 |  | % |  |  |  | not measured |
-| Oscillator frequency at 27 C (transistors) | at least 330 | 427.02 | kHz | slow temp=27 | 427.02 | 650.02 | met on the schematic |
+| Oscillator frequency at 27 C (transistors) | at least 330 | 426.76 | kHz | slow temp=27 | 426.76 | 649.92 | met on the schematic |
 | Whole circuit with its controller, fast mode: code against oscillator edges counted in the window | at most 1 |  | LSB |  |  |  | not measured |
 | Whole circuit with its controller, quick mode: code against oscillator edges counted in the window | at most 1 |  | LSB |  |  |  | not measured |
-| Peak over frequency of the self-biased core's loop gain at its operating point | at most -3 | -10.363 | dB | fast | -11.467 | -10.363 | met on the schematic |
+| Peak over frequency of the self-biased core's loop gain at its operating point | at most -3 | -10.358 | dB | fast | -11.461 | -10.358 | met |
 | Self-checking controller bench against the model's timing | at most 0 |  |  |  |  |  | not measured |
 | Outputs unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
 | Routing and DRC violations of the controller's OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Largest error after a one-point trim at 27 C, mismatch included (model) | at most 2 |  | C |  |  |  | not measured (stretch) |
-| Design review R1: V_DS of M2 over U_T at -40 C, so that M2 stays saturated | at least 5 | 14.175 |  | fast | 14.175 | 20.084 | met on the schematic |
-| Design review R1: V_DS of M2 over U_T at 85 C, so that M2 stays saturated | at least 5 | 8.233 |  | fast | 8.233 | 12.473 | met on the schematic |
-| Design review S7: core back within 1% of its settled current after a 2 us supply dip to 0.5 V with en high | at most 40 | 6.015 | us | slow | 5.024 | 6.015 | met on the schematic |
-| Design review S7: core left at zero current with en high and the sense node charged, until it is within 1% of its settled current | at most 40 | 16.965 | us | slow | 12.837 | 16.965 | met on the schematic |
-| Design review R3: part of the off-time that does not track the charging time, share of the 27 C period | at least -2, at most 2 | -1.178 | % | fast temp=27 | -1.178 | -0.709 | met on the schematic |
-| Design review R4: ramp left after reset at 85 C | at most 0.1 | 0.0065228 | mV | slow temp=27 | 0.0065228 | 0.0065228 | met on the schematic |
+| Design review R1: V_DS of M2 over U_T at -40 C, so that M2 stays saturated | at least 5 | 14.08 |  | fast | 14.08 | 19.928 | met |
+| Design review R1: V_DS of M2 over U_T at 85 C, so that M2 stays saturated | at least 5 | 8.16 |  | fast | 8.16 | 12.358 | met |
+| Design review S7: core back within 1% of its settled current after a 2 us supply dip to 0.5 V with en high | at most 40 | 5.6582 | us | slow | 5.0137 | 5.6582 | met |
+| Design review S7: core left at zero current with en high and the sense node charged, until it is within 1% of its settled current | at most 40 | 35.241 | us | slow | 17.536 | 35.241 | met |
+| Design review R3: part of the off-time that does not track the charging time, share of the 27 C period | at least -2, at most 2 | -1.3922 | % | fast temp=27 | -1.3922 | -0.75089 | met on the schematic |
+| Design review R4: ramp left after reset at 85 C | at most 0.1 | 0.0048617 | mV | slow temp=27 | 0.0048617 | 0.0048617 | met on the schematic |
 | Design review R8: code of a conversion started during a 1 ms supply ramp against the window times the frequency settled after the ramp | at most 2 |  | LSB |  |  |  | not measured |
-| Design review S4: oscillator frequency against the supply over 1.08 to 1.32 V, worst of -40, 27 and 85 C | at most 1 | 1.1948 | %/V | slow | 0.77806 | 1.1948 | missed on the schematic |
+| Design review S4: oscillator frequency against the supply over 1.08 to 1.32 V, worst of -40, 27 and 85 C | at most 1 | 1.2617 | %/V | slow | 0.77324 | 1.2617 | missed on the schematic |
 
 <!-- RESULTS END -->
 
@@ -79,7 +79,7 @@ Three targets run what CI leaves out, and their results are recorded in the desi
 CI
 --
 
-CI runs `.ci/run`, which installs the Python packages (and make, python3 and gcc where they are missing), checks the tools and calls `make test`. On a clean clone with an empty HOME, on 25 December 2026, the run of commit abb568f took 46 minutes 37 seconds on 8 cores with nothing else running, and 259 minutes of CPU time (user and system); the run of b51d961, beside the stand-in and mismatch runs, took 62 minutes 28 seconds and 265 CPU-minutes. That is above the 200 CPU-minutes that would let CI land on a 2-core machine within its two hours. In the CI run of 5d625cc, whose benches are the same, the longest runs were the six-point linearity bench (about 30 CPU-minutes a corner) and the sensitivity bench (about 25); the fast-mode conversion now stops at 578 us. Times of single runs were not taken in this run.
+CI runs `.ci/run`, which installs the Python packages (and make, python3 and gcc where they are missing), checks the tools and calls `make test`. On a clean clone with an empty HOME, on 25 December 2026, the run of commit c6a84f6 took 46 minutes 48 seconds on 8 cores with only two stand-in runs of `make limited` beside it, and 235 minutes of CPU time (user and system). The run of bb64000, the same but for the shorted dummies that the finger merge now drops, took 44 minutes 47 seconds and 239 CPU-minutes; the last run on the schematic core (abb568f) took 46 minutes 37 seconds and 259 CPU-minutes. That is still above the 200 CPU-minutes that would let CI land on a 2-core machine within its two hours. Magic's netlist of the drawn core, with every finger a device, made the core's benches 2.4 times slower than the schematic (startup bench at tt), so the benches simulate it with the fingers of each array merged (design notes, Layout of the PTAT core). Times of single runs were not taken.
 
 Layout of the project
 ---------------------
@@ -104,10 +104,10 @@ The resistor is rppd with an rhigh section, not the rppd with a 5% rsil section 
 Known problems
 --------------
 
-- The oscillator's frequency moves 1.19 %/V (CI run of b51d961) with the supply at the slow corner and -40 C, against the 1 %/V of the design review's row (`s4_supply_sensitivity`, pending after three attempts). A faster comparator met the row (0.83 %/V) but took the residual at fast over the specification's 0.6 C, and 24 um mirror units met it but slowed the loop too much for the oscillator benches; the design notes give the figures.
-- The residual from the best-fit line meets the specification at every corner, but at the fast corner (0.53 C) it is above the 0.48 C that we aim at, with the frequency still falling below the line at 85 C.
+- The oscillator's frequency moves 1.26 %/V (extracted core, CI run of c6a84f6; 1.19 %/V on the schematic) with the supply at the slow corner and -40 C, against the 1 %/V of the design review's row (`s4_supply_sensitivity`, pending after three attempts). A faster comparator met the row (0.83 %/V) but took the residual at fast over the specification's 0.6 C, and 24 um mirror units met it but slowed the loop too much for the oscillator benches; the design notes give the figures.
+- The residual from the best-fit line meets the specification at every corner on the extracted core, but at the fast corner (0.54 C) it is above the 0.48 C that we aim at, with the frequency still falling below the line at 85 C.
 - The kit's PSP103 has no Newton limiting, and ngspice 45 does not recover once a Newton pass returns NaN. The cells are drawn so that no stack node is left floating at a switching edge, and the options are set per deck; the design notes list the runs that stopped on the way.
-- The fast-mode conversion at tt, the quick conversion at fast and the supply-ramp conversion at tt stop with 'timestep too small' inside the sign-off; the corner at which they stop moves with each change of the circuit. Their rows stand in `signoff/pending` with 'tool:' reasons, and `make limited` runs the same decks outside the sign-off with the Newton-limiting wrapper, where each went through with its code equal to the edges counted (design notes, Simulation stops).
+- The fast-mode conversion at tt, the quick conversion at tt and the supply-ramp conversion at fast stop with 'timestep too small' inside the sign-off (CI run of c6a84f6); the corner at which they stop moves with each change of the circuit. Their rows stand in `signoff/pending` with 'tool:' reasons, and `make limited` runs the same decks outside the sign-off with the Newton-limiting wrapper, where each went through with its code equal to the edges counted (design notes, Simulation stops).
 - Mismatch moves the oscillator's frequency by 1.2 to 1.9 % (sigma), and a two-point trim at -40 and 85 C leaves 0.03 to 0.07 C of it at 27 C (trim bench on the schematic netlists, 34 samples at tt and 8 at slow and fast, outside CI; design notes, Mismatch). ibias was not sampled.
-- CI needs about 250 to 300 CPU-minutes, more than a 2-core machine gives it.
+- CI needs about 235 to 260 CPU-minutes, more than a 2-core machine gives it.
 - The model, the controller's own bench, its reset test and OpenROAD flow, and two of the four planted faults (the one that moves a figure of the model and the logic fault) are not built yet, and stand in `signoff/pending`.
