@@ -82,13 +82,13 @@ def typed_in(path):
     return lines
 
 
-
 def cell_netlist(config, cell):
     """The netlist that sign-off simulates: a drawn cell's extracted one, else its schematic."""
     for entry in config.get("cell", []):
         if entry["name"] == cell and entry.get("extracted"):
             return ROOT / entry["extracted"].format(cell=cell)
     return ROOT / config["library"]["schematic"].format(cell=cell)
+
 
 def main(argv):
     if len(argv) != 3:

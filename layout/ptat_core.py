@@ -129,9 +129,8 @@ class Row:
                 self.gate_runs.append([device])
         self.top_nets = list(dict.fromkeys(run[0].gate for run in self.gate_runs))
 
-    def height(self):
-        device_height = max(d.cell.dbbox().height() for d in self.devices)
-        return (len(self.bottom_nets) * TRACK + 2.2) + device_height + 1.0 + (len(self.top_nets) * TRACK + 0.6)
+    def width(self):
+        return sum(d.right - d.left + GAP for d in self.devices) - GAP
 
     def place(self, x, y):
         """Place with the bottom channel starting at y; returns the row's top edge."""
@@ -364,13 +363,12 @@ for net, xc, y_from in resistor_stubs:
     tracks.append((net, channel[net], [xc]))
 
 rows = nmos_rows + vdda_rows + vsw_rows
-centre = ROWS_X + max(sum(d.right - d.left + GAP for d in row.devices) for row in nmos_rows) / 2
+centre = ROWS_X + max(row.width() + GAP for row in nmos_rows) / 2
 tie_strips = []   # (net, y, x0, x1)
 y = 2.0
 for row in nmos_rows:
     tie_strips.append(("vssa", y + 0.4))
-    width = sum(d.right - d.left + GAP for d in row.devices) - GAP
-    start = centre - width / 2 if row.name == "composite" else ROWS_X
+    start = centre - row.width() / 2 if row.name == "composite" else ROWS_X
     y = row.place(start, y + 1.2) + 0.2
 
 nwell_vdda = [y + 2.5]

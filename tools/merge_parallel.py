@@ -63,7 +63,6 @@ def merge(lines):
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise NetlistError("no .subckt")
     groups = {}
-    order = []
     output = []
     dummies = 0
     for line in lines:
@@ -76,7 +75,6 @@ def merge(lines):
             if key not in groups:
                 groups[key] = {"name": name, "ng": 0, "extra": extra,
                                "sums": dict.fromkeys(numbers, 0.0)}
-                order.append(key)
                 output.append(key)
             group = groups[key]
             group["ng"] += fingers
@@ -86,7 +84,7 @@ def merge(lines):
             raise NetlistError(f"bare MOS element, not a kit subcircuit: {line}")
         else:
             output.append(line)
-    if not order:
+    if not groups:
         raise NetlistError("no transistors of the kit")
 
     merged = []
@@ -102,7 +100,7 @@ def merge(lines):
                 f"pd={sums['pd']:.6g} ps={sums['ps']:.6g}")
         text += "".join(f" {key}={item}" for key, item in group["extra"].items())
         merged.append(text)
-    return merged, sum(groups[key]["ng"] for key in order), len(order), dummies
+    return merged, sum(group["ng"] for group in groups.values()), len(groups), dummies
 
 
 def main():
