@@ -24,7 +24,7 @@ Results
 
 <!-- RESULTS BEGIN: typed by doc/results_table.py -->
 
-From the CI run of 25 December 2026 on commit c6a84f6 (`.ci/run` on a clean clone with shared beside it and an empty HOME). It ran `signoff run signoff/ptat_core.toml` first, which ended SIGNOFF PASS (zero DRC errors, an LVS match, extraction, and start-up on the extracted core from 12.42 to 13.83 us), and then `signoff run signoff/wiltherm.toml`, which ended SIGNOFF OPEN with the table below. The commit after it changes only the docs, the reasons in signoff/pending and the list of stand-in runs of `make limited`. Every bench that holds the PTAT core simulates its extracted layout (capacitance only, from signoff's Magic extraction), with the comparator and osc_ramp as schematic netlists. Status and limits are signoff's words: it writes 'on the schematic' where a run also holds a cell with no layout (the comparator and osc_ramp), and the core in such a run is still the extracted one. A row whose corner did not run says so.
+From the CI run of 25 December 2026 on commit 9b578b0 (`.ci/run` on a clean clone with shared copied beside it and an empty HOME). It ran `signoff run signoff/ptat_core.toml` first, which ended SIGNOFF PASS (zero DRC errors, an LVS match, extraction, and start-up on the extracted core from 12.42 to 13.83 us), and then `signoff run signoff/wiltherm.toml`, which ended SIGNOFF OPEN with the table below, the same as in the runs of c6a84f6 and d93ea2f. The commit after it changes only this README. Every bench that holds the PTAT core simulates its extracted layout (capacitance only, from signoff's Magic extraction), with the comparator and osc_ramp as schematic netlists. Status and limits are signoff's words: it writes 'on the schematic' where a run also holds a cell with no layout (the comparator and osc_ramp), and the core in such a run is still the extracted one. A row whose corner did not run says so.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -79,7 +79,7 @@ Three targets run what CI leaves out, and their results are recorded in the desi
 CI
 --
 
-CI runs `.ci/run`, which installs the Python packages (and make, python3 and gcc where they are missing), checks the tools and calls `make test`. On a clean clone with an empty HOME, on 25 December 2026, the run of commit c6a84f6 took 46 minutes 48 seconds on 8 cores with only two stand-in runs of `make limited` beside it, and 235 minutes of CPU time (user and system). The run of bb64000, the same but for the shorted dummies that the finger merge now drops, took 44 minutes 47 seconds and 239 CPU-minutes; the last run on the schematic core (abb568f) took 46 minutes 37 seconds and 259 CPU-minutes. That is still above the 200 CPU-minutes that would let CI land on a 2-core machine within its two hours. Magic's netlist of the drawn core, with every finger a device, made the core's benches 2.4 times slower than the schematic (startup bench at tt), so the benches simulate it with the fingers of each array merged (design notes, Layout of the PTAT core). Times of single runs were not taken.
+CI runs `.ci/run`, which installs the Python packages (and make, python3 and gcc where they are missing), checks the tools and calls `make test`. On a clean clone with an empty HOME, on 25 December 2026, the run of commit 9b578b0 took 46 minutes 33 seconds on 8 cores with nothing else running, and 249 minutes of CPU time (user and system); the runs of c6a84f6 and d93ea2f took 46 minutes 48 seconds (235 CPU-minutes) and 45 minutes 13 seconds (239). The run of bb64000, the same but for the shorted dummies that the finger merge now drops, took 44 minutes 47 seconds and 239 CPU-minutes; the last run on the schematic core (abb568f) took 46 minutes 37 seconds and 259 CPU-minutes. That is still above the 200 CPU-minutes that would let CI land on a 2-core machine within its two hours. Magic's netlist of the drawn core, with every finger a device, made the core's benches 2.4 times slower than the schematic (startup bench at tt), so the benches simulate it with the fingers of each array merged (design notes, Layout of the PTAT core). Times of single runs were not taken.
 
 Layout of the project
 ---------------------
@@ -109,5 +109,5 @@ Known problems
 - The kit's PSP103 has no Newton limiting, and ngspice 45 does not recover once a Newton pass returns NaN. The cells are drawn so that no stack node is left floating at a switching edge, and the options are set per deck; the design notes list the runs that stopped on the way.
 - The fast-mode conversion at tt, the quick conversion at tt and the supply-ramp conversion at fast stop with 'timestep too small' inside the sign-off (CI run of c6a84f6); the corner at which they stop moves with each change of the circuit. Their rows stand in `signoff/pending` with 'tool:' reasons, and `make limited` runs the same decks outside the sign-off with the Newton-limiting wrapper, where each went through with its code equal to the edges counted (design notes, Simulation stops).
 - Mismatch moves the oscillator's frequency by 1.2 to 1.9 % (sigma), and a two-point trim at -40 and 85 C leaves 0.03 to 0.07 C of it at 27 C (trim bench on the schematic netlists, 34 samples at tt and 8 at slow and fast, outside CI; design notes, Mismatch). ibias was not sampled.
-- CI needs about 235 to 260 CPU-minutes, more than a 2-core machine gives it.
+- CI needs about 235 to 250 CPU-minutes, more than a 2-core machine gives it.
 - The model, the controller's own bench, its reset test and OpenROAD flow, and two of the four planted faults (the one that moves a figure of the model and the logic fault) are not built yet, and stand in `signoff/pending`.
