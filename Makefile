@@ -61,8 +61,12 @@ build/rtl/wiltherm_ctrl_cosim.vvp: rtl/wiltherm_ctrl.sv tb/wiltherm_ctrl_cosim.s
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-demo: setup all
-	signoff sim $(CONFIG) quick --corner tt
+# The quick deck stops inside signoff in ngspice 45 (signoff/pending), so the demo runs it with
+# the stand-in runner and its wrapper instead, and fails when the run stops
+demo: setup all build/limited/psp103_limit.osdi
+	@echo "The demo runs the quick conversion at tt outside sign-off, with the Newton-limiting wrapper around the"
+	@echo "kit's PSP103, because ngspice 45 stops this deck inside signoff. The run takes 10 to 20 minutes of one core."
+	python3 benches/limited.py quick tt build/demo
 
 unit: setup logic-check layout-rules
 	python3 -m pytest -q tests
