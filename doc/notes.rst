@@ -9,11 +9,11 @@ PTAT core
 Core
 ~~~~
 
-The core forces the PTAT voltage of a weak-inversion composite pair across R. M1 (one unit, 8 um / 2 um) sits under M2 (20 units as ng=20), both on the common gate g, so the pair's middle node x settles at U_T ln(1 + S) with S = 20. M3 is a copy of M2 with its source on R (node vr). A simple PMOS mirror of 16 um / 16 um units forces equal currents in the two branches, so V_R follows V_X.
+The core forces the PTAT voltage of a weak-inversion composite pair across R. M1 (one unit, 6 um / 2 um) sits under M2 (20 units as ng=20), both on the common gate g, so the pair's middle node x settles at U_T ln(1 + S) with S = 20. M3 is a copy of M2 with its source on R (node vr). A simple PMOS mirror of 16 um / 16 um units forces equal currents in the two branches, so V_R follows V_X.
 
 The kit's long-channel threshold is too low to bias M2 from a diode-connected pair (R1), so the common gate is driven through a level shift:
 
-- MSF, a narrow 40 um long NMOS follower, takes the mirror node a down to g. Its sink is four unit devices in series on g (about I_0/4).
+- MSF, a narrow 40 um long NMOS follower, takes the mirror node a down to g. Its sink is four unit devices in series on g (about I_0/4). The sinks on g are the pair's own unit, so that their share of I_0 does not move when the unit changes.
 - MC2 and MC3 are equal NMOS cascodes with their gates on a. MC2 is diode-connected, so d2 and d3 sit at one level (a less one V_GS) and M2 gets a V_DS of 8 U_T or more.
 - MC2 and MC3 are 8 um / 8 um so that the diode MC2 has a V_GS above 4 U_T. A wider MC2 dropped its V_DS into the weak-inversion triode region and left d2 14 mV below d3 at the fast corner.
 - Each of MC2 and MC3 has a self-cascode top device on the same gate (MC2T, MC3T, 64 um / 2 um, 32 times the W/L). MC3's drain is pb, which follows the supply, and a plain MC3 let d3 follow it far enough to move V_R by about 0.45 %/V at tt.
@@ -191,7 +191,7 @@ What was run
 Layout of the PTAT core
 -----------------------
 
-The core, its resistor and the start-up leg are drawn by ``layout/ptat_core.py``, which places the kit's PCells one at a time with the KLayout Python API and draws the wiring of this cell only (``make gds``). The cell is 195.6 um by 187.9 um.
+The core, its resistor and the start-up leg are drawn by ``layout/ptat_core.py``, which places the kit's PCells one at a time with the KLayout Python API and draws the wiring of this cell only (``make gds``). The cell is 195.6 um by 181.9 um.
 
 .. image:: ptat_core.png
 
@@ -206,7 +206,7 @@ Floorplan
 Matching
 ~~~~~~~~
 
-- The composite pair is 41 units of 8 um / 2 um in three rows of 14, 13 and 14 units, with a dummy at each end of each row. M1 sits in the middle of the middle row, and the array has 180-degree symmetry about it, so the centroids of M1, M2 and M3 fall on one point and a linear gradient in any direction cancels in V_PTAT.
+- The composite pair is 41 units of 6 um / 2 um in three rows of 14, 13 and 14 units, with a dummy at each end of each row. M1 sits in the middle of the middle row, and the array has 180-degree symmetry about it, so the centroids of M1, M2 and M3 fall on one point and a linear gradient in any direction cancels in V_PTAT.
 - The 16 um mirror units are drawn as two 8 um / 16 um halves each, in two rows (A B R I R over R I R B A, dummies at the ends). MPA, MPB, the ramp pair MPR1 and MPR2, and MPI then share one centroid.
 - MC2 and MC3 sit side by side, between MC2T and MC3T.
 - The ten rppd segments stand in a row, chained as a serpentine from vr to r10, with a dummy segment at each end. The two rhigh segments sit at the two ends of the row, half-way up, so that the rppd and rhigh sections share one centroid.

@@ -8,7 +8,7 @@
 # right-hand edge.
 #
 # Matching patterns:
-# - Composite pair: 41 units of 8 um / 2 um in three rows. The middle row has M1 at its centre
+# - Composite pair: 41 units of 6 um / 2 um in three rows. The middle row has M1 at its centre
 #   and the whole array has 180-degree symmetry about M1, so the centroids of M1, M2 and M3
 #   fall on one point and a linear gradient in any direction cancels in V_PTAT.
 # - PMOS mirror: each 16 um unit is drawn as two 8 um halves in two rows, again point-symmetric
@@ -36,6 +36,8 @@ layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
 TRACK = 0.55     # Metal3 track pitch in a channel
 SPINE = 0.8      # Metal2 spine pitch
 GAP = 1.0        # between devices in a row
+PAIR_W = "6u"    # unit of M1, M2, M3 and the sinks on g
+RHIGH_L = 8.0    # length of each rhigh segment
 
 
 def box(name, x0, y0, x1, y1):
@@ -213,16 +215,16 @@ def contact_row(x0, x1, y):
 
 
 # DEVICES
-def nunit(name, left, gate, right):
-    return Mos(name, "nmos", "8u", "2u", [left, right], gate)
+def nunit(name, left, gate, right, w="8u"):
+    return Mos(name, "nmos", w, "2u", [left, right], gate)
 
 
 def composite_row(pattern):
     nets = {"1": ("vssa", "x"), "2": ("x", "d2"), "3": ("vr", "d3")}
-    devices = [dummy("nmos", "vssa")]
+    devices = [dummy("nmos", "vssa", PAIR_W)]
     for index, unit in enumerate(pattern):
-        devices.append(nunit(f"M{unit}.{index}", nets[unit][0], "g", nets[unit][1]))
-    devices.append(dummy("nmos", "vssa"))
+        devices.append(nunit(f"M{unit}.{index}", nets[unit][0], "g", nets[unit][1], PAIR_W))
+    devices.append(dummy("nmos", "vssa", PAIR_W))
     return Row("composite", devices)
 
 
@@ -251,8 +253,8 @@ nmos_rows = [
         dummy("nmos", "vssa"),
     ]),
     Row("stacks", [dummy("nmos", "vssa")]
-        + [nunit(f"MK{i}", f"k{i}" if i < 4 else "vssa", "g", "g" if i == 1 else f"k{i - 1}") for i in range(1, 5)]
-        + [nunit(f"MB{i}", f"b{i}" if i < 4 else "vssa", "g", "pc" if i == 1 else f"b{i - 1}") for i in range(1, 5)]
+        + [nunit(f"MK{i}", f"k{i}" if i < 4 else "vssa", "g", "g" if i == 1 else f"k{i - 1}", PAIR_W) for i in range(1, 5)]
+        + [nunit(f"MB{i}", f"b{i}" if i < 4 else "vssa", "g", "pc" if i == 1 else f"b{i - 1}", PAIR_W) for i in range(1, 5)]
         + [nunit("MLD", "vssa", "sbias", "sbias")]
         + [nunit(f"MS{i}", f"s{i}" if i < 8 else "vssa", "sbias", "sense" if i == 1 else f"s{i - 1}") for i in range(8, 0, -1)]
         + [dummy("nmos", "vssa")]),
@@ -299,17 +301,17 @@ def resistor_array(x, y):
     """Ten rppd segments in a serpentine from vr to r10, rhigh at both ends, dummies outside."""
     stubs = []
     segment = pcell("rppd", w="1u", l="122.3u", b="0")
-    high = pcell("rhigh", w="0.5u", l="8u", b="0")
+    high = pcell("rhigh", w="0.5u", l=f"{RHIGH_L:g}u", b="0")
     pitch = 2.0
     length = 122.3
-    high_y = y + length / 2 - 4.0
+    high_y = y + length / 2 - RHIGH_L / 2
     columns = ["D", "H1"] + [f"P{i}" for i in range(1, 11)] + ["H2", "D"]
     ends = {}
     for index, column in enumerate(columns):
         cx = x + index * pitch
         if column.startswith("H"):
             top.insert(pya.DCellInstArray(high.cell_index(), pya.DTrans(cx + 0.25, high_y)))
-            ends[column] = (cx + 0.5, high_y - 0.28, high_y + 8.28)
+            ends[column] = (cx + 0.5, high_y - 0.28, high_y + RHIGH_L + 0.28)
         else:
             top.insert(pya.DCellInstArray(segment.cell_index(), pya.DTrans(cx, y)))
             ends[column + str(index)] = (cx + 0.5, y - 0.28, y + length + 0.28)

@@ -328,11 +328,11 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -400 -80 0 0 {name=MS7 l=2u w=8u ng=1 m=1 model=s
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 0 0 0 {name=MS8 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 40 -560 0 1 {name=MC3T l=2u w=64u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 40 -480 0 1 {name=MC3 l=8u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 -400 0 1 {name=M3 l=2u w=160u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 -400 0 1 {name=M3 l=2u w=120u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -560 0 0 {name=MC2T l=2u w=64u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -480 0 0 {name=MC2 l=8u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -400 0 0 {name=M2 l=2u w=160u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -320 0 0 {name=M1 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -400 0 0 {name=M2 l=2u w=120u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -320 0 0 {name=M1 l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 -470 0 0 {name=MAC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 20 -320 0 0 {name=R1 w=1e-6 l=122.3e-6 model=rppd body=vssa spiceprefix=X m=1 b=0}
 C {sg13g2_pr/rppd.sym} 20 -240 0 0 {name=R2 w=1e-6 l=122.3e-6 model=rppd body=vssa spiceprefix=X m=1 b=0}
@@ -347,15 +347,15 @@ C {sg13g2_pr/rppd.sym} 20 400 0 0 {name=R10 w=1e-6 l=122.3e-6 model=rppd body=vs
 C {sg13g2_pr/rhigh.sym} 20 480 0 0 {name=RH1 w=0.5e-6 l=8.0e-6 model=rhigh body=vssa spiceprefix=X m=1 b=0}
 C {sg13g2_pr/rhigh.sym} 20 560 0 0 {name=RH2 w=0.5e-6 l=8.0e-6 model=rhigh body=vssa spiceprefix=X m=1 b=0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 -400 0 0 {name=MSF l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 -200 0 0 {name=MK1 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 -120 0 0 {name=MK2 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 -40 0 0 {name=MK3 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 40 0 0 {name=MK4 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 -200 0 0 {name=MK1 l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 -120 0 0 {name=MK2 l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 -40 0 0 {name=MK3 l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 40 0 0 {name=MK4 l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 -200 0 0 {name=MGC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -480 0 0 {name=MB1 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -400 0 0 {name=MB2 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -320 0 0 {name=MB3 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -240 0 0 {name=MB4 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -480 0 0 {name=MB1 l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -400 0 0 {name=MB2 l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -320 0 0 {name=MB3 l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -240 0 0 {name=MB4 l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -1680 -930 0 1 {name=l1 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -1680 -820 0 1 {name=l2 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} -1680 -790 0 1 {name=l3 sig_type=std_logic lab=vssa}
@@ -500,7 +500,7 @@ T {matched to M2} -160 -420 0 0 0.2 0.2 {}
 T {self-cascode top, W/L 32 times MC2} 280 -570 0 0 0.2 0.2 {}
 T {V_GS above 4 U_T, so D2 = D3} 380 -560 0 0 0.2 0.2 {}
 T {20 units of M1} 480 -330 0 0 0.2 0.2 {}
-T {unit, W/L 4 for weak inversion} 280 -290 0 0 0.2 0.2 {}
+T {unit 6 um / 2 um, its density sets the bend} 280 -290 0 0 0.2 0.2 {}
 T {a to vssa} 380 -480 0 0 0.2 0.2 {}
 T {rppd segments, 1 um x 122.3 um} 60 -300 0 0 0.2 0.2 {}
 T {rhigh 12% of R, least worst-corner bow} 60 460 0 0 0.2 0.2 {}
