@@ -14,7 +14,7 @@ CORNER  ?= tt
 
 XSCHEM := xschem --rcfile xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all setup netlist gds extracted rtl sim demo test unit logic-check layout-rules signoff crossings mismatch limited clean
+.PHONY: all setup netlist gds extracted rtl sim demo test unit logic-check layout-rules signoff crossings mismatch reference limited clean
 
 all: netlist gds extracted rtl
 
@@ -116,6 +116,21 @@ mismatch: all
 			signoff sim $(CONFIG) $$bench --corner $$corner --samples 8 > build/mismatch/$$bench.$$corner.log 2>&1 || exit 1; \
 		done; \
 	done
+
+# Linearity on a 5 C grid at fast, against which the bench's own grid is checked (design notes).
+# The decks are the linearity bench with its grid replaced, in three parts run side by side.
+REFERENCE_PARTS := 0:0:-40:0 1:9:5:45 2:18:50:85
+
+reference: all
+	@mkdir -p build/reference
+	for part in $(REFERENCE_PARTS); do \
+		set -- $$(echo $$part | tr : ' '); \
+		sed -e "s/^set celsius_list = .*/set celsius_list = ( $$(seq -s ' ' $$3 5 $$4) )/" \
+			-e "s/^let index = 0$$/let index = $$2/" benches/linearity.spice > build/reference/linearity_5c_$$1.spice; \
+	done
+	signoff sim benches/reference.toml linearity_5c_0 linearity_5c_1 linearity_5c_2 --corner fast -j 3 --out build/reference/runs
+	cat build/reference/runs/spec/linearity_5c_*/fast/run.log > build/reference/run.log
+	SIGNOFF_DIR=build/reference python3 benches/linearity.py
 
 # Stand-in runs of the decks that stop in ngspice 45 inside sign-off (signoff/pending, 'tool:'
 # rows): the same decks at the same corners, outside signoff, with the Newton-limiting wrapper

@@ -84,13 +84,83 @@ def _line_input(temps, values):
     return temps, values
 
 
-def line_residual_c(temps, values):
-    """Largest residual from the best-fit straight line, in kelvin of the line's slope."""
+def spline(temps, values):
+    """Not-a-knot cubic spline through the points, as a function of temperature.
+
+    Three points give the parabola through them. Points outside the knots are extrapolated from
+    the end pieces.
+    """
     temps, values = _line_input(temps, values)
-    slope, offset = np.polyfit(temps, values, 1)
-    if abs(slope) * np.ptp(temps) <= 1e-9 * np.max(np.abs(values)):
+    order = np.argsort(temps)
+    knots, values = temps[order], values[order]
+    width = np.diff(knots)
+    slope = np.diff(values) / width
+    count = len(knots)
+
+    # SECOND DERIVATIVES AT THE KNOTS
+    matrix = np.zeros((count, count))
+    right = np.zeros(count)
+    for row in range(1, count - 1):
+        matrix[row, row - 1 : row + 2] = width[row - 1], 2 * (width[row - 1] + width[row]), width[row]
+        right[row] = 6 * (slope[row] - slope[row - 1])
+    if count == 3:
+        matrix[0, :2] = 1, -1
+        matrix[-1, -2:] = -1, 1
+    else:
+        matrix[0, :3] = width[1], -(width[0] + width[1]), width[0]
+        matrix[-1, -3:] = width[-1], -(width[-2] + width[-1]), width[-2]
+    second = np.linalg.solve(matrix, right)
+
+    def evaluate(at):
+        at = np.asarray(at, float)
+        piece = np.clip(np.searchsorted(knots, at, side="right") - 1, 0, count - 2)
+        left, step = knots[piece], width[piece]
+        low, high = second[piece], second[piece + 1]
+        offset = at - left
+        return (
+            values[piece]
+            + offset * (slope[piece] - step * (2 * low + high) / 6)
+            + offset**2 * low / 2
+            + offset**3 * (high - low) / (6 * step)
+        )
+
+    evaluate.knots = knots
+    return evaluate
+
+
+def _covers(temps, low, high):
+    if np.min(temps) > low or np.max(temps) < high:
+        raise MeasureError(f"the points do not reach both ends of {low:g} to {high:g} C")
+
+
+def best_line(temps, values, low=-40.0, high=85.0):
+    """Slope and offset of the least-squares line to the spline of the points, every degree of low to high weighted alike."""
+    temps, values = _line_input(temps, values)
+    _covers(temps, low, high)
+    curve = spline(temps, values)
+
+    # Three Gauss-Legendre nodes a piece integrate the spline times a line exactly
+    edges = np.unique(np.concatenate(([low, high], curve.knots[(curve.knots > low) & (curve.knots < high)])))
+    nodes, weights = np.polynomial.legendre.leggauss(3)
+    middle, half = (edges[1:] + edges[:-1]) / 2, np.diff(edges) / 2
+    at = (middle[:, None] + half[:, None] * nodes).ravel()
+    weight = (half[:, None] * weights).ravel()
+    mean_temp = np.sum(weight * at) / np.sum(weight)
+    spread = at - mean_temp
+    height = curve(at)
+    slope = np.sum(weight * spread * height) / np.sum(weight * spread**2)
+    offset = np.sum(weight * height) / np.sum(weight) - slope * mean_temp
+    return float(slope), float(offset), curve
+
+
+def line_residual_c(temps, values, low=-40.0, high=85.0, step=0.1):
+    """Largest residual of the spline of the points from its best-fit line over low to high, in kelvin of the line's slope."""
+    slope, offset, curve = best_line(temps, values, low, high)
+    values = np.asarray(values, float)
+    if abs(slope) * (high - low) <= 1e-9 * np.max(np.abs(values)):
         raise MeasureError("the line is flat, so no temperature can be read from it")
-    return float(np.max(np.abs(values - (slope * temps + offset))) / abs(slope))
+    grid = np.linspace(low, high, int(round((high - low) / step)) + 1)
+    return float(np.max(np.abs(curve(grid) - (slope * grid + offset))) / abs(slope))
 
 
 def chord_error_c(temps, values, low=-40.0, high=85.0):
@@ -105,6 +175,23 @@ def chord_error_c(temps, values, low=-40.0, high=85.0):
         raise MeasureError("the chord is flat")
     read = low + (values - first) * (high - low) / (last - first)
     return float(np.max(np.abs(read - temps)))
+
+
+def check_settled_start(table, tolerance=1e-3, least_mv=10.0):
+    """Fail unless each point's core V_R is up at the start and equal to its mean over the measured periods."""
+    for index, point in enumerate(table):
+        start, mean = point["vr_start_mv"], point["vr_mean_mv"]
+        if not mean >= least_mv:
+            raise MeasureError(f"point {index}: the core is not running, V_R is {mean:g} mV")
+        if not abs(start - mean) <= tolerance * mean:
+            raise MeasureError(f"point {index}: the core did not start settled, V_R is {start:g} mV at the start and {mean:g} mV later")
+
+
+def check_steady(table, limit_ppm=30.0):
+    """Fail when the period of a point's first measured half differs from its second's by more than limit_ppm."""
+    for index, point in enumerate(table):
+        if not abs(point["drift_ppm"]) <= limit_ppm:
+            raise MeasureError(f"point {index}: the period still moves by {point['drift_ppm']:g} ppm, so the oscillator has not settled")
 
 
 def tc1_ppm(temps, values, at=27.0):

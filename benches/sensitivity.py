@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, figure, main_guard, read_points  # noqa: E402
+from measure import MeasureError, check_settled_start, check_steady, figure, main_guard, read_points  # noqa: E402
 
 LOW, HIGH = 1.08, 1.32
 
@@ -34,7 +34,10 @@ def main():
     path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
     if not path.exists():
         raise MeasureError(f"{path} is missing")
-    result = sensitivities(read_points(path.read_text(errors="replace"), ("temp", "vdd", "freq_khz")))
+    table = read_points(path.read_text(errors="replace"), ("temp", "vdd", "freq_khz", "drift_ppm", "vr_start_mv", "vr_mean_mv"))
+    check_settled_start(table)
+    check_steady(table)
+    result = sensitivities(table)
     if min(result) > -40 or max(result) < 85:
         raise MeasureError("the runs do not reach both ends of -40 to 85 C")
     for temp, value in result.items():

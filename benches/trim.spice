@@ -4,20 +4,40 @@ Wiltherm oscillator frequency at the trim temperatures and at 27 C, for mismatch
 .csparam vdd_half={vdd / 2}
 .include analog_only.spice
 
+* Ramp just released and latch cleared for the operating point, as in the linearity bench
+.ic v(xanalog.xosc.ramp)=0 v(xanalog.xosc.xramp.q)=0
+
 .control
-* A mismatch sample moves the frequency by about a percent, so three periods from 28 us are
-* close enough here.
-save v(osc)
+* Enable high from the operating point on, and four periods from 20 us as in the linearity bench
+let settle = 20u
+let periods = 4
+let last = periods + 1
+let period_kelvin = 1.2 * 300.15 / 330k
+save v(osc) v(xanalog.xcore.vr)
+let half = vdd_half
+let supply = 2 * vdd_half
+alter @ven[pwl] = [ 0 $&supply 1 $&supply ]
 let index = 0
 foreach celsius -40 27 85
   option temp=$celsius
-  tran 10n 41u 0 2n
-  let half = vdd_half
-  meas tran t_first when v(osc)=$&half rise=1 td=28u
-  meas tran t_last when v(osc)=$&half rise=4 td=28u
-  let freq_khz = 3 / (t_last - t_first) / 1e3
-  echo "point_{$&index}_temp = $celsius"
-  echo "point_{$&index}_freq_khz = $&freq_khz"
+  let tstop = settle + (periods + 1) * period_kelvin / ($celsius + 273.15)
+  tran 10n $&tstop 0 2n
+
+  meas tran t_first when v(osc)=$&half rise=1 td=$&settle
+  meas tran t_middle when v(osc)=$&half rise=3 td=$&settle
+  meas tran t_last when v(osc)=$&half rise=$&last td=$&settle
+  meas tran vr_start find v(xanalog.xcore.vr) at=0
+  meas tran vr_mean avg v(xanalog.xcore.vr) from=t_first to=t_last
+  let period = (t_last - t_first) / periods
+  let period_kelvin = 1.2 * period * ($celsius + 273.15)
+
+  let point_{$&index}_temp = $celsius
+  let point_{$&index}_freq_khz = 1 / period / 1e3
+  let point_{$&index}_drift_ppm = 1e6 * ((t_middle - t_first) / (t_last - t_middle) - 1)
+  let point_{$&index}_vr_start_mv = 1e3 * vr_start
+  let point_{$&index}_vr_mean_mv = 1e3 * vr_mean
+  print point_{$&index}_temp point_{$&index}_freq_khz point_{$&index}_drift_ppm
+  print point_{$&index}_vr_start_mv point_{$&index}_vr_mean_mv
   let index = index + 1
   destroy all
 end

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, and a second reading of the plan added cases C1 and C2. No circuit was simulated in either review. The first circuit was then reviewed by running it at its corners and tracing its simulation stops, which added cases S1 to S7. Each line below gives the failing case, its severity, the fix taken and the test or run that covers it. A test marked pending is listed in ``signoff/pending`` and does not run yet.
+The plan was reviewed before design work by reading and hand calculation, and a second reading of the plan added cases C1 and C2. No circuit was simulated in either review. The first circuit was then reviewed by running it at its corners and tracing its simulation stops, which added cases S1 to S7. The drawn core added L1 and L2, and a review of the landed design run as a new user would run it added D3 to D5. Each line below gives the failing case, its severity, the fix taken and the test or run that covers it. A test marked pending is listed in ``signoff/pending`` and does not run yet.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +127,18 @@ The plan was reviewed before design work by reading and hand calculation, and a 
      - risks the CI time
      - The fingers that share every net, model, length and finger width are merged into one multi-finger device before simulation, with their junction areas summed, and dummies with all terminals on one net are dropped, as LVS drops them (Magic booked every tie strip's diffusion on them, which took an operating point to NaN); capacitors and resistors stay as Magic wrote them
      - the merge script's tests; the startup bench at tt gives V_R and the current of Magic's own netlist to five digits; CI time recorded in the README
+   * - D3
+     - CI took 249 CPU-minutes before the model and the flow existed, so a 2-core machine would need over two hours. The osc bench ran three temperatures at each corner although the linearity bench runs both ends, and every oscillator point spent 30 of its 48 us on the core's start-up and settling.
+     - risks landing
+     - Every oscillator point starts from an operating point with the core running and the ramp held inside its range, and the bench fails a point whose core is not settled at its start; the osc bench runs 27 C alone, and the t_off share and the ramp left after reset come from the linearity points (rows R3 and R4 moved with them)
+     - CI time and the CPU time of each bench in the README
+   * - D4
+     - The residual at fast read 0.540 C from six points 25 C apart. Taken from the line over the whole range with equal weight for every degree it was 0.796 C, because the frequency bends down above 60 C. The bend is the composite pair's own and grows as the current per square falls (8 um / 2 um units).
+     - blocks residual
+     - Pair units and the sinks on g narrowed to 6 um / 2 um (0.226 C at fast in scratch runs on the extracted core); the residual is taken from a spline through the points and the line over the whole range, on a grid checked against a 5 C grid at fast
+     - row ``residual`` at every corner; the 5 C check and the attempts in the design notes
+   * - D5
+     - ``make demo``, the README's first command, ran the quick deck inside ``signoff sim``, where ngspice 45 stops it (S1), so a new user's first run failed.
+     - blocks the main job
+     - ``make demo`` runs the quick deck at tt with the stand-in runner and its Newton-limiting wrapper, outside the sign-off, and says so
+     - ``make demo`` on a clean clone, its result and time in the README

@@ -148,6 +148,58 @@ all five    +0.189%                   +0.033%
 
 MPU is the leak that pulls the frequency down at 85 C and not at 27 C. At 0.13 um it fed 1.04 nA into pb, which the mirror takes from every leg. At 2 um it feeds 0.05 nA. MST pulled the other way with 0.71 nA from pb, so it was stacked (MST, MST2) at the same time; fixing MPU alone would have left iramp 0.25% high at 85 C. A longer MST leaked more, not less (0.5 um gave +2.5% on iramp), as the kit's longer short-channel devices do. The rest on a and g (MAC, MGC) moves iramp by less than 0.07%. The junction leakage of the other devices on pb, a and g was not separated from their channels.
 
+Bend at the hot end
+~~~~~~~~~~~~~~~~~~~
+
+With 8 um / 2 um units the frequency at the fast corner bent down above 60 C. The six linearity points, 25 C apart, read 0.540 C and stepped over the bend. Taken from the line over the whole range with equal weight for every degree, the residual was 0.796 C, over the specification's 0.6 C. We separated the blocks on the extracted core of commit d00ceb2 with scratch decks, at the corner's process, supply, resistor and capacitor:
+
+- I_RAMP alone came from DC sweeps of the core at 2.5 C steps, with iramp into a 0.18 V source and ibias into an NMOS diode.
+- The frequency came from transients of the linearity bench's circuit at -40, -20, 0, 20, 40, 60, 72.5 and 85 C. Each started from an operating point with the ramp held at 0.1 V and was measured over three periods. Its residual is taken from a not-a-knot spline through the points, as in the linearity bench.
+
+=========================== ========= ========= =========
+Residual (C), 8 um units    tt        slow      fast
+=========================== ========= ========= =========
+V_X                         0.277     0.111     0.912
+I_RAMP                      0.251     0.074     0.890
+Frequency                   0.188     0.119     0.796
+=========================== ========= ========= =========
+
+The core bends and the oscillator takes about 0.1 C of it back at tt and fast. On the 10 C grid of the design review the same I_RAMP reads 0.722 C, because a uniform grid with both 80 and 85 C weighs the hot end twice. V_R follows V_X within 0.1 mV, so the bend is in the composite pair and not in the mirror or the resistor. The oscillator's switches and M24 on ``iramp`` can't be its source, since I_RAMP into a fixed voltage bends more than the frequency does.
+
+Two runs removed the suspects inside the pair:
+
+- Junctions. With the junction areas of M1, M2 and M3 set to zero the residual of V_X at fast stayed at 0.911 C, so it is not junction leakage.
+- Current density. The pair alone (M1 under M2, gate 0.25 V above d2 from an ideal source, an ideal PTAT current of 558 nA at 27 C into d2) bends with the density of its unit at fast: 0.108 C with 4 um / 2 um units (bending up), 0.381 C with 8 um / 2 um, 0.689 C with 16 um / 2 um (bending down) and 0.315 C with 8 um / 4 um (up). The lower the current per square, the more V_X falls below its line at the hot end. Wider or more units, the candidate of the design review, make it worse.
+
+Attempts, each with its figures:
+
+1. M1 as two units and M2 and M3 as 40 units, S unchanged (half the density). I_RAMP at fast bent by 5.8 C. Dropped.
+2. 6 um / 2 um units for M1, M2 and M3 alone. I_RAMP read 0.28, 0.22 and 0.29 C at tt, slow and fast (schematic), but V_R moved 1.33 to 2.0 %/V with the supply at slow, against 0.74 to 0.54 %/V before. The sinks on g (MK1 to MK4, MB1 to MB4) stayed 8 um units, so a higher g gave them a larger share of I_0. Node a rose by about 100 mV and MC3T fell into triode (c3 within 3 mV of pb at 85 C), so d3 followed the supply. Dropped.
+3. 6 um / 2 um units for the pair and for both sinks on g, R unchanged. This is the present core.
+
+For the choice of unit width and rhigh share we predicted the frequency as f(T) = h(T) I_RAMP(T), with h = f / I_RAMP taken from the 8 um frequency runs above, and I_RAMP from DC sweeps of schematic variants in which the sinks on g follow the unit. The worst-corner figure is flat near 6 um with the present rhigh share (8 um segments):
+
+============== ====== ====== ====== ======
+Predicted (C)  rhigh  tt     slow   fast
+============== ====== ====== ====== ======
+5.5 um units   7 um   0.19   0.18   0.14
+6 um units     7 um   0.14   0.14   0.27
+6 um units     8 um   0.22   0.23   0.21
+6.5 um units   8 um   0.18   0.20   0.34
+7 um units     8 um   0.13   0.17   0.49
+============== ====== ====== ====== ======
+
+Narrower units straighten the line a little more but raise the supply sensitivity (V_R at slow and -40 C moved 0.84 %/V with 5.5 um units, 0.82 with 6 um and 0.75 with 8 um, schematic) and the mismatch of M1. We kept 6 um and the resistor as it was. On the extracted 6 um core the same scratch runs read:
+
+=========================== ========= ========= =========
+Residual (C), 6 um units    tt        slow      fast
+=========================== ========= ========= =========
+I_RAMP                      0.176     0.185     0.325
+Frequency                   0.216     0.227     0.226
+=========================== ========= ========= =========
+
+The predictions were 0.219, 0.230 and 0.215 C. I_0 rose 1.4 % at tt (V_X over U_T ln 21 now falls from 1.21 at -40 C to 1.17 at 85 C), V_R moves 0.88, 0.68 and 0.55 %/V with the supply at slow, tt and fast and -40 C (0.82, 0.64 and 0.53 before), and the loop, start-up and brown-out rows stay met (``signoff sim`` of loop, startup and brownout on this core: loop gain -10.31 dB at worst, V_DS2 at least 9.17 U_T, start-up 12.53 to 14.14 us, dead-core restart 35.5 us at slow).
+
 Brown-out
 ~~~~~~~~~
 
@@ -161,14 +213,14 @@ Known weak points
 ~~~~~~~~~~~~~~~~~
 
 - V_R moves up to 0.74 %/V with the supply at the slow corner (loop bench), so the oscillator's own sensitivity row has less margin there than elsewhere. Longer units would lower it but slow the loop, and cascodes on the core's own legs are outside the simple mirror that the specification keeps.
-- V_R / (U_T ln 21) falls from about 1.20 at -40 C to 1.15 at 85 C (tt). Most of this is linear and trims out, but it adds to the curvature that the rhigh share was chosen against.
+- V_R / (U_T ln 21) falls from about 1.21 at -40 C to 1.17 at 85 C (tt). Most of this is linear and trims out, but it adds to the curvature that the rhigh share was chosen against.
 - A supply dip to 0.5 V never took the core to zero current, so the brown-out bench also starts a second core in the zero-current state with the sense node charged (``dead_us``). The first circuit stayed dead there at the slow corner and restarted on leakage at tt and fast.
 
 Design failures met
 ~~~~~~~~~~~~~~~~~~~
 
 - Short-channel level shift. The first follower was 0.5 um / 0.13 um. At fast and 85 C its DIBL took its V_GS to about zero, M2 fell into triode with 45 mV across it, and the core went into a relaxation oscillation through the start-up leg. The follower became 0.15 um / 40 um, which keeps its V_GS in moderate inversion at every corner.
-- Pair in moderate inversion. With 4 um units the pair's V_X was 1.16 times U_T ln 21. Wider units helped only a little, because most of the excess comes from the model and not from the inversion level. We kept 8 um / 2 um units.
+- Pair in moderate inversion. With 4 um units the pair's V_X was 1.16 times U_T ln 21. Wider units helped only a little, because most of the excess comes from the model and not from the inversion level. We kept 8 um / 2 um units then, and later narrowed them to 6 um / 2 um for the bend at the hot end.
 - Power-down leakage. MPU first pulled pb to vdda directly, which fed MC3 and M3 (long, gate at 0 V) around the supply switch. The ptat_core supply current with en low was 38 nA at fast, 85 C and 1.32 V. With MPU fed from vsw and an extra switch pulling a to vssa it fell to 8.0 nA (operating point, cell alone, one diode load on each output).
 - Supply sensitivity of V_R from MC3. MC3's drain follows the supply through pb. Longer MC2 and MC3 helped little, since the kit's long devices keep a large output conductance, and 32 um / 96 um put 6100 um2 of gate on a, which made start-up take 35 to 48 us at tt. The self-cascode top devices fixed it at 8 um / 8 um.
 - Start-up latch with cascoded core legs. With a cascode on the a leg, the 1 ms ramp at tt left the core at V_R = 9 mV with ready high: the cascode gate sat near vsw with its sink off and blocked the core while pb was low, and the sense copy read that as running. A cascoded sense copy cured it. Both cascodes were later removed, since the specification keeps a simple mirror for the core. With them iramp moved 0.12 to 0.23 %/V and start-up took 5 to 8 us.

@@ -3,7 +3,8 @@
     python3 doc/plots.py build/signoff/wiltherm/spec doc/frequency.png
 
 It reads linearity/<corner>/run.log under the folder for the corners tt, slow and fast, and
-plots the oscillator frequency against temperature and its residual from the best-fit line.
+plots the oscillator frequency against temperature (points and their spline) and its residual from
+the best-fit line over -40 to 85 C.
 The PNG that it writes is committed; the runs are not.
 """
 
@@ -17,7 +18,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from measure import read_points  # noqa: E402
+from measure import best_line, read_points  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 
@@ -34,9 +35,12 @@ def main():
         table = read_points(log.read_text(errors="replace"), ("temp", "freq_khz"))
         temps = np.array([point["temp"] for point in table])
         freqs = np.array([point["freq_khz"] for point in table])
-        slope, offset = np.polyfit(temps, freqs, 1)
-        top.plot(temps, freqs, marker="o", markersize=3, label=corner)
-        bottom.plot(temps, (freqs - (slope * temps + offset)) / slope, marker="o", markersize=3, label=corner)
+        slope, offset, curve = best_line(temps, freqs)
+        fine = np.linspace(-40, 85, 251)
+        line = top.plot(fine, curve(fine), linewidth=1, label=corner)[0]
+        top.plot(temps, freqs, "o", markersize=3, color=line.get_color())
+        bottom.plot(fine, (curve(fine) - (slope * fine + offset)) / slope, linewidth=1, color=line.get_color(), label=corner)
+        bottom.plot(temps, (freqs - (slope * temps + offset)) / slope, "o", markersize=3, color=line.get_color())
     top.set_ylabel("frequency (kHz)")
     top.legend()
     top.grid(True, alpha=0.3)
@@ -45,7 +49,7 @@ def main():
     bottom.axhline(0.6, color="grey", linestyle="--", linewidth=0.8)
     bottom.axhline(-0.6, color="grey", linestyle="--", linewidth=0.8)
     bottom.grid(True, alpha=0.3)
-    figure.suptitle("Oscillator frequency, schematic, linearity bench", fontsize=10)
+    figure.suptitle("Oscillator frequency, extracted core, linearity bench", fontsize=10)
     figure.tight_layout()
     figure.savefig(out)
 

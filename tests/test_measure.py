@@ -43,31 +43,105 @@ def test_straight_line_has_no_residual():
     temps = np.linspace(-40, 85, 11)
     assert measure.line_residual_c(temps, 3.0 + 0.5 * temps) == pytest.approx(0, abs=1e-9)
     assert measure.chord_error_c(temps, 3.0 - 0.5 * temps) == pytest.approx(0, abs=1e-9)
+    uneven = np.array([-40.0, -31.0, 0.0, 52.0, 70.0, 77.5, 85.0])
+    assert measure.line_residual_c(uneven, 3.0 - 0.5 * uneven) == pytest.approx(0, abs=1e-9)
 
 
-def test_parabola_residual_and_chord_error():
-    # A parabola over a span L with curvature a: the chord error is a L^2 / 4, and the least-squares residual
-    # of evenly spaced points is two thirds of it, at the ends of the range.
-    temps = np.linspace(-40, 85, 126)
-    span = 125.0
-    curvature = 1e-4
-    slope = 0.2
-    values = slope * temps + curvature * (temps - 22.5) ** 2
-    chord = curvature * span**2 / 4 / slope
-    assert measure.chord_error_c(temps, values) == pytest.approx(chord, rel=0.02)
-    assert measure.line_residual_c(temps, values) == pytest.approx(chord * 2 / 3, rel=0.02)
+SLOPE = 0.2
+CURVATURE = 1e-4
+HALF_SPAN = 62.5
+MIDDLE = 22.5
+
+
+def parabola(temps):
+    return SLOPE * temps + CURVATURE * (temps - MIDDLE) ** 2
+
+
+@pytest.mark.parametrize(
+    "temps",
+    [
+        np.linspace(-40, 85, 6),
+        np.linspace(-40, 85, 26),
+        np.array([-40.0, 22.5, 85.0]),
+        np.array([-40.0, -20.0, 5.0, 30.0, 50.0, 65.0, 75.0, 80.0, 85.0]),
+        np.array([85.0, -40.0, 60.0, -38.0, 10.0]),
+    ],
+)
+def test_parabola_residual_is_that_of_the_continuous_line(temps):
+    # The least-squares line of a (T - Tm)^2 over Tm +- h is a h^2 / 3, so the residual is
+    # largest at the ends, 2/3 a h^2, on any grid that the spline reproduces a parabola from
+    residual = CURVATURE * HALF_SPAN**2 * 2 / 3 / SLOPE
+    assert measure.line_residual_c(temps, parabola(temps)) == pytest.approx(residual, rel=1e-9)
+    slope, offset, _ = measure.best_line(temps, parabola(temps))
+    assert slope == pytest.approx(SLOPE, rel=1e-9)
+    assert offset == pytest.approx(CURVATURE * HALF_SPAN**2 / 3, rel=1e-9)
+
+
+def test_parabola_chord_error():
+    temps = np.linspace(-40, 85, 51)
+    chord = CURVATURE * (2 * HALF_SPAN) ** 2 / 4 / SLOPE
+    assert measure.chord_error_c(temps, parabola(temps)) == pytest.approx(chord, rel=1e-9)
+
+
+def test_spline_reproduces_a_cubic_and_passes_its_points():
+    temps = np.array([-40.0, -25.0, 10.0, 40.0, 60.0, 85.0])
+    cubic = 1.0 + 0.3 * temps - 2e-4 * temps**2 + 3e-6 * temps**3
+    curve = measure.spline(temps, cubic)
+    fine = np.linspace(-40, 85, 251)
+    assert curve(fine) == pytest.approx(1.0 + 0.3 * fine - 2e-4 * fine**2 + 3e-6 * fine**3, abs=1e-9)
+    rough = np.cos(temps / 30)
+    assert measure.spline(temps, rough)(temps) == pytest.approx(rough, abs=1e-12)
+
+
+def test_residual_between_points_is_found():
+    # A cubic on four uneven points reads the continuous line's residual, stood in for by a dense polyfit
+    fine = np.linspace(-40, 85, 125001)
+
+    def cubic(temps):
+        return 0.3 * temps + 4e-6 * (temps - 20) ** 3 - 2e-4 * temps**2
+
+    slope, offset = np.polyfit(fine, cubic(fine), 1)
+    dense = np.max(np.abs(cubic(fine) - slope * fine - offset)) / slope
+    temps = np.array([-40.0, 0.0, 45.0, 85.0])
+    assert measure.line_residual_c(temps, cubic(temps)) == pytest.approx(dense, rel=1e-4)
+
+    # a (u^4 - 1.2 h^2 u^2) has no residual at the ends and 0.2 a h^4 at the middle, 22.5 C,
+    # where this grid has no point
+    def quartic(temps):
+        return 0.3 * temps + 1e-8 * ((temps - MIDDLE) ** 4 - 1.2 * HALF_SPAN**2 * (temps - MIDDLE) ** 2)
+
+    temps = np.array([-40.0, -30.0, -20.0, -10.0, 0.0, 10.0, 35.0, 45.0, 55.0, 65.0, 75.0, 85.0])
+    residual = 0.2 * 1e-8 * HALF_SPAN**4 / 0.3
+    assert measure.line_residual_c(temps, quartic(temps)) == pytest.approx(residual, rel=0.02)
+    slope, offset = np.polyfit(fine, quartic(fine), 1)
+    assert np.max(np.abs(quartic(temps) - slope * temps - offset)) / slope < 0.8 * residual
 
 
 def test_residual_is_the_worst_of_either_sign():
-    temps = np.array([-40.0, 0.0, 40.0, 85.0])
-    line = 1.0 * temps
-    up, down = line.copy(), line.copy()
-    up[1] += 0.6
-    down[2] -= 0.6
-    assert measure.line_residual_c(temps, up) == pytest.approx(measure.line_residual_c(temps, down), rel=0.3)
-    bigger = up.copy()
-    bigger[2] -= 1.2
-    assert measure.line_residual_c(temps, bigger) > measure.line_residual_c(temps, up)
+    # A bump up at the cold end and one down at the hot end leave the same slope, so unequal
+    # pairs of them read the same in both orders
+    temps = np.linspace(-40, 85, 11)
+    line = 0.5 * temps
+
+    def bumped(cold, hot):
+        values = line.copy()
+        values[1] += cold
+        values[-2] -= hot
+        return values
+
+    first = measure.line_residual_c(temps, bumped(0.3, 0.1))
+    assert measure.line_residual_c(temps, bumped(0.1, 0.3)) == pytest.approx(first, rel=1e-9)
+    assert measure.line_residual_c(temps, bumped(0.3, 0.0)) == pytest.approx(measure.line_residual_c(temps, bumped(0.0, 0.3)), rel=1e-9)
+    assert 0.5 * 0.3 / 0.5 < first < 1.2 * 0.3 / 0.5
+    assert measure.line_residual_c(temps, bumped(0.3, 0.6)) > first
+
+
+def test_residual_needs_both_ends():
+    temps = np.array([-40.0, 0.0, 40.0, 80.0])
+    with pytest.raises(measure.MeasureError):
+        measure.line_residual_c(temps, temps)
+    with pytest.raises(measure.MeasureError):
+        measure.line_residual_c(temps + 5, temps)
 
 
 def test_chord_error_picks_the_worst_in_both_orders():

@@ -14,10 +14,11 @@ def run(folder, log):
     return result.returncode, {name: float(value) for name, value in figures.items()}
 
 
-def log_of(points):
+def log_of(points, start=80.0):
     lines = []
     for index, (temp, vdd, freq) in enumerate(points):
         lines += [f"point_{index}_temp = {temp}", f"point_{index}_vdd = {vdd}", f"point_{index}_freq_khz = {freq}"]
+        lines += [f"point_{index}_drift_ppm = 2", f"point_{index}_vr_start_mv = {start}", f"point_{index}_vr_mean_mv = 80"]
     return "\n".join(lines) + "\n"
 
 
@@ -54,3 +55,11 @@ def test_missing_or_garbled_points_fail(tmp_path):
     assert run(tmp_path, log_of(good).replace("point_2_vdd", "point_2_supply"))[0] != 0
     assert run(tmp_path, log_of(good + [(85, 1.32, 602)]))[0] != 0
     assert run(tmp_path, log_of(good).replace("= 601", "= nan"))[0] != 0
+
+
+def test_start_that_is_not_settled_fails(tmp_path):
+    good = [(-40, 1.08, 400), (-40, 1.32, 401), (85, 1.08, 600), (85, 1.32, 601)]
+    assert run(tmp_path, log_of(good, start=80.05))[0] == 0
+    assert run(tmp_path, log_of(good, start=0))[0] != 0
+    assert run(tmp_path, log_of(good, start=81))[0] != 0
+    assert run(tmp_path, log_of(good).replace("point_1_drift_ppm = 2", "point_1_drift_ppm = 90"))[0] != 0
