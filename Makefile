@@ -135,7 +135,7 @@ reference: all
 # Stand-in runs of the decks that stop in ngspice 45 inside sign-off (signoff/pending, 'tool:'
 # rows): the same decks at the same corners, outside signoff, with the Newton-limiting wrapper
 # around the kit's PSP103 (tools/psp103_limit.c). Their figures are quoted as coming from here.
-LIMITED_RUNS := conversion:tt quick:tt supply_ramp:fast
+LIMITED_RUNS := conversion:tt quick:tt quick:fast supply_ramp:fast
 
 build/limited/psp103_limit.osdi: tools/psp103_limit.c
 	@mkdir -p $(@D)

@@ -11,9 +11,8 @@ Wiltherm oscillator frequency over temperature
 
 .control
 * GRID
-* Denser at the hot end, where the leakage bends the line. Any order and spacing works, with both
-* ends in. At fast this grid read 0.7974 C against 0.7969 C from a 5 C grid (benches/reference.toml,
-* extracted core), and its spline stayed within 0.003 C of the finer one.
+* Denser at the hot end, where the line bends most. Any order and spacing works, with both ends in.
+* At fast this grid read 0.2281 C against 0.2274 C from a 5 C grid (make reference, extracted core).
 set celsius_list = ( -40 -15 10 35 55 70 85 )
 
 * From the operating point the period settles as the core's ripple builds up, 1.9e-3 off at the

@@ -33,7 +33,7 @@ save v(osc) v(vth) v(xanalog.xcore.vr) v(xanalog.xosc.ramp) v(xanalog.xosc.xramp
 let half = vdd_half
 
 * Four periods from 20 us, when the period has settled to 5e-6 (linearity bench). The stop time
-* allows 20% over a period of 330 kHz. About 3 CPU-minutes at tt.
+* allows 20% over a period of 330 kHz.
 let settle = 20u
 let periods = 4
 let last = periods + 1

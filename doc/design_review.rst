@@ -26,12 +26,12 @@ The plan was reviewed before design work by reading and hand calculation, and a 
      - A share of the off-time that does not scale as 1/T bends the line by about 0.087 C per percent. At 9 % it leaves -0.78/+0.40 C.
      - risks residual and resolution
      - Non-tracking part of t_off within 2 % of the period at 27 C
-     - row ``r3_toff_fixed`` (``osc``) at every corner; ``osc`` also prints the share at -40, 27 and 85 C
+     - row ``r3_toff_fixed`` (``linearity``, fitted over its points) at every corner; ``osc`` prints the share at 27 C
    * - R4
      - A self-timed reset at ss, 1.08 V and 85 C leaves 25 to 68 mV on the ramp, about 1 C per mV.
      - blocks residual
      - 0.1 mV or less left at ss, 1.08 V, 85 C, with a minimum pulse width that does not shrink with the bias
-     - row ``r4_ramp_left`` (``osc`` at 85 C) at the slow corner; ``osc`` prints it at -40 and 27 C too
+     - row ``r4_ramp_left`` (``linearity`` at 85 C) at the slow corner; ``osc`` prints it at 27 C
    * - R5
      - The model period counted only the trip delay and cap_cmim. The reset pulse, the node's other capacitance and the comparator's kick on a shared bias all add to the period.
      - risks model_agreement
@@ -135,7 +135,7 @@ The plan was reviewed before design work by reading and hand calculation, and a 
    * - D4
      - The residual at fast read 0.540 C from six points 25 C apart. Taken from the line over the whole range with equal weight for every degree it was 0.796 C, because the frequency bends down above 60 C. The bend is the composite pair's own and grows as the current per square falls (8 um / 2 um units).
      - blocks residual
-     - Pair units and the sinks on g narrowed to 6 um / 2 um (0.226 C at fast in scratch runs on the extracted core); the residual is taken from a spline through the points and the line over the whole range, on a grid checked against a 5 C grid at fast
+     - Pair units and the sinks on g narrowed to 6 um / 2 um (0.230 C at fast in the CI run of fb10b46, 0.217 and 0.227 C at tt and slow); the residual is taken from a spline through the points and the line over the whole range, on a grid checked against a 5 C grid at fast
      - row ``residual`` at every corner; the 5 C check and the attempts in the design notes
    * - D5
      - ``make demo``, the README's first command, ran the quick deck inside ``signoff sim``, where ngspice 45 stops it (S1), so a new user's first run failed.

@@ -200,6 +200,8 @@ Frequency                   0.216     0.227     0.226
 
 The predictions were 0.219, 0.230 and 0.215 C. I_0 rose 1.4 % at tt (V_X over U_T ln 21 now falls from 1.21 at -40 C to 1.17 at 85 C), V_R moves 0.88, 0.68 and 0.55 %/V with the supply at slow, tt and fast and -40 C (0.82, 0.64 and 0.53 before), and the loop, start-up and brown-out rows stay met (``signoff sim`` of loop, startup and brownout on this core: loop gain -10.31 dB at worst, V_DS2 at least 9.17 U_T, start-up 12.53 to 14.14 us, dead-core restart 35.5 us at slow).
 
+The linearity bench takes the residual from a not-a-knot cubic spline through its points and the least-squares line to that spline over -40 to 85 C, every degree weighted alike, and reports the largest distance on a 0.1 C grid. Its seven points (-40, -15, 10, 35, 55, 70 and 85 C) are denser at the hot end. ``make reference`` runs the same bench at fast on a 5 C grid (26 points, outside CI). On the 6 um core (commit 9e55a95 netlists, 20 us of settling and four periods a point) the 5 C grid read 0.2274 C, and its own seven points read 0.2281 C, so the grid moves the figure by 0.0007 C. The six points 25 C apart of the former bench read 0.2261 C on the same data, and the points alone, without the spline, 0.2065 C. On the 8 um core the same check read 0.7969 C on the 5 C grid and 0.7974 C on the seven points.
+
 Brown-out
 ~~~~~~~~~
 
@@ -407,13 +409,26 @@ Measurements
 
 The osc bench (``benches/osc.spice``) holds wiltherm_analog with ``vth``
 from 0.35 V through 10 kOhm and ``osc`` driving a kit buffer. It runs at
-27 C for 6 periods and at -40 and 85 C for 4 periods, each counted from
-29 us after enable, when the core has settled to 1e-4. The definitions are:
+27 C alone. The linearity bench holds the same circuit at seven
+temperatures, and the reset figures over temperature come from its points.
+
+Every oscillator point starts from an operating point with en high, the
+ramp held at 0 V and the latch cleared (``.ic``), so the core is at its
+settled current from the first step. Without the ``.ic`` the operating
+point is the oscillator's unstable balance, which leaves the core about 2 %
+off. The resets then kick the core's mirror (``vsw`` dips by about 57 mV
+for a few ns at each release, tt and -40 C), and the period settles with
+the core's time constant of 2.8 us, from 1.9e-3 at the first period to
+within 5e-6 after 20 us (scratch runs on the extracted core with 8 um units). The linearity and sensitivity benches measure two
+periods from 14 us, the osc bench four from 20 us. Each point fails when
+V_R at the start differs from its mean over the measured periods by more
+than 1e-3, or when its two halves differ by more than 30 ppm. The
+definitions are:
 
 - t_off runs from the ramp crossing ``vth`` to the fall of ``osc`` (the
   release of the switch). Shares are t_off over the period, in percent.
 - The non-tracking share is found by fitting t_off = k t_charge + b over the
-  three temperatures, with t_charge = period - t_off. t_charge is
+  linearity points, with t_charge = period - t_off. t_charge is
   C_node V_TH / I_RAMP, so b is the part of t_off that does not scale with
   the ramp current. It is given as b over the 27 C period, in percent.
 - The ramp left after reset is the ramp voltage 1 ns before the latch
@@ -478,7 +493,13 @@ slow and 0.534 C at fast (0.893 C in the first circuit), chord error 0.187,
 so a leak at the hot end remains, at a third of its first size; 0.48 C, the
 target that leaves 20 % of the limit, is not reached there. The
 oscillator's own leaks change by about 0.2 nA from 27 to 85 C (scratch
-operating points), so most of what remains is not on the ramp node.
+operating points), so most of what remains is not on the ramp node. The
+bend turned out to be the composite pair's own (PTAT core, Bend at the hot
+end). With 6 um pair units the CI run of fb10b46 read 0.217, 0.227 and
+0.230 C at tt, slow and fast, from the spline of seven points and the line
+over the whole range, with chord errors of 0.253, 0.300 and 0.235 C, a t_off
+share that does not track of -1.07, -0.72 and -1.32 % and 0.0052 mV left
+on the ramp at slow and 85 C.
 
 Reset sequence at tt (scratch transient of the osc bench's circuit), in ns
 from the rising edge of ``osc``:
@@ -712,7 +733,8 @@ Stand-in runs with Newton limiting
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 ``make limited`` runs the decks that stop inside the sign-off (now the
-fast-mode and quick conversions at tt and the supply ramp at fast) outside
+fast-mode conversion at tt, the quick conversion at tt and fast and the
+supply ramp at fast) outside
 ``signoff`` and with a Newton-limiting wrapper around the kit's PSP103.
 ``benches/limited.py`` sets each deck up as the sign-off does (the corner's
 kit libraries, supply and temperature from the limits file, the options and
@@ -751,6 +773,21 @@ supply ramp, fast, 20 ns        stopped at 1.0937 ms     code 192, 192 edges; 0.
 quick conversion, slow and fast 84 and 192, = edges      not needed
 supply ramp, tt and slow        130 and 84, = edges;     not needed
                                 0.39 and 0.75 LSB
+=============================== ======================== =================================== ==================
+
+With the 6 um pair units (CI run of fb10b46, extracted core, rest as schematic) the stops moved again, and the stand-in runs were repeated on those netlists (``make limited``, outside the sign-off, with the wrapper, run beside other simulations, so the times are upper bounds):
+
+=============================== ======================== =================================== ==================
+Deck and corner                 CI run of fb10b46        make limited, outside the sign-off  clamped iterates
+=============================== ======================== =================================== ==================
+fast-mode conversion, tt, 2 ns  stopped at 1.7768 ms     code 1057, 1057 edges (102.5 min)   23665 of 6.88e8
+quick conversion, tt, 2 ns      stopped at 232.93 us     code 133, 133 edges (16.1 min)      3562 of 1.11e8
+quick conversion, fast, 2 ns    stopped at 242.34 us     code 196, 196 edges (16.2 min)      3276 of 1.29e8
+supply ramp, fast, 20 ns        stopped at 856.26 us     code 195, 195 edges; 0.38 LSB from  3620 of 1.34e8
+                                                         the settled frequency (18.6 min)
+quick conversion, slow          84, = edges              not needed
+supply ramp, tt and slow        133 and 84, = edges;     not needed
+                                0.85 and 0.22 LSB
 =============================== ======================== =================================== ==================
 
 On the schematic core (CI run of b51d961) the stops were elsewhere: the fast-mode conversion at 578.1 us, the quick conversion at fast at 298.8 us and the supply ramp at tt at 1.184 ms. The stand-in runs of those decks on the schematic netlists read code 1043 against 1043 edges (69.9 min, 18684 of 6.95e8 iterates clamped), 192 against 192 (16.0 min, 2791 of 1.31e8) and 130 against 130 with 0.43 LSB from the settled frequency (15.0 min, 2394 of 1.22e8).
@@ -1104,3 +1141,21 @@ Failures met
   999 edges. The code and timeout were right. A bench that counts edges must
   test that each ``meas`` succeeded.
 
+
+CI runs
+-------
+
+Each run is ``.ci/run`` on a clean clone with an empty HOME, on 8 cores.
+
+========== =============================================== ========== ===========
+Commit     Netlists                                        Wall       CPU minutes
+========== =============================================== ========== ===========
+abb568f    schematic core                                  46 min 37  259
+bb64000    extracted core, shorted dummies still in        44 min 47  239
+c6a84f6    extracted core, 8 um pair units                 46 min 48  235
+d93ea2f    same                                            45 min 13  239
+9b578b0    same                                            46 min 33  249
+fb10b46    extracted core, 6 um pair units, settled starts 91 min 51  292
+========== =============================================== ========== ===========
+
+The run of fb10b46 had other simulations beside it for its first hour. Its oscillator benches (osc, linearity and sensitivity) took 112 CPU-minutes and the whole-circuit decks (conversion, quick and supply_ramp) 146, of which the fast-mode conversion, which now runs to 1.7768 ms before ngspice stops it, took 70.

@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -144,3 +145,16 @@ def test_trim_points(tmp_path):
     assert run(tmp_path, log)[0] != 0
     assert run(tmp_path, log.replace("point_1_vr_start_mv = 80", "point_1_vr_start_mv = 0"), "trim")[0] != 0
     assert run(tmp_path, log, "frequencies")[0] != 0
+
+
+def test_points_as_ngspice_prints_them(tmp_path):
+    # The fast corner's sweep on the extracted core with 8 um pair units, four periods a point
+    log = (Path(__file__).parent / "cases" / "linearity" / "fast.log").read_text()
+    code, figures = run(tmp_path, log)
+    assert code == 0
+    assert figures["residual_c"] == pytest.approx(0.797355, abs=1e-6)
+    assert figures["freq_m40_khz"] == pytest.approx(510.759, abs=1e-3)
+    assert figures["ramp_left_mv_85"] == pytest.approx(0.0102341, rel=1e-5)
+    dead = re.sub(r"(?m)^point_2_vr_start_mv = .*$", "point_2_vr_start_mv = 0.0000000000e+00", log)
+    assert dead != log
+    assert run(tmp_path, dead)[0] != 0

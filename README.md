@@ -24,38 +24,38 @@ Results
 
 <!-- RESULTS BEGIN: typed by doc/results_table.py -->
 
-From the CI run of 25 December 2026 on commit 9b578b0 (`.ci/run` on a clean clone with shared copied beside it and an empty HOME). It ran `signoff run signoff/ptat_core.toml` first, which ended SIGNOFF PASS (zero DRC errors, an LVS match, extraction, and start-up on the extracted core from 12.42 to 13.83 us), and then `signoff run signoff/wiltherm.toml`, which ended SIGNOFF OPEN with the table below, the same as in the runs of c6a84f6 and d93ea2f. The commit after it changes only this README. Every bench that holds the PTAT core simulates its extracted layout (capacitance only, from signoff's Magic extraction), with the comparator and osc_ramp as schematic netlists. Status and limits are signoff's words: it writes 'on the schematic' where a run also holds a cell with no layout (the comparator and osc_ramp), and the core in such a run is still the extracted one. A row whose corner did not run says so.
+From the CI run of 26 December 2026 on commit fb10b46 (`.ci/run` on a clean clone with shared copied beside it and an empty HOME, run beside other simulations for its first hour). It ran `signoff run signoff/ptat_core.toml` first, which ended SIGNOFF PASS (zero DRC errors, an LVS match, extraction, and start-up on the extracted core from 12.53 to 14.14 us), and then `signoff run signoff/wiltherm.toml`, which ended SIGNOFF OPEN with the table below. The commits after it change comments, documents, the pending reasons and the list of stand-in runs, not a circuit or a figure. Every bench that holds the PTAT core simulates its extracted layout (capacitance only, from signoff's Magic extraction), with the comparator and osc_ramp as schematic netlists. Status and limits are signoff's words: it writes 'on the schematic' where a run also holds a cell with no layout (the comparator and osc_ramp), and the core in such a run is still the extracted one. A row whose corner did not run says so.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Start-up, later of enable and VDD at 1.08 V until the PTAT current is within 1% of its settled value (extracted core) | at most 40 | 13.832 | us | slow | 12.419 | 13.832 | met |
-| Largest residual of oscillator frequency from its best-fit line over -40 to 85 C, in C (extracted core, rest as schematic) | at most 0.6 | 0.5396 | C | fast | 0.080255 | 0.5396 | met on the schematic |
+| Start-up, later of enable and VDD at 1.08 V until the PTAT current is within 1% of its settled value (extracted core) | at most 40 | 14.135 | us | slow | 12.526 | 14.135 | met |
+| Largest residual of oscillator frequency from its best-fit line over -40 to 85 C, in C (extracted core, rest as schematic) | at most 0.6 | 0.22958 | C | fast | 0.21685 | 0.22958 | met on the schematic |
 | Largest error after a two-point trim at -40 and 85 C at 1.2 V, slow mode, read at 1.08 to 1.32 V, mismatch included (model) | at most 2 |  | C |  |  |  | not measured |
 | Fast mode, enable to valid code (model) | at most 2.1 |  | ms |  |  |  | not measured |
 | Fast mode, coarsest step over -40 to 85 C, in C per LSB (model) | at most 0.5 |  | C |  |  |  | not measured |
 | Slow mode, enable to valid code (model) | at most 10.1 |  | ms |  |  |  | not measured |
 | Slow mode, coarsest step over -40 to 85 C, in C per LSB (model) | at most 0.1 |  | C |  |  |  | not measured |
-| Active supply current of the analog blocks (transistors) | at most 4 | 2.6607 | uA | tt | 2.6607 | 2.6607 | met on the schematic |
+| Active supply current of the analog blocks (transistors) | at most 4 | 2.694 | uA | tt | 2.694 | 2.694 | met on the schematic |
 | Power-down supply current of the analog blocks (transistors) | at most 50 | 25.312 | nA | fast | 25.312 | 25.312 | met on the schematic |
 | Oscillator frequency, model against transistors, at the corner | at most 2 |  | % |  |  |  | not measured |
-| Oscillator frequency at 27 C (transistors) | at least 330 | 426.76 | kHz | slow temp=27 | 426.76 | 649.92 | met on the schematic |
+| Oscillator frequency at 27 C (transistors) | at least 330 | 432.31 | kHz | slow temp=27 | 432.31 | 659.1 | met on the schematic |
 | Whole circuit with its controller, fast mode: code against oscillator edges counted in the window | at most 1 |  | LSB |  |  |  | not measured |
 | Whole circuit with its controller, quick mode: code against oscillator edges counted in the window | at most 1 |  | LSB |  |  |  | not measured |
-| Peak over frequency of the self-biased core's loop gain at its operating point | at most -3 | -10.358 | dB | fast | -11.461 | -10.358 | met |
+| Peak over frequency of the self-biased core's loop gain at its operating point | at most -3 | -10.31 | dB | fast | -11.384 | -10.31 | met |
 | Self-checking controller bench against the model's timing | at most 0 |  |  |  |  |  | not measured |
 | Outputs unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
 | Routing and DRC violations of the controller's OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Largest error after a one-point trim at 27 C, mismatch included (model) | at most 2 |  | C |  |  |  | not measured (stretch) |
-| Design review R1: V_DS of M2 over U_T at -40 C, so that M2 stays saturated | at least 5 | 14.08 |  | fast | 14.08 | 19.928 | met |
-| Design review R1: V_DS of M2 over U_T at 85 C, so that M2 stays saturated | at least 5 | 8.16 |  | fast | 8.16 | 12.358 | met |
-| Design review S7: core back within 1% of its settled current after a 2 us supply dip to 0.5 V with en high | at most 40 | 5.6582 | us | slow | 5.0137 | 5.6582 | met |
-| Design review S7: core left at zero current with en high and the sense node charged, until it is within 1% of its settled current | at most 40 | 35.241 | us | slow | 17.536 | 35.241 | met |
-| Design review R3: part of the off-time that does not track the charging time, share of the 27 C period | at least -2, at most 2 | -1.3922 | % | fast temp=27 | -1.3922 | -0.75089 | met on the schematic |
-| Design review R4: ramp left after reset at 85 C | at most 0.1 | 0.0048617 | mV | slow temp=27 | 0.0048617 | 0.0048617 | met on the schematic |
+| Design review R1: V_DS of M2 over U_T at -40 C, so that M2 stays saturated | at least 5 | 14.807 |  | fast | 14.807 | 20.691 | met |
+| Design review R1: V_DS of M2 over U_T at 85 C, so that M2 stays saturated | at least 5 | 9.1695 |  | fast | 9.1695 | 13.066 | met |
+| Design review S7: core back within 1% of its settled current after a 2 us supply dip to 0.5 V with en high | at most 40 | 5.4828 | us | slow | 5.1056 | 5.4828 | met |
+| Design review S7: core left at zero current with en high and the sense node charged, until it is within 1% of its settled current | at most 40 | 35.515 | us | slow | 17.642 | 35.515 | met |
+| Design review R3: part of the off-time that does not track the charging time, share of the 27 C period | at least -2, at most 2 | -1.3225 | % | fast | -1.3225 | -0.71731 | met on the schematic |
+| Design review R4: ramp left after reset at 85 C | at most 0.1 | 0.0051863 | mV | slow | 0.0051863 | 0.0051863 | met on the schematic |
 | Design review R8: code of a conversion started during a 1 ms supply ramp against the window times the frequency settled after the ramp | at most 2 |  | LSB |  |  |  | not measured |
-| Design review S4: oscillator frequency against the supply over 1.08 to 1.32 V, worst of -40, 27 and 85 C | at most 1 | 1.2617 | %/V | slow | 0.77324 | 1.2617 | missed on the schematic |
+| Design review S4: oscillator frequency against the supply over 1.08 to 1.32 V, worst of -40, 27 and 85 C | at most 1 | 1.3371 | %/V | slow | 0.80187 | 1.3371 | missed on the schematic |
 
 <!-- RESULTS END -->
 
@@ -72,14 +72,31 @@ make test    # unit tests, the layout rule script, the controller's sequence che
              # on signoff/ptat_core.toml (the drawn core) and on signoff/wiltherm.toml
 ```
 
-Both commands install the Python packages of `requirements.txt` first. `make sim BENCH=osc CORNER=tt` runs one bench at one corner. `make gds` draws the core into build/gds, `make extracted` extracts it and merges the fingers of its arrays into the netlist that the benches simulate, and `make doc/ptat_core.png` renders the picture in the design notes. `make demo` runs the quick conversion of the whole circuit with its controller at tt (`benches/quick.spice`) with the stand-in runner, outside `signoff` and with the Newton-limiting wrapper around the kit's PSP103 (see Known problems), because ngspice 45 stops that deck inside the sign-off. It says so on screen, prints the code (`settled_code`), the oscillator edges counted in the 250 us window (`settled_count`) and their frequency (`settled_freq_khz`), and fails when the run stops. DEMO_RUN
+Both commands install the Python packages of `requirements.txt` first. `make sim BENCH=osc CORNER=tt` runs one bench at one corner. `make gds` draws the core into build/gds, `make extracted` extracts it and merges the fingers of its arrays into the netlist that the benches simulate, and `make doc/ptat_core.png` renders the picture in the design notes. `make demo` runs the quick conversion of the whole circuit with its controller at tt (`benches/quick.spice`) with the stand-in runner, outside `signoff` and with the Newton-limiting wrapper around the kit's PSP103 (see Known problems), because ngspice 45 stops that deck inside the sign-off. It says so on screen, prints the code (`settled_code`), the oscillator edges counted in the 250 us window (`settled_count`) and their frequency (`settled_freq_khz`), and fails when the run stops. DEMO_SENTENCE
 
-Three targets run what CI leaves out, and their results are recorded in the design notes: `make crossings` runs each block's short benches at the crossings of the specification's ranges (benches/crossings.toml), `make mismatch` runs fixed-seed mismatch samples of the core, the comparator and the oscillator, and `make limited` runs the stand-in for the whole-circuit decks that stop inside the sign-off (see Known problems). `make limited` builds a Newton-limiting wrapper around the kit's PSP103 with gcc (`tools/psp103_limit.c`) and runs the same decks at the same corners outside `signoff` with it (`benches/limited.py`); nothing of a `signoff` run loads it, and every figure it gives is quoted as coming from outside the sign-off.
+Four targets run what CI leaves out, and their results are recorded in the design notes: `make crossings` runs each block's short benches at the crossings of the specification's ranges (benches/crossings.toml), `make mismatch` runs fixed-seed mismatch samples of the core, the comparator and the oscillator, `make reference` runs the linearity bench at fast on a 5 C grid (26 points, about 35 minutes on three cores) to check the bench's own seven points, and `make limited` runs the stand-in for the whole-circuit decks that stop inside the sign-off (see Known problems). `make limited` builds a Newton-limiting wrapper around the kit's PSP103 with gcc (`tools/psp103_limit.c`) and runs the same decks at the same corners outside `signoff` with it (`benches/limited.py`); nothing of a `signoff` run loads it, and every figure it gives is quoted as coming from outside the sign-off.
 
 CI
 --
 
-CI runs `.ci/run`, which installs the Python packages (and make, python3 and gcc where they are missing), checks the tools and calls `make test`. On a clean clone with an empty HOME, on 25 December 2026, the run of commit 9b578b0 took 46 minutes 33 seconds on 8 cores with nothing else running, and 249 minutes of CPU time (user and system); the runs of c6a84f6 and d93ea2f took 46 minutes 48 seconds (235 CPU-minutes) and 45 minutes 13 seconds (239). The run of bb64000, the same but for the shorted dummies that the finger merge now drops, took 44 minutes 47 seconds and 239 CPU-minutes; the last run on the schematic core (abb568f) took 46 minutes 37 seconds and 259 CPU-minutes. That is still above the 200 CPU-minutes that would let CI land on a 2-core machine within its two hours. Magic's netlist of the drawn core, with every finger a device, made the core's benches 2.4 times slower than the schematic (startup bench at tt), so the benches simulate it with the fingers of each array merged (design notes, Layout of the PTAT core). Times of single runs were not taken.
+CI runs `.ci/run`, which installs the Python packages (and make, python3 and gcc where they are missing), checks the tools and calls `make test`. On a clean clone of commit fb10b46 with an empty HOME, on 26 December 2026, it took 1 hour 31 minutes 51 seconds on 8 cores and 292 minutes of CPU time (user and system). Other simulations ran beside it for its first hour (the 5 C linearity reference and the stand-in runs), so the wall time is an upper bound. The run before the pair units changed (commit 9b578b0) took 46 minutes 33 seconds and 249 CPU-minutes with nothing else running; the design notes keep the earlier runs.
+
+CPU time of each bench in that run, in minutes of one core, read every 2 s from each ngspice process:
+
+| Bench | tt | slow | fast | All corners | What one run holds |
+|---|---|---|---|---|---|
+| conversion | 70.2 | | | 70.2 | whole circuit, fast mode, stopped at 1.7768 ms of 2.12 ms |
+| linearity | 17.6 | 15.1 | 21.0 | 53.7 | seven temperatures, each 14 us of settling and two periods |
+| sensitivity | 15.2 | 13.1 | 16.1 | 44.4 | three temperatures at 1.08 and 1.32 V |
+| supply_ramp | 16.3 | 14.5 | 8.0 | 38.8 | whole circuit, 1 ms supply ramp (fast stopped at 856 us) |
+| quick | 10.7 | 13.5 | 13.1 | 37.2 | whole circuit, quick mode (tt and fast stopped at 233 and 242 us) |
+| supply | 10.4 | | 14.1 | 24.5 | 170 us with en high and then low |
+| osc | 4.5 | 3.6 | 5.4 | 13.4 | 27 C, 20 us of settling and four periods |
+| startup | 0.9 | 1.0 | 0.8 | 2.8 | the core alone, three start cases (run again, 2.5, by the core's own sign-off) |
+| brownout | 0.5 | 0.5 | 0.4 | 1.4 | the core alone (run again, 0.8, under the planted fault) |
+| loop | 0.0 | 0.0 | 0.0 | 0.1 | operating points and AC |
+
+The rest (netlists, extraction, DRC, LVS, unit tests) took about 3 CPU-minutes. `make demo` took DEMO_TIME on the same clone after CI.
 
 Layout of the project
 ---------------------
@@ -104,10 +121,9 @@ The resistor is rppd with an rhigh section, not the rppd with a 5% rsil section 
 Known problems
 --------------
 
-- The oscillator's frequency moves 1.26 %/V (extracted core, CI run of c6a84f6; 1.19 %/V on the schematic) with the supply at the slow corner and -40 C, against the 1 %/V of the design review's row (`s4_supply_sensitivity`, pending after three attempts). A faster comparator met the row (0.83 %/V) but took the residual at fast over the specification's 0.6 C, and 24 um mirror units met it but slowed the loop too much for the oscillator benches; the design notes give the figures.
-- The residual from the best-fit line meets the specification at every corner on the extracted core, but at the fast corner (0.54 C) it is above the 0.48 C that we aim at, with the frequency still falling below the line at 85 C.
+- The oscillator's frequency moves 1.34 %/V (extracted core, CI run of fb10b46; 1.26 %/V with the former 8 um pair units, CI run of c6a84f6) with the supply at the slow corner and -40 C, against the 1 %/V of the design review's row (`s4_supply_sensitivity`, pending after three attempts). A faster comparator met the row (0.83 %/V) but took the residual at fast over the specification's 0.6 C, and 24 um mirror units met it but slowed the loop too much for the oscillator benches; the design notes give the figures. The 6 um pair units raised V_R's own supply sensitivity at slow and -40 C from 0.82 to 0.88 %/V (scratch operating points).
 - The kit's PSP103 has no Newton limiting, and ngspice 45 does not recover once a Newton pass returns NaN. The cells are drawn so that no stack node is left floating at a switching edge, and the options are set per deck; the design notes list the runs that stopped on the way.
-- The fast-mode conversion at tt, the quick conversion at tt and the supply-ramp conversion at fast stop with 'timestep too small' inside the sign-off (CI run of c6a84f6); the corner at which they stop moves with each change of the circuit. Their rows stand in `signoff/pending` with 'tool:' reasons, and `make limited` runs the same decks outside the sign-off with the Newton-limiting wrapper, where each went through with its code equal to the edges counted (design notes, Simulation stops).
-- Mismatch moves the oscillator's frequency by 1.2 to 1.9 % (sigma), and a two-point trim at -40 and 85 C leaves 0.03 to 0.07 C of it at 27 C (trim bench on the schematic netlists, 34 samples at tt and 8 at slow and fast, outside CI; design notes, Mismatch). ibias was not sampled.
-- CI needs about 235 to 250 CPU-minutes, more than a 2-core machine gives it.
+- Inside the sign-off, ngspice 45 stops the fast-mode conversion at tt (at 1.7768 ms), the quick conversion at tt and fast (at 232.93 and 242.34 us) and the supply-ramp conversion at fast (at 856.26 us) with 'timestep too small' (CI run of fb10b46); the corner and time at which they stop move with each change of the netlists. Their rows stand in `signoff/pending` with 'tool:' reasons, and `make limited` runs the same decks outside the sign-off with the Newton-limiting wrapper, where each went through with its code equal to the edges counted (design notes, Simulation stops).
+- Mismatch moves the oscillator's frequency by 1.2 to 1.9 % (sigma), and a two-point trim at -40 and 85 C leaves 0.03 to 0.07 C of it at 27 C (trim bench on the schematic netlists with 8 um pair units, 34 samples at tt and 8 at slow and fast, outside CI; design notes, Mismatch). ibias was not sampled, and the 6 um units were not sampled.
+- CI took 292 CPU-minutes, more than a 2-core machine gives it in two hours and more than the 249 of the run before the pair units changed. The oscillator benches are cheaper than before, but the whole-circuit decks now run further before ngspice stops them (the fast-mode conversion alone took 70 CPU-minutes), so they take half of the time.
 - The model, the controller's own bench, its reset test and OpenROAD flow, and two of the four planted faults (the one that moves a figure of the model and the logic fault) are not built yet, and stand in `signoff/pending`.
