@@ -240,6 +240,7 @@ What was run
 
 - loop, startup, brownout and supply at their corners in the sign-off run of the 16 um circuit, and resistor at tt, slow and fast through ``signoff sim``.
 - The 24 um circuit through ``signoff sim`` on the way (figures in the failures above), and the supply sensitivity table, the leakage table, the power-down transient of the cell alone and the forced zero-current case as scratch decks (corner libraries and options copied from the sign-off decks).
+- For the bend at the hot end: scratch DC sweeps of the core and of the pair alone, scratch settled transients of the oscillator at eight temperatures and three corners (8 um and 6 um cores, extracted), ``make reference`` at fast on the 6 um core, and ``signoff sim`` of loop, startup and brownout on the 6 um core. Mismatch samples of the 6 um core were not run.
 - Not run: vt_length again (the cell is not in it), the supply-ramp cases at other temperatures than the corner's, and the loop cross-check on the present mirror. The iramp and ibias loads in the core benches are NMOS diodes, not the ramp capacitor and its switch.
 
 Layout of the PTAT core

@@ -72,7 +72,7 @@ make test    # unit tests, the layout rule script, the controller's sequence che
              # on signoff/ptat_core.toml (the drawn core) and on signoff/wiltherm.toml
 ```
 
-Both commands install the Python packages of `requirements.txt` first. `make sim BENCH=osc CORNER=tt` runs one bench at one corner. `make gds` draws the core into build/gds, `make extracted` extracts it and merges the fingers of its arrays into the netlist that the benches simulate, and `make doc/ptat_core.png` renders the picture in the design notes. `make demo` runs the quick conversion of the whole circuit with its controller at tt (`benches/quick.spice`) with the stand-in runner, outside `signoff` and with the Newton-limiting wrapper around the kit's PSP103 (see Known problems), because ngspice 45 stops that deck inside the sign-off. It says so on screen, prints the code (`settled_code`), the oscillator edges counted in the 250 us window (`settled_count`) and their frequency (`settled_freq_khz`), and fails when the run stops. DEMO_SENTENCE
+Both commands install the Python packages of `requirements.txt` first. `make sim BENCH=osc CORNER=tt` runs one bench at one corner. `make gds` draws the core into build/gds, `make extracted` extracts it and merges the fingers of its arrays into the netlist that the benches simulate, and `make doc/ptat_core.png` renders the picture in the design notes. `make demo` runs the quick conversion of the whole circuit with its controller at tt (`benches/quick.spice`) with the stand-in runner, outside `signoff` and with the Newton-limiting wrapper around the kit's PSP103 (see Known problems), because ngspice 45 stops that deck inside the sign-off. It says so on screen, prints the code (`settled_code`), the oscillator edges counted in the 250 us window (`settled_count`) and their frequency (`settled_freq_khz`), and fails when the run stops. On the clean clone of commit fb10b46, after its CI run, it read code 133 against 133 edges, 532 kHz, in 12 minutes 46 seconds (12.6 CPU-minutes, build included).
 
 Four targets run what CI leaves out, and their results are recorded in the design notes: `make crossings` runs each block's short benches at the crossings of the specification's ranges (benches/crossings.toml), `make mismatch` runs fixed-seed mismatch samples of the core, the comparator and the oscillator, `make reference` runs the linearity bench at fast on a 5 C grid (26 points, about 35 minutes on three cores) to check the bench's own seven points, and `make limited` runs the stand-in for the whole-circuit decks that stop inside the sign-off (see Known problems). `make limited` builds a Newton-limiting wrapper around the kit's PSP103 with gcc (`tools/psp103_limit.c`) and runs the same decks at the same corners outside `signoff` with it (`benches/limited.py`); nothing of a `signoff` run loads it, and every figure it gives is quoted as coming from outside the sign-off.
 
@@ -96,7 +96,7 @@ CPU time of each bench in that run, in minutes of one core, read every 2 s from 
 | brownout | 0.5 | 0.5 | 0.4 | 1.4 | the core alone (run again, 0.8, under the planted fault) |
 | loop | 0.0 | 0.0 | 0.0 | 0.1 | operating points and AC |
 
-The rest (netlists, extraction, DRC, LVS, unit tests) took about 3 CPU-minutes. `make demo` took DEMO_TIME on the same clone after CI.
+The rest (netlists, extraction, DRC, LVS, unit tests) took about 3 CPU-minutes. `make demo` took 12 minutes 46 seconds on the same clone after that run.
 
 Layout of the project
 ---------------------
