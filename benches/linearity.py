@@ -40,7 +40,7 @@ def toff_fixed_share(temps, freqs, toffs, at=27.0):
     charges = periods - toffs
     if np.ptp(charges) <= 1e-6 * np.mean(charges):
         raise MeasureError("the charging time does not change over the sweep, so t_off can't be split")
-    scale, offset = np.polyfit(charges, toffs, 1)
+    _, offset = np.polyfit(charges, toffs, 1)
     if not np.min(temps) <= at <= np.max(temps):
         raise MeasureError(f"{at:g} C is outside the sweep")
     return float(100 * offset * spline(temps, freqs)(at))

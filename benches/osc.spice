@@ -36,24 +36,22 @@ let half = vdd_half
 * allows 20% over a period of 330 kHz.
 let settle = 20u
 let periods = 4
+let middle = periods / 2 + 1
 let last = periods + 1
 let tstop = settle + (periods + 1) * 1.2 / 330k
 tran 10n $&tstop 0 2n
 
 * PERIOD
 meas tran t_first when v(osc)=$&half rise=1 td=$&settle
+meas tran t_middle when v(osc)=$&half rise=$&middle td=$&settle
 meas tran t_last when v(osc)=$&half rise=$&last td=$&settle
 let period = (t_last - t_first) / periods
 
 * SETTLED START
+* The post (benches/osc.py) fails the run unless V_R is up at the start and equal to its mean over
+* the measured periods, and the two halves of those periods agree, as in the linearity bench
 meas tran vr_start find v(xanalog.xcore.vr) at=0
 meas tran vr_mean avg v(xanalog.xcore.vr) from=t_first to=t_last
-let vr_start_mv = 1e3 * vr_start
-let vr_mean_mv = 1e3 * vr_mean
-if abs(vr_start - vr_mean) > 1e-3 * vr_mean
-  echo "the core did not start settled: V_R is $&vr_start_mv mV at the start and $&vr_mean_mv mV later"
-  quit 1
-end
 
 * LAST RESET
 * t_off runs from the ramp crossing vth to the release of the switch
@@ -67,13 +65,19 @@ meas tran ramp_left find v(xanalog.xosc.ramp) at=t_left
 meas tran t_low when v(xanalog.xosc.ramp)=0.1 rise=1 td=t_first
 meas tran t_high when v(xanalog.xosc.ramp)=0.3 rise=1 td=t_first
 
-let freq = 1 / period / 1e3
+* The point, printed with print, whose ten digits the post needs; the post prints freq_khz
+let point_0_freq_khz = 1 / period / 1e3
+let point_0_drift_ppm = 1e6 * ((t_middle - t_first) / (t_last - t_middle) - 1)
+let point_0_vr_start_mv = 1e3 * vr_start
+let point_0_vr_mean_mv = 1e3 * vr_mean
+print point_0_freq_khz point_0_drift_ppm point_0_vr_start_mv point_0_vr_mean_mv
+
+* RESET FIGURES
 let share = 100 * (t_release - t_cross) / period
 let left_mv = 1e3 * abs(ramp_left)
 let reset_ns = 1e9 * (t_release - t_set)
 let trip_ns = 1e9 * (t_set - t_cross)
 let slope = 0.2 / (t_high - t_low) / 1e6
-echo "freq_khz = $&freq"
 echo "toff_share_27 = $&share"
 echo "ramp_left_mv_27 = $&left_mv"
 echo "reset_ns_27 = $&reset_ns"

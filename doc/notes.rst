@@ -421,9 +421,11 @@ off. The resets then kick the core's mirror (``vsw`` dips by about 57 mV
 for a few ns at each release, tt and -40 C), and the period settles with
 the core's time constant of 2.8 us, from 1.9e-3 at the first period to
 within 5e-6 after 20 us (scratch runs on the extracted core with 8 um units). The linearity and sensitivity benches measure two
-periods from 14 us, the osc bench four from 20 us. Each point fails when
-V_R at the start differs from its mean over the measured periods by more
-than 1e-3, or when its two halves differ by more than 30 ppm. The
+periods from 14 us, the osc bench four from 20 us. Each bench's post
+script (``benches/linearity.py``, ``sensitivity.py`` and ``osc.py``) fails
+a point when V_R is below 10 mV, when V_R at the start differs from its mean
+over the measured periods by more than 1e-3, or when the two halves of
+those periods differ by more than 30 ppm. The
 definitions are:
 
 - t_off runs from the ramp crossing ``vth`` to the fall of ``osc`` (the
