@@ -3,7 +3,7 @@ Wiltherm datasheet
 
 Wiltherm is a duty-cycled temperature sensor for IHP SG13G2 sensor-node chips. A self-biased core forces U_T ln(1 + S), with S = 20, from a weak-inversion composite NMOS pair across an rppd resistor with an rhigh section. Two copies of that current charge a MIM capacitor in a relaxation oscillator, so the oscillator's frequency rises in proportion to absolute temperature. The controller powers the analog blocks, waits 50 clock cycles after the core reports ready, counts oscillator edges in a window of the 1 MHz system clock and powers the blocks down again. The code is the number of edges in the window.
 
-Every figure on this page names its run. The PTAT core is drawn, and every bench that holds it simulates its extracted layout (capacitance only), with the comparator and osc_ramp as schematic netlists. The sign-off run is ``.ci/run`` of commit fb10b46 on a clean clone, which ran ``signoff run`` on ``signoff/ptat_core.toml`` (SIGNOFF PASS) and on ``signoff/wiltherm.toml`` (SIGNOFF OPEN). The model that the specification asks for is not built, so no trimmed accuracy, resolution or conversion time is given here.
+Every figure on this page names its run. The PTAT core is drawn, and every bench that holds it simulates its extracted layout (capacitance only), with the comparator and osc_ramp as schematic netlists. The sign-off run is ``.ci/run`` of commit fb10b46 on a clean clone, which ran ``signoff run`` on ``signoff/ptat_core.toml`` (SIGNOFF PASS) and on ``signoff/wiltherm.toml`` (SIGNOFF OPEN). The CI run of commit 3ee6120 gave the same figures on the same netlists. The model that the specification asks for is not built, so no trimmed accuracy, resolution or conversion time is given here.
 
 Pins
 ----

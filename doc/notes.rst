@@ -1159,6 +1159,9 @@ c6a84f6    extracted core, 8 um pair units                 46 min 48  235
 d93ea2f    same                                            45 min 13  239
 9b578b0    same                                            46 min 33  249
 fb10b46    extracted core, 6 um pair units, settled starts 91 min 51  292
+3ee6120    same, osc bench checked by its post script      41 min 27  141
 ========== =============================================== ========== ===========
 
 The run of fb10b46 had other simulations beside it for its first hour. Its oscillator benches (osc, linearity and sensitivity) took 112 CPU-minutes and the whole-circuit decks (conversion, quick and supply_ramp) 146, of which the fast-mode conversion, which now runs to 1.7768 ms before ngspice stops it, took 70.
+
+The run of 3ee6120 simulated the same netlists with nothing beside it until its last four minutes, and every deck stopped at the same time as in the run of fb10b46. It took less than half the CPU time: the oscillator benches 52 CPU-minutes, the whole-circuit decks 72 and the fast-mode conversion 37. The quick deck at slow, which goes to its end in both runs, took 13.5 and 5.9 CPU-minutes. So the CPU time of a run depends on what runs beside it on the machine (eight simulations of CI and the others shared the cores and their caches), and the figures of the run of fb10b46 are not a measure of the benches. The run of 9b578b0 had nothing beside it either, and its oscillator points each spent 30 of their 48 us on the start-up.

@@ -24,7 +24,7 @@ Results
 
 <!-- RESULTS BEGIN: typed by doc/results_table.py -->
 
-From the CI run of 26 December 2026 on commit fb10b46 (`.ci/run` on a clean clone with shared copied beside it and an empty HOME, run beside other simulations for its first hour). It ran `signoff run signoff/ptat_core.toml` first, which ended SIGNOFF PASS (zero DRC errors, an LVS match, extraction, and start-up on the extracted core from 12.53 to 14.14 us), and then `signoff run signoff/wiltherm.toml`, which ended SIGNOFF OPEN with the table below. The commits after it change comments, documents, the pending reasons and the list of stand-in runs, not a circuit or a figure. Every bench that holds the PTAT core simulates its extracted layout (capacitance only, from signoff's Magic extraction), with the comparator and osc_ramp as schematic netlists. Status and limits are signoff's words: it writes 'on the schematic' where a run also holds a cell with no layout (the comparator and osc_ramp), and the core in such a run is still the extracted one. A row whose corner did not run says so.
+From the CI run of 26 December 2026 on commit 3ee6120 (`.ci/run` on a clean clone with shared copied beside it and an empty HOME, with nothing else running until its last four minutes, when other simulations started beside the fast-mode conversion, its last run). It ran `signoff run signoff/ptat_core.toml` first, which ended SIGNOFF PASS (zero DRC errors, an LVS match, extraction, and start-up on the extracted core from 12.53 to 14.14 us), and then `signoff run signoff/wiltherm.toml`, which ended SIGNOFF OPEN with the table below. Every bench that holds the PTAT core simulates its extracted layout (capacitance only, from signoff's Magic extraction), with the comparator and osc_ramp as schematic netlists. Status and limits are signoff's words: it writes 'on the schematic' where a run also holds a cell with no layout (the comparator and osc_ramp), and the core in such a run is still the extracted one. A row whose corner did not run says so.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -79,24 +79,24 @@ Four targets run what CI leaves out, and their results are recorded in the desig
 CI
 --
 
-CI runs `.ci/run`, which installs the Python packages (and make, python3 and gcc where they are missing), checks the tools and calls `make test`. On a clean clone of commit fb10b46 with an empty HOME, on 26 December 2026, it took 1 hour 31 minutes 51 seconds on 8 cores and 292 minutes of CPU time (user and system). Other simulations ran beside it for its first hour (the 5 C linearity reference and the stand-in runs), so the wall time is an upper bound. The run before the pair units changed (commit 9b578b0) took 46 minutes 33 seconds and 249 CPU-minutes with nothing else running; the design notes keep the earlier runs.
+CI runs `.ci/run`, which installs the Python packages (and make, python3 and gcc where they are missing), checks the tools and calls `make test`. On a clean clone of commit 3ee6120 with an empty HOME, on 26 December 2026, it took 41 minutes 27 seconds on 8 cores and 141 minutes of CPU time (user 8339 s and system 102 s). Nothing else ran beside it until its last four minutes, when other simulations started beside the fast-mode conversion, which was then the only run left. The fast-mode conversion alone takes 37 minutes of one core, so a 2-core machine needs about 71 minutes of wall time for the whole run. The design notes keep the earlier runs.
 
 CPU time of each bench in that run, in minutes of one core, read every 2 s from each ngspice process:
 
 | Bench | tt | slow | fast | All corners | What one run holds |
 |---|---|---|---|---|---|
-| conversion | 70.2 | | | 70.2 | whole circuit, fast mode, stopped at 1.7768 ms of 2.12 ms |
-| linearity | 17.6 | 15.1 | 21.0 | 53.7 | seven temperatures, each 14 us of settling and two periods |
-| sensitivity | 15.2 | 13.1 | 16.1 | 44.4 | three temperatures at 1.08 and 1.32 V |
-| supply_ramp | 16.3 | 14.5 | 8.0 | 38.8 | whole circuit, 1 ms supply ramp (fast stopped at 856 us) |
-| quick | 10.7 | 13.5 | 13.1 | 37.2 | whole circuit, quick mode (tt and fast stopped at 233 and 242 us) |
-| supply | 10.4 | | 14.1 | 24.5 | 170 us with en high and then low |
-| osc | 4.5 | 3.6 | 5.4 | 13.4 | 27 C, 20 us of settling and four periods |
-| startup | 0.9 | 1.0 | 0.8 | 2.8 | the core alone, three start cases (run again, 2.5, by the core's own sign-off) |
-| brownout | 0.5 | 0.5 | 0.4 | 1.4 | the core alone (run again, 0.8, under the planted fault) |
-| loop | 0.0 | 0.0 | 0.0 | 0.1 | operating points and AC |
+| conversion | 37.1 | | | 37.1 | whole circuit, fast mode, stopped at 1.7768 ms of 2.12 ms |
+| linearity | 8.0 | 7.0 | 9.5 | 24.5 | seven temperatures, each 14 us of settling and two periods |
+| sensitivity | 7.1 | 6.3 | 7.9 | 21.3 | three temperatures at 1.08 and 1.32 V |
+| supply_ramp | 7.7 | 7.0 | 3.4 | 18.2 | whole circuit, 1 ms supply ramp (fast stopped at 856 us) |
+| quick | 4.7 | 5.9 | 5.9 | 16.5 | whole circuit, quick mode (tt and fast stopped at 233 and 242 us) |
+| supply | 4.7 | | 6.4 | 11.1 | 170 us with en high and then low |
+| osc | 2.1 | 1.7 | 2.5 | 6.4 | 27 C, 20 us of settling and four periods |
+| startup | 0.4 | 0.5 | 0.3 | 1.2 | the core alone, three start cases (run again, 1.1, by the core's own sign-off) |
+| brownout | 0.2 | 0.2 | 0.2 | 0.7 | the core alone (run again, 0.5, under the planted fault) |
+| loop | 0.0 | 0.0 | 0.0 | 0.0 | operating points and AC |
 
-The rest (netlists, extraction, DRC, LVS, unit tests) took about 3 CPU-minutes. `make demo` took 12 minutes 46 seconds on the same clone after that run.
+The rest (netlists, extraction, DRC, LVS, unit tests and post scripts) took about 2 CPU-minutes.
 
 Layout of the project
 ---------------------
@@ -121,9 +121,8 @@ The resistor is rppd with an rhigh section, not the rppd with a 5% rsil section 
 Known problems
 --------------
 
-- The oscillator's frequency moves 1.34 %/V (extracted core, CI run of fb10b46; 1.26 %/V with the former 8 um pair units, CI run of c6a84f6) with the supply at the slow corner and -40 C, against the 1 %/V of the design review's row (`s4_supply_sensitivity`, pending after three attempts). A faster comparator met the row (0.83 %/V) but took the residual at fast over the specification's 0.6 C, and 24 um mirror units met it but slowed the loop too much for the oscillator benches; the design notes give the figures. The 6 um pair units raised V_R's own supply sensitivity at slow and -40 C from 0.82 to 0.88 %/V (scratch operating points).
+- The oscillator's frequency moves 1.34 %/V (extracted core, CI runs of fb10b46 and 3ee6120; 1.26 %/V with the former 8 um pair units, CI run of c6a84f6) with the supply at the slow corner and -40 C, against the 1 %/V of the design review's row (`s4_supply_sensitivity`, pending after three attempts). A faster comparator met the row (0.83 %/V) but took the residual at fast over the specification's 0.6 C, and 24 um mirror units met it but slowed the loop too much for the oscillator benches; the design notes give the figures. The 6 um pair units raised V_R's own supply sensitivity at slow and -40 C from 0.82 to 0.88 %/V (scratch operating points).
 - The kit's PSP103 has no Newton limiting, and ngspice 45 does not recover once a Newton pass returns NaN. The cells are drawn so that no stack node is left floating at a switching edge, and the options are set per deck; the design notes list the runs that stopped on the way.
-- Inside the sign-off, ngspice 45 stops the fast-mode conversion at tt (at 1.7768 ms), the quick conversion at tt and fast (at 232.93 and 242.34 us) and the supply-ramp conversion at fast (at 856.26 us) with 'timestep too small' (CI run of fb10b46); the corner and time at which they stop move with each change of the netlists. Their rows stand in `signoff/pending` with 'tool:' reasons, and `make limited` runs the same decks outside the sign-off with the Newton-limiting wrapper, where each went through with its code equal to the edges counted (design notes, Simulation stops).
+- Inside the sign-off, ngspice 45 stops the fast-mode conversion at tt (at 1.7768 ms), the quick conversion at tt and fast (at 232.93 and 242.34 us) and the supply-ramp conversion at fast (at 856.26 us) with 'timestep too small' (CI runs of fb10b46 and 3ee6120); the corner and time at which they stop move with each change of the netlists. Their rows stand in `signoff/pending` with 'tool:' reasons, and `make limited` runs the same decks outside the sign-off with the Newton-limiting wrapper, where each went through with its code equal to the edges counted (design notes, Simulation stops).
 - Mismatch moves the oscillator's frequency by 1.2 to 1.9 % (sigma), and a two-point trim at -40 and 85 C leaves 0.03 to 0.07 C of it at 27 C (trim bench on the schematic netlists with 8 um pair units, 34 samples at tt and 8 at slow and fast, outside CI; design notes, Mismatch). ibias was not sampled, and the 6 um units were not sampled.
-- CI took 292 CPU-minutes, more than a 2-core machine gives it in two hours and more than the 249 of the run before the pair units changed. The oscillator benches are cheaper than before, but the whole-circuit decks now run further before ngspice stops them (the fast-mode conversion alone took 70 CPU-minutes), so they take half of the time.
 - The model, the controller's own bench, its reset test and OpenROAD flow, and two of the four planted faults (the one that moves a figure of the model and the logic fault) are not built yet, and stand in `signoff/pending`.
