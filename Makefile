@@ -14,7 +14,7 @@ CORNER  ?= tt
 
 XSCHEM := xschem --rcfile xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all setup netlist gds extracted rtl sim demo test unit logic-check layout-rules signoff crossings mismatch reference limited clean
+.PHONY: all setup netlist gds extracted rtl sim demo test unit logic layout-rules signoff crossings mismatch reference limited clean
 
 all: netlist gds extracted rtl
 
@@ -68,21 +68,20 @@ demo: setup all build/limited/psp103_limit.osdi
 	@echo "kit's PSP103, because ngspice 45 stops this deck inside signoff. The run takes 10 to 20 minutes of one core."
 	python3 benches/limited.py quick tt build/demo
 
-unit: setup logic-check layout-rules
+unit: setup layout-rules
 	python3 -m pytest -q tests
 
 # LU.b and the wide-line spaces, measured by the project's own script on every drawn cell
 layout-rules: $(GDS)
 	for gds in $(GDS); do python3 tools/layout_rules.py $$gds || exit 1; done
 
-# Icarus check of the controller's sequences; it prints PASS only when every case held
-logic-check: build/rtl/wiltherm_ctrl_check.vvp
-	vvp -n $< | tee build/rtl/wiltherm_ctrl_check.log
-	@grep -qx PASS build/rtl/wiltherm_ctrl_check.log
-
-build/rtl/wiltherm_ctrl_check.vvp: rtl/wiltherm_ctrl.sv tb/wiltherm_ctrl_check.sv
-	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ tb/wiltherm_ctrl_check.sv rtl/wiltherm_ctrl.sv
+# The controller's testbench and reset test outside signoff, as its logic bench runs them
+logic:
+	@mkdir -p build/logic
+	SIGNOFF_DIR=build/logic python3 benches/logic.py > build/logic/figures.txt
+	@cat build/logic/figures.txt
+	@grep -qx "failures = 0" build/logic/figures.txt
+	@grep -qx "unknown_outputs = 0" build/logic/figures.txt
 
 signoff: all
 	signoff run signoff/ptat_core.toml

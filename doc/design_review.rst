@@ -45,8 +45,8 @@ The plan was reviewed before design work by reading and hand calculation, and a 
    * - R7
      - After a good conversion, a second one with the core at zero current finds the old acknowledgement, copies the old count and raises valid without a timeout.
      - risks the reading
-     - Acknowledgement toggle new in each conversion, counter cleared when the window opens, oscillator-domain flops reset asynchronously
-     - logic bench and Icarus reset test pending
+     - Acknowledgement toggle new in each conversion, counter cleared when the window opens, oscillator-domain flops reset asynchronously. The logic bench later found that an oscillator stopped inside a window and started again inside the next one still added the old count, so the window now opens only once the oscillator domain has seen it low (design notes, Logic bench)
+     - rows ``logic_bench`` and ``logic_reset``: the ``logic`` bench holds the oscillator low and high after a good conversion, stops it inside the window and brings it back after the next wake, and the reset test asserts reset with the oscillator held and running
    * - R8
      - With enable high and a 1 ms supply ramp, a wake counted from enable opens the window long before the core settles, and valid rises on a wrong code.
      - risks the reading after power-up
@@ -66,7 +66,7 @@ The plan was reviewed before design work by reading and hand calculation, and a 
      - The active budget left out the start-up sense copy, and a 10-cycle handover is short at slow, -40 C.
      - minor
      - Sense copy at 1:4, comparator 1.8 uA at most, 20-cycle handover
-     - ``supply``; logic bench pending
+     - ``supply``; row ``logic_bench`` holds the handover to 20 cycles at 336.9 kHz (slow corner, -40 C)
    * - R12
      - rppd with about 5 % rsil can't null the TC1 in this kit, because both are positive (+170 and +3100 ppm/K). The bow alone is -1.17/+0.59 C.
      - blocks residual

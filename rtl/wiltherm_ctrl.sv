@@ -33,9 +33,11 @@ module wiltherm_ctrl (
     logic [1:0]  enable_sync;
     logic [1:0]  ready_sync;
     logic [1:0]  ack_sync;
+    logic [1:0]  echo_sync;
     logic        enable_s;
     logic        ready_s;
     logic        ack_s;
+    logic        echo_s;        // window as the osc domain last saw it
 
     state_t      state;
     logic        armed;
@@ -54,16 +56,19 @@ module wiltherm_ctrl (
             enable_sync <= 2'b00;
             ready_sync  <= 2'b00;
             ack_sync    <= 2'b00;
+            echo_sync   <= 2'b00;
         end else begin
             enable_sync <= {enable_sync[0], enable};
             ready_sync  <= {ready_sync[0], ready};
             ack_sync    <= {ack_sync[0], ack_toggle};
+            echo_sync   <= {echo_sync[0], window_sync[2]};
         end
     end
 
     assign enable_s = enable_sync[1];
     assign ready_s  = ready_sync[1];
     assign ack_s    = ack_sync[1];
+    assign echo_s   = echo_sync[1];
 
     // CLK DOMAIN STATE MACHINE
     always_ff @(posedge clk or negedge rst_n) begin
@@ -118,19 +123,29 @@ module wiltherm_ctrl (
                 end
 
                 WAKE: begin
+                    // An oscillator that stopped with an earlier window open still holds that
+                    // window and its count, so the window opens only once the osc domain has
+                    // seen it low.
                     timer <= timer + 1'b1;
-                    if (timer == 14'(WAKE_CYCLES - 1)) begin
+                    if (timer >= 14'(WAKE_CYCLES - 1) && !echo_s) begin
                         timer  <= '0;
                         window <= 1'b1;
                         state  <= WINDOW;
+                    end else if (timer == 14'(WAKE_CYCLES + TIMEOUT_CYCLES - 1)) begin
+                        code      <= '0;
+                        valid     <= 1'b1;
+                        timeout   <= 1'b1;
+                        analog_en <= 1'b0;
+                        state     <= DONE;
                     end
                 end
 
                 WINDOW: begin
                     timer <= timer + 1'b1;
                     if (timer == window_last) begin
-                        // The osc domain toggles ack after it sees this close, so
-                        // any older toggle has already reached ack_s by now.
+                        // The osc domain toggles ack after it sees this close. The
+                        // window opened only after it had seen the earlier one close,
+                        // so any older toggle has already reached ack_s by now.
                         timer        <= '0;
                         window       <= 1'b0;
                         ack_expected <= ~ack_s;

@@ -1,0 +1,9 @@
+module finishes;
+    initial begin
+        #10;
+        $display("cases = 1");
+        $display("checks = 2");
+        $display("failures = 0");
+        $finish;
+    end
+endmodule

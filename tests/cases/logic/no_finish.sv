@@ -1,0 +1,8 @@
+module no_finish;
+    initial begin
+        #10;
+        $display("cases = 1");
+        $display("checks = 2");
+        $display("failures = 0");
+    end
+endmodule

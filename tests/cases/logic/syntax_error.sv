@@ -1,0 +1,5 @@
+module syntax_error;
+    initial begin
+        $display("cases = 1")
+    end
+endmodule

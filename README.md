@@ -68,11 +68,11 @@ The machine needs ngspice with d_cosim, xschem, Icarus Verilog, KLayout with its
 
 ```
 make demo    # one quick conversion on transistors at tt, outside signoff, printing the code, the edges and the frequency
-make test    # unit tests, the layout rule script, the controller's sequence check, then signoff run
+make test    # unit tests and the layout rule script, then signoff run
              # on signoff/ptat_core.toml (the drawn core) and on signoff/wiltherm.toml
 ```
 
-Both commands install the Python packages of `requirements.txt` first. `make sim BENCH=osc CORNER=tt` runs one bench at one corner. `make gds` draws the core into build/gds, `make extracted` extracts it and merges the fingers of its arrays into the netlist that the benches simulate, and `make doc/ptat_core.png` renders the picture in the design notes. `make demo` runs the quick conversion of the whole circuit with its controller at tt (`benches/quick.spice`) with the stand-in runner, outside `signoff` and with the Newton-limiting wrapper around the kit's PSP103 (see Known problems), because ngspice 45 stops that deck inside the sign-off. It says so on screen, prints the code (`settled_code`), the oscillator edges counted in the 250 us window (`settled_count`) and their frequency (`settled_freq_khz`), and fails when the run stops. On the clean clone of commit fb10b46, after its CI run, it read code 133 against 133 edges, 532 kHz, in 12 minutes 46 seconds (12.6 CPU-minutes, build included).
+Both commands install the Python packages of `requirements.txt` first. `make sim BENCH=osc CORNER=tt` runs one bench at one corner, and `make logic` runs the controller's testbench and reset test in Icarus as the sign-off's `logic` bench does. `make gds` draws the core into build/gds, `make extracted` extracts it and merges the fingers of its arrays into the netlist that the benches simulate, and `make doc/ptat_core.png` renders the picture in the design notes. `make demo` runs the quick conversion of the whole circuit with its controller at tt (`benches/quick.spice`) with the stand-in runner, outside `signoff` and with the Newton-limiting wrapper around the kit's PSP103 (see Known problems), because ngspice 45 stops that deck inside the sign-off. It says so on screen, prints the code (`settled_code`), the oscillator edges counted in the 250 us window (`settled_count`) and their frequency (`settled_freq_khz`), and fails when the run stops. On the clean clone of commit fb10b46, after its CI run, it read code 133 against 133 edges, 532 kHz, in 12 minutes 46 seconds (12.6 CPU-minutes, build included).
 
 Four targets run what CI leaves out, and their results are recorded in the design notes: `make crossings` runs each block's short benches at the crossings of the specification's ranges (benches/crossings.toml), `make mismatch` runs fixed-seed mismatch samples of the core, the comparator and the oscillator, `make reference` runs the linearity bench at fast on a 5 C grid (26 points, about 35 minutes on three cores) to check the bench's own seven points, and `make limited` runs the stand-in for the whole-circuit decks that stop inside the sign-off (see Known problems). `make limited` builds a Newton-limiting wrapper around the kit's PSP103 with gcc (`tools/psp103_limit.c`) and runs the same decks at the same corners outside `signoff` with it (`benches/limited.py`); nothing of a `signoff` run loads it, and every figure it gives is quoted as coming from outside the sign-off.
 
@@ -105,9 +105,9 @@ Layout of the project
 |---|---|
 | `xschem/` | leaf cells ptat_core, comparator and osc_ramp, with their symbols |
 | `spice/` | relax_osc and wiltherm_analog, and the controller's standard-cell interface |
-| `rtl/`, `tb/` | the controller, its d_cosim wrapper and its sequence check |
+| `rtl/`, `tb/` | the controller, its d_cosim wrapper, its self-checking testbench and its reset test |
 | `layout/` | the drawing script of the PTAT core, and the configuration that extracts it for the merge |
-| `tests/` | unit tests of the post scripts, the stand-in runner, the rule script and the merge, their cases, and the planted faults |
+| `tests/` | unit tests of the post scripts, the logic bench's runner, the stand-in runner, the rule script and the merge, their cases, and the planted faults |
 | `tools/` | the LU.b and wide-line rule script, the finger merge of the extracted netlist, and the Newton-limiting wrapper around the kit's PSP103 for the stand-in runs outside sign-off |
 | `benches/` | ngspice benches and their post scripts |
 | `signoff/` | the configurations of the sensor and of the drawn core, the locked limits and the pending list |
@@ -126,4 +126,4 @@ Known problems
 - Inside the sign-off, ngspice 45 stops the fast-mode conversion at tt (at 1.7768 ms), the quick conversion at tt and fast (at 232.93 and 242.34 us) and the supply-ramp conversion at fast (at 856.26 us) with 'timestep too small' (CI run of fb10b46); the corner and time at which they stop move with each change of the netlists. Their rows stand in `signoff/pending` with 'tool:' reasons, and `make limited` runs the same decks outside the sign-off with the Newton-limiting wrapper, where each went through with its code equal to the edges counted (design notes, Simulation stops).
 - Mismatch moves the oscillator's frequency by 1.2 to 1.9 % (sigma), and a two-point trim at -40 and 85 C leaves 0.03 to 0.07 C of it at 27 C (trim bench on the schematic netlists with 8 um pair units, 34 samples at tt and 8 at slow and fast, outside CI; design notes, Mismatch). ibias was not sampled, and the 6 um units were not sampled.
 - CI took 292 CPU-minutes, more than a 2-core machine gives it in two hours and more than the 249 of the run before the pair units changed. The oscillator benches are cheaper than before, but the whole-circuit decks now run further before ngspice stops them (the fast-mode conversion alone took 70 CPU-minutes), so they take half of the time.
-- The model, the controller's own bench, its reset test and OpenROAD flow, and two of the four planted faults (the one that moves a figure of the model and the logic fault) are not built yet, and stand in `signoff/pending`.
+- The model, the controller's OpenROAD flow and the planted fault that moves a figure of the model are not built yet, and stand in `signoff/pending`.
