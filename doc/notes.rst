@@ -964,7 +964,8 @@ State       Action
 =========== ================================================================
 IDLE        waits for ``enable`` high while armed, then raises ``analog_en``
 WAIT_READY  waits for synchronised ``ready``, at most 64 cycles
-WAKE        counts 50 cycles from synchronised ``ready``
+WAKE        counts 50 cycles from synchronised ``ready``, then waits until the
+            oscillator domain has seen the window low, at most 64 cycles more
 WINDOW      holds ``window`` high for the mode's number of cycles
 HANDOVER    waits for this conversion's acknowledgement, at most 64 cycles
 DONE        holds ``code`` and ``valid`` with ``analog_en`` low
@@ -987,7 +988,9 @@ mode[1:0] Name     Window (clk cycles)
 ========= ======== ====================
 
 A timeout ends the conversion with ``timeout`` and ``valid`` high, ``code`` at
-0 and ``analog_en`` low.
+0 and ``analog_en`` low. It comes when ``ready``, the oscillator domain's
+sight of the window low after the wake, or the acknowledgement has not
+arrived within its 64 cycles.
 
 Oscillator domain
 ~~~~~~~~~~~~~~~~~
@@ -1000,19 +1003,28 @@ It saturates at 65535. On the first edge that sees the window low again,
 
 When the window closes, the ``clk`` domain expects the inverse of the
 acknowledgement it sees at that moment, and it copies ``count`` only when the
-synchronised acknowledgement matches. A toggle left over from an oscillator
-that stopped in an earlier window has already arrived by then, because the
-oscillator runs through WAKE. ``rst_n`` clears the oscillator-domain flops
-without an ``osc`` edge, so a held oscillator times out instead of handing
-over an older count.
+synchronised acknowledgement matches. ``rst_n`` clears the oscillator-domain
+flops without an ``osc`` edge, so a held oscillator times out instead of
+handing over an older count.
+
+An oscillator that stops while the window is open (``enable`` falling inside
+the window stops it with the core) leaves the oscillator domain with that
+window still open and its count. The last flop of the window chain,
+``window_sync[2]``, therefore passes two flops back into the ``clk`` domain
+(``echo_s``), and the window opens only once ``echo_s`` is low. Without this,
+an oscillator that stayed stopped through the next wake and started inside
+the next window added its edges to the old count, and valid rose without a
+timeout on a wrong code (see Logic bench). The toggle owed for the
+old window is sent on the same ``osc`` edge that clears ``window_sync[2]``,
+so it has reached the ``clk`` domain long before the new window closes.
 
 Note that ``count`` crosses into the ``clk`` domain as a 16-bit bus without a
 synchroniser. It is stable from the toggle until the next window opens, so the
 timing flow must treat ``clk`` and ``osc`` as asynchronous clock groups.
 
 The handover takes at most three ``osc`` periods plus three ``clk`` cycles.
-At 310 kHz (slow corner, -40 C) it took 11 cycles in the Icarus check, against
-a budget of 20.
+At 336.9 kHz (slow corner, -40 C) it took 11 cycles in the logic bench,
+against a budget of 20.
 
 d_cosim wrapper
 ~~~~~~~~~~~~~~~
@@ -1068,27 +1080,116 @@ ngspice run must include them itself.
 - Only one instance per run is supported, because the Icarus shim keeps a
   single context.
 
+Logic bench
+~~~~~~~~~~~
+
+The controller is judged by the ``logic`` bench of ``signoff/wiltherm.toml``,
+a command bench with no corners. ``benches/logic.py`` compiles
+tb/wiltherm_ctrl_bench.sv and tb/wiltherm_ctrl_reset.sv, each with the RTL,
+with ``iverilog -g2012``, runs them with ``vvp`` in the run folder and prints
+the figures below. ``make logic`` runs the same outside signoff, in
+build/logic.
+
+=============== ============================================ ======================
+Figure          Meaning                                      Row
+=============== ============================================ ======================
+cases, checks   cases run and checks made by the testbench
+failures        checks that failed                           ``logic_bench``, 0
+reset_samples   output samples taken by the reset test
+unknown_outputs output bits seen X or Z in those samples     ``logic_reset``, 0
+=============== ============================================ ======================
+
+The script prints no figure and exits non-zero when a compile or a
+simulation fails, when a bench ends without reaching ``$finish``, when a
+summary line is missing, repeated or not a whole number, when the count of
+failures differs from the FAIL lines printed, when no check or sample was
+made, or when a run of the reset test never reaches ``valid``.
+tests/test_logic.py covers each of these.
+
+Until the model gives it, the testbench takes the sensor's timing from the
+transistor runs of the CI run of 3ee6120 (extracted core, comparator and
+osc_ramp as schematic), in one parameter block. We take the startup bench's
+time from enable to 1% of I_0, 12.5 to 14.1 us, as the delay from
+``analog_en`` to ``ready``, drawn anew for each conversion. The oscillator
+runs from the core's start at the osc bench's frequencies at 27 C (432.3,
+528.6 and 659.1 kHz) or at the linearity bench's at the ends of the range,
+from 336.9 kHz (slow corner, -40 C) to 781.6 kHz (fast corner, 85 C). Each
+half period has up to 2% of jitter, so the phase of ``osc`` is unrelated to
+``clk``, and the oscillator stops when ``analog_en`` falls. Both draws come
+from fixed seeds.
+
+A conversion that should give a code is checked for:
+
+- a code within one of the rising ``osc`` edges that the bench drove while
+  ``window`` was high (65535 when there are more), with no timeout
+- ``analog_en`` high within 4 cycles of ``enable``, and low when ``valid``
+  rises
+- one power-up and one window, opened 50 to 55 cycles after ``ready`` and
+  exactly as long as the mode's window
+- a handover within 20 cycles, and enable to valid within the
+  specification's 2.1 ms (fast) and 10.1 ms (slow), or 400 us (quick)
+- ``code``, ``valid`` and ``timeout`` held while ``enable`` stays high with
+  no second conversion, then ``valid`` and ``timeout`` low within 4 cycles of
+  ``enable`` falling, with ``code`` kept
+
+A conversion that should time out is checked for ``timeout`` and ``valid``
+with ``code`` 0 and ``analog_en`` low, 64 cycles after its cause. Every case
+also checks that each output stayed known.
+
+The cases below come from the bench run on a copy of commit 5be12db, which
+made 351 checks with no failure. In the two cases where the oscillator comes
+back, a first conversion stops it 100 us into its window and times out, and
+the table gives the second. The five back-to-back conversions run at 413.3,
+528.6, 629.1, 781.6 and 336.9 kHz in modes 10, 00, 10, 11 and 00, with
+``enable`` low for 2.5 cycles between them.
+
+=================================================== ===== ============== =========== ===== ======= ====================
+Case                                                Mode  osc (kHz)      Code        Edges Timeout Enable to valid (us)
+=================================================== ===== ============== =========== ===== ======= ====================
+start from reset, enable high in a 1 ms supply ramp 00    528.6          1057        1057  0       2076.25 (from reset)
+fast mode, tt, 27 C                                 00    528.6          1057        1057  0       2076.00
+fast mode, slow corner, -40 C                       00    336.9          674         674   0       2078.00
+slow mode, slow corner, -40 C                       01    336.9          3369        3369  0       10080.00
+slow mode, fast corner, 85 C                        01    781.6          7817        7817  0       10074.00
+quick mode, slow corner, 27 C                       10    432.3          108         108   0       325.00
+mode 11, fast corner, 27 C                          11    659.1          165         165   0       325.00
+mode changed to 01 after the start                  10    528.6          132         132   0       326.00
+ready 40 us after analog_en                         10    528.6          132         132   0       352.00
+ready 75 us after analog_en                         10    528.6          0           0     1       67.00
+ready never comes                                   00    528.6          0           0     1       67.00
+enable dropped in the window, raised again          00    629.1          1258        1258  0       2074.70
+enable dropped before ready, raised again           10    528.6          132         132   0       323.00
+good conversion before a stop                       10    528.6          132         132   0       326.00
+oscillator held low                                 10    528.6          0           0     1       383.00
+oscillator held high                                10    528.6          0           0     1       383.00
+oscillator stops inside the window                  10    528.6          0           54    1       383.00
+conversion after the stop                           10    528.6          133         133   0       326.00
+oscillator back 20 us after the next wake           10    528.6          132         132   0       350.00
+oscillator back 100 us after the next wake          10    528.6          0           0     1       133.00
+five conversions back to back                       mixed 336.9 to 781.6 103 to 1057 equal 0       324.50 to 2079.50
+count saturates at 65535                            01    10000          65535       99999 0       10071.50
+=================================================== ===== ============== =========== ===== ======= ====================
+
+The reset test asserts ``rst_n`` at a time unrelated to ``clk`` with every
+combination of the other inputs: ``osc`` held low, held high or running at
+528.6 kHz, ``ready`` low or high, ``enable`` low or high and ``mode`` 00 to
+11, which makes 48 runs. Four more resets come inside a conversion: waiting
+for ready, in the wake, in the window and in the handover. After each reset
+the test releases ``rst_n``, raises ``enable`` if it was low and follows the
+first conversion to ``valid``. The 19 output bits are sampled 1 ns after
+``rst_n`` falls, on each ``clk`` edge and at each change of an output, and
+every bit that is X or Z counts once in each sample. The run of commit
+5be12db took 315,231 samples and saw no unknown bit.
+
+The planted fault tests/faults/count_not_cleared_at_open.patch drops the
+counter's clear when the window opens. On a copy of commit 5be12db with the
+patch applied the bench read 18 failures, the first being code 2114 against
+1057 edges in the second case, and none without it. Both benches together
+took 2.2 CPU-seconds there, and ``signoff sim signoff/wiltherm.toml logic
+--corner tt`` took 3.3 CPU-seconds with signoff's own work.
+
 Results
 ~~~~~~~
-
-Icarus check (tb/wiltherm_ctrl_check.sv, run with ``iverilog -g2012``
-and ``vvp``, self-checking, exits non-zero on a failure). Every output was
-known from reset onwards with ``osc`` held. Edges are counted by the bench on
-``osc`` while ``window`` is high.
-
-==================== ===== ====== ======= ===============
-Case                 code  edges  timeout enable to valid
-==================== ===== ====== ======= ===============
-start from reset     125   125    0
-quick, 500 kHz       125   125    0       318 us
-mode 11              125   125    0       318 us
-osc held             0     0      1       374 us
-osc stops in window  0     45     1       374 us
-quick after the stop 125   125    0       318 us
-ready never          0     0      1       67 us
-fast, 310 kHz        620   620    0       2071 us
-slow, 10 MHz         65535 100000 0       10063 us
-==================== ===== ====== ======= ===============
 
 ngspice scratch deck at tt (1.2 V, 27 C, mos_tt), ``wiltherm_digital`` with
 ``clk`` from a pulse source through 1 kOhm, ``osc`` at 500 kHz through
@@ -1123,6 +1224,15 @@ Not run
 Failures met
 ~~~~~~~~~~~~
 
+- **A restarted oscillator added the old count.** On the RTL of commit
+  3ee6120 the logic bench failed the case in which the oscillator stops
+  100 us into a window, stays stopped through the next wake and comes back
+  20 us after it. The second conversion read code 176 against 123 edges with
+  no timeout. The oscillator domain had never seen the first window close,
+  so it saw no opening either and went on counting from 53. The window now
+  opens only once the oscillator domain has seen it low (see Oscillator
+  domain). With the oscillator back 100 us after the wake, that RTL read
+  code 133 against 80 edges, where the conversion now times out.
 - **Outputs stayed unknown in the Icarus check.** The bench declared
   ``rst_n`` with an initial value of 0, which gives no edge, so the
   asynchronous reset never fired. We start ``rst_n`` unknown and drive it low
