@@ -2,6 +2,7 @@
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
+export FLOW_HOME ?= /opt/orfs/flow
 
 CONFIG  := signoff/wiltherm.toml
 LEAVES  := ptat_core comparator osc_ramp
@@ -14,7 +15,7 @@ CORNER  ?= tt
 
 XSCHEM := xschem --rcfile xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all setup netlist gds extracted rtl sim demo test unit logic-check layout-rules signoff crossings mismatch reference limited clean
+.PHONY: all setup netlist gds extracted rtl flow sim demo test unit logic-check layout-rules signoff crossings mismatch reference limited clean
 
 all: netlist gds extracted rtl
 
@@ -57,6 +58,19 @@ rtl: build/rtl/wiltherm_ctrl_cosim.vvp
 build/rtl/wiltherm_ctrl_cosim.vvp: rtl/wiltherm_ctrl.sv tb/wiltherm_ctrl_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ tb/wiltherm_ctrl_cosim.sv rtl/wiltherm_ctrl.sv
+
+# The controller through OpenROAD-flow-scripts in build/flow, as the flow bench runs it
+FLOW_GDS := build/flow/results/ihp-sg13g2/wiltherm_ctrl/base/6_final.gds
+
+flow:
+	sh flow/run.sh
+
+$(FLOW_GDS): rtl/wiltherm_ctrl.sv $(wildcard flow/*)
+	sh flow/run.sh
+
+# Picture of the routed controller for the docs, committed with this rule
+doc/wiltherm_ctrl.png: $(FLOW_GDS) doc/layout_png.py
+	klayout -zz -r doc/layout_png.py -rd gds=$< -rd png=$@
 
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
