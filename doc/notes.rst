@@ -1008,7 +1008,7 @@ over an older count.
 
 Note that ``count`` crosses into the ``clk`` domain as a 16-bit bus without a
 synchroniser. It is stable from the toggle until the next window opens, so the
-timing flow must treat ``clk`` and ``osc`` as asynchronous clock groups.
+timing flow treats ``clk`` and ``osc`` as asynchronous (see Controller flow).
 
 The handover takes at most three ``osc`` periods plus three ``clk`` cycles.
 At 310 kHz (slow corner, -40 C) it took 11 cycles in the Icarus check, against
@@ -1118,7 +1118,6 @@ Not run
   whole circuit is judged yet. An earlier quick run at tt, with the second
   order gear rule and 2 ns steps, gave code 131 on a settled supply before
   its second transient failed because the Icarus shim can't be restarted.
-- The OpenROAD flow was not run on the controller.
 
 Failures met
 ~~~~~~~~~~~~
@@ -1144,6 +1143,68 @@ Failures met
   999 edges. The code and timeout were right. A bench that counts edges must
   test that each ``meas`` succeeded.
 
+
+Controller flow
+---------------
+
+The controller goes through the stock OpenROAD-flow-scripts flow with the platform ihp-sg13g2. ``flow/run.sh`` runs it from synthesis to the final report and prints three figures, which the flow bench judges: ``violations``, ``setup_slack_ns`` and ``hold_slack_ns``. ``make flow`` runs the same script in build/flow, and the bench runs it in its own run folder. Every run starts from empty work folders, so no figure can come from an older run. The flow's inputs are in flow/: the design configuration, the SDC, the track and global-route settings, and a hook on the final report step.
+
+Floorplan
+~~~~~~~~~
+
+============== ==========================================================
+Item           Value
+============== ==========================================================
+Die            162.61 um x 162.61 um
+Core           127.20 um x 124.74 um, 33 rows, 17.5 um margin for the ring
+Cells          394 after synthesis, of which 72 are flops
+Utilisation    41% after synthesis, 45% after repair (7111 um2)
+Routing        Metal2 to Metal5, supplies on the platform's grid
+============== ==========================================================
+
+Constraints
+~~~~~~~~~~~
+
+``clk`` is timed at 1000 ns. ``osc`` reaches about 0.78 MHz at the fast corner and 85 C, and is timed at 500 ns (2 MHz) to leave margin for the spread of the analog blocks.
+
+The two clocks are asynchronous. No path between them is timed against a clock edge. Each crossing has a bound of 50 ns on its wire instead (``set_max_delay -ignore_clock_latency`` both ways, with ``set_false_path -hold``), so that a long route can't eat the settling time of a synchroniser or the still time of ``count`` before it is copied into ``code``. ``rst_n`` has a false path to the ``osc`` flops, because each of them already holds its reset value when ``rst_n`` is released.
+
+The inputs ``rst_n``, ``enable``, ``mode`` and ``ready`` arrive 0 to 200 ns after ``clk`` from an ``sg13g2_buf_4``, and the outputs must be valid 200 ns before the next edge into 10 fF.
+
+Corners and figures
+~~~~~~~~~~~~~~~~~~~
+
+The flow repairs both corners at once (``CORNERS = slow fast``): the slow Liberty at 1.08 V and 125 C and the fast one at 1.32 V and -40 C. Hold is repaired with a margin of 0.1 ns. After extraction with the platform's OpenRCX rules, the hook sets ``set_timing_derate -early 0.95`` and ``-late 1.05`` on cell and net delays of clock and data paths, and writes the worst setup and hold slack of each corner. The script takes the worst of the two corners. ``violations`` is the count of the detailed router's DRC report plus the antenna nets that ``check_antennas`` finds on the final database.
+
+From ``signoff sim signoff/wiltherm.toml flow`` on commit 25acba3:
+
+================ ========== ========== ==============================================
+Figure           slow       fast       Worst path
+================ ========== ========== ==============================================
+Setup slack (ns) 49.163     49.668     ``count[11]`` to ``code[11]``, the crossing bound
+Hold slack (ns)  0.270      0.114      ``ready_sync[0]`` to ``ready_sync[1]``
+================ ========== ========== ==============================================
+
+The router ended with 0 violations after its fourth iteration, and no net broke the antenna rule, so ``violations`` is 0. The worst hold slack sits just above the 0.1 ns margin that the flow repaired to. Without the derate it is 0.128 ns at fast, read in a scratch OpenSTA session on the same database. Two runs of the commit, the bench and the one that ``make doc/wiltherm_ctrl.png`` made in build/flow, gave the same final database.
+
+The bench took 1 minute 48 seconds and 2.1 CPU-minutes (user and system, ``signoff sim`` timed with ``/usr/bin/time``). The flow runs OpenROAD on two threads. Detailed routing takes 70 of the 97 CPU-seconds of the flow's steps and global routing 12.
+
+.. image:: wiltherm_ctrl.png
+
+The picture is ``make doc/wiltherm_ctrl.png``, drawn from that run of commit 25acba3 with the layers that doc/layout_png.py shows (the supply ring on the top metals is hidden).
+
+Flow traps
+~~~~~~~~~~
+
+- The stock flow repairs one corner only. ``CORNERS`` with ``SLOW_LIB_FILES`` and ``FAST_LIB_FILES`` makes it repair both.
+- Liberty's fanout limit of 8 binds the clock nets too, so the tree has ``CTS_CLUSTER_SIZE = 8`` and ``CTS_BUF_DISTANCE = 100``.
+- The platform's tracks miss the cell grid. The flow makes its own tracks at 0.48 um in x and 0.42 um in y on Metal1 to Metal5, and sets the global router's layer adjustment to 0.3. The platform's own tracks were not tried.
+- Filling follows detailed routing in this flow, so ``FILL_CELLS`` lists the plain fillers alone and leaves the platform's decap cells out.
+- The first run missed setup by 150.5 ns. ``rst_n`` counted its 200 ns input delay into the 50 ns crossing bound on its way to the ``osc`` flops. The false path above removed it.
+- The final report's extraction writes a scratch file into the folder that the flow runs in, so the script runs the flow's make from the work folder and never from the project or the flow's install.
+- ``SKIP_CTS_REPAIR_TIMING`` with a ``POST_CTS_TCL`` hook is not used. The I/O delays count from the clock edge at the port, not from the tree's mean arrival, so the stock repair after the clock tree serves.
+
+Not run: the kit's KLayout DRC deck and LVS on the routed GDS, a gate-level simulation of the routed netlist and timing at the typical corner. signoff does not judge the routed block itself (the sensor's configuration is of kind models), only the three figures of the flow bench.
 
 CI runs
 -------

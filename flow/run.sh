@@ -8,7 +8,7 @@ work=$(mkdir -p "${SIGNOFF_DIR:-$root/build/flow}" && cd "${SIGNOFF_DIR:-$root/b
 # A clean run every time, so that no figure comes from an older one
 rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
 
-# Parasitic extraction leaves a file in the working folder, so the flow runs from its own
+# The final report's extraction writes a scratch file into the current folder
 cd "$work"
 if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
         FLOW_VARIANT=base finish > "$work/flow.log" 2>&1; then
