@@ -15,7 +15,7 @@ CORNER  ?= tt
 
 XSCHEM := xschem --rcfile xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all setup netlist gds extracted rtl flow sim demo test unit logic layout-rules signoff crossings mismatch reference limited clean
+.PHONY: all setup netlist gds extracted sheets rtl flow sim demo test unit logic layout-rules signoff crossings mismatch reference limited clean
 
 all: netlist gds extracted rtl
 
@@ -52,6 +52,18 @@ build/merged/%.spice: build/extracted/%.spice tools/merge_parallel.py
 # Picture of the drawn core for the docs, committed with this rule
 doc/ptat_core.png: build/gds/ptat_core.gds doc/layout_png.py
 	klayout -zz -r doc/layout_png.py -rd gds=$< -rd png=$@
+
+# Pictures of the leaf sheets for the datasheet, committed with this rule. xschem draws a PNG only
+# in a window, so it runs in a virtual X server (Debian's xvfb).
+SHEETS := $(LEAVES:%=doc/sheet_%.png)
+
+sheets: $(SHEETS)
+
+doc/sheet_%.png: xschem/%.sch xschem/%.sym xschemrc doc/sheet_png.tcl
+	@mkdir -p $(HOME)/.xschem
+	xvfb-run -a -s "-screen 0 1920x1200x24" xschem --rcfile xschemrc -q \
+		--tcl 'set dark_colorscheme 0; set sheet_png $@' --script doc/sheet_png.tcl $<
+	python3 -c "import sys; from PIL import Image; Image.open(sys.argv[1]).quantize(32).save(sys.argv[1], optimize=True)" $@
 
 rtl: build/rtl/wiltherm_ctrl_cosim.vvp
 
