@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, and a second reading of the plan added cases C1 and C2. No circuit was simulated in either review. The first circuit was then reviewed by running it at its corners and tracing its simulation stops, which added cases S1 to S7. The drawn core added L1 and L2, and a review of the landed design run as a new user would run it added D3 to D5. Each line below gives the failing case, its severity, the fix taken and the test or run that covers it. A test marked pending is listed in ``signoff/pending`` and does not run yet.
+The plan was reviewed before design work by reading and hand calculation, and a second reading of the plan added cases C1 and C2. No circuit was simulated in either review. The first circuit was then reviewed by running it at its corners and tracing its simulation stops, which added cases S1 to S7. The drawn core added L1 and L2, and a review of the landed design run as a new user would run it added D1 to D5. Each line below gives the failing case, its severity, the fix taken and the test or run that covers it. A test marked pending is listed in ``signoff/pending`` and does not run yet.
 
 .. list-table::
    :header-rows: 1
@@ -127,6 +127,11 @@ The plan was reviewed before design work by reading and hand calculation, and a 
      - risks the CI time
      - The fingers that share every net, model, length and finger width are merged into one multi-finger device before simulation, with their junction areas summed, and dummies with all terminals on one net are dropped, as LVS drops them (Magic booked every tie strip's diffusion on them, which took an operating point to NaN); capacitors and resistors stay as Magic wrote them
      - the merge script's tests; the startup bench at tt gives V_R and the current of Magic's own netlist to five digits; CI time recorded in the README
+   * - D1
+     - The three whole-circuit decks stop inside the sign-off where the project's own runs stopped them (the fast-mode conversion at tt, the quick conversion at tt and the supply ramp at fast, each with a step of 2.5e-21 s), so their rows can't leave the pending list while ngspice 45 stops them.
+     - blocks the model's ending as first planned
+     - The rows stay in ``signoff/pending`` with their 'tool:' reasons and the stand-in runs outside the sign-off, rerun after the last change of a netlist or of the controller; the stops moved with the 6 um pair units (fast-mode conversion at 1.7768 ms, quick at tt and fast at 232.93 and 242.34 us, supply ramp at fast at 856.26 us, CI runs of fb10b46 and 3ee6120)
+     - CI prints them; ``make limited``
    * - D3
      - CI took 249 CPU-minutes before the model and the flow existed, so a 2-core machine would need over two hours. The osc bench ran three temperatures at each corner although the linearity bench runs both ends, and every oscillator point spent 30 of its 48 us on the core's start-up and settling.
      - risks landing
