@@ -15,7 +15,7 @@ CORNER  ?= tt
 
 XSCHEM := xschem --rcfile xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all setup netlist gds extracted sheets rtl flow sim demo test unit logic layout-rules signoff crossings mismatch reference limited clean
+.PHONY: all setup netlist gds extracted plots sheets rtl flow sim demo test unit logic layout-rules signoff crossings mismatch reference limited clean
 
 all: netlist gds extracted rtl
 
@@ -52,6 +52,10 @@ build/merged/%.spice: build/extracted/%.spice tools/merge_parallel.py
 # Picture of the drawn core for the docs, committed with this rule
 doc/ptat_core.png: build/gds/ptat_core.gds doc/layout_png.py
 	klayout -zz -r doc/layout_png.py -rd gds=$< -rd png=$@
+
+# The datasheet's curves from the runs of the last signoff run, committed with this rule
+plots:
+	python3 doc/plots.py build/signoff/wiltherm/spec doc
 
 # Pictures of the leaf sheets for the datasheet, committed with this rule. xschem draws a PNG only
 # in a window, so it runs in a virtual X server (Debian's xvfb).

@@ -1,11 +1,11 @@
-"""Draws the datasheet's curves from the linearity runs of a signoff run.
+"""Draws the datasheet's curves from the runs of a signoff run.
 
-    python3 doc/plots.py build/signoff/wiltherm/spec doc/frequency.png
+    python3 doc/plots.py build/signoff/wiltherm/spec doc
 
-It reads linearity/<corner>/run.log under the folder for the corners tt, slow and fast, and
-plots the oscillator frequency against temperature (points and their spline) and its residual from
-the best-fit line over -40 to 85 C.
-The PNG that it writes is committed; the runs are not.
+It reads linearity/<corner>/run.log and sensitivity/<corner>/run.log under the folder for the
+corners tt, slow and fast. frequency.png holds the oscillator frequency against temperature (points
+and their spline) and its residual from the best-fit line over -40 to 85 C, and supply.png the
+frequency's change over 1.08 to 1.32 V at each temperature. The PNGs are committed; the runs are not.
 """
 
 import sys
@@ -19,20 +19,22 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 from measure import best_line, read_points  # noqa: E402
+from sensitivity import sensitivities  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 
 
-def main():
-    if len(sys.argv) != 3:
-        sys.exit("usage: plots.py SPEC_FOLDER OUT.png")
-    spec, out = Path(sys.argv[1]), Path(sys.argv[2])
+def points(spec, bench, corner, fields):
+    log = spec / bench / corner / "run.log"
+    if not log.exists():
+        sys.exit(f"{log} is missing")
+    return read_points(log.read_text(errors="replace"), fields)
+
+
+def frequency(spec, out):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 5.5), sharex=True, dpi=100)
     for corner in CORNERS:
-        log = spec / "linearity" / corner / "run.log"
-        if not log.exists():
-            sys.exit(f"{log} is missing")
-        table = read_points(log.read_text(errors="replace"), ("temp", "freq_khz"))
+        table = points(spec, "linearity", corner, ("temp", "freq_khz"))
         temps = np.array([point["temp"] for point in table])
         freqs = np.array([point["freq_khz"] for point in table])
         slope, offset, curve = best_line(temps, freqs)
@@ -52,6 +54,31 @@ def main():
     figure.suptitle("Oscillator frequency, extracted core, linearity bench", fontsize=10)
     figure.tight_layout()
     figure.savefig(out)
+
+
+def supply(spec, out):
+    figure, axes = plt.subplots(figsize=(5.5, 3.2), dpi=100)
+    for corner in CORNERS:
+        table = points(spec, "sensitivity", corner, ("temp", "vdd", "freq_khz"))
+        result = sensitivities(table)
+        temps = sorted(result)
+        axes.plot(temps, [result[temp] for temp in temps], "o-", markersize=4, linewidth=1, label=corner)
+    axes.axhline(1.0, color="grey", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("frequency change (%/V)")
+    axes.set_title("Supply sensitivity over 1.08 to 1.32 V, extracted core, sensitivity bench", fontsize=9)
+    axes.legend()
+    axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def main():
+    if len(sys.argv) != 3:
+        sys.exit("usage: plots.py SPEC_FOLDER DOC_FOLDER")
+    spec, doc = Path(sys.argv[1]), Path(sys.argv[2])
+    frequency(spec, doc / "frequency.png")
+    supply(spec, doc / "supply.png")
 
 
 if __name__ == "__main__":
