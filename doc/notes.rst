@@ -925,6 +925,77 @@ powerdown_na                0.06        20.3         0.56            25.4
 
 Every transient went through, and every figure meets the row that holds it at the specification's corners (330 kHz, +-2 %, 0.1 mV, 4 uA and 50 nA). The ramp left after reset is largest with fast transistors at 1.08 V and 85 C (0.077 mV against 0.1 mV), where the reset pulse is shortest; we keep that case as a known weak point rather than a row, since the row of the design review is set at ss. The lowest frequency, 324 kHz at -40 C, comes with fast transistors and slow passives, and 27 C stays at 415 kHz.
 
+Noise
+-----
+
+The noise of the sensor is an estimate from ``.noise``. ngspice has no periodic noise analysis and its devices are silent in transient, so no run shows the oscillator's jitter itself. We take the small-signal noise of the two things that move a period, the ramp current and the comparator's threshold, each at the operating point it has while it acts, and turn the spectra into period jitter and code noise with ``model/noise.py``. Every figure that comes out of it is printed under a name that begins with ``estimated_``.
+
+Decks
+~~~~~
+
+Both decks take signoff's corner header and cells, so they hold the extracted core (fingers merged) and the schematic comparator and osc_ramp. ``model/noise.py`` runs them (``run_decks``), and the ``noise`` command bench prints the result (``make sim BENCH=noise CORNER=tt`` runs it at one corner). No row reads that bench.
+
+================================== ================================================================ ==========================================
+Deck                               Circuit                                                          Read
+================================== ================================================================ ==========================================
+``benches/noise_core.spice``       core, comparator and osc_ramp with the ramp node held at 0.175 V ramp current density through a 1 V/A sense,
+                                   by a source, latch cleared, core from the loop bench's nodeset   I_RAMP, and C_node from a 1 kHz AC run
+``benches/noise_comparator.spice`` core biasing the comparator, ``inn`` at 0.35 V through 10 kOhm,   output noise and input-referred noise
+                                   ``inp`` servoed to the switching point through 1 GH, a kit
+                                   inverter as the latch's load
+================================== ================================================================ ==========================================
+
+Both sweep 0.1 Hz to 1 GHz at 20 points a decade. A run fails when the ramp current is below 100 nA (the core's zero-current state), the latch is set, C_node is outside 0.5 to 20 pF, the comparator's output is more than 10 % of the supply from its middle, or its gain at 0.1 Hz is below 100. A second ``.noise`` run in each deck writes every device's density once a decade as power, and a negative or non-finite one fails the run, because it would lower the total without a trace.
+
+Method
+~~~~~~
+
+A period is T_p = T_c + t_off, with the charging time T_c = C_node V_TH / I_RAMP. Its two noise parts are:
+
+- Ramp current. The charge error over one charging time is sigma_Q^2 = integral of S_I(f) [sin(pi f T_c) / (pi f)]^2 df, and sigma_T = sigma_Q / I_RAMP. The weight holds the white and the flicker parts alike.
+- Comparator. Its output noise over the square of its gain at 0.1 Hz is the input-referred noise within its own bandwidth, sigma_v^2. The trip moves by sigma_v over the ramp's slope I_RAMP / C_node.
+
+A conversion counts N = T_w / T_p periods in its window T_w (2 ms fast, 10 ms slow, 250 us quick), and its code moves by the summed period errors over T_p. The charging phases form a gate of mean d = T_c / T_p with harmonics c_k = sin(pi k d) / (pi k), so the summed charge has the variance
+
+  d^2 integral of S_I(f) [sin(pi f T_w) / (pi f)]^2 df + T_w sum over k of c_k^2 S_I(k / T_p)
+
+and the comparator's trips, one sample a period, give the same with d = 1 / T_p and c_k = 1 / T_p. We assume neither a coherent nor an independent sum: noise well below 1 / T_w adds coherently and grows as N, and noise at the harmonics of the oscillator is independent from period to period and grows as sqrt(N), as the two terms give it. On the spectra of the tt run below these terms agree with the direct sum over the window's periods within 2e-5 (scratch calculation). The code noise in C is the code noise in LSB times the step. The model bench is meant to pass its own period and step. The ``noise`` bench runs no transient, so it takes t_off as 7 % of the period (the osc bench's share) and the step of a frequency proportional to absolute temperature at the corner's temperature.
+
+Results
+~~~~~~~
+
+``signoff sim signoff/wiltherm.toml noise`` at each corner on commit 38927a9, each at its corner's own temperature. Extracted core, comparator and osc_ramp as schematic. Every figure is an estimate from ``.noise``.
+
+====================================== ============== ============== ==============
+Figure                                 tt (27 C)      slow (-40 C)   fast (85 C)
+====================================== ============== ============== ==============
+I_RAMP (nA)                            503.8          353.0          670.9
+C_node (pF)                            2.629          2.879          2.378
+period assumed (us)                    1.964          3.070          1.334
+comparator gain (dB) and bandwidth     88.2, 732 kHz  93.4, 464 kHz  83.7, 1009 kHz
+period jitter (ps rms)                 1581           2497           1083
+of which ramp current / comparator     1422 / 691     2339 / 875     939 / 538
+code noise, fast (LSB / C rms)         0.250 / 0.074  0.161 / 0.058  0.370 / 0.088
+code noise, slow (LSB / C rms)         1.10 / 0.065   0.707 / 0.051  1.63 / 0.078
+code noise, quick (LSB / C rms)        0.037 / 0.087  0.024 / 0.069  0.054 / 0.104
+====================================== ============== ============== ==============
+
+The ramp current and the comparator share the code noise about equally in every mode, and almost all of it is flicker noise well below the oscillator frequency, which adds coherently. With both spectra capped at their 300 kHz level, the fast mode's code noise at tt falls from 0.25 to 0.017 LSB (scratch calculation on the tt run's spectra). That is why the noise in C hardly falls from the fast to the slow mode. Below 100 Hz half of the ramp current's noise comes from M1, the single unit under the composite pair, and a third from the mirror diode MPB; near the oscillator frequency the ramp mirror (MPR1, MPR2) and MPB give most of it. In the comparator the NMOS loads M10 and M11 (1 um / 1 um) give more than half of the input noise up to 10 kHz, and the input pair the rest. The shares are the same at the three corners.
+
+In slow mode the estimate is 0.05 to 0.08 C rms at the corners. The trim error budget of the architecture (Budgets) books 0.05 C for noise, so noise is at or above its share there. A trimmed reading also carries the noise of its two trim points.
+
+Each run of the ``noise`` bench took 3.5 CPU-seconds at tt, 4.8 at slow and 3.9 at fast, ``signoff sim`` included (timed with ``/usr/bin/time``). The two ngspice runs took 2.7 s of that at slow.
+
+Limits
+~~~~~~
+
+- The integrals start at 0.1 Hz, and slower noise is taken as drift. For flicker noise a start at 0.01 Hz would raise the slow mode's code noise by about 18 % and the fast mode's by about 14 %.
+- The core is taken as running continuously. What the power-down between conversions does to the flicker noise was not modelled.
+- The comparator crosses its linear range far faster than its own time constant (217 ns at tt), so while it decides it sees noise over a wider band, up to about 1 / (2 t_trip). With the trip delay of 57 ns that the osc bench read at tt in the sign-off run of 5d625cc (Relaxation oscillator, Results) its input noise would be 274 uV rms against 133 uV, and its part of the period jitter twice as large (scratch calculation on the spectra of the tt run). The code noise would hardly move, because that part is white and adds as sqrt(N).
+- Each device is at one operating point. The comparator's input pair is switched hard to one side for most of the period, which can lower its flicker noise below this estimate.
+- The reset pulse, the latch, the clock and the controller's synchroniser add no noise here.
+- No run compares the estimate with a transient, because the devices are silent there. A transient with a seeded noise source sized from these spectra was not run, and neither were mismatch samples or the crossings.
+
 Controller and digital interface
 --------------------------------
 
