@@ -326,8 +326,11 @@ def run_deck(folder, name):
     deck = folder / f"{name}.spice"
     shutil.copyfile(ROOT / "benches" / f"{name}.spice", deck)
     log = deck.with_suffix(".log")
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    try:
+        with open(log, "w") as handle:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    except OSError as error:
+        raise NoiseError(f"{name} could not run: {error}") from None
     text = log.read_text(errors="replace")
     errors = deck_errors(text)
     if done.returncode or errors:
