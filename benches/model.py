@@ -1,0 +1,229 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+from measure import MeasureError, figure, main_guard, read_points, read_wrdata  # noqa: E402
+import wiltherm_model as model  # noqa: E402
+
+# STOP TIMES
+# Only the stop times of the oscillator runs rest on these estimates
+RAMP_NODE_ESTIMATE = 2.6e-12  # F
+THRESHOLD = 0.35  # V, the bench's vth
+T_OFF_ESTIMATE = 60e-9
+FIRST_MARGIN = 1.4  # the first point's estimate, for the corners' capacitors and mismatch
+STOP_ROOM = 0.3  # periods after the last edge
+LONGER = 2.5
+
+AGREEMENT_SETTLE = 10e-6
+AGREEMENT_PERIODS = 3.75  # three edges after the settling time, with room for a model 25 % slow
+CORE_FLOOR = 100e-9  # I_RAMP below this is the core's zero-current state
+
+# The two oscillator runs at a supply sit at the two ends of the temperature range, each at the core's
+# own I_RAMP and ibias there. The comparator's delay follows its bias current and the temperature, so
+# it is neither a fixed time nor exactly proportional to 1/I_RAMP. Fitted at the two ends, the model
+# is exact at both trim temperatures, and between them it puts the tracking part of the delay into
+# the charging term.
+FIT_TEMPS = (model.LOW_TEMP, model.HIGH_TEMP)
+
+ERRORS = re.compile(
+    r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|failed!?\s*$"
+    r"|^\s*warning from checkvalid|^\s*warning: (upper|lower) limit|ic on non-existent node"
+)
+VALUE = re.compile(r"(?m)^(\w+) = ([-+0-9.eE]+)\s*$")
+
+
+# SIMULATION
+def simulation_errors(text):
+    return [line.strip() for line in text.split("\n") if ERRORS.search(line)]
+
+
+def run_deck(folder, name, tag=None):
+    """Copy benches/NAME.spice into the run folder, run ngspice there and return its log, or fail."""
+    deck = folder / f"{tag or name}.spice"
+    shutil.copyfile(ROOT / "benches" / f"{name}.spice", deck)
+    log = deck.with_suffix(".log")
+    environment = os.environ | {"ROOT": str(ROOT)}
+    with open(log, "w") as handle:
+        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=folder, env=environment,
+                              stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    return text, done.returncode, simulation_errors(text)
+
+
+def checked(result, what):
+    text, code, errors = result
+    if code or errors:
+        raise MeasureError(f"the {what} run failed: " + (errors[0] if errors else f"ngspice exited with {code}"))
+    return text
+
+
+def read_values(text, names):
+    """The scalars that a deck prints, each once and finite."""
+    found = {}
+    for name, value in VALUE.findall(text):
+        if name in names:
+            if name in found:
+                raise MeasureError(f"{name} is printed twice")
+            try:
+                found[name] = float(value)
+            except ValueError:
+                raise MeasureError(f"{name} = {value} is not a number") from None
+    for name in names:
+        if name not in found or not np.isfinite(found[name]):
+            raise MeasureError(f"{name} is missing or not finite")
+    return found
+
+
+# CORE
+def read_core(folder, text):
+    """I_RAMP and ibias over temperature at each supply, and the core's output capacitance on iramp."""
+    table = read_points(text, ("supply", "op_iramp_na", "cout_ff"))
+    if [point["supply"] for point in table] != list(model.SUPPLIES):
+        raise MeasureError(f"the core runs are not at {model.SUPPLIES} V")
+    temps, ramp, bias, cout = None, {}, {}, {}
+    for index, point in enumerate(table):
+        supply = point["supply"]
+        data = read_wrdata(folder / f"model_core_{index}.dat")
+        try:
+            sweep, ramp[supply], bias[supply] = data["temp-sweep"], data["iramp"], data["ibias"]
+        except KeyError as missing:
+            raise MeasureError(f"model_core_{index}.dat lacks {missing.args[0]}") from None
+        if temps is None:
+            temps = sweep
+        elif len(sweep) != len(temps) or np.any(sweep != temps):
+            raise MeasureError("the core's sweeps are not at the same temperatures")
+        if np.min(ramp[supply]) < CORE_FLOOR or point["op_iramp_na"] * 1e-9 < CORE_FLOOR:
+            raise MeasureError(f"the core sits at zero current at {supply:g} V")
+        if not 0 < point["cout_ff"] < 1000:
+            raise MeasureError(f"the core's output capacitance at {supply:g} V is {point['cout_ff']:g} fF")
+        cout[supply] = point["cout_ff"] * 1e-15
+    try:
+        core = model.Core(temps, ramp, bias)
+    except model.ModelError as error:
+        raise MeasureError(str(error)) from None
+    return core, cout
+
+
+# OSCILLATOR
+def write_point(path, supply, temp, ramp, bias, capacitance, stop, check):
+    path.write_text(f".param supply={supply:.10g} ramp={ramp:.10g} bias={bias:.10g} capacitance={capacitance:.10g}\n"
+                    f".csparam celsius={temp:.10g} tstop={stop:.10g} check={int(check)}\n")
+
+
+def read_period(text, check, drift_limit_ppm=100.0):
+    values = read_values(text, ("period_ns", "drift_ppm") if check else ("period_ns",))
+    if check and not abs(values["drift_ppm"]) <= drift_limit_ppm:
+        raise MeasureError(f"the period moves by {values['drift_ppm']:g} ppm from the first to the second")
+    if not values["period_ns"] > 0:
+        raise MeasureError("the period is not positive")
+    return values["period_ns"] * 1e-9
+
+
+def run_oscillator(folder, core, cout, check):
+    """(supply, I_RAMP, period) at both ends of the range at each supply.
+
+    The shortest period runs first with a generous stop time, and each later stop time comes from the
+    period times current of the point before, since the period follows 1/I_RAMP closely. A point whose
+    edges still fall beyond its stop time runs once more with a longer one. With check, each run goes
+    on to a second period and fails unless it equals the first.
+    """
+    edges = 3 if check else 2
+    points = [(supply, temp) for temp in sorted(FIT_TEMPS, reverse=True) for supply in sorted(model.SUPPLIES, reverse=True)]
+    runs, charge = [], None
+    for index, (supply, temp) in enumerate(points):
+        ramp, bias = float(core.ramp_current(temp, supply)), float(core.bias_current(temp, supply))
+        expected = charge / ramp if charge else FIRST_MARGIN * (RAMP_NODE_ESTIMATE * THRESHOLD / ramp + T_OFF_ESTIMATE)
+        for tag, stretch in ((f"model_osc_{index}", 1.0), (f"model_osc_{index}_longer", LONGER)):
+            write_point(folder / "model_osc_point.spice", supply, temp, ramp, bias, cout[supply], (edges + STOP_ROOM) * stretch * expected, check)
+            text, code, errors = run_deck(folder, "model_osc", tag)
+            if not code and not errors:
+                break
+        else:
+            raise MeasureError(f"the oscillator run at {supply:g} V and {temp:g} C failed: {(errors or [f'ngspice exited with {code}'])[0]}")
+        period = read_period(text, check)
+        runs.append((supply, ramp, period))
+        charge = period * ramp
+    return runs
+
+
+# READY AND AGREEMENT
+def read_ready(text):
+    values = read_values(text, ("ready_us", "ready_low_v", "iramp_end_na"))
+    if values["ready_low_v"] > 0.1:
+        raise MeasureError(f"ready is at {values['ready_low_v']:g} V before enable")
+    if values["iramp_end_na"] * 1e-9 < CORE_FLOOR:
+        raise MeasureError("the core did not start")
+    if not values["ready_us"] > 0:
+        raise MeasureError("ready rose before enable")
+    return values["ready_us"] * 1e-6
+
+
+def read_agreement(text, drift_limit_ppm=1000.0):
+    names = ("transistor_period_ns", "transistor_drift_ppm", "transistor_vr_start_mv", "transistor_vr_mean_mv")
+    values = read_values(text, names)
+    start, mean = values["transistor_vr_start_mv"], values["transistor_vr_mean_mv"]
+    if not mean >= 10:
+        raise MeasureError(f"the core is not running, V_R is {mean:g} mV")
+    if not abs(start - mean) <= 1e-3 * mean:
+        raise MeasureError(f"the core did not start settled, V_R is {start:g} mV at the start and {mean:g} mV later")
+    if not abs(values["transistor_drift_ppm"]) <= drift_limit_ppm:
+        raise MeasureError(f"the period still moves by {values['transistor_drift_ppm']:g} ppm")
+    if not values["transistor_period_ns"] > 0:
+        raise MeasureError("the period is not positive")
+    return 1 / (values["transistor_period_ns"] * 1e-9)
+
+
+# BENCH
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_SEED", "PDK_ROOT")
+    missing = [name for name in names if name not in os.environ]
+    if missing:
+        raise MeasureError(f"{', '.join(missing)} not set; the bench runs under signoff")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    for name, given in (("header.spice", os.environ["SIGNOFF_HEADER"]), ("cells.spice", os.environ["SIGNOFF_NETLIST"])):
+        if not Path(given).is_file():
+            raise MeasureError(f"{given} is missing")
+        if not (folder / name).exists() or not (folder / name).samefile(given):
+            (folder / name).unlink(missing_ok=True)
+            (folder / name).symlink_to(given)
+    return folder, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]), bool(os.environ["SIGNOFF_SEED"])
+
+
+def main():
+    folder, vdd, temp, sampled = environment()
+
+    core, cout = read_core(folder, checked(run_deck(folder, "model_core"), "core"))
+    try:
+        sensor = model.Sensor(core, model.fit_oscillator(run_oscillator(folder, core, cout, check=not sampled)))
+    except model.ModelError as error:
+        raise MeasureError(str(error)) from None
+
+    # The rows without samples (conversion times, steps, agreement) are judged on the run without a
+    # seed alone. The sampled runs, which only the trim rows read, leave out the ready and agreement
+    # transients and the oscillator's steadiness check, to keep the CI time.
+    ready_time = transistor_frequency = None
+    if not sampled:
+        ready_time = read_ready(checked(run_deck(folder, "model_ready"), "ready"))
+        period = 1 / float(sensor.frequency(temp, vdd))
+        stop = AGREEMENT_SETTLE + AGREEMENT_PERIODS * period
+        (folder / "model_agreement_stop.spice").write_text(f".csparam settle={AGREEMENT_SETTLE:.6g} tstop={stop:.6g}\n")
+        transistor_frequency = read_agreement(checked(run_deck(folder, "model_agreement"), "agreement"))
+
+    try:
+        found = model.figures(sensor, vdd, temp, ready_time, transistor_frequency)
+    except model.ModelError as error:
+        raise MeasureError(str(error)) from None
+    for name, value in found.items():
+        figure(name, value)
+
+
+if __name__ == "__main__":
+    main_guard(main)

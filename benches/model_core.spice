@@ -1,0 +1,54 @@
+Wiltherm model: PTAT core currents over temperature at three supplies
+
+.include header.spice
+.include cells.spice
+
+* SUPPLY AND ENABLE
+vsup vdda 0 1.2
+ven enable_source 0 1.2
+renable enable_source en 10k
+
+* CORE
+xcore vdda 0 en iramp ibias ready ptat_core
+
+* LOADS
+* iramp flows into a source held at about the ramp's mean voltage. ibias flows into the
+* comparator's own bias diode, with the comparator's inputs held apart.
+vramp iramp 0 0.175 ac 1
+vbias ibias bias_load 0
+xcomparator vdda 0 en bias_load ramp_level vth_level cmp comparator
+vramp_level ramp_level 0 0.175
+vth_level vth_level 0 0.35
+
+.nodeset v(xcore.g)=0.15 v(xcore.pb)=0.75 v(xcore.a)=0.6 v(xcore.sense)=1 v(xcore.vsw)=1.2
+
+.control
+set wr_singlescale
+set wr_vecnames
+save i(vramp) i(vbias)
+let index = 0
+foreach supply 1.08 1.2 1.32
+  alter vsup dc=$supply
+  alter ven dc=$supply
+
+  * OUTPUT CAPACITANCE ON IRAMP
+  * Taken at the run's temperature from the imaginary part of the admittance at 100 kHz
+  op
+  let point_{$&index}_supply = $supply
+  let point_{$&index}_op_iramp_na = 1e9 * i(vramp)
+  print point_{$&index}_supply point_{$&index}_op_iramp_na
+  ac lin 1 100k 100k
+  let point_{$&index}_cout_ff = -1e15 * imag(i(vramp)) / (2 * pi * 100k)
+  print point_{$&index}_cout_ff
+
+  * CURRENTS OVER TEMPERATURE
+  dc temp -40 85 1
+  let iramp = i(vramp)
+  let ibias = i(vbias)
+  wrdata model_core_{$&index}.dat iramp ibias
+  destroy all
+  let index = index + 1
+end
+.endc
+
+.end
