@@ -33,8 +33,10 @@ CORE_FLOOR = 100e-9  # I_RAMP below this is the core's zero-current state
 # the charging term.
 FIT_TEMPS = (model.LOW_TEMP, model.HIGH_TEMP)
 
+# An operating point that only ngspice's transient fallback found may leave a node unsettled, so
+# it voids the run as an error does
 ERRORS = re.compile(
-    r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|failed!?\s*$"
+    r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|failed!\s*$|transient op started"
     r"|^\s*warning from checkvalid|^\s*warning: (upper|lower) limit|ic on non-existent node"
 )
 VALUE = re.compile(r"(?m)^(\w+) = ([-+0-9.eE]+)\s*$")

@@ -4,8 +4,9 @@ Wiltherm model: PTAT core currents over temperature at three supplies
 .include cells.spice
 
 * SUPPLY AND ENABLE
-vsup vdda 0 1.2
-ven enable_source 0 1.2
+.param supply=1.2
+vsup vdda 0 {supply}
+ven enable_source 0 {supply}
 renable enable_source en 10k
 
 * CORE
@@ -20,7 +21,7 @@ xcomparator vdda 0 en bias_load ramp_level vth_level cmp comparator
 vramp_level ramp_level 0 0.175
 vth_level vth_level 0 0.35
 
-.nodeset v(xcore.g)=0.15 v(xcore.pb)=0.75 v(xcore.a)=0.6 v(xcore.sense)=1 v(xcore.vsw)=1.2
+.nodeset v(xcore.g)=0.15 v(xcore.pb)=0.75 v(xcore.a)=0.6 v(xcore.sense)=1 v(xcore.vsw)={supply}
 
 .control
 set wr_singlescale
@@ -28,8 +29,13 @@ set wr_vecnames
 save i(vramp) i(vbias)
 let index = 0
 foreach supply 1.08 1.2 1.32
-  alter vsup dc=$supply
-  alter ven dc=$supply
+  alterparam supply=$supply
+  reset
+
+  * A DC sweep goes on from the point before, and with the bench options' reltol of 1e-4 a current
+  * came out up to 9e-5 apart in sweeps of 1 and 0.25 C, which is 0.03 C at 85 C. reset restores the
+  * options, so this follows it.
+  option reltol=1e-7
 
   * OUTPUT CAPACITANCE ON IRAMP
   * Taken at the run's temperature from the imaginary part of the admittance at 100 kHz

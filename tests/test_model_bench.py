@@ -104,7 +104,8 @@ def test_bad_ready_or_agreement_run_fails(name, change):
 
 
 def test_simulation_errors_are_found():
-    assert bench.simulation_errors("period_ns = 1.5e+03\n") == []
+    assert bench.simulation_errors("period_ns = 1.5e+03\nWarning: Dynamic gmin stepping failed\nNote: True gmin stepping completed\n") == []
     for line in ["Error: measure  t_third  when(WHEN) : out of interval", " meas tran t_third when v(osc)=0.6 rise=3 failed!",
-                 "doAnalyses: TRAN:  Timestep too small; initial timepoint: 1e-09", "Warning from checkvalid: vector x is not available"]:
+                 "doAnalyses: TRAN:  Timestep too small; initial timepoint: 1e-09", "Warning from checkvalid: vector x is not available",
+                 "Note: Transient op started"]:
         assert bench.simulation_errors(f"period_ns = 1.5e+03\n{line}\n") == [line.strip()]
