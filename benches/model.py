@@ -183,6 +183,23 @@ def read_agreement(text, drift_limit_ppm=1000.0):
     return 1 / (values["transistor_period_ns"] * 1e-9)
 
 
+def read_noise(folder, text):
+    """The densities of I_RAMP and of the comparator's first stage, and that stage's gain."""
+    values = read_values(text, ("comparator_gain", "noise_iramp_na"))
+    if values["noise_iramp_na"] * 1e-9 < CORE_FLOOR:
+        raise MeasureError("the core sits at zero current in the noise run")
+    if not values["comparator_gain"] > 1:
+        raise MeasureError(f"the comparator's first stage has a gain of {values['comparator_gain']:g}")
+    densities = []
+    for name in ("core", "comparator"):
+        data = read_wrdata(folder / f"model_noise_{name}.dat")
+        try:
+            densities.append((data["frequency"], data["onoise_spectrum"]))
+        except KeyError as missing:
+            raise MeasureError(f"model_noise_{name}.dat lacks {missing.args[0]}") from None
+    return densities[0], densities[1], values["comparator_gain"]
+
+
 # BENCH
 def environment():
     names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_SEED", "PDK_ROOT")
@@ -209,10 +226,11 @@ def main():
         raise MeasureError(str(error)) from None
 
     # The rows without samples (conversion times, steps, agreement) are judged on the run without a
-    # seed alone. The sampled runs, which only the trim rows read, leave out the ready and agreement
-    # transients and the oscillator's steadiness check, to keep the CI time.
-    ready_time = transistor_frequency = None
+    # seed alone. The sampled runs, which only the trim rows read, leave out the ready, agreement
+    # and noise runs and the oscillator's steadiness check, to keep the CI time.
+    ready_time = transistor_frequency = noise = None
     if not sampled:
+        noise = read_noise(folder, checked(run_deck(folder, "model_noise"), "noise"))
         ready_time = read_ready(checked(run_deck(folder, "model_ready"), "ready"))
         period = 1 / float(sensor.frequency(temp, vdd))
         stop = AGREEMENT_SETTLE + AGREEMENT_PERIODS * period
@@ -221,6 +239,8 @@ def main():
 
     try:
         found = model.figures(sensor, vdd, temp, ready_time, transistor_frequency)
+        if noise:
+            found |= model.noise_estimate(sensor, vdd, temp, *noise)
     except model.ModelError as error:
         raise MeasureError(str(error)) from None
     for name, value in found.items():

@@ -9,6 +9,7 @@ CLOCK_PERIOD = 1e-6  # 1 MHz system clock
 WINDOW_CYCLES = {"fast": 2000, "slow": 10000, "quick": 250}
 SUPPLIES = (1.08, 1.2, 1.32)
 LOW_TEMP, HIGH_TEMP = -40.0, 85.0
+THRESHOLD = 0.35  # V, vth from the system
 
 # TRIMS
 TRIM_SUPPLY = 1.2
@@ -220,6 +221,39 @@ def frequency_error_pct(model_frequency, transistor_frequency):
     if not (model_frequency > 0 and transistor_frequency > 0):
         raise ModelError("both frequencies must be positive")
     return float(100 * abs(model_frequency / transistor_frequency - 1))
+
+
+# NOISE
+def window_noise(freqs, density, window):
+    """rms of a noise with this one-sided density (per root hertz) averaged over a window of this length."""
+    freqs, density = np.asarray(freqs, float), np.asarray(density, float)
+    if len(freqs) < 2 or freqs.shape != density.shape or np.any(np.diff(freqs) <= 0) or not np.all(np.isfinite(density)):
+        raise ModelError("a noise density needs rising frequencies and one finite value at each")
+    return float(np.sqrt(np.trapezoid(density**2 * np.sinc(freqs * window) ** 2, freqs)))
+
+
+def noise_estimate(sensor, vdd, temp, ramp_noise, comparator_noise, comparator_gain):
+    """Period jitter and code noise from the densities of I_RAMP and of the comparator's first stage.
+
+    ramp_noise and comparator_noise are (frequencies, density) pairs. I_RAMP's noise, averaged over
+    a period or a window, moves the charging time. The comparator's noise, referred to its input
+    over its whole band, moves each trip by its voltage over the ramp's slope. Trips are taken as
+    independent, so a period holds two of them and a window's count sees one at each end.
+    """
+    vdd = _supply(vdd, SUPPLIES)
+    ramp = float(sensor.core.ramp_current(temp, vdd))
+    period = 1 / float(sensor.frequency(temp, vdd))
+    slope = ramp * THRESHOLD / sensor.oscillator.charge[vdd]
+    trip = window_noise(*comparator_noise, 0) / comparator_gain / slope
+    found = {"noise_jitter_ns": math.hypot(window_noise(*ramp_noise, period) / ramp * period, math.sqrt(2) * trip) * 1e9}
+    for mode in ("fast", "slow"):
+        window = WINDOW_CYCLES[mode] * CLOCK_PERIOD
+        count = float(sensor.count(temp, vdd, mode))
+        found[f"noise_{mode}_lsb"] = math.hypot(count * window_noise(*ramp_noise, window) / ramp, math.sqrt(2) * trip / period)
+    below = min(max(temp - 0.5, sensor.temps[0]), sensor.temps[-1] - 1)
+    per_kelvin = float(sensor.count(below + 1, vdd, "slow") - sensor.count(below, vdd, "slow"))
+    found["noise_slow_c"] = found["noise_slow_lsb"] / per_kelvin
+    return found
 
 
 # FIGURES

@@ -154,3 +154,29 @@ def test_conversion_time_counts_the_controller_cycles():
     assert model.conversion_time(0.15e-6, 2.5e-6, "fast") == pytest.approx(2059e-6 + 7.5e-6)
     with pytest.raises(model.ModelError):
         model.controller_cycles(70e-6, "fast")
+
+
+# NOISE
+def test_white_noise_over_a_window():
+    # A one-sided white density d averaged over W has an rms of d / sqrt(2 W)
+    freqs = np.logspace(-2, 8, 1001)
+    density = np.full_like(freqs, 1e-12)
+    for window in (2e-3, 10e-3):
+        assert model.window_noise(freqs, density, window) == pytest.approx(1e-12 / np.sqrt(2 * window), rel=0.01)
+    assert model.window_noise(freqs, density, 0) == pytest.approx(1e-12 * np.sqrt(1e8), rel=1e-3)
+    with pytest.raises(model.ModelError):
+        model.window_noise(freqs[::-1], density, 2e-3)
+    with pytest.raises(model.ModelError):
+        model.window_noise(freqs, np.where(freqs > 1e3, np.nan, density), 2e-3)
+
+
+def test_code_noise_of_a_white_ramp_current():
+    sensor = sensor_of(lambda temps: 8 * (temps + model.KELVIN) + 0.5)
+    freqs = np.logspace(-2, 8, 1001)
+    ramp = float(sensor.core.ramp_current(27, 1.2))
+    quiet = (freqs, np.zeros_like(freqs))
+    found = model.noise_estimate(sensor, 1.2, 27, (freqs, np.full_like(freqs, 1e-12)), quiet, 20.0)
+    count = float(sensor.count(27, 1.2, "slow"))
+    assert found["noise_slow_lsb"] == pytest.approx(count * 1e-12 / np.sqrt(2 * 10e-3) / ramp, rel=0.01)
+    assert found["noise_slow_c"] == pytest.approx(found["noise_slow_lsb"] / 8, rel=1e-3)
+    assert found["noise_fast_lsb"] == pytest.approx(found["noise_slow_lsb"] / 5 * np.sqrt(5), rel=0.01)

@@ -109,3 +109,31 @@ def test_simulation_errors_are_found():
                  "doAnalyses: TRAN:  Timestep too small; initial timepoint: 1e-09", "Warning from checkvalid: vector x is not available",
                  "Note: Transient op started"]:
         assert bench.simulation_errors(f"period_ns = 1.5e+03\n{line}\n") == [line.strip()]
+
+
+def noise_folder(tmp_path):
+    for name in ("core", "comparator"):
+        shutil.copy(CASES / f"model_noise_{name}.dat", tmp_path)
+    return tmp_path, (CASES / "noise.log").read_text()
+
+
+def test_noise_run_gives_its_densities(tmp_path):
+    (freqs, density), _, gain = bench.read_noise(*noise_folder(tmp_path))
+    assert freqs[0] == pytest.approx(1) and freqs[-1] == pytest.approx(1e8)
+    assert density[-1] < density[0]
+    assert gain == pytest.approx(23.717, rel=1e-4)
+
+
+@pytest.mark.parametrize(
+    "garble",
+    [
+        lambda folder, log: ((folder / "model_noise_core.dat").unlink(), log)[1],
+        lambda folder, log: ((folder / "model_noise_comparator.dat").write_text((folder / "model_noise_comparator.dat").read_text().replace("onoise_spectrum", "inoise_spectrum")), log)[1],
+        lambda folder, log: log.replace("noise_iramp_na = 5.0376136775e+02", "noise_iramp_na = 3.1e-03"),
+        lambda folder, log: log.replace("comparator_gain", "gain"),
+    ],
+)
+def test_missing_or_garbled_noise_run_fails(tmp_path, garble):
+    folder, log = noise_folder(tmp_path)
+    with pytest.raises(MeasureError):
+        bench.read_noise(folder, garble(folder, log))
