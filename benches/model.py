@@ -95,7 +95,8 @@ def read_core(folder, text):
         supply = point["supply"]
         data = read_wrdata(folder / f"model_core_{index}.dat")
         try:
-            sweep, ramp[supply], bias[supply] = data["temp-sweep"], data["iramp"], data["ibias"]
+            order = np.argsort(data["temp-sweep"])
+            sweep, ramp[supply], bias[supply] = data["temp-sweep"][order], data["iramp"][order], data["ibias"][order]
         except KeyError as missing:
             raise MeasureError(f"model_core_{index}.dat lacks {missing.args[0]}") from None
         if temps is None:

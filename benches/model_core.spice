@@ -32,11 +32,6 @@ foreach supply 1.08 1.2 1.32
   alterparam supply=$supply
   reset
 
-  * A DC sweep goes on from the point before, and with the bench options' reltol of 1e-4 a current
-  * came out up to 9e-5 apart in sweeps of 1 and 0.25 C, which is 0.03 C at 85 C. reset restores the
-  * options, so this follows it.
-  option reltol=1e-7
-
   * OUTPUT CAPACITANCE ON IRAMP
   * Taken at the run's temperature from the imaginary part of the admittance at 100 kHz
   op
@@ -48,7 +43,12 @@ foreach supply 1.08 1.2 1.32
   print point_{$&index}_cout_ff
 
   * CURRENTS OVER TEMPERATURE
-  dc temp -40 85 1
+  * A DC sweep goes on from the point before, and with the bench options' reltol of 1e-4 a current
+  * came out up to 9e-5 apart in sweeps of 1 and 0.25 C, which is 0.03 C at 85 C. The sweep runs
+  * from the hot end, where its first point converges at 1e-7 in every sample of the three corners;
+  * from -40 C one sample at slow found it only by the transient fallback. reset restores the options.
+  option reltol=1e-7
+  dc temp 85 -40 -1
   let iramp = i(vramp)
   let ibias = i(vbias)
   wrdata model_core_{$&index}.dat iramp ibias

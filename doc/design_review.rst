@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, and a second reading of the plan added cases C1 and C2. No circuit was simulated in either review. The first circuit was then reviewed by running it at its corners and tracing its simulation stops, which added cases S1 to S7. The drawn core added L1 and L2, and a review of the landed design run as a new user would run it added D3 to D5. Each line below gives the failing case, its severity, the fix taken and the test or run that covers it. A test marked pending is listed in ``signoff/pending`` and does not run yet.
+The plan was reviewed before design work by reading and hand calculation, and a second reading of the plan added cases C1 and C2. No circuit was simulated in either review. The first circuit was then reviewed by running it at its corners and tracing its simulation stops, which added cases S1 to S7. The drawn core added L1 and L2, and a review of the landed design run as a new user would run it added D2 to D5. Each line below gives the failing case, its severity, the fix taken and the test or run that covers it. A test marked pending is listed in ``signoff/pending`` and does not run yet.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was reviewed before design work by reading and hand calculation, and a 
      - The two-point trim budget booked the best-fit residual, but a trim at -40 and 85 C leaves the chord error, about 1.5 times larger. The sum came to 2.2 C against 2.0 C.
      - risks trim2_error
      - Budget the chord error, with a best-fit target of 0.4 C, supply 1.0 %/V and quantisation 0.15 C
-     - ``linearity`` prints ``chord_c``; the model's parts are pending
+     - ``linearity`` prints ``chord_c``; row ``trim2_error`` (model bench) at every corner with mismatch, printed with its chord, supply and quantisation parts
    * - R3
      - A share of the off-time that does not scale as 1/T bends the line by about 0.087 C per percent. At 9 % it leaves -0.78/+0.40 C.
      - risks residual and resolution
@@ -36,7 +36,7 @@ The plan was reviewed before design work by reading and hand calculation, and a 
      - The model period counted only the trip delay and cap_cmim. The reset pulse, the node's other capacitance and the comparator's kick on a shared bias all add to the period.
      - risks model_agreement
      - t_off is the whole non-charging time and C_node the node's whole charge per volt; the comparator has its own bias diode
-     - ``osc``; ``model_agreement`` pending
+     - ``osc``; row ``model_agreement``: the model bench fits C_node V_TH and t_off at two ramp currents and runs the whole oscillator with its core at each corner
    * - R6
      - The corners move rhigh by 25 % and rppd by 10 %, so a share tuned at tt changes the TC1 by corner.
      - risks residual at fast
@@ -56,12 +56,12 @@ The plan was reviewed before design work by reading and hand calculation, and a 
      - A design at the 330 kHz floor with a 9 % constant delay has its coarsest step at 85 C, and fails both resolution rows.
      - minor
      - 400 kHz design floor at 27 C
-     - ``osc`` at every corner; the model's steps pending
+     - ``osc`` at every corner; rows ``fast_resolution`` and ``slow_resolution`` (model bench), which print the temperature of the coarsest step
    * - R10
      - A planted fault aimed at trim2_error reruns 24 sampled runs and adds about 18 minutes.
      - minor
      - Faults aim at rows without samples
-     - faults pending
+     - ``sense_pulldown_on_core_gate`` (row ``s7_dead_core``) and ``ramp_capacitor_twice`` (row ``fast_resolution``); the logic fault is pending
    * - R11
      - The active budget left out the start-up sense copy, and a 10-cycle handover is short at slow, -40 C.
      - minor
@@ -81,7 +81,7 @@ The plan was reviewed before design work by reading and hand calculation, and a 
      - The conversion-time rows assume 5 us from enable to ready, which nothing measures. A core whose ready comes after 35 us passes start-up yet runs past 2.1 ms in fast mode.
      - risks the conversion-time rows
      - The model bench measures enable-to-ready in a core transient at each corner and adds it to both conversion times
-     - pending: the model bench is not built, and ``fast_conversion_time`` and ``slow_conversion_time`` stand in ``signoff/pending`` with this rule in their reason
+     - rows ``fast_conversion_time`` and ``slow_conversion_time``: the model bench takes enable to ready from a core transient at each corner and adds the controller's cycles counted from its RTL
    * - S1
      - Whole-circuit conversions and some oscillator transients stopped with 'timestep too small'. The kit's PSP103 has no Newton limiting, so at a latch flip inside one step a node inside a stack (b1 of the q pull-up) ran away to tens of volts and then NaN, from which ngspice 45 never recovers.
      - blocks the whole-circuit rows
@@ -127,6 +127,11 @@ The plan was reviewed before design work by reading and hand calculation, and a 
      - risks the CI time
      - The fingers that share every net, model, length and finger width are merged into one multi-finger device before simulation, with their junction areas summed, and dummies with all terminals on one net are dropped, as LVS drops them (Magic booked every tie strip's diffusion on them, which took an operating point to NaN); capacitors and resistors stay as Magic wrote them
      - the merge script's tests; the startup bench at tt gives V_R and the current of Magic's own netlist to five digits; CI time recorded in the README
+   * - D2
+     - A model with one C_node and t_off per corner reads too little of the supply's effect. At the slow corner and -40 C the frequency moves +0.306 % from 1.08 to 1.32 V while the ramp's slope moves +0.229 %, because the reset pulse and the ramp's restart level both grow with the supply.
+     - risks trim2_error
+     - C_node V_TH and t_off fitted at two ramp currents at each of 1.08, 1.2 and 1.32 V, with the core's output capacitance on the bench's ramp current; the model prints its own supply sensitivity
+     - model bench: ``freq_pct_per_v`` beside row ``s4_supply_sensitivity`` (design notes, Model)
    * - D3
      - CI took 249 CPU-minutes before the model and the flow existed, so a 2-core machine would need over two hours. The osc bench ran three temperatures at each corner although the linearity bench runs both ends, and every oscillator point spent 30 of its 48 us on the core's start-up and settling.
      - risks landing

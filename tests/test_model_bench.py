@@ -137,3 +137,16 @@ def test_missing_or_garbled_noise_run_fails(tmp_path, garble):
     folder, log = noise_folder(tmp_path)
     with pytest.raises(MeasureError):
         bench.read_noise(folder, garble(folder, log))
+
+
+def test_core_sweep_from_the_hot_end_reads_the_same(tmp_path):
+    folder, log = core_folder(tmp_path)
+    ascending = bench.read_core(folder, log)[0]
+    for index in range(3):
+        path = folder / f"model_core_{index}.dat"
+        lines = path.read_text().strip().split("\n")
+        path.write_text("\n".join(lines[:1] + lines[1:][::-1]) + "\n")
+    descending = bench.read_core(folder, log)[0]
+    assert descending.temps[0] == -40
+    assert descending.ramp_current(85, 1.08) == ascending.ramp_current(85, 1.08)
+    assert descending.ramp_current(-39, 1.32) == ascending.ramp_current(-39, 1.32)
