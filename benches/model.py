@@ -16,7 +16,6 @@ import wiltherm_model as model  # noqa: E402
 # STOP TIMES
 # Only the stop times of the oscillator runs rest on these estimates
 RAMP_NODE_ESTIMATE = 2.6e-12  # F
-THRESHOLD = 0.35  # V, the bench's vth
 T_OFF_ESTIMATE = 60e-9
 FIRST_MARGIN = 1.4  # the first point's estimate, for the corners' capacitors and mismatch
 STOP_ROOM = 0.3  # periods after the last edge
@@ -143,7 +142,7 @@ def run_oscillator(folder, core, cout, check):
     runs, charge = [], None
     for index, (supply, temp) in enumerate(points):
         ramp, bias = float(core.ramp_current(temp, supply)), float(core.bias_current(temp, supply))
-        expected = charge / ramp if charge else FIRST_MARGIN * (RAMP_NODE_ESTIMATE * THRESHOLD / ramp + T_OFF_ESTIMATE)
+        expected = charge / ramp if charge else FIRST_MARGIN * (RAMP_NODE_ESTIMATE * model.THRESHOLD / ramp + T_OFF_ESTIMATE)
         for tag, stretch in ((f"model_osc_{index}", 1.0), (f"model_osc_{index}_longer", LONGER)):
             write_point(folder / "model_osc_point.spice", supply, temp, ramp, bias, cout[supply], (edges + STOP_ROOM) * stretch * expected, check)
             text, code, errors = run_deck(folder, "model_osc", tag)

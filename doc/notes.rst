@@ -1145,6 +1145,173 @@ Failures met
   test that each ``meas`` succeeded.
 
 
+Model
+-----
+
+The model carries the sensor from block runs at one corner and one mismatch sample to the figures that no transistor run of CI reaches: the trims over the whole range of temperature and supply, the steps of the codes and the conversion times. ``model/wiltherm_model.py`` holds the equations and ``benches/model.py`` runs the blocks, as the command of the ``model`` bench. Every figure below comes from the model bench on the extracted core with the comparator and osc_ramp as schematic netlists, unless a line names another source.
+
+Equations
+~~~~~~~~~
+
+.. code-block:: text
+
+   f(T, VDD) = 1 / (C_node V_TH / I_RAMP(T, VDD) + t_off(VDD))
+   n         = f(T, VDD) x window           window = 2000, 10000 or 250 cycles of the 1 MHz clk
+   code      = floor(n) or floor(n) + 1     the window's phase against osc decides
+
+- I_RAMP(T, VDD) comes from DC sweeps of the core at every degree from -40 to 85 C, at 1.08, 1.2 and 1.32 V. The model reads at these three supplies only.
+- C_node V_TH and t_off are fitted at each supply from the oscillator's periods at two ramp currents, P_1 = C_node V_TH / I_1 + t_off and P_2 = C_node V_TH / I_2 + t_off.
+- The step of a mode is 1 / (n(T + 1) - n(T)) in C per LSB over each degree of the range. The coarsest step is the largest over the range and the three supplies, printed with its temperature and supply.
+- The two-point trim takes the slow-mode codes at -40 and 85 C at 1.2 V and reads ``T = -40 + 125 (code - c_m40) / (c_85 - c_m40)``. The one-point trim takes the code at 27 C and reads ``T + 273.15 = 300.15 code / c_27``.
+- A trim error is the largest ``|T_read - T|`` at every degree of -40 to 85 C at each supply, with either code at the reading and at each trim point. Beside it the bench prints three parts: the chord (line, for the one-point trim) at 1.2 V without rounding, the supply part (how far 1.08 and 1.32 V read from 1.2 V without rounding) and the quantisation part (how far rounding moves a reading). The parts do not add up to the error, since their worst cases fall at different temperatures.
+- The supply sensitivity is ``100 (f(1.32 V) - f(1.08 V)) / mean / 0.24 V`` at -40, 27 and 85 C, as in the sensitivity bench.
+- The agreement is ``100 |f_model / f_transistor - 1|`` at the corner's own temperature and supply.
+
+Conversion time
+~~~~~~~~~~~~~~~
+
+Enable to valid, worst case, with the cycles counted from ``rtl/wiltherm_ctrl.sv``:
+
+=========================================================== ============================ ==========================
+Step                                                        Time                         Where it comes from
+=========================================================== ============================ ==========================
+enable rises just after a clk edge                          1 cycle                      asynchronous input
+``enable_sync[1]``, so ``enable_s``                         1 cycle                      two-flop synchroniser
+IDLE raises ``analog_en``                                   1 cycle                      state machine
+core from en to ready                                       t_ready                      model_ready transient
+first clk edge after ready (``ready_sync[0]``)              floor(t_ready / 1 us) + 1    synchroniser
+``ready_sync[1]``, then WAIT_READY moves to WAKE            2 cycles                     synchroniser, state
+wake                                                        50 cycles                    WAKE
+window                                                      2000 or 10000 cycles         WINDOW
+``ack_toggle`` flips on the third osc edge after the close  3 periods at most            ``window_sync``
+first clk edge after the toggle, ``ack_sync[1]``, valid     3 cycles                     synchroniser, HANDOVER
+=========================================================== ============================ ==========================
+
+The sum is 58 + N + floor(t_ready / 1 us) + 1 cycles plus three periods, where the period is the longest over the range at the corner's supply (at -40 C). The model fails the run if ready or the handover would reach the controller's 64-cycle timeout.
+
+Block runs
+~~~~~~~~~~
+
+``benches/model.py`` copies each deck into the run's folder and runs it there on one ngspice thread with signoff's header and cells. Any ngspice error, a failed measure, an operating point that only the transient fallback found, a missing or garbled value or a core at zero current fails the run.
+
+=================== =============================================== ===================================================== =========== ===========
+Deck                Holds                                           Analysis                                              Runs        CPU at tt
+=================== =============================================== ===================================================== =========== ===========
+model_core          ptat_core, the comparator as the ibias load     operating point and AC at 100 kHz, then a DC          all         2 s
+                                                                    temperature sweep at 1 C steps, at each supply
+model_osc           comparator and osc_ramp (relax_osc), currents   six transients: at each supply, -40 and 85 C at the   all         45 s, with
+                    from the bench                                  core's I_RAMP and ibias there, two edges after the                the third
+                                                                    first (a third in the nominal run)                                edge 61 s
+model_noise         ptat_core, comparator                           .noise of iramp and of the comparator's first stage   nominal     0.4 s
+model_ready         ptat_core, comparator as the ibias load         transient, en rising on a settled supply              nominal     5 s
+model_agreement     wiltherm_analog                                 transient, 10 us of settling and two periods          nominal     51 s
+=================== =============================================== ===================================================== =========== ===========
+
+- In the oscillator runs, ideal sources from the bench stand in for the core's iramp and ibias outputs at the core's own currents, with the core's output capacitance on iramp (32.4 fF at tt and 1.2 V, from the AC point of the core run). Its charge comes back into the ramp at each release. Without it the period at tt and 27 C read 0.04 % long against the whole oscillator (scratch runs).
+- The two runs at each supply sit at -40 and 85 C, each at the core's currents there. The comparator's delay follows its bias current and the temperature, so it is neither a fixed time nor exactly proportional to 1/I_RAMP. Fitted at the two ends, the model is exact at both trim temperatures, and between them the tracking part of the delay goes into the charging term. The fitted t_off comes out within a few ns of zero (1.9 ns at tt and 1.2 V, -6 to +12 ns over samples), because the reset pulse is timed from I_RAMP and the comparator's bias tracks it.
+- With bench currents the oscillator is steady from its first edge on: the second period differed from the first by less than 10 ppm in every nominal run, so the sampled runs measure one period and the nominal run checks a second. The shortest period runs first with a generous stop time, and each later one stops 0.3 periods after its last edge, scaled from the period of the point before. A point that still misses an edge runs once more with 2.5 times the stop time.
+- The sweep converges at reltol 1e-7 and runs from 85 C down. With the bench options' 1e-4, I_RAMP at 85 C differed by 9e-5 between sweeps of 1 C and 0.25 C steps, which moved the chord error at fast by 0.023 C. From -40 C, one sample at slow reached its first point only by the transient fallback, so the sweep starts at the hot end.
+- The agreement run starts with the ramp released and the latch cleared, as the osc bench does, and measures two periods after 10 us. The period then still moves by about 1e-4 (time constant 2.8 us, linearity bench), well inside the row's 2 %.
+
+The rows without samples (conversion times, steps and agreement) are judged on the run without a seed, so only that run holds the ready, agreement and noise decks and the third edge of each oscillator run. The sampled runs, which the trim rows read, print the trims, steps and supply sensitivity.
+
+CPU time of the bench (``/usr/bin/time`` around ``signoff sim signoff/wiltherm.toml model --corner C --samples 8 -j 3``, commit 733a0d0), user time of one core:
+
+======================= ========== ========== ==========
+                        tt         slow       fast
+======================= ========== ========== ==========
+nominal run (s)         119        122        126
+each sampled run (s)    46 to 48   44 to 46   41 to 46
+all 9 runs (min)        8.2        8.0        7.8
+======================= ========== ========== ==========
+
+The bench takes 24.0 CPU-minutes over the three corners in CI. The planted fault below reruns the three nominal runs with twice the periods, 8.2 CPU-minutes more. We checked the grid once: with 0.25 C steps in the core's sweep and in the reading, on the runs of the tt and fast corners, the two-point trim error stayed the same to 1e-6 C, the chord moved by less than 1e-4 C, the steps by less than 0.0005 C per LSB and the one-point trim error by 0.023 C at fast. That check swept from -40 C up, and the sweep from 85 C down gives the same currents within 2e-6.
+
+Results
+~~~~~~~
+
+``signoff sim`` of the model bench at each corner with 8 samples (commit 733a0d0, same runs as the CPU table). Nominal run, and the range over the 8 samples where the row reads the samples:
+
+=============================== ================ ================ ================ ==============
+Figure                          tt               slow             fast             Limit
+=============================== ================ ================ ================ ==============
+trim2_error_c, samples          0.548 to 0.713   0.729 to 0.931   0.535 to 0.687   2.0 C
+trim2_error_c, nominal          0.627            0.811            0.590
+  chord part                    0.184            0.228            0.375
+  supply part                   0.338            0.550            0.271
+  quantisation part             0.114            0.109            0.093
+trim1_error_c, samples          0.58 to 2.66     0.88 to 2.06     1.62 to 3.36     2.0 C, stretch
+fast_lsb_c (at, C)              0.2925 (-39.5)   0.3533 (-39.5)   0.2432 (84.5)    0.5 C
+slow_lsb_c                      0.0585           0.0707           0.0486           0.1 C
+ready_us                        0.147            0.200            0.127
+fast_time_ms                    2.0663           2.0679           2.0648           2.1 ms
+slow_time_ms                    10.066           10.068           10.065           10.1 ms
+C_node V_TH at 1.2 V (pC)       0.9517           1.0459           0.8574
+t_off at 1.2 V (ns)             1.9              3.7              1.6
+=============================== ================ ================ ================ ==============
+
+Ready rises 0.13 to 0.20 us after en, when the start-up leg has the sense node high, well before the core settles (12.5 to 14.1 us to 1 %), so the 50 wake cycles cover the settling. Both conversion times carry 2059 and 10059 cycles and three periods at -40 C. The coarsest step sits at the cold end at tt and slow, where I_RAMP rises least per degree, and at the hot end at fast, where the pair bends (core notes, Bend at the hot end). The supply part is the largest part of the trim error at tt and slow, and it is largest at slow, where the frequency moves most with the supply. At fast the chord part leads, from the bend at the hot end.
+
+The one-point trim misses the specification's 2.0 C in some samples at every corner and at fast in the nominal run (2.62 C). Its line part, the distance of the count from a line through absolute zero, is 1.47, 0.76 and 2.34 C in the nominal runs and grows with mismatch. The row is a stretch row and gates nothing.
+
+Model against transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The agreement row compares the model with the whole oscillator and its core at the corner's temperature and supply, in the same run. The frequencies at the other ends of the range come from the CI run of fb10b46 (linearity bench at -40 and 85 C, osc bench at 27 C, extracted core, the same netlists as now).
+
+=================================== ================ ================ ================
+Frequency (kHz), model / transistor tt               slow             fast
+=================================== ================ ================ ================
+-40 C                               413.32 / 413.3   336.90 / 336.9   517.12 / 517.1
+27 C                                528.76 / 528.6   432.44 / 432.3   659.40 / 659.1
+85 C                                629.10 / 629.1   515.65 / 515.7   781.58 / 781.6
+freq_error_pct at the corner        0.034            0.0007           0.007
+=================================== ================ ================ ================
+
+At slow and fast the corner's temperature is a fit point, so the agreement there tests the bench currents and the output capacitance against the core. At tt, 27 C lies between the fit points, and the model reads 0.03 % high. The 27 C values of the osc bench are 0.03 to 0.05 % below the model at every corner.
+
+The model's own supply sensitivity beside the sensitivity bench's (CI run of commit 3ee6120, extracted core), worst of -40, 27 and 85 C, in %/V:
+
+=================================== ========= ========= =========
+Supply sensitivity (%/V)            tt        slow      fast
+=================================== ========= ========= =========
+model, nominal (-40 / 27 / 85 C)    0.985 /   1.341 /   0.805 /
+                                    0.750 /   1.107 /   0.555 /
+                                    0.632     1.018     0.427
+model, worst of 8 samples           1.111     1.495     0.908
+sensitivity bench, worst            0.98      1.34      0.80
+=================================== ========= ========= =========
+
+At slow the sensitivity bench read 1.34, 1.13 and 1.01 %/V at -40, 27 and 85 C (CI run of fb10b46), against the model's 1.341, 1.107 and 1.018. Fitting C_node V_TH and t_off at each supply (design review D2) carries the oscillator's own share of the supply term into the trim error.
+
+Noise estimate
+~~~~~~~~~~~~~~
+
+ngspice has no periodic noise analysis, so the run without a seed estimates noise from ``.noise`` at the corner. The density of I_RAMP (iramp into 0.175 V) is averaged over a period or a window with a sinc² weight from 1 Hz up, so the flicker noise below 1 Hz, a drift between conversions, is left out. The comparator's first-stage output noise is referred to its input by the stage's DC gain over the whole band, and moves each trip by that voltage over the ramp's slope. Trips are taken as independent, so a period holds two and a count sees one at each end of its window, which overstates the comparator's flicker part. These are estimates and no row holds them.
+
+=================================== ========= ========= =========
+Estimate (rms)                      tt        slow      fast
+=================================== ========= ========= =========
+period jitter (ns)                  1.89      2.83      1.34
+code noise, fast mode (LSB)         0.16      0.12      0.22
+code noise, slow mode (LSB)         0.66      0.48      0.89
+code noise, slow mode (C)           0.038     0.034     0.043
+=================================== ========= ========= =========
+
+The code noise comes almost wholly from the flicker noise of I_RAMP, which a longer window averages less well than white noise, so the slow mode has about four times the fast mode's LSB noise. The trim error above does not include it.
+
+Planted fault
+~~~~~~~~~~~~~
+
+``tests/faults/ramp_capacitor_twice.patch`` enters the ramp capacitor C1 82 um wide instead of 41 um. On a patched copy of commit 733a0d0 (``make all``, then ``signoff sim`` of the model bench at the three corners without samples), the fast step read 0.566, 0.682 and 0.467 C per LSB at tt, slow and fast against 0.5 C, so ``fast_resolution`` fails at tt and slow. C_node V_TH rose from 0.952 to 1.841 pC at tt, the frequency at 27 C fell to 273.6 kHz, and the model still agreed with the transistors within 0.08 %.
+
+Not run
+~~~~~~~
+
+- The model bench at the crossings of the specification's ranges, and readings between the three supplies.
+- The noise estimate over samples, and noise inside the trim error.
+- ``signoff run`` with the model bench (no CI run holds it yet), so the planted fault was checked with ``signoff sim`` on a patched copy and not by signoff's own fault check.
+
 CI runs
 -------
 

@@ -35,8 +35,8 @@ class ModelError(Exception):
     pass
 
 
-def _supply(vdd, known):
-    for supply in known:
+def _supply(vdd):
+    for supply in SUPPLIES:
         if abs(vdd - supply) < 1e-6:
             return supply
     raise ModelError(f"the model has no block runs at {vdd:g} V")
@@ -68,10 +68,10 @@ class Core:
                 table[supply] = values
 
     def ramp_current(self, temp, vdd):
-        return np.interp(temp, self.temps, self.ramp[_supply(vdd, SUPPLIES)])
+        return np.interp(temp, self.temps, self.ramp[_supply(vdd)])
 
     def bias_current(self, temp, vdd):
-        return np.interp(temp, self.temps, self.bias[_supply(vdd, SUPPLIES)])
+        return np.interp(temp, self.temps, self.bias[_supply(vdd)])
 
 
 # OSCILLATOR
@@ -82,12 +82,12 @@ class Oscillator:
 
 
 def fit_oscillator(runs):
-    """C_node V_TH and t_off at each supply from the periods at two ramp currents: T = C_node V_TH / I_RAMP + t_off."""
+    """C_node V_TH and t_off at each supply from the periods at two ramp currents: period = C_node V_TH / I_RAMP + t_off."""
     by_supply = {}
     for vdd, current, period in runs:
         if not (current > 0 and period > 0):
             raise ModelError(f"a run at {vdd:g} V has a current or a period that is not positive")
-        by_supply.setdefault(_supply(vdd, SUPPLIES), []).append((current, period))
+        by_supply.setdefault(_supply(vdd), []).append((current, period))
     charge, t_off = {}, {}
     for supply in SUPPLIES:
         pair = by_supply.get(supply, [])
@@ -114,7 +114,7 @@ class Sensor:
         return self.core.temps
 
     def frequency(self, temp, vdd):
-        vdd = _supply(vdd, SUPPLIES)
+        vdd = _supply(vdd)
         if np.min(temp) < self.temps[0] or np.max(temp) > self.temps[-1]:
             raise ModelError(f"{temp} C is outside the core's sweep")
         return 1 / (self.oscillator.charge[vdd] / self.core.ramp_current(temp, vdd) + self.oscillator.t_off[vdd])
@@ -229,7 +229,8 @@ def window_noise(freqs, density, window):
     freqs, density = np.asarray(freqs, float), np.asarray(density, float)
     if len(freqs) < 2 or freqs.shape != density.shape or np.any(np.diff(freqs) <= 0) or not np.all(np.isfinite(density)):
         raise ModelError("a noise density needs rising frequencies and one finite value at each")
-    return float(np.sqrt(np.trapezoid(density**2 * np.sinc(freqs * window) ** 2, freqs)))
+    power = density**2 * np.sinc(freqs * window) ** 2
+    return float(np.sqrt(np.sum(np.diff(freqs) * (power[1:] + power[:-1]) / 2)))
 
 
 def noise_estimate(sensor, vdd, temp, ramp_noise, comparator_noise, comparator_gain):
@@ -240,7 +241,7 @@ def noise_estimate(sensor, vdd, temp, ramp_noise, comparator_noise, comparator_g
     over its whole band, moves each trip by its voltage over the ramp's slope. Trips are taken as
     independent, so a period holds two of them and a window's count sees one at each end.
     """
-    vdd = _supply(vdd, SUPPLIES)
+    vdd = _supply(vdd)
     ramp = float(sensor.core.ramp_current(temp, vdd))
     period = 1 / float(sensor.frequency(temp, vdd))
     slope = ramp * THRESHOLD / sensor.oscillator.charge[vdd]
@@ -259,13 +260,13 @@ def noise_estimate(sensor, vdd, temp, ramp_noise, comparator_noise, comparator_g
 # FIGURES
 def figures(sensor, vdd, temp, ready_time=None, transistor_frequency=None):
     """The model's figures at one corner, by name. The timing and agreement figures need their runs."""
-    vdd = _supply(vdd, SUPPLIES)
+    vdd = _supply(vdd)
     found = {}
-    for name, error in (("trim2", two_point_error(sensor)), ("trim1", one_point_error(sensor))):
+    for name, error, line in (("trim2", two_point_error(sensor), "chord"), ("trim1", one_point_error(sensor), "line")):
         found[f"{name}_error_c"] = error["error"]
-        for part in ("line", "supply", "quantisation"):
-            found[f"{name}_{part}_c"] = error[part]
-    found["trim2_chord_c"] = found.pop("trim2_line_c")
+        found[f"{name}_{line}_c"] = error["line"]
+        found[f"{name}_supply_c"] = error["supply"]
+        found[f"{name}_quantisation_c"] = error["quantisation"]
 
     for mode in ("fast", "slow"):
         step, at_temp, at_vdd = coarsest_step(sensor, mode)

@@ -180,3 +180,21 @@ def test_code_noise_of_a_white_ramp_current():
     assert found["noise_slow_lsb"] == pytest.approx(count * 1e-12 / np.sqrt(2 * 10e-3) / ramp, rel=0.01)
     assert found["noise_slow_c"] == pytest.approx(found["noise_slow_lsb"] / 8, rel=1e-3)
     assert found["noise_fast_lsb"] == pytest.approx(found["noise_slow_lsb"] / 5 * np.sqrt(5), rel=0.01)
+
+
+# FIGURES
+def test_figures_of_the_rows():
+    sensor = sensor_of(lambda temps: 8 * (temps + model.KELVIN) + 0.5)
+    rows = {"trim2_error_c", "trim1_error_c", "fast_time_ms", "fast_lsb_c", "slow_time_ms", "slow_lsb_c", "freq_error_pct", "freq_pct_per_v"}
+    found = model.figures(sensor, 1.2, 27, ready_time=0.15e-6, transistor_frequency=1.0)
+    assert rows <= set(found)
+    sampled = model.figures(sensor, 1.2, 27)
+    assert rows - set(sampled) == {"fast_time_ms", "slow_time_ms", "freq_error_pct"}
+    assert sampled["trim2_error_c"] == found["trim2_error_c"]
+
+
+def test_frequency_error_of_either_sign():
+    assert model.frequency_error_pct(101e3, 100e3) == pytest.approx(1.0)
+    assert model.frequency_error_pct(98e3, 100e3) == pytest.approx(2.0)
+    with pytest.raises(model.ModelError):
+        model.frequency_error_pct(100e3, 0.0)

@@ -58,19 +58,19 @@ def test_core_at_zero_current_fails(tmp_path):
 
 def test_oscillator_period():
     log = (CASES / "osc.log").read_text()
-    assert bench.read_period(log, check=True) == pytest.approx(1588.622e-9)
-    assert bench.read_period(log.replace("drift_ppm", "drift"), check=False) == pytest.approx(1588.622e-9)
+    assert bench.read_period(log, check=True) == pytest.approx(1588.616e-9)
+    assert bench.read_period(log.replace("drift_ppm", "drift"), check=False) == pytest.approx(1588.616e-9)
 
 
 @pytest.mark.parametrize(
     "change",
     [
-        ("drift_ppm = 4.4063539626e+00", "drift_ppm = 4.4e+02"),  # not steady
-        ("drift_ppm = 4.4063539626e+00", "drift_ppm = -4.4e+02"),
+        ("drift_ppm = 4.4063511890e+00", "drift_ppm = 4.4e+02"),  # not steady
+        ("drift_ppm = 4.4063511890e+00", "drift_ppm = -4.4e+02"),
         ("drift_ppm", "drift"),  # missing
-        ("1.5886220000e+03", "1.58x6220000e+03"),  # garbled
-        ("1.5886220000e+03", "-1.5886220000e+03"),
-        ("period_ns = 1.5886220000e+03", "period_ns = 1.5886220000e+03\nperiod_ns = 1.6e+03"),  # twice
+        ("1.5886160000e+03", "1.58x6160000e+03"),  # garbled
+        ("1.5886160000e+03", "-1.5886160000e+03"),
+        ("period_ns = 1.5886160000e+03", "period_ns = 1.5886160000e+03\nperiod_ns = 1.6e+03"),  # twice
     ],
 )
 def test_bad_oscillator_period_fails(change):

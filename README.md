@@ -126,4 +126,5 @@ Known problems
 - Inside the sign-off, ngspice 45 stops the fast-mode conversion at tt (at 1.7768 ms), the quick conversion at tt and fast (at 232.93 and 242.34 us) and the supply-ramp conversion at fast (at 856.26 us) with 'timestep too small' (CI run of fb10b46); the corner and time at which they stop move with each change of the netlists. Their rows stand in `signoff/pending` with 'tool:' reasons, and `make limited` runs the same decks outside the sign-off with the Newton-limiting wrapper, where each went through with its code equal to the edges counted (design notes, Simulation stops).
 - Mismatch moves the oscillator's frequency by 1.2 to 1.9 % (sigma), and a two-point trim at -40 and 85 C leaves 0.03 to 0.07 C of it at 27 C (trim bench on the schematic netlists with 8 um pair units, 34 samples at tt and 8 at slow and fast, outside CI; design notes, Mismatch). ibias was not sampled, and the 6 um units were not sampled.
 - CI took 292 CPU-minutes, more than a 2-core machine gives it in two hours and more than the 249 of the run before the pair units changed. The oscillator benches are cheaper than before, but the whole-circuit decks now run further before ngspice stops them (the fast-mode conversion alone took 70 CPU-minutes), so they take half of the time.
-- The model, the controller's own bench, its reset test and OpenROAD flow, and two of the four planted faults (the one that moves a figure of the model and the logic fault) are not built yet, and stand in `signoff/pending`.
+- The one-point trim at 27 C (a stretch row, which gates nothing) misses the specification's 2.0 C in the model: 2.62 C at fast without mismatch and up to 3.36 C over its 8 samples, because the count is not proportional to absolute temperature (design notes, Model). The model bench has not yet run inside a CI run; the design notes give its figures from `signoff sim` at each corner.
+- The controller's own bench, its reset test and OpenROAD flow, and the planted logic fault are not built yet, and stand in `signoff/pending`.
