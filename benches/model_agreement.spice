@@ -10,7 +10,7 @@ Wiltherm model: whole oscillator with its core at the corner, against the model
 .csparam vdd_half={vdd / 2}
 
 * SUPPLY AND ENABLE
-* High from the operating point on; 200 Ohm stands for a strong kit buffer, as in the osc bench.
+* High from the operating point on. 200 Ohm stands for a strong kit buffer, as in the osc bench.
 vdda vdda 0 {vdd}
 ven enable_source 0 {vdd}
 renable enable_source en 200
@@ -33,8 +33,8 @@ xbuf_ready ready_load ready vdda 0 sg13g2_buf_1
 save v(osc) v(xanalog.xcore.vr)
 let half = vdd_half
 
-* From the operating point the period settles with a time constant of about 2.8 us (linearity
-* bench), so 10 us leaves about 1e-4 of it, far inside the 2 % that this run is held to
+* From the operating point the period settles from 1.9e-3 off with a time constant of about 2.8 us
+* (linearity bench), so 10 us leaves about 5e-5 of it, far inside the 2 % that this run is held to
 tran 10n $&tstop 0 2n
 
 * PERIOD

@@ -1211,11 +1211,11 @@ model_agreement     wiltherm_analog                                 transient, 1
 - The two runs at each supply sit at -40 and 85 C, each at the core's currents there. The comparator's delay follows its bias current and the temperature, so it is neither a fixed time nor exactly proportional to 1/I_RAMP. Fitted at the two ends, the model is exact at both trim temperatures, and between them the tracking part of the delay goes into the charging term. The fitted t_off comes out within a few ns of zero (1.9 ns at tt and 1.2 V, -6 to +12 ns over samples), because the reset pulse is timed from I_RAMP and the comparator's bias tracks it.
 - With bench currents the oscillator is steady from its first edge on: the second period differed from the first by less than 10 ppm in every nominal run, so the sampled runs measure one period and the nominal run checks a second. The shortest period runs first with a generous stop time, and each later one stops 0.3 periods after its last edge, scaled from the period of the point before. A point that still misses an edge runs once more with 2.5 times the stop time.
 - The sweep converges at reltol 1e-7 and runs from 85 C down. With the bench options' 1e-4, I_RAMP at 85 C differed by 9e-5 between sweeps of 1 C and 0.25 C steps, which moved the chord error at fast by 0.023 C. From -40 C, one sample at slow reached its first point only by the transient fallback, so the sweep starts at the hot end.
-- The agreement run starts with the ramp released and the latch cleared, as the osc bench does, and measures two periods after 10 us. The period then still moves by about 1e-4 (time constant 2.8 us, linearity bench), well inside the row's 2 %.
+- The agreement run starts with the ramp released and the latch cleared, as the osc bench does, and measures two periods after 10 us. The period has then settled to about 5e-5 (from 1.9e-3 with a time constant of 2.8 us, linearity bench), and the two periods differed by 31 to 40 ppm at the three corners, well inside the row's 2 %.
 
 The rows without samples (conversion times, steps and agreement) are judged on the run without a seed, so only that run holds the ready, agreement and noise decks and the third edge of each oscillator run. The sampled runs, which the trim rows read, print the trims, steps and supply sensitivity.
 
-CPU time of the bench (``/usr/bin/time`` around ``signoff sim signoff/wiltherm.toml model --corner C --samples 8 -j 3``, commit 733a0d0), user time of one core:
+CPU time of the bench at commit 733a0d0. The totals are the user time of ``/usr/bin/time`` around ``signoff sim signoff/wiltherm.toml model --corner C --samples 8 -j 3``, and each run's time is read from its files, on one core:
 
 ======================= ========== ========== ==========
                         tt         slow       fast
@@ -1225,7 +1225,7 @@ each sampled run (s)    46 to 48   44 to 46   41 to 46
 all 9 runs (min)        8.2        8.0        7.8
 ======================= ========== ========== ==========
 
-The bench takes 24.0 CPU-minutes over the three corners in CI. The planted fault below reruns the three nominal runs with twice the periods, 8.2 CPU-minutes more. We checked the grid once: with 0.25 C steps in the core's sweep and in the reading, on the runs of the tt and fast corners, the two-point trim error stayed the same to 1e-6 C, the chord moved by less than 1e-4 C, the steps by less than 0.0005 C per LSB and the one-point trim error by 0.023 C at fast. That check swept from -40 C up, and the sweep from 85 C down gives the same currents within 2e-6.
+The bench therefore needs about 24 CPU-minutes over the three corners of a CI run. The planted fault below reruns the three nominal runs with twice the periods, 8.2 CPU-minutes more. We checked the grid once: with 0.25 C steps in the core's sweep and in the reading, on the runs of the tt and fast corners, the two-point trim error stayed the same to 1e-6 C, the chord moved by less than 1e-4 C, the steps by less than 0.0005 C per LSB and the one-point trim error by 0.023 C at fast. That check swept from -40 C up, and the sweep from 85 C down gives the same currents within 2e-6.
 
 Results
 ~~~~~~~
@@ -1250,7 +1250,7 @@ C_node V_TH at 1.2 V (pC)       0.9517           1.0459           0.8574
 t_off at 1.2 V (ns)             1.9              3.7              1.6
 =============================== ================ ================ ================ ==============
 
-Ready rises 0.13 to 0.20 us after en, when the start-up leg has the sense node high, well before the core settles (12.5 to 14.1 us to 1 %), so the 50 wake cycles cover the settling. Both conversion times carry 2059 and 10059 cycles and three periods at -40 C. The coarsest step sits at the cold end at tt and slow, where I_RAMP rises least per degree, and at the hot end at fast, where the pair bends (core notes, Bend at the hot end). The supply part is the largest part of the trim error at tt and slow, and it is largest at slow, where the frequency moves most with the supply. At fast the chord part leads, from the bend at the hot end.
+Ready rises 0.13 to 0.20 us after en, long before the core settles (12.5 to 14.1 us to 1 %, startup bench), so the 50 wake cycles cover the settling. Both conversion times carry 2059 and 10059 cycles and three periods at -40 C. The coarsest step sits at the cold end at tt and slow, where I_RAMP rises least per degree, and at the hot end at fast, where the pair bends (core notes, Bend at the hot end). The supply part is the largest part of the trim error at tt and slow, and it is largest at slow, where the frequency moves most with the supply. At fast the chord part leads, from the bend at the hot end.
 
 The one-point trim misses the specification's 2.0 C in some samples at every corner and at fast in the nominal run (2.62 C). Its line part, the distance of the count from a line through absolute zero, is 1.47, 0.76 and 2.34 C in the nominal runs and grows with mismatch. The row is a stretch row and gates nothing.
 
