@@ -28,8 +28,7 @@ set wr_singlescale
 set wr_vecnames
 
 * DENSITIES
-* An op before the first noise analysis left that analysis without convergence, so the operating
-* point is read last
+* Each noise analysis leaves its density in the first of its two plots
 noise v(ramp_noise) vsup dec 10 1 100meg
 setplot noise1
 wrdata model_noise_core.dat onoise_spectrum
@@ -42,6 +41,7 @@ ac lin 1 1 1
 let comparator_gain = mag(v(xcomparator.n1))
 print comparator_gain
 
+* OPERATING POINT
 op
 let noise_iramp_na = 1e9 * i(vramp)
 print noise_iramp_na
