@@ -1,7 +1,7 @@
 Design notes
 ============
 
-What each block is, how it was sized, the design failures met on the way with their cause and fix, and what was run. Every figure here comes from the schematic netlists, not from an extracted layout; each table names the run that made it.
+What each block is, how it was sized, the design failures met on the way with their cause and fix, and what was run. Each table names the run that made it and says whether it holds the schematic netlists or the extracted core. The earlier sections come from the schematic netlists, from before the core was drawn. Since then every bench that holds the core simulates its extracted layout, with the comparator and osc_ramp as schematic netlists, and the model takes its parameters from those blocks.
 
 PTAT core
 ---------
@@ -792,6 +792,8 @@ quick conversion, slow          84, = edges              not needed
 supply ramp, tt and slow        133 and 84, = edges;     not needed
                                 0.85 and 0.22 LSB
 =============================== ======================== =================================== ==================
+
+The controller then changed (a5615a2): the window opens only after the oscillator domain has seen the last one close (Controller and digital interface, Logic bench). ``make limited`` on a clean clone of a5615a2, run beside other simulations, read the same codes and clamped the same number of evaluations in each deck (23665, 3562, 3276 and 3620), so the analog runs did not change. It took 53.2 minutes for the fast-mode conversion, 9.6 and 11.1 for the quick conversion at tt and fast and 11.4 for the supply ramp.
 
 On the schematic core (CI run of b51d961) the stops were elsewhere: the fast-mode conversion at 578.1 us, the quick conversion at fast at 298.8 us and the supply ramp at tt at 1.184 ms. The stand-in runs of those decks on the schematic netlists read code 1043 against 1043 edges (69.9 min, 18684 of 6.95e8 iterates clamped), 192 against 192 (16.0 min, 2791 of 1.31e8) and 130 against 130 with 0.43 LSB from the settled frequency (15.0 min, 2394 of 1.22e8).
 

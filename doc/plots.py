@@ -3,9 +3,11 @@
     python3 doc/plots.py build/signoff/wiltherm/spec doc
 
 It reads linearity/<corner>/run.log and sensitivity/<corner>/run.log under the folder for the
-corners tt, slow and fast. frequency.png holds the oscillator frequency against temperature (points
-and their spline) and its residual from the best-fit line over -40 to 85 C, and supply.png the
-frequency's change over 1.08 to 1.32 V at each temperature. The PNGs are committed; the runs are not.
+corners tt, slow and fast, and the model bench's files in model/<corner> and model/<corner>_sample_N.
+frequency.png holds the oscillator frequency against temperature (points and their spline) and its
+residual from the best-fit line over -40 to 85 C, supply.png the frequency's change over 1.08 to
+1.32 V at each temperature, and trim.png the model's reading after the two-point trim against the
+true temperature at each supply, nominal and mismatch samples. The PNGs are committed; the runs are not.
 """
 
 import sys
@@ -18,6 +20,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import model as bench  # noqa: E402
+import wiltherm_model as sensor_model  # noqa: E402
 from measure import best_line, read_points  # noqa: E402
 from sensitivity import sensitivities  # noqa: E402
 
@@ -73,12 +78,54 @@ def supply(spec, out):
     figure.savefig(out)
 
 
+def sensor_of(folder):
+    """The model as the bench built it in one run folder, from that run's own files."""
+    core, _ = bench.read_core(folder, (folder / "model_core.log").read_text(errors="replace"))
+    points = [(supply, temp) for temp in sorted(bench.FIT_TEMPS, reverse=True) for supply in sorted(sensor_model.SUPPLIES, reverse=True)]
+    runs = []
+    for index, (supply, temp) in enumerate(points):
+        log = folder / f"model_osc_{index}_longer.log"
+        if not log.exists():
+            log = folder / f"model_osc_{index}.log"
+        runs.append((supply, float(core.ramp_current(temp, supply)), bench.read_period(log.read_text(errors="replace"), False)))
+    return sensor_model.Sensor(core, sensor_model.fit_oscillator(runs))
+
+
+def trim(spec, out):
+    figure, panels = plt.subplots(1, 3, figsize=(9, 3.2), sharey=True, dpi=100)
+    colours = dict(zip(sensor_model.SUPPLIES, ("tab:blue", "tab:orange", "tab:green")))
+    for panel, corner in zip(panels, CORNERS):
+        folders = [spec / "model" / corner] + sorted((spec / "model").glob(f"{corner}_sample_*"))
+        if not folders[0].exists() or len(folders) < 2:
+            sys.exit(f"the model runs at {corner} are missing under {spec / 'model'}")
+        for folder in folders:
+            sensor = sensor_of(folder)
+            temps = sensor.temps
+            trims = [float(sensor.count(temp, sensor_model.TRIM_SUPPLY, sensor_model.TRIM_MODE)) for temp in (sensor_model.LOW_TEMP, sensor_model.HIGH_TEMP)]
+            nominal = folder == folders[0]
+            for vdd in sensor_model.SUPPLIES:
+                reading = sensor_model.read_two_point(sensor.count(temps, vdd, sensor_model.TRIM_MODE), *trims)
+                panel.plot(temps, reading - temps, color=colours[vdd], linewidth=1.4 if nominal else 0.4,
+                           alpha=1 if nominal else 0.5, label=f"{vdd:g} V" if nominal else None)
+        panel.axhline(2, color="grey", linestyle="--", linewidth=0.8)
+        panel.axhline(-2, color="grey", linestyle="--", linewidth=0.8)
+        panel.set_title(corner, fontsize=9)
+        panel.set_xlabel("temperature (C)")
+        panel.grid(True, alpha=0.3)
+    panels[0].set_ylabel("error after two-point trim (C)")
+    panels[0].legend(fontsize=8)
+    figure.suptitle("Model: trimmed at -40 and 85 C at 1.2 V, nominal (thick) and mismatch samples (thin), codes not rounded", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def main():
     if len(sys.argv) != 3:
         sys.exit("usage: plots.py SPEC_FOLDER DOC_FOLDER")
     spec, doc = Path(sys.argv[1]), Path(sys.argv[2])
     frequency(spec, doc / "frequency.png")
     supply(spec, doc / "supply.png")
+    trim(spec, doc / "trim.png")
 
 
 if __name__ == "__main__":

@@ -74,6 +74,8 @@ make test    # unit tests and the layout rule script, then signoff run
 
 Both commands install the Python packages of `requirements.txt` first. `make sim BENCH=osc CORNER=tt` runs one bench at one corner. `make logic` runs the controller's testbench and reset test in Icarus as the sign-off's `logic` bench does. `make flow` runs the controller through OpenROAD-flow-scripts in build/flow and prints its violations and its worst setup and hold slack at the slow and fast corners with a 5% derate, as the flow bench does (about 2 CPU-minutes), and `make doc/wiltherm_ctrl.png` renders the routed controller. `make gds` draws the core into build/gds, `make extracted` extracts it and merges the fingers of its arrays into the netlist that the benches simulate, and `make doc/ptat_core.png` renders the picture in the design notes. `make demo` runs the quick conversion of the whole circuit with its controller at tt (`benches/quick.spice`) with the stand-in runner, outside `signoff` and with the Newton-limiting wrapper around the kit's PSP103 (see Known problems), because ngspice 45 stops that deck inside the sign-off. It says so on screen, prints the code (`settled_code`), the oscillator edges counted in the 250 us window (`settled_count`) and their frequency (`settled_freq_khz`), and fails when the run stops. On the clean clone of commit 3ee6120, after its CI run, it read code 133 against 133 edges, 532 kHz, in 8 minutes 18 seconds (7.9 CPU-minutes, build included), with other simulations on the machine.
 
+After a sign-off run, `make plots` draws the datasheet's curves from its runs (frequency, supply sensitivity and the model's trim error), and `make sheets` draws the three leaf sheets with xschem in a virtual X server, which needs Debian's xvfb package. The pictures are committed.
+
 Four targets run what CI leaves out, and their results are recorded in the design notes: `make crossings` runs each block's short benches at the crossings of the specification's ranges (benches/crossings.toml), `make mismatch` runs fixed-seed mismatch samples of the core, the comparator and the oscillator, `make reference` runs the linearity bench at fast on a 5 C grid (26 points, about 35 minutes on three cores) to check the bench's own seven points, and `make limited` runs the stand-in for the whole-circuit decks that stop inside the sign-off (see Known problems). `make limited` builds a Newton-limiting wrapper around the kit's PSP103 with gcc (`tools/psp103_limit.c`) and runs the same decks at the same corners outside `signoff` with it (`benches/limited.py`); nothing of a `signoff` run loads it, and every figure it gives is quoted as coming from outside the sign-off.
 
 CI
@@ -107,12 +109,13 @@ Layout of the project
 | `spice/` | relax_osc and wiltherm_analog, and the controller's standard-cell interface |
 | `rtl/`, `tb/` | the controller, its d_cosim wrapper, its self-checking testbench and its reset test |
 | `flow/` | the controller's OpenROAD flow: its configuration, SDC, hooks, run script and figures |
+| `model/` | the sensor's model: frequency, codes, steps, conversion times, trims and the noise estimate |
 | `layout/` | the drawing script of the PTAT core, and the configuration that extracts it for the merge |
-| `tests/` | unit tests of the post scripts, the logic bench's runner, the flow's figures, the stand-in runner, the rule script and the merge, their cases, and the planted faults |
+| `tests/` | unit tests of the post scripts, the model and its bench, the logic bench's runner, the flow's figures, the stand-in runner, the rule script and the merge, their cases, and the planted faults |
 | `tools/` | the LU.b and wide-line rule script, the finger merge of the extracted netlist, and the Newton-limiting wrapper around the kit's PSP103 for the stand-in runs outside sign-off |
-| `benches/` | ngspice benches and their post scripts |
+| `benches/` | ngspice benches, their post scripts and the model's command bench with its block decks |
 | `signoff/` | the configurations of the sensor and of the drawn core, the locked limits and the pending list |
-| `doc/` | design notes, design review and datasheet |
+| `doc/` | design notes, design review and datasheet, with the generators of its pictures |
 
 Resistor
 --------
