@@ -3,7 +3,7 @@ Wiltherm datasheet
 
 Wiltherm is a duty-cycled temperature sensor for IHP SG13G2 sensor-node chips. A self-biased core forces U_T ln(1 + S), with S = 20, from a weak-inversion composite NMOS pair across an rppd resistor with an rhigh section. Two copies of that current charge a MIM capacitor in a relaxation oscillator, so the oscillator's frequency rises in proportion to absolute temperature. The controller powers the analog blocks, waits 50 clock cycles after the core reports ready, counts oscillator edges in a window of the 1 MHz system clock and powers the blocks down again. The code is the number of edges in the window.
 
-Every figure on this page names its run and says whether it comes from the transistors or from the model. The PTAT core is drawn, and every bench that holds it simulates its extracted layout (capacitance only), with the comparator and osc_ramp as schematic netlists. The sign-off run is ``.ci/run`` of commit RUNCOMMIT on a clean clone, which ran ``signoff run`` on ``signoff/ptat_core.toml`` (SIGNOFF PASS) and on ``signoff/wiltherm.toml`` (SIGNOFF OPEN). The model takes its parameters from block runs of the same netlists at each corner and mismatch sample, in the same run.
+Every figure on this page names its run and says whether it comes from the transistors or from the model. The PTAT core is drawn, and every bench that holds it simulates its extracted layout (capacitance only), with the comparator and osc_ramp as schematic netlists. The sign-off run is ``.ci/run`` of commit d87839e on a clean clone, which ran ``signoff run`` on ``signoff/ptat_core.toml`` (SIGNOFF PASS) and on ``signoff/wiltherm.toml`` (SIGNOFF OPEN). The model takes its parameters from block runs of the same netlists at each corner and mismatch sample, in the same run.
 
 Pins
 ----
@@ -34,7 +34,7 @@ slow        01         10000 cycles 0.071 (0.1 or less)   10.068 (10.1 or less)
 quick       10, 11     250 cycles   2.8                   0.32
 =========== ========== ============ ===================== ==========================
 
-Worst of the three corners, from the model (sign-off run of RUNCOMMIT), with the limits in parentheses. The quick mode is a coarse test mode, for a plausibility reading and for simulating the whole circuit. Its figures are not printed by the model: its step is eight times the fast mode's, and its time follows from the cycle count below.
+Worst of the three corners, from the model (sign-off run of d87839e), with the limits in parentheses. The quick mode is a coarse test mode, for a plausibility reading and for simulating the whole circuit. Its figures are not printed by the model: its step is eight times the fast mode's, and its time follows from the cycle count below.
 
 A conversion takes the core's start from enable to ready (0.13 to 0.20 us in the model's core transient), then the controller's own cycles, counted from its RTL: two for the enable synchroniser and the state machine, the ready synchroniser, 50 cycles of wake, the window, at most three oscillator periods for the oscillator domain to hand the count over and three clock cycles to take it. The sum is 58 + N + floor(t_ready / 1 us) + 1 clock cycles and three periods for a window of N cycles. The 50 wake cycles cover the core's settling, 12.5 to 14.1 us to 1 % in the startup bench. If ready or the handover does not come within 64 cycles, timeout rises with valid and the code is 0.
 
@@ -43,7 +43,7 @@ The reading is the code divided by the window length, that is, the oscillator's 
 Characteristics
 ---------------
 
-Transistors, extracted core with the rest as schematic, sign-off run of RUNCOMMIT, at the specification's corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast (ff, 1.32 V, 85 C, bcs). A bench that sweeps temperature keeps the corner's process and supply.
+Transistors, extracted core with the rest as schematic, sign-off run of d87839e, at the specification's corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast (ff, 1.32 V, 85 C, bcs). A bench that sweeps temperature keeps the corner's process and supply.
 
 =========================================== ========= ========= ========= ==============
 Figure                                      tt        slow      fast      Limit
@@ -73,7 +73,7 @@ Frequency change over 1.08 to 1.32 V at -40, 27 and 85 C (sensitivity bench, the
 Trimmed accuracy
 ----------------
 
-From the model, sign-off run of RUNCOMMIT: trimmed with slow-mode codes at -40 and 85 C at 1.2 V, and read at every degree of -40 to 85 C at 1.08, 1.2 and 1.32 V, with either code that a window can give at the reading and at each trim point. Mismatch enters through 8 fixed-seed samples at each corner.
+From the model, sign-off run of d87839e: trimmed with slow-mode codes at -40 and 85 C at 1.2 V, and read at every degree of -40 to 85 C at 1.08, 1.2 and 1.32 V, with either code that a window can give at the reading and at each trim point. Mismatch enters through 8 fixed-seed samples at each corner.
 
 =========================================== ============= ============= ============= ==============
 Figure                                      tt            slow          fast          Limit
@@ -115,7 +115,7 @@ A stopped run ended with 'timestep too small' before its code: the quick convers
 Controller
 ----------
 
-The controller is synthesisable SystemVerilog (``rtl/wiltherm_ctrl.sv``). In the sign-off run of RUNCOMMIT its self-checking testbench ran 22 cases and 351 checks in Icarus with no failure, its reset test found no unknown output, and the stock OpenROAD flow on ihp-sg13g2 routed it with no violation on a 162.61 um square die (394 cells, 72 flops). With a 5 % derate the worst setup slack was SETUPNS ns and the worst hold slack HOLDNS ns over the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries.
+The controller is synthesisable SystemVerilog (``rtl/wiltherm_ctrl.sv``). In the sign-off run of d87839e its self-checking testbench ran 22 cases and 351 checks in Icarus with no failure, its reset test found no unknown output, and the stock OpenROAD flow on ihp-sg13g2 routed it with no violation on a 162.61 um square die (394 cells, 72 flops). With a 5 % derate the worst setup slack was 49.18 ns and the worst hold slack 0.113 ns over the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries.
 
 .. image:: wiltherm_ctrl.png
 

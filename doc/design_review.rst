@@ -140,7 +140,7 @@ The plan was reviewed before design work by reading and hand calculation, and a 
    * - D3
      - CI took 249 CPU-minutes before the model and the flow existed, so a 2-core machine would need over two hours. The osc bench ran three temperatures at each corner although the linearity bench runs both ends, and every oscillator point spent 30 of its 48 us on the core's start-up and settling.
      - risks landing
-     - Every oscillator point starts from an operating point with the core running and the ramp held inside its range, and the bench fails a point whose core is not settled at its start; the osc bench runs 27 C alone, and the t_off share and the ramp left after reset come from the linearity points (rows R3 and R4 moved with them). CI took 141 CPU-minutes and 41 minutes on 8 cores in the run of 3ee6120, with the finer linearity grid
+     - Every oscillator point starts from an operating point with the core running and the ramp held inside its range, and the bench fails a point whose core is not settled at its start; the osc bench runs 27 C alone, and the t_off share and the ramp left after reset come from the linearity points (rows R3 and R4 moved with them). CI took 141 CPU-minutes and 41 minutes on 8 cores in the run of 3ee6120, with the finer linearity grid, and 189 CPU-minutes and 53 minutes with the model, the flow and the logic bench in the run of d87839e (over the 50 minutes aimed at, because the fast-mode conversion starts after the model's runs)
      - CI time and the CPU time of each bench in the README
    * - D4
      - The residual at fast read 0.540 C from six points 25 C apart. Taken from the line over the whole range with equal weight for every degree it was 0.796 C, because the frequency bends down above 60 C. The bend is the composite pair's own and grows as the current per square falls (8 um / 2 um units).

@@ -1476,14 +1476,13 @@ The code noise comes almost wholly from the flicker noise of I_RAMP, which a lon
 Planted fault
 ~~~~~~~~~~~~~
 
-``tests/faults/ramp_capacitor_twice.patch`` enters the ramp capacitor C1 82 um wide instead of 41 um. On a patched copy of commit 733a0d0 (``make all``, then ``signoff sim`` of the model bench at the three corners without samples), the fast step read 0.566, 0.682 and 0.467 C per LSB at tt, slow and fast against 0.5 C, so ``fast_resolution`` fails at tt and slow. C_node V_TH rose from 0.952 to 1.841 pC at tt, the frequency at 27 C fell to 273.6 kHz, and the model still agreed with the transistors within 0.08 %.
+``tests/faults/ramp_capacitor_twice.patch`` enters the ramp capacitor C1 82 um wide instead of 41 um. On a patched copy of commit 733a0d0 (``make all``, then ``signoff sim`` of the model bench at the three corners without samples), the fast step read 0.566, 0.682 and 0.467 C per LSB at tt, slow and fast against 0.5 C, so ``fast_resolution`` fails at tt and slow. C_node V_TH rose from 0.952 to 1.841 pC at tt, the frequency at 27 C fell to 273.6 kHz, and the model still agreed with the transistors within 0.08 %. In the CI run of d87839e signoff's fault check applied the patch to a copy and read the same three steps, so the row failed and the fault counts as caught.
 
 Not run
 ~~~~~~~
 
 - The model bench at the crossings of the specification's ranges, and readings between the three supplies.
 - The noise estimate over samples, and noise inside the trim error.
-- ``signoff run`` with the model bench (no CI run holds it yet), so the planted fault was checked with ``signoff sim`` on a patched copy and not by signoff's own fault check.
 
 CI runs
 -------
@@ -1500,8 +1499,11 @@ d93ea2f    same                                            45 min 13  239
 9b578b0    same                                            46 min 33  249
 fb10b46    extracted core, 6 um pair units, settled starts 91 min 51  292
 3ee6120    same, osc bench checked by its post script      41 min 27  141
+d87839e    same, with the model, logic and flow benches    53 min 15  189
 ========== =============================================== ========== ===========
 
 The run of fb10b46 had other simulations beside it for its first hour. Its oscillator benches (osc, linearity and sensitivity) took 112 CPU-minutes and the whole-circuit decks (conversion, quick and supply_ramp) 146, of which the fast-mode conversion, which now runs to 1.7768 ms before ngspice stops it, took 70.
 
 The run of 3ee6120 simulated the same netlists with nothing beside it until its last four minutes, and every deck stopped at the same time as in the run of fb10b46. It took less than half the CPU time: the oscillator benches 52 CPU-minutes, the whole-circuit decks 72 and the fast-mode conversion 37. The quick deck at slow, which goes to its end in both runs, took 13.5 and 5.9 CPU-minutes. So the CPU time of a run depends on what runs beside it on the machine (eight simulations of CI and the others shared the cores and their caches), and the figures of the run of fb10b46 are not a measure of the benches. The run of 9b578b0 had nothing beside it either, and its oscillator points each spent 30 of their 48 us on the start-up.
+
+The run of d87839e added the model bench (25.5 CPU-minutes over its 27 runs), the flow (2.1), the logic bench and two planted faults (6.8). Every deck that stopped before stopped at the same time. Its wall time grew by 12 minutes, more than its CPU time explains on 8 cores: signoff starts the runs in the order of the rows, so the fast-mode conversion, the longest run at 37.5 CPU-minutes, started only after the 38 runs of the rows above it, about 9.5 minutes into the sensor's sign-off instead of about 2, and the faults then took 4.6 minutes after the rows.

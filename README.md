@@ -24,30 +24,30 @@ Results
 
 <!-- RESULTS BEGIN: typed by doc/results_table.py -->
 
-From the CI run of 26 December 2026 on commit 3ee6120 (`.ci/run` on a clean clone with shared copied beside it and an empty HOME, with nothing else running until its last four minutes, when other simulations started beside the fast-mode conversion, its last run). It ran `signoff run signoff/ptat_core.toml` first, which ended SIGNOFF PASS (zero DRC errors, an LVS match, extraction, and start-up on the extracted core from 12.53 to 14.14 us), and then `signoff run signoff/wiltherm.toml`, which ended SIGNOFF OPEN with the table below. Every bench that holds the PTAT core simulates its extracted layout (capacitance only, from signoff's Magic extraction), with the comparator and osc_ramp as schematic netlists. Status and limits are signoff's words: it writes 'on the schematic' where a run also holds a cell with no layout (the comparator and osc_ramp), and the core in such a run is still the extracted one. A row whose corner did not run says so.
+From the CI run of 26 December 2026 on commit d87839e (`.ci/run` on a clean clone with shared copied beside it and an empty HOME, with nothing else running). It ran `signoff run signoff/ptat_core.toml` first, which ended SIGNOFF PASS (zero DRC errors, an LVS match, extraction, start-up on the extracted core from 12.53 to 14.14 us, and the planted layout fault caught), and then `signoff run signoff/wiltherm.toml`, which ended SIGNOFF OPEN with the table below and its three planted faults caught. The commits after it change documents, the pending reasons and the generator of the datasheet's pictures, not a circuit, a bench or a figure. Every bench that holds the PTAT core simulates its extracted layout (capacitance only, from signoff's Magic extraction), with the comparator and osc_ramp as schematic netlists. Status and limits are signoff's words: it writes 'on the schematic' where a run also holds a cell with no layout (the comparator and osc_ramp), and the core in such a run is still the extracted one. A row whose corner did not run says so.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Start-up, later of enable and VDD at 1.08 V until the PTAT current is within 1% of its settled value (extracted core) | at most 40 | 14.135 | us | slow | 12.526 | 14.135 | met |
 | Largest residual of oscillator frequency from its best-fit line over -40 to 85 C, in C (extracted core, rest as schematic) | at most 0.6 | 0.22958 | C | fast | 0.21685 | 0.22958 | met on the schematic |
-| Largest error after a two-point trim at -40 and 85 C at 1.2 V, slow mode, read at 1.08 to 1.32 V, mismatch included (model) | at most 2 |  | C |  |  |  | not measured |
-| Fast mode, enable to valid code (model) | at most 2.1 |  | ms |  |  |  | not measured |
-| Fast mode, coarsest step over -40 to 85 C, in C per LSB (model) | at most 0.5 |  | C |  |  |  | not measured |
-| Slow mode, enable to valid code (model) | at most 10.1 |  | ms |  |  |  | not measured |
-| Slow mode, coarsest step over -40 to 85 C, in C per LSB (model) | at most 0.1 |  | C |  |  |  | not measured |
+| Largest error after a two-point trim at -40 and 85 C at 1.2 V, slow mode, read at 1.08 to 1.32 V, mismatch included (model) | at most 2 | 0.93052 | C | slow sample 7 | 0.53512 | 0.93052 | met on the schematic |
+| Fast mode, enable to valid code (model) | at most 2.1 | 2.0679 | ms | slow | 2.0648 | 2.0679 | met on the schematic |
+| Fast mode, coarsest step over -40 to 85 C, in C per LSB (model) | at most 0.5 | 0.35327 | C | slow | 0.24316 | 0.35327 | met on the schematic |
+| Slow mode, enable to valid code (model) | at most 10.1 | 10.068 | ms | slow | 10.065 | 10.068 | met on the schematic |
+| Slow mode, coarsest step over -40 to 85 C, in C per LSB (model) | at most 0.1 | 0.070654 | C | slow | 0.048631 | 0.070654 | met on the schematic |
 | Active supply current of the analog blocks (transistors) | at most 4 | 2.694 | uA | tt | 2.694 | 2.694 | met on the schematic |
 | Power-down supply current of the analog blocks (transistors) | at most 50 | 25.312 | nA | fast | 25.312 | 25.312 | met on the schematic |
-| Oscillator frequency, model against transistors, at the corner | at most 2 |  | % |  |  |  | not measured |
+| Oscillator frequency, model against transistors, at the corner | at most 2 | 0.034017 | % | tt | 0.00070749 | 0.034017 | met on the schematic |
 | Oscillator frequency at 27 C (transistors) | at least 330 | 432.31 | kHz | slow temp=27 | 432.31 | 659.1 | met on the schematic |
 | Whole circuit with its controller, fast mode: code against oscillator edges counted in the window | at most 1 |  | LSB |  |  |  | not measured |
 | Whole circuit with its controller, quick mode: code against oscillator edges counted in the window | at most 1 |  | LSB |  |  |  | not measured |
 | Peak over frequency of the self-biased core's loop gain at its operating point | at most -3 | -10.31 | dB | fast | -11.384 | -10.31 | met |
-| Self-checking controller bench against the model's timing | at most 0 |  |  |  |  |  | not measured |
-| Outputs unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Routing and DRC violations of the controller's OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Largest error after a one-point trim at 27 C, mismatch included (model) | at most 2 |  | C |  |  |  | not measured (stretch) |
+| Self-checking controller bench against the model's timing | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Routing and DRC violations of the controller's OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 49.177 | ns | tt | 49.177 | 49.177 | met |
+| Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.11286 | ns | tt | 0.11286 | 0.11286 | met |
+| Largest error after a one-point trim at 27 C, mismatch included (model) | at most 2 | 3.3617 | C | fast sample 1 | 0.57573 | 3.3617 | missed on the schematic (stretch) |
 | Design review R1: V_DS of M2 over U_T at -40 C, so that M2 stays saturated | at least 5 | 14.807 |  | fast | 14.807 | 20.691 | met |
 | Design review R1: V_DS of M2 over U_T at 85 C, so that M2 stays saturated | at least 5 | 9.1695 |  | fast | 9.1695 | 13.066 | met |
 | Design review S7: core back within 1% of its settled current after a 2 us supply dip to 0.5 V with en high | at most 40 | 5.4828 | us | slow | 5.1056 | 5.4828 | met |
@@ -81,24 +81,27 @@ Four targets run what CI leaves out, and their results are recorded in the desig
 CI
 --
 
-CI runs `.ci/run`, which installs the Python packages (and make, python3 and gcc where they are missing), checks the tools and calls `make test`. On a clean clone of commit 3ee6120 with an empty HOME, on 26 December 2026, it took 41 minutes 27 seconds on 8 cores and 141 minutes of CPU time (user 8339 s and system 102 s). Nothing else ran beside it until its last four minutes, when other simulations started beside the fast-mode conversion, which was then the only run left. The fast-mode conversion alone takes 37 minutes of one core, so a 2-core machine needs about 71 minutes of wall time for the whole run. The design notes keep the earlier runs.
+CI runs `.ci/run`, which installs the Python packages (and make, python3 and gcc where they are missing), checks the tools and calls `make test`. On a clean clone of commit d87839e with an empty HOME, on 26 December 2026 and with nothing else running, it took 53 minutes 15 seconds on 8 cores and 189 minutes of CPU time (user 11187 s and system 129 s). A 2-core machine needs about 95 minutes for the same work. The wall time is set by the fast-mode conversion, which takes 37.5 minutes of one core and starts only after 38 earlier runs (signoff starts the runs in the order of the rows, and the model's 27 runs come first), and by the planted faults, which took 4.6 minutes after the rows. The design notes keep the earlier runs.
 
-CPU time of each bench in that run, in minutes of one core, read every 2 s from each ngspice process:
+CPU time of each bench in that run, in minutes of one core, read every 2 s from each simulator process:
 
 | Bench | tt | slow | fast | All corners | What one run holds |
 |---|---|---|---|---|---|
-| conversion | 37.1 | | | 37.1 | whole circuit, fast mode, stopped at 1.7768 ms of 2.12 ms |
-| linearity | 8.0 | 7.0 | 9.5 | 24.5 | seven temperatures, each 14 us of settling and two periods |
-| sensitivity | 7.1 | 6.3 | 7.9 | 21.3 | three temperatures at 1.08 and 1.32 V |
-| supply_ramp | 7.7 | 7.0 | 3.4 | 18.2 | whole circuit, 1 ms supply ramp (fast stopped at 856 us) |
-| quick | 4.7 | 5.9 | 5.9 | 16.5 | whole circuit, quick mode (tt and fast stopped at 233 and 242 us) |
-| supply | 4.7 | | 6.4 | 11.1 | 170 us with en high and then low |
-| osc | 2.1 | 1.7 | 2.5 | 6.4 | 27 C, 20 us of settling and four periods |
-| startup | 0.4 | 0.5 | 0.3 | 1.2 | the core alone, three start cases (run again, 1.1, by the core's own sign-off) |
-| brownout | 0.2 | 0.2 | 0.2 | 0.7 | the core alone (run again, 0.5, under the planted fault) |
+| conversion | 37.5 | | | 37.5 | whole circuit, fast mode, stopped at 1.7768 ms of 2.12 ms |
+| linearity | 9.4 | 8.0 | 11.0 | 28.4 | seven temperatures, each 14 us of settling and two periods |
+| model | 8.6 | 8.6 | 8.3 | 25.5 | one run without a seed (2.2 to 2.4) and 8 mismatch samples (5.9 to 6.4 together): core sweeps, six oscillator runs, and in the first run also ready, agreement and noise |
+| sensitivity | 7.1 | 6.4 | 8.0 | 21.5 | three temperatures at 1.08 and 1.32 V |
+| supply_ramp | 8.0 | 7.1 | 3.7 | 18.9 | whole circuit, 1 ms supply ramp (fast stopped at 856 us) |
+| quick | 5.1 | 6.3 | 6.2 | 17.5 | whole circuit, quick mode (tt and fast stopped at 233 and 242 us) |
+| supply | 5.7 | | 7.3 | 13.0 | 170 us with en high and then low |
+| osc | 2.5 | 2.1 | 3.1 | 7.7 | 27 C, 20 us of settling and four periods |
+| flow | 2.1 | | | 2.1 | the controller through the OpenROAD flow (from a `signoff sim` of the same commit; OpenROAD was not sampled in the run) |
+| startup | 0.5 | 0.6 | 0.4 | 1.4 | the core alone, three start cases (run again, 1.4, by the core's own sign-off) |
+| brownout | 0.3 | 0.2 | 0.2 | 0.7 | the core alone |
+| logic | 0.0 | | | 0.0 | the controller's testbench and reset test in Icarus (2 CPU-seconds) |
 | loop | 0.0 | 0.0 | 0.0 | 0.0 | operating points and AC |
 
-The rest (netlists, extraction, DRC, LVS, unit tests and post scripts) took about 2 CPU-minutes.
+The planted faults took 6.8 CPU-minutes (6.4 of them the model runs with the ramp capacitor at twice its size), and the rest (netlists, extraction, DRC, LVS, unit tests, post scripts and the model's own Python) about 6.
 
 Layout of the project
 ---------------------
@@ -125,8 +128,9 @@ The resistor is rppd with an rhigh section, not the rppd with a 5% rsil section 
 Known problems
 --------------
 
-- The oscillator's frequency moves 1.34 %/V (extracted core, CI runs of fb10b46 and 3ee6120; 1.26 %/V with the former 8 um pair units, CI run of c6a84f6) with the supply at the slow corner and -40 C, against the 1 %/V of the design review's row (`s4_supply_sensitivity`, pending after three attempts). A faster comparator met the row (0.83 %/V) but took the residual at fast over the specification's 0.6 C, and 24 um mirror units met it but slowed the loop too much for the oscillator benches; the design notes give the figures. The 6 um pair units raised V_R's own supply sensitivity at slow and -40 C from 0.82 to 0.88 %/V (scratch operating points).
+- The oscillator's frequency moves 1.34 %/V (extracted core, CI runs of fb10b46, 3ee6120 and d87839e; 1.26 %/V with the former 8 um pair units, CI run of c6a84f6) with the supply at the slow corner and -40 C, against the 1 %/V of the design review's row (`s4_supply_sensitivity`, pending after three attempts). A faster comparator met the row (0.83 %/V) but took the residual at fast over the specification's 0.6 C, and 24 um mirror units met it but slowed the loop too much for the oscillator benches; the design notes give the figures. The 6 um pair units raised V_R's own supply sensitivity at slow and -40 C from 0.82 to 0.88 %/V (scratch operating points).
 - The kit's PSP103 has no Newton limiting, and ngspice 45 does not recover once a Newton pass returns NaN. The cells are drawn so that no stack node is left floating at a switching edge, and the options are set per deck; the design notes list the runs that stopped on the way.
-- Inside the sign-off, ngspice 45 stops the fast-mode conversion at tt (at 1.7768 ms), the quick conversion at tt and fast (at 232.93 and 242.34 us) and the supply-ramp conversion at fast (at 856.26 us) with 'timestep too small' (CI runs of fb10b46 and 3ee6120); the corner and time at which they stop move with each change of the netlists. Their rows stand in `signoff/pending` with 'tool:' reasons, and `make limited` runs the same decks outside the sign-off with the Newton-limiting wrapper, where each went through with its code equal to the edges counted (design notes, Simulation stops).
-- Mismatch moves the oscillator's frequency by 1.2 to 1.9 % (sigma), and a two-point trim at -40 and 85 C leaves 0.03 to 0.07 C of it at 27 C (trim bench on the schematic netlists with 8 um pair units, 34 samples at tt and 8 at slow and fast, outside CI; design notes, Mismatch). ibias was not sampled, and the 6 um units were not sampled.
+- Inside the sign-off, ngspice 45 stops the fast-mode conversion at tt (at 1.7768 ms), the quick conversion at tt and fast (at 232.93 and 242.34 us) and the supply-ramp conversion at fast (at 856.26 us) with 'timestep too small' (CI runs of fb10b46, 3ee6120 and d87839e); the corner and time at which they stop move with each change of the netlists. Their rows stand in `signoff/pending` with 'tool:' reasons, and `make limited` runs the same decks outside the sign-off with the Newton-limiting wrapper, where each went through with its code equal to the edges counted (design notes, Simulation stops).
+- Mismatch enters the trims through the model's 8 fixed-seed samples at each corner (two-point trim error 0.54 to 0.93 C over them, CI run of d87839e). Each sample draws the core, the comparator and osc_ramp, but the oscillator's own runs are fed from the bench at the sample's core currents, so a sample's ibias and ramp current are the core's and the oscillator's mismatch enters through its own devices. No transistor run of the whole oscillator is sampled in CI.
 - The one-point trim at 27 C (a stretch row, which gates nothing) misses the specification's 2.0 C in the model: 2.62 C at fast without mismatch and up to 3.36 C over its 8 samples, because the count is not proportional to absolute temperature (design notes, Model). The model bench has not yet run inside a CI run; the design notes give its figures from `signoff sim` at each corner.
+- CI takes 53 minutes on 8 cores, over the 50 minutes that the project aims at. The fast-mode conversion alone takes 37.5 minutes of one core, and signoff starts it after the 38 runs of the rows above it (the model's 27 among them), about 9.5 minutes into the sensor's sign-off. The planted faults add 4.6 minutes after the rows.
