@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
-from measure import MeasureError, figure, main_guard, read_points, read_wrdata  # noqa: E402
+from measure import MeasureError, check_settled_start, check_steady, figure, main_guard, read_points, read_wrdata  # noqa: E402
 import wiltherm_model as model  # noqa: E402
 
 # STOP TIMES
@@ -122,8 +122,8 @@ def write_point(path, supply, temp, ramp, bias, capacitance, stop, check):
 
 def read_period(text, check, drift_limit_ppm=100.0):
     values = read_values(text, ("period_ns", "drift_ppm") if check else ("period_ns",))
-    if check and not abs(values["drift_ppm"]) <= drift_limit_ppm:
-        raise MeasureError(f"the period moves by {values['drift_ppm']:g} ppm from the first to the second")
+    if check:
+        check_steady([values], drift_limit_ppm)
     if not values["period_ns"] > 0:
         raise MeasureError("the period is not positive")
     return values["period_ns"] * 1e-9
@@ -171,13 +171,9 @@ def read_ready(text):
 def read_agreement(text, drift_limit_ppm=1000.0):
     names = ("transistor_period_ns", "transistor_drift_ppm", "transistor_vr_start_mv", "transistor_vr_mean_mv")
     values = read_values(text, names)
-    start, mean = values["transistor_vr_start_mv"], values["transistor_vr_mean_mv"]
-    if not mean >= 10:
-        raise MeasureError(f"the core is not running, V_R is {mean:g} mV")
-    if not abs(start - mean) <= 1e-3 * mean:
-        raise MeasureError(f"the core did not start settled, V_R is {start:g} mV at the start and {mean:g} mV later")
-    if not abs(values["transistor_drift_ppm"]) <= drift_limit_ppm:
-        raise MeasureError(f"the period still moves by {values['transistor_drift_ppm']:g} ppm")
+    point = {name.removeprefix("transistor_"): value for name, value in values.items()}
+    check_settled_start([point])
+    check_steady([point], drift_limit_ppm)
     if not values["transistor_period_ns"] > 0:
         raise MeasureError("the period is not positive")
     return 1 / (values["transistor_period_ns"] * 1e-9)
