@@ -1500,6 +1500,7 @@ d93ea2f    same                                            45 min 13  239
 fb10b46    extracted core, 6 um pair units, settled starts 91 min 51  292
 3ee6120    same, osc bench checked by its post script      41 min 27  141
 d87839e    same, with the model, logic and flow benches    53 min 15  189
+c1b480c    same, make demo beside it for 8 minutes         53 min 54  185
 ========== =============================================== ========== ===========
 
 The run of fb10b46 had other simulations beside it for its first hour. Its oscillator benches (osc, linearity and sensitivity) took 112 CPU-minutes and the whole-circuit decks (conversion, quick and supply_ramp) 146, of which the fast-mode conversion, which now runs to 1.7768 ms before ngspice stops it, took 70.

@@ -24,7 +24,7 @@ Results
 
 <!-- RESULTS BEGIN: typed by doc/results_table.py -->
 
-From the CI run of 26 December 2026 on commit d87839e (`.ci/run` on a clean clone with shared copied beside it and an empty HOME, with nothing else running). It ran `signoff run signoff/ptat_core.toml` first, which ended SIGNOFF PASS (zero DRC errors, an LVS match, extraction, start-up on the extracted core from 12.53 to 14.14 us, and the planted layout fault caught), and then `signoff run signoff/wiltherm.toml`, which ended SIGNOFF OPEN with the table below and its three planted faults caught. The commits after it change documents, the pending reasons and the generator of the datasheet's pictures, not a circuit, a bench or a figure. Every bench that holds the PTAT core simulates its extracted layout (capacitance only, from signoff's Magic extraction), with the comparator and osc_ramp as schematic netlists. Status and limits are signoff's words: it writes 'on the schematic' where a run also holds a cell with no layout (the comparator and osc_ramp), and the core in such a run is still the extracted one. A row whose corner did not run says so.
+From the CI run of 26 December 2026 on commit c1b480c (`bash .ci/run` on a clean clone with shared copied beside it and an empty HOME; `make demo` ran beside it for 8 minutes). It ran `signoff run signoff/ptat_core.toml` first, which ended SIGNOFF PASS (zero DRC errors, an LVS match, extraction, start-up on the extracted core from 12.53 to 14.14 us, and the planted layout fault caught), and then `signoff run signoff/wiltherm.toml`, which ended SIGNOFF OPEN with the table below and its three planted faults caught. The commits after it change documents only. Every bench that holds the PTAT core simulates its extracted layout (capacitance only, from signoff's Magic extraction), with the comparator and osc_ramp as schematic netlists. Status and limits are signoff's words: it writes 'on the schematic' where a run also holds a cell with no layout (the comparator and osc_ramp), and the core in such a run is still the extracted one. A row whose corner did not run says so.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -72,7 +72,7 @@ make test    # unit tests and the layout rule script, then signoff run
              # on signoff/ptat_core.toml (the drawn core) and on signoff/wiltherm.toml
 ```
 
-Both commands install the Python packages of `requirements.txt` first. `make sim BENCH=osc CORNER=tt` runs one bench at one corner. `make logic` runs the controller's testbench and reset test in Icarus as the sign-off's `logic` bench does. `make flow` runs the controller through OpenROAD-flow-scripts in build/flow and prints its violations and its worst setup and hold slack at the slow and fast corners with a 5% derate, as the flow bench does (about 2 CPU-minutes), and `make doc/wiltherm_ctrl.png` renders the routed controller. `make gds` draws the core into build/gds, `make extracted` extracts it and merges the fingers of its arrays into the netlist that the benches simulate, and `make doc/ptat_core.png` renders the picture in the design notes. `make demo` runs the quick conversion of the whole circuit with its controller at tt (`benches/quick.spice`) with the stand-in runner, outside `signoff` and with the Newton-limiting wrapper around the kit's PSP103 (see Known problems), because ngspice 45 stops that deck inside the sign-off. It says so on screen, prints the code (`settled_code`), the oscillator edges counted in the 250 us window (`settled_count`) and their frequency (`settled_freq_khz`), and fails when the run stops. On the clean clone of commit 3ee6120, after its CI run, it read code 133 against 133 edges, 532 kHz, in 8 minutes 18 seconds (7.9 CPU-minutes, build included), with other simulations on the machine.
+Both commands install the Python packages of `requirements.txt` first. `make sim BENCH=osc CORNER=tt` runs one bench at one corner. `make logic` runs the controller's testbench and reset test in Icarus as the sign-off's `logic` bench does. `make flow` runs the controller through OpenROAD-flow-scripts in build/flow and prints its violations and its worst setup and hold slack at the slow and fast corners with a 5% derate, as the flow bench does (about 2 CPU-minutes), and `make doc/wiltherm_ctrl.png` renders the routed controller. `make gds` draws the core into build/gds, `make extracted` extracts it and merges the fingers of its arrays into the netlist that the benches simulate, and `make doc/ptat_core.png` renders the picture in the design notes. `make demo` runs the quick conversion of the whole circuit with its controller at tt (`benches/quick.spice`) with the stand-in runner, outside `signoff` and with the Newton-limiting wrapper around the kit's PSP103 (see Known problems), because ngspice 45 stops that deck inside the sign-off. It says so on screen, prints the code (`settled_code`), the oscillator edges counted in the 250 us window (`settled_count`) and their frequency (`settled_freq_khz`), and fails when the run stops. On the clean clone of commit c1b480c, beside its CI run, it read code 133 against 133 edges, 532 kHz, in 8 minutes 4 seconds (7.8 CPU-minutes, build included).
 
 After a sign-off run, `make plots` draws the datasheet's curves from its runs (frequency, supply sensitivity and the model's trim error), and `make sheets` draws the three leaf sheets with xschem in a virtual X server, which needs Debian's xvfb package. The pictures are committed.
 
@@ -81,27 +81,27 @@ Four targets run what CI leaves out, and their results are recorded in the desig
 CI
 --
 
-CI runs `.ci/run`, which installs the Python packages (and make, python3 and gcc where they are missing), checks the tools and calls `make test`. On a clean clone of commit d87839e with an empty HOME, on 26 December 2026 and with nothing else running, it took 53 minutes 15 seconds on 8 cores and 189 minutes of CPU time (user 11187 s and system 129 s). A 2-core machine needs about 95 minutes for the same work. The wall time is set by the fast-mode conversion, which takes 37.5 minutes of one core and starts only after 38 earlier runs (signoff starts the runs in the order of the rows, and the model's 27 runs come first), and by the planted faults, which took 4.6 minutes after the rows. The design notes keep the earlier runs.
+CI runs `.ci/run`, which installs the Python packages (and make, python3 and gcc where they are missing), checks the tools and calls `make test`. On a clean clone of commit c1b480c with an empty HOME, on 26 December 2026, it took 53 minutes 54 seconds on 8 cores and 185 minutes of CPU time (user 10969 s and system 143 s), with `make demo` running beside it for 8 of those minutes. A 2-core machine needs about 93 minutes for the same work. The wall time is set by the fast-mode conversion, which takes 39.5 minutes of one core and starts only after 38 earlier runs (signoff starts the runs in the order of the rows, and the model's 27 runs come first), and by the planted faults, which took 4.7 minutes after the rows. The design notes keep the earlier runs.
 
 CPU time of each bench in that run, in minutes of one core, read every 2 s from each simulator process:
 
 | Bench | tt | slow | fast | All corners | What one run holds |
 |---|---|---|---|---|---|
-| conversion | 37.5 | | | 37.5 | whole circuit, fast mode, stopped at 1.7768 ms of 2.12 ms |
-| linearity | 9.4 | 8.0 | 11.0 | 28.4 | seven temperatures, each 14 us of settling and two periods |
-| model | 8.6 | 8.6 | 8.3 | 25.5 | one run without a seed (2.2 to 2.4) and 8 mismatch samples (5.9 to 6.4 together): core sweeps, six oscillator runs, and in the first run also ready, agreement and noise |
-| sensitivity | 7.1 | 6.4 | 8.0 | 21.5 | three temperatures at 1.08 and 1.32 V |
-| supply_ramp | 8.0 | 7.1 | 3.7 | 18.9 | whole circuit, 1 ms supply ramp (fast stopped at 856 us) |
-| quick | 5.1 | 6.3 | 6.2 | 17.5 | whole circuit, quick mode (tt and fast stopped at 233 and 242 us) |
-| supply | 5.7 | | 7.3 | 13.0 | 170 us with en high and then low |
-| osc | 2.5 | 2.1 | 3.1 | 7.7 | 27 C, 20 us of settling and four periods |
-| flow | 2.1 | | | 2.1 | the controller through the OpenROAD flow (from a `signoff sim` of the same commit; OpenROAD was not sampled in the run) |
-| startup | 0.5 | 0.6 | 0.4 | 1.4 | the core alone, three start cases (run again, 1.4, by the core's own sign-off) |
-| brownout | 0.3 | 0.2 | 0.2 | 0.7 | the core alone |
+| conversion | 39.5 | | | 39.5 | whole circuit, fast mode, stopped at 1.7768 ms of 2.12 ms |
+| linearity | 8.4 | 7.4 | 10.1 | 25.9 | seven temperatures, each 14 us of settling and two periods |
+| model | 7.6 | 7.4 | 7.5 | 22.5 | one run without a seed (2.0 to 2.3) and 8 mismatch samples (5.2 to 5.5 together): core sweeps, six oscillator runs, and in the first run also ready, agreement and noise |
+| sensitivity | 7.5 | 6.5 | 8.5 | 22.5 | three temperatures at 1.08 and 1.32 V |
+| supply_ramp | 8.2 | 7.5 | 3.8 | 19.5 | whole circuit, 1 ms supply ramp (fast stopped at 856 us) |
+| quick | 5.2 | 6.4 | 6.4 | 18.0 | whole circuit, quick mode (tt and fast stopped at 233 and 242 us) |
+| supply | 5.1 | | 6.8 | 11.9 | 170 us with en high and then low |
+| osc | 2.3 | 1.8 | 2.7 | 6.8 | 27 C, 20 us of settling and four periods |
+| flow | 2.1 | | | 2.1 | the controller through the OpenROAD flow (from a `signoff sim` of the same netlist; OpenROAD was not sampled in the run) |
+| startup | 0.4 | 0.5 | 0.3 | 1.2 | the core alone, three start cases (run again, 1.2, by the core's own sign-off) |
+| brownout | 0.3 | 0.3 | 0.2 | 0.7 | the core alone |
 | logic | 0.0 | | | 0.0 | the controller's testbench and reset test in Icarus (2 CPU-seconds) |
 | loop | 0.0 | 0.0 | 0.0 | 0.0 | operating points and AC |
 
-The planted faults took 6.8 CPU-minutes (6.4 of them the model runs with the ramp capacitor at twice its size), and the rest (netlists, extraction, DRC, LVS, unit tests, post scripts and the model's own Python) about 6.
+The planted faults took 7.1 CPU-minutes (6.6 of them the model runs with the ramp capacitor at twice its size), and the rest (netlists, extraction, DRC, LVS, unit tests, post scripts and the model's own Python) about 6. The run of d87839e before it, with nothing beside it, took 53 minutes 15 seconds and 189 CPU-minutes with the same figures.
 
 Layout of the project
 ---------------------
@@ -133,4 +133,4 @@ Known problems
 - Inside the sign-off, ngspice 45 stops the fast-mode conversion at tt (at 1.7768 ms), the quick conversion at tt and fast (at 232.93 and 242.34 us) and the supply-ramp conversion at fast (at 856.26 us) with 'timestep too small' (CI runs of fb10b46, 3ee6120 and d87839e); the corner and time at which they stop move with each change of the netlists. Their rows stand in `signoff/pending` with 'tool:' reasons, and `make limited` runs the same decks outside the sign-off with the Newton-limiting wrapper, where each went through with its code equal to the edges counted (design notes, Simulation stops).
 - Mismatch enters the trims through the model's 8 fixed-seed samples at each corner (two-point trim error 0.54 to 0.93 C over them, CI run of d87839e). Each sample draws the core, the comparator and osc_ramp, but the oscillator's own runs are fed from the bench at the sample's core currents, so a sample's ibias and ramp current are the core's and the oscillator's mismatch enters through its own devices. No transistor run of the whole oscillator is sampled in CI.
 - The one-point trim at 27 C (a stretch row, which gates nothing) misses the specification's 2.0 C in the model: 2.62 C at fast without mismatch and up to 3.36 C over its 8 samples, because the count is not proportional to absolute temperature (design notes, Model). The model bench has not yet run inside a CI run; the design notes give its figures from `signoff sim` at each corner.
-- CI takes 53 minutes on 8 cores, over the 50 minutes that the project aims at. The fast-mode conversion alone takes 37.5 minutes of one core, and signoff starts it after the 38 runs of the rows above it (the model's 27 among them), about 9.5 minutes into the sensor's sign-off. The planted faults add 4.6 minutes after the rows.
+- CI takes 54 minutes on 8 cores, over the 50 minutes that the project aims at. The fast-mode conversion alone takes 39.5 minutes of one core, and signoff starts it after the 38 runs of the rows above it (the model's 27 among them), about 9.5 minutes into the sensor's sign-off. The planted faults add 4.7 minutes after the rows.
