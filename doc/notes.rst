@@ -673,10 +673,12 @@ odds:
   the gate output, so no inner node is left floating by the edge.
 - The reset hands over in a fixed order (pulse timer, latch, then ``cp``
   some 37 ns later), and a Schmitt trigger sharpens the detector's edge.
-- The transistor benches integrate with backward Euler and trtol=1, which
-  shortens the steps once an edge starts. The whole-circuit decks
-  (``benches/whole_circuit.spice``) use the second-order gear rule with
-  trtol=1, because of the state-vector overrun, and no ``xtrtol``.
+- The transistor benches integrated with backward Euler and trtol=1, which
+  shortens the steps once an edge starts, until commit 4d7f2f4; since then
+  they use the second-order gear rule with trtol=1 (Integration order
+  below). The whole-circuit decks (``benches/whole_circuit.spice``) set the
+  second-order rule themselves, because of the state-vector overrun, and
+  no ``xtrtol``.
 
 The whole-circuit decks met one more stop of a different kind. The supply
 ramp case stopped at exactly 0.9 ms (timestep 2.5e-21, 'trouble with node
@@ -814,6 +816,48 @@ conversion, which stopped with either cap.
 
 The sign-off run of the present circuit is given in the README, and each of
 its transients is counted there.
+
+Integration order
+^^^^^^^^^^^^^^^^^
+
+Up to commit 4d7f2f4 the configuration integrated every transistor bench with backward Euler (gear, maxord=1) and trtol=1, and only the whole-circuit decks with the second-order rule. The oscillator benches, the model's runs among them, come before the fast-mode conversion in the order of the rows, so their cost set when CI's longest run started. Since then the configuration gives the second-order gear rule to every deck (``signoff/wiltherm.toml``, and the same options in the core's configuration, the crossings and the reference grid). Backward Euler proved the less accurate rule as well as the slower.
+
+The model's oscillator run at tt, 85 C and 1.32 V (scratch copies of ``benches/model_osc.spice`` with the core's currents of the model bench, seven ngspice side by side), period and CPU time:
+
+============================ ======================= ======================= =======================
+Rule                         2 ns cap                0.5 ns cap              0.2 ns cap
+============================ ======================= ======================= =======================
+gear, second order           1588.814 ns, 6.3 s      1588.821 ns, 10.7 s     1588.823 ns, 27.0 s
+backward Euler, trtol=1      1588.624 ns, 13.6 s     1588.671 ns, 17.5 s     not run
+============================ ======================= ======================= =======================
+
+With a 10 ns cap the second-order rule read 1588.750 ns in 3.8 s and backward Euler 1588.632 ns in 15.8 s. At -40 C and 1.08 V the second-order rule read 2423.158 ns in 8.1 s and backward Euler 2422.859 ns in 18.6 s. So backward Euler with the benches' 2 ns cap put the period some 125 ppm short, about alike at both ends of the range, where the second-order rule is within 6 ppm of its value with a ten times finer cap. The benches keep their 2 ns cap.
+
+Each bench that CI runs at the three corners, with ``signoff sim``: backward Euler on a worktree of commit 4d7f2f4 and the second-order rule on the working tree, the two side by side on 8 cores (the osc and model benches one rule after the other). Every run went through with both rules, the model's 27 runs with their 162 oscillator transients among them, none of which needed its longer retry.
+
+=================================== ============================= ============================= ==========
+Figure (tt / slow / fast)           backward Euler                second order                  Limit
+=================================== ============================= ============================= ==========
+linearity.residual_c                0.2169 / 0.2270 / 0.2296      0.2168 / 0.2276 / 0.2286      0.6 C
+linearity.toff_fixed_share_27       -1.067 / -0.717 / -1.323      -1.059 / -0.706 / -1.323      ±2 %
+linearity.ramp_left_mv_85, slow     0.0052                        0.0046                        0.1 mV
+sensitivity.freq_pct_per_v          0.981 / 1.337 / 0.802         0.988 / 1.344 / 0.808         1 %/V
+osc.freq_khz                        528.60 / 432.31 / 659.10      528.53 / 432.25 / 659.01      330 kHz
+supply.active_ua, tt                2.6940                        2.6936                        4 uA
+supply.powerdown_na, fast           25.312                        25.312                        50 nA
+startup.settle_us                   12.82 / 14.14 / 12.53         12.63 / 13.97 / 12.32         40 us
+brownout.recover_us                 5.378 / 5.483 / 5.106         5.312 / 5.438 / 5.034         40 us
+brownout.dead_us                    27.61 / 35.52 / 17.64         27.42 / 35.32 / 17.44         40 us
+comparator delay (ns)               51.72 / 54.48 / 46.96         51.98 / 54.78 / 47.16
+model.trim2_error_c, worst sample   0.931 (slow)                  0.937 (slow)                  2.0 C
+model.fast_lsb_c                    0.2925 / 0.3533 / 0.2432      0.2926 / 0.3533 / 0.2432      0.5 C
+model.freq_error_pct                0.0340 / 0.0007 / 0.0073      0.0348 / 0.0023 / 0.0080      2 %
+model.freq_pct_per_v                0.985 / 1.341 / 0.805         0.994 / 1.350 / 0.812
+=================================== ============================= ============================= ==========
+
+The loop bench (operating point and AC) read the same with both rules. The sensitivity row stays missed at slow (pending). CPU time, the user time of ``signoff sim`` over the three corners (the model with 8 samples a corner), in minutes: linearity 38.7 and 11.0, sensitivity 32.5 and 9.8, supply 17.0 and 6.2, osc 9.4 and 2.8, model 37.6 and 13.1, startup 2.0 and 0.8, brownout 1.2 and 0.2, comparator 1.5 and 1.5, backward Euler first. These runs shared the machine with each other, so the CPU times of a CI run, in the README, are lower for both.
+
+The tables of the mismatch samples and of the crossings below were made with backward Euler on older netlists, and the scratch runs quoted in the sections above were made before this change; none was run again.
 
 Not run
 ~~~~~~~
