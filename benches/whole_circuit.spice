@@ -5,8 +5,7 @@
 .include $ROOT/spice/ctrl_io.spice
 
 * Backward Euler with the XSPICE bridges overruns ngspice 45's state vectors (design notes,
-* Simulation stops), so these decks set the second-order gear rule themselves, whatever the
-* configuration gives.
+* Simulation stops), so these decks integrate with the second-order gear rule.
 .options method=gear maxord=2
 
 * SUPPLIES

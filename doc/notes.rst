@@ -673,12 +673,12 @@ odds:
   the gate output, so no inner node is left floating by the edge.
 - The reset hands over in a fixed order (pulse timer, latch, then ``cp``
   some 37 ns later), and a Schmitt trigger sharpens the detector's edge.
-- The transistor benches integrated with backward Euler and trtol=1, which
-  shortens the steps once an edge starts, until commit 4d7f2f4; since then
-  they use the second-order gear rule with trtol=1 (Integration order
-  below). The whole-circuit decks (``benches/whole_circuit.spice``) set the
-  second-order rule themselves, because of the state-vector overrun, and
-  no ``xtrtol``.
+- The transistor benches integrate with backward Euler and trtol=1, which
+  shortens the steps once an edge starts, except the model's oscillator and
+  agreement runs and the osc bench, which use the second-order gear rule
+  since commit 4d7f2f4 (Integration order below). The whole-circuit decks
+  (``benches/whole_circuit.spice``) use the second-order gear rule with
+  trtol=1, because of the state-vector overrun, and no ``xtrtol``.
 
 The whole-circuit decks met one more stop of a different kind. The supply
 ramp case stopped at exactly 0.9 ms (timestep 2.5e-21, 'trouble with node
@@ -820,7 +820,7 @@ its transients is counted there.
 Integration order
 ^^^^^^^^^^^^^^^^^
 
-Up to commit 4d7f2f4 the configuration integrated every transistor bench with backward Euler (gear, maxord=1) and trtol=1, and only the whole-circuit decks with the second-order rule. The oscillator benches, the model's runs among them, come before the fast-mode conversion in the order of the rows, so their cost set when CI's longest run started. Since then the configuration gives the second-order gear rule to every deck (``signoff/wiltherm.toml``, and the same options in the core's configuration, the crossings and the reference grid). Backward Euler proved the less accurate rule as well as the slower.
+Up to commit 4d7f2f4 every transistor bench integrated with backward Euler (gear, maxord=1) and trtol=1, and only the whole-circuit decks with the second-order rule. The model's 27 runs and the osc bench's three come before the fast-mode conversion, CI's longest run, in the order of the rows, so their cost set when it started, and the model's nominal runs are also what the ramp-capacitor fault reruns after the rows. Since then the model's oscillator and agreement decks and the osc bench set the second-order gear rule themselves (``.options maxord=2``); the other benches keep backward Euler.
 
 The model's oscillator run at tt, 85 C and 1.32 V (scratch copies of ``benches/model_osc.spice`` with the core's currents of the model bench, seven ngspice side by side), period and CPU time:
 
@@ -831,9 +831,9 @@ gear, second order           1588.814 ns, 6.3 s      1588.821 ns, 10.7 s     158
 backward Euler, trtol=1      1588.624 ns, 13.6 s     1588.671 ns, 17.5 s     not run
 ============================ ======================= ======================= =======================
 
-With a 10 ns cap the second-order rule read 1588.750 ns in 3.8 s and backward Euler 1588.632 ns in 15.8 s. At -40 C and 1.08 V the second-order rule read 2423.158 ns in 8.1 s and backward Euler 2422.859 ns in 18.6 s. So backward Euler with the benches' 2 ns cap put the period some 125 ppm short, about alike at both ends of the range, where the second-order rule is within 6 ppm of its value with a ten times finer cap. The benches keep their 2 ns cap.
+With a 10 ns cap the second-order rule read 1588.750 ns in 3.8 s and backward Euler 1588.632 ns in 15.8 s. At -40 C and 1.08 V the second-order rule read 2423.158 ns in 8.1 s and backward Euler 2422.859 ns in 18.6 s. So backward Euler with the benches' 2 ns cap puts the period some 125 ppm short, about alike at both ends of the range, where the second-order rule is within 6 ppm of its value with a ten times finer cap. The decks keep their 2 ns cap.
 
-Each bench that CI runs at the three corners, with ``signoff sim``: backward Euler on a worktree of commit 4d7f2f4 and the second-order rule on the working tree, the two side by side on 8 cores (the osc and model benches one rule after the other). Every run went through with both rules, the model's 27 runs with their 162 oscillator transients among them, none of which needed its longer retry.
+Before choosing, every bench that CI runs was run at the three corners with ``signoff sim`` under both rules: backward Euler on a worktree of commit 4d7f2f4 and the second-order rule given by the configuration on the working tree, the two side by side on 8 cores (the osc and model benches one rule after the other, the model with its per-deck option). Every one of these runs went through under both rules, the model's 27 runs with their 162 oscillator transients among them, none of which needed its longer retry.
 
 =================================== ============================= ============================= ==========
 Figure (tt / slow / fast)           backward Euler                second order                  Limit
@@ -855,9 +855,9 @@ model.freq_error_pct                0.0340 / 0.0007 / 0.0073      0.0348 / 0.002
 model.freq_pct_per_v                0.985 / 1.341 / 0.805         0.994 / 1.350 / 0.812
 =================================== ============================= ============================= ==========
 
-The loop bench (operating point and AC) read the same with both rules. The sensitivity row stays missed at slow (pending). CPU time, the user time of ``signoff sim`` over the three corners (the model with 8 samples a corner), in minutes: linearity 38.7 and 11.0, sensitivity 32.5 and 9.8, supply 17.0 and 6.2, osc 9.4 and 2.8, model 37.6 and 13.1, startup 2.0 and 0.8, brownout 1.2 and 0.2, comparator 1.5 and 1.5, backward Euler first. These runs shared the machine with each other, so the CPU times of a CI run, in the README, are lower for both.
+The loop bench (operating point and AC) read the same under both rules. CPU time, the user time of ``signoff sim`` over the three corners (the model with 8 samples a corner), in minutes, backward Euler first: linearity 38.7 and 11.0, sensitivity 32.5 and 9.8, supply 17.0 and 6.2, osc 9.4 and 2.8, model 37.6 and 13.1, startup 2.0 and 0.8, brownout 1.2 and 0.2, comparator 1.5 and 1.5. These runs shared the machine with each other, so a CI run's CPU times, in the README, are lower.
 
-The tables of the mismatch samples and of the crossings below were made with backward Euler on older netlists, and the scratch runs quoted in the sections above were made before this change; none was run again.
+The second-order rule was then tried on the linearity bench's 5 C reference grid at fast (``make reference``, 26 points): the point at -25 C stopped with 'timestep too small' at 10.99 us ('trouble with node enable'), a point that backward Euler had carried through in the reference run of the 6 um core (commit 9e55a95 netlists). Backward Euler has stopped that way too, on the trim deck at slow and -40 C with the 24 um core (table above), so the odds of such a stop move with the rule and the round-off, and neither rule is free of them. The second-order rule was therefore kept to the decks whose cost sets CI's wall time: the model's runs, which retry a failed oscillator run with a longer stop time, and the osc bench's three short runs. The linearity, sensitivity, supply, startup and brownout benches, the core's own sign-off, the crossings and the reference grid keep backward Euler and the figures in the table's first column. The reference grid's check of the linearity bench (Bend at the hot end) stands as run.
 
 Not run
 ~~~~~~~
