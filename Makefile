@@ -147,7 +147,9 @@ mismatch: all
 	done
 
 # Linearity on a 5 C grid at fast, against which the bench's own grid is checked (design notes).
-# The decks are the linearity bench with its grid replaced, in three parts run side by side.
+# The decks are the linearity bench with its grid replaced, in three parts run side by side, and
+# with a 1 ns step cap: with the bench's 2 ns the point at -25 C stopped (design notes, Integration
+# order).
 REFERENCE_PARTS := 0:0:-40:0 1:9:5:45 2:18:50:85
 
 reference: all
@@ -155,7 +157,9 @@ reference: all
 	for part in $(REFERENCE_PARTS); do \
 		set -- $$(echo $$part | tr : ' '); \
 		sed -e "s/^set celsius_list = .*/set celsius_list = ( $$(seq -s ' ' $$3 5 $$4) )/" \
-			-e "s/^let index = 0$$/let index = $$2/" benches/linearity.spice > build/reference/linearity_5c_$$1.spice; \
+			-e "s/^let index = 0$$/let index = $$2/" \
+			-e 's/^  tran 10n $$&tstop 0 2n$$/  tran 10n $$\&tstop 0 1n/' benches/linearity.spice > build/reference/linearity_5c_$$1.spice; \
+		grep -q 'tstop 0 1n$$' build/reference/linearity_5c_$$1.spice || exit 1; \
 	done
 	signoff sim benches/reference.toml linearity_5c_0 linearity_5c_1 linearity_5c_2 --corner fast -j 3 --out build/reference/runs
 	cat build/reference/runs/spec/linearity_5c_*/fast/run.log > build/reference/run.log

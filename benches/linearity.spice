@@ -12,7 +12,8 @@ Wiltherm oscillator frequency over temperature
 .control
 * GRID
 * Denser at the hot end, where the line bends most. Any order and spacing works, with both ends in.
-* At fast this grid read 0.2281 C against 0.2274 C from a 5 C grid (make reference, extracted core).
+* At fast this grid read 0.2286 C against 0.2298 C from a 5 C grid with a 1 ns cap (make reference,
+* extracted core, second-order gear).
 set celsius_list = ( -40 -15 10 35 55 70 85 )
 
 * From the operating point the period settles as the core's ripple builds up, 1.9e-3 off at the

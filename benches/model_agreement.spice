@@ -9,11 +9,6 @@ Wiltherm model: whole oscillator with its core at the corner, against the model
 
 .csparam vdd_half={vdd / 2}
 
-* INTEGRATION
-* Second-order gear over the configuration's backward Euler, as in the model's oscillator runs, so
-* that both sides of the agreement are integrated alike (design notes, Integration order)
-.options maxord=2
-
 * SUPPLY AND ENABLE
 * High from the operating point on. 200 Ohm stands for a strong kit buffer, as in the osc bench.
 vdda vdda 0 {vdd}

@@ -10,12 +10,6 @@ Wiltherm model: oscillator period at one of the core's currents, driven from the
 .include model_osc_point.spice
 .csparam half={supply / 2}
 
-* INTEGRATION
-* Second-order gear, which this .options sets over the configuration's backward Euler: with the
-* 2 ns cap it reads the period within 6 ppm of the period with a 0.2 ns cap, where backward Euler
-* reads 125 ppm short, in less than half the CPU time (design notes, Integration order)
-.options maxord=2
-
 * SUPPLIES
 vdda vdda 0 {supply}
 ven enable_source 0 {supply}

@@ -5,13 +5,6 @@ Wiltherm relaxation oscillator: frequency and reset at 27 C
 
 .csparam vdd_half={vdd / 2}
 
-* INTEGRATION
-* Second-order gear over the configuration's backward Euler, as in the model's runs: it reads the
-* period within 6 ppm where backward Euler reads some 125 ppm short, in a third of the CPU time, and
-* this bench's runs are the last before the fast-mode conversion in the sign-off's order (design
-* notes, Integration order)
-.options maxord=2
-
 * SUPPLIES
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}

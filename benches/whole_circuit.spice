@@ -5,7 +5,8 @@
 .include $ROOT/spice/ctrl_io.spice
 
 * Backward Euler with the XSPICE bridges overruns ngspice 45's state vectors (design notes,
-* Simulation stops), so these decks integrate with the second-order gear rule.
+* Simulation stops), so these decks set the second-order gear rule themselves, whatever the
+* configuration gives.
 .options method=gear maxord=2
 
 * SUPPLIES

@@ -90,7 +90,7 @@ The plan was reviewed before design work by reading and hand calculation, and a 
    * - S2
      - With backward Euler and the XSPICE bridges, ngspice 45 writes past its fourth state vector at the first time point and corrupts the solution.
      - corrupts whole-circuit runs
-     - Decks with XSPICE code models integrate with the second-order gear rule
+     - Decks with XSPICE code models set the second-order gear rule themselves; every other deck has used it too since backward Euler proved slower and less accurate (design notes, Integration order)
      - ``quick``, ``supply_ramp`` and ``conversion`` at every corner that they run
    * - S3
      - At the fast corner the frequency fell 0.23 % below the line at 85 C only, a residual of 0.89 C against 0.6 C, which grew with temperature like an off-state leak.

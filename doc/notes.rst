@@ -200,7 +200,7 @@ Frequency                   0.216     0.227     0.226
 
 The predictions were 0.219, 0.230 and 0.215 C. I_0 rose 1.4 % at tt (V_X over U_T ln 21 now falls from 1.21 at -40 C to 1.17 at 85 C), V_R moves 0.88, 0.68 and 0.55 %/V with the supply at slow, tt and fast and -40 C (0.82, 0.64 and 0.53 before), and the loop, start-up and brown-out rows stay met (``signoff sim`` of loop, startup and brownout on this core: loop gain -10.31 dB at worst, V_DS2 at least 9.17 U_T, start-up 12.53 to 14.14 us, dead-core restart 35.5 us at slow).
 
-The linearity bench takes the residual from a not-a-knot cubic spline through its points and the least-squares line to that spline over -40 to 85 C, every degree weighted alike, and reports the largest distance on a 0.1 C grid. Its seven points (-40, -15, 10, 35, 55, 70 and 85 C) are denser at the hot end. ``make reference`` runs the same bench at fast on a 5 C grid (26 points, outside CI). On the 6 um core (commit 9e55a95 netlists, 20 us of settling and four periods a point) the 5 C grid read 0.2274 C, and its own seven points read 0.2281 C, so the grid moves the figure by 0.0007 C. The six points 25 C apart of the former bench read 0.2261 C on the same data, and the points alone, without the spline, 0.2065 C. On the 8 um core the same check read 0.7969 C on the 5 C grid and 0.7974 C on the seven points.
+The linearity bench takes the residual from a not-a-knot cubic spline through its points and the least-squares line to that spline over -40 to 85 C, every degree weighted alike, and reports the largest distance on a 0.1 C grid. Its seven points (-40, -15, 10, 35, 55, 70 and 85 C) are denser at the hot end. ``make reference`` runs the same bench at fast on a 5 C grid (26 points, outside CI). On the 6 um core (commit 9e55a95 netlists, 20 us of settling and four periods a point) the 5 C grid read 0.2274 C, and its own seven points read 0.2281 C, so the grid moves the figure by 0.0007 C. The six points 25 C apart of the former bench read 0.2261 C on the same data, and the points alone, without the spline, 0.2065 C. On the 8 um core the same check read 0.7969 C on the 5 C grid and 0.7974 C on the seven points. Under the second-order rule, with a 1 ns cap on the 5 C grid (Integration order), the 5 C grid read 0.2298 C and the seven points 0.2286 C.
 
 Brown-out
 ~~~~~~~~~
@@ -673,12 +673,12 @@ odds:
   the gate output, so no inner node is left floating by the edge.
 - The reset hands over in a fixed order (pulse timer, latch, then ``cp``
   some 37 ns later), and a Schmitt trigger sharpens the detector's edge.
-- The transistor benches integrate with backward Euler and trtol=1, which
-  shortens the steps once an edge starts, except the model's oscillator and
-  agreement runs and the osc bench, which use the second-order gear rule
-  since commit 4d7f2f4 (Integration order below). The whole-circuit decks
-  (``benches/whole_circuit.spice``) use the second-order gear rule with
-  trtol=1, because of the state-vector overrun, and no ``xtrtol``.
+- The transistor benches integrated with backward Euler and trtol=1, which
+  shortens the steps once an edge starts, until commit 4d7f2f4; they now
+  use the second-order gear rule with trtol=1 (Integration order below).
+  The whole-circuit decks (``benches/whole_circuit.spice``) set the
+  second-order rule themselves, because of the state-vector overrun, and
+  no ``xtrtol``.
 
 The whole-circuit decks met one more stop of a different kind. The supply
 ramp case stopped at exactly 0.9 ms (timestep 2.5e-21, 'trouble with node
@@ -820,7 +820,7 @@ its transients is counted there.
 Integration order
 ^^^^^^^^^^^^^^^^^
 
-Up to commit 4d7f2f4 every transistor bench integrated with backward Euler (gear, maxord=1) and trtol=1, and only the whole-circuit decks with the second-order rule. The model's 27 runs and the osc bench's three come before the fast-mode conversion, CI's longest run, in the order of the rows, so their cost set when it started, and the model's nominal runs are also what the ramp-capacitor fault reruns after the rows. Since then the model's oscillator and agreement decks and the osc bench set the second-order gear rule themselves (``.options maxord=2``); the other benches keep backward Euler.
+Up to commit 4d7f2f4 every transistor bench integrated with backward Euler (gear, maxord=1) and trtol=1, and only the whole-circuit decks with the second-order rule. The model's 27 runs and the osc bench's three come before the fast-mode conversion, CI's longest run, in the order of the rows, so their cost set when it started, and the model's nominal runs are what the ramp-capacitor fault reruns after the rows. Now the configuration gives the second-order gear rule to every deck (``signoff/wiltherm.toml``, and the same options in the core's configuration, the crossings and the reference grid). Backward Euler proved the less accurate rule as well as the slower.
 
 The model's oscillator run at tt, 85 C and 1.32 V (scratch copies of ``benches/model_osc.spice`` with the core's currents of the model bench, seven ngspice side by side), period and CPU time:
 
@@ -831,9 +831,9 @@ gear, second order           1588.814 ns, 6.3 s      1588.821 ns, 10.7 s     158
 backward Euler, trtol=1      1588.624 ns, 13.6 s     1588.671 ns, 17.5 s     not run
 ============================ ======================= ======================= =======================
 
-With a 10 ns cap the second-order rule read 1588.750 ns in 3.8 s and backward Euler 1588.632 ns in 15.8 s. At -40 C and 1.08 V the second-order rule read 2423.158 ns in 8.1 s and backward Euler 2422.859 ns in 18.6 s. So backward Euler with the benches' 2 ns cap puts the period some 125 ppm short, about alike at both ends of the range, where the second-order rule is within 6 ppm of its value with a ten times finer cap. The decks keep their 2 ns cap.
+With a 10 ns cap the second-order rule read 1588.750 ns in 3.8 s and backward Euler 1588.632 ns in 15.8 s. At -40 C and 1.08 V the second-order rule read 2423.158 ns in 8.1 s and backward Euler 2422.859 ns in 18.6 s. So backward Euler with the benches' 2 ns cap puts the period some 125 ppm short, about alike at both ends of the range, where the second-order rule is within 6 ppm of its value with a ten times finer cap. The benches keep their 2 ns cap.
 
-Before choosing, every bench that CI runs was run at the three corners with ``signoff sim`` under both rules: backward Euler on a worktree of commit 4d7f2f4 and the second-order rule given by the configuration on the working tree, the two side by side on 8 cores (the osc and model benches one rule after the other, the model with its per-deck option). Every one of these runs went through under both rules, the model's 27 runs with their 162 oscillator transients among them, none of which needed its longer retry.
+Every bench that CI runs was run at the three corners with ``signoff sim`` under both rules: backward Euler on a worktree of commit 4d7f2f4 and the second-order rule on the working tree, the two side by side on 8 cores (the osc and model benches one rule after the other). Every one of these runs went through under both rules, the model's 27 runs with their 162 oscillator transients among them, none of which needed its longer retry.
 
 =================================== ============================= ============================= ==========
 Figure (tt / slow / fast)           backward Euler                second order                  Limit
@@ -855,9 +855,11 @@ model.freq_error_pct                0.0340 / 0.0007 / 0.0073      0.0348 / 0.002
 model.freq_pct_per_v                0.985 / 1.341 / 0.805         0.994 / 1.350 / 0.812
 =================================== ============================= ============================= ==========
 
-The loop bench (operating point and AC) read the same under both rules. CPU time, the user time of ``signoff sim`` over the three corners (the model with 8 samples a corner), in minutes, backward Euler first: linearity 38.7 and 11.0, sensitivity 32.5 and 9.8, supply 17.0 and 6.2, osc 9.4 and 2.8, model 37.6 and 13.1, startup 2.0 and 0.8, brownout 1.2 and 0.2, comparator 1.5 and 1.5. These runs shared the machine with each other, so a CI run's CPU times, in the README, are lower.
+The loop bench (operating point and AC) read the same under both rules. CPU time, the user time of ``signoff sim`` over the three corners (the model with 8 samples a corner), in minutes, backward Euler first: linearity 38.7 and 11.0, sensitivity 32.5 and 9.8, supply 17.0 and 6.2, osc 9.4 and 2.8, model 37.6 and 13.1, startup 2.0 and 0.8, brownout 1.2 and 0.2, comparator 1.5 and 1.5. These runs shared the machine with each other. The planted dead-core fault, applied with patch to a worktree and run with the brownout bench under the second-order rule, read 163 us at tt against the row's 40 us, so it is still caught.
 
-The second-order rule was then tried on the linearity bench's 5 C reference grid at fast (``make reference``, 26 points): the point at -25 C stopped with 'timestep too small' at 10.99 us ('trouble with node enable'), a point that backward Euler had carried through in the reference run of the 6 um core (commit 9e55a95 netlists). Backward Euler has stopped that way too, on the trim deck at slow and -40 C with the 24 um core (table above), so the odds of such a stop move with the rule and the round-off, and neither rule is free of them. The second-order rule was therefore kept to the decks whose cost sets CI's wall time: the model's runs, which retry a failed oscillator run with a longer stop time, and the osc bench's three short runs. The linearity, sensitivity, supply, startup and brownout benches, the core's own sign-off, the crossings and the reference grid keep backward Euler and the figures in the table's first column. The reference grid's check of the linearity bench (Bend at the hot end) stands as run.
+The reference grid at fast (``make reference``, 26 points) under the second-order rule with the bench's 2 ns cap stopped at -25 C with 'timestep too small' at 10.99 us ('trouble with node enable'), a point that backward Euler had carried through in the reference run of the 6 um core (commit 9e55a95 netlists). Backward Euler has stopped that way too, on the trim deck at slow and -40 C with the 24 um core (table above), so the odds of such a stop move with the rule and the round-off, and neither rule is free of them. With a 1 ns cap the same part of the grid went through, so ``make reference`` now runs with 1 ns. All 26 points went through and read a residual of 0.2298 C, against 0.2286 C from the bench's seven points with its 2 ns cap (the second-order column above), so grid and cap together move the figure by 0.0012 C, against the 0.37 C between it and the limit. The three parts took 17.9 CPU-minutes side by side.
+
+The second-order rule was first kept to the model's decks and the osc bench alone (commit a77ed1a). CI then took 68 minutes 39 seconds and 250 CPU-minutes (CI runs below), over the 200 CPU-minutes allowed, on a machine that ran the same decks about 1.4 times slower than in the earlier runs: the quick deck at slow, run alone with ``signoff sim``, took 8.4 CPU-minutes against 5.9 in the CI run of 3ee6120, and the fast-mode conversion 58.7 CPU-minutes against 39.5 in the run of c1b480c, stopping at the same 1.7768 ms. That run's linearity, sensitivity and supply benches took 98.6 CPU-minutes under backward Euler, so the rule went to every deck.
 
 Not run
 ~~~~~~~
