@@ -1413,17 +1413,20 @@ Block runs
 
 ``benches/model.py`` copies each deck into the run's folder and runs it there on one ngspice thread with signoff's header and cells. Any ngspice error, a failed measure, an operating point that only the transient fallback found, a missing or garbled value or a core at zero current fails the run.
 
+The CPU column is that of the CI run of a614128 (second-order rule, Integration order), read every 2 s from each ngspice process, so runs under 2 s are rounded.
+
 =================== =============================================== ===================================================== =========== ===========
 Deck                Holds                                           Analysis                                              Runs        CPU at tt
 =================== =============================================== ===================================================== =========== ===========
-model_core          ptat_core, the comparator as the ibias load     operating point and AC at 100 kHz, then a DC          all         2 s
+model_core          ptat_core, the comparator as the ibias load     operating point and AC at 100 kHz, then a DC          all         3 s
                                                                     temperature sweep at 1 C steps, at each supply
-model_osc           comparator and osc_ramp (relax_osc), currents   six transients: at each supply, -40 and 85 C at the   all         45 s, with
-                    from the bench                                  core's I_RAMP and ibias there, two edges after the                the third
-                                                                    first (a third in the nominal run)                                edge 61 s
+model_osc           comparator and osc_ramp (relax_osc), currents   six transients: at each supply, -40 and 85 C at the   all         11 to 26 s,
+                    from the bench                                  core's I_RAMP and ibias there, two edges after the                with the
+                                                                    first (a third in the nominal run)                                third edge
+                                                                                                                                      31 s
 model_noise         ptat_core, comparator                           .noise of iramp and of the comparator's first stage   nominal     0.4 s
-model_ready         ptat_core, comparator as the ibias load         transient, en rising on a settled supply              nominal     5 s
-model_agreement     wiltherm_analog                                 transient, 10 us of settling and two periods          nominal     51 s
+model_ready         ptat_core, comparator as the ibias load         transient, en rising on a settled supply              nominal     0.4 s
+model_agreement     wiltherm_analog                                 transient, 10 us of settling and two periods          nominal     21 s
 =================== =============================================== ===================================================== =========== ===========
 
 - In the oscillator runs, ideal sources from the bench stand in for the core's iramp and ibias outputs at the core's own currents, with the core's output capacitance on iramp (32.4 fF at tt and 1.2 V, from the AC point of the core run). Its charge comes back into the ramp at each release. Without it the period at tt and 27 C read 0.04 % long against the whole oscillator (scratch runs).
@@ -1434,74 +1437,74 @@ model_agreement     wiltherm_analog                                 transient, 1
 
 The rows without samples (conversion times, steps and agreement) are judged on the run without a seed, so only that run holds the ready, agreement and noise decks and the third edge of each oscillator run. The sampled runs, which the trim rows read, print the trims, steps and supply sensitivity.
 
-CPU time of the bench at commit 733a0d0. The totals are the user time of ``/usr/bin/time`` around ``signoff sim signoff/wiltherm.toml model --corner C --samples 8 -j 3``, and each run's time is read from its files, on one core:
+CPU time of the bench in the CI run of a614128 (second-order rule), read every 2 s from each ngspice process, beside the other runs of CI, in seconds of one core:
 
 ======================= ========== ========== ==========
                         tt         slow       fast
 ======================= ========== ========== ==========
-nominal run (s)         119        122        126
-each sampled run (s)    46 to 48   44 to 46   41 to 46
-all 9 runs (min)        8.2        8.0        7.8
+nominal run (s)         56         63         73
+each sampled run (s)    15 to 29   16 to 27   11 to 20
+all 9 runs (min)        4.1        3.9        3.2
 ======================= ========== ========== ==========
 
-The bench therefore needs about 24 CPU-minutes over the three corners of a CI run. The planted fault below reruns the three nominal runs with twice the periods, 8.2 CPU-minutes more. We checked the grid once: with 0.25 C steps in the core's sweep and in the reading, on the runs of the tt and fast corners, the two-point trim error stayed the same to 1e-6 C, the chord moved by less than 1e-4 C, the steps by less than 0.0005 C per LSB and the one-point trim error by 0.023 C at fast. That check swept from -40 C up, and the sweep from 85 C down gives the same currents within 2e-6.
+The bench took 11.1 CPU-minutes of ngspice over the three corners of that run, against 22.5 under backward Euler in the run of c1b480c on a machine about 1.4 times faster (Integration order). The planted fault below reruns the three nominal runs with twice the periods. We checked the grid once, under backward Euler before the change of integration order: with 0.25 C steps in the core's sweep and in the reading, on the runs of the tt and fast corners, the two-point trim error stayed the same to 1e-6 C, the chord moved by less than 1e-4 C, the steps by less than 0.0005 C per LSB and the one-point trim error by 0.023 C at fast. That check swept from -40 C up, and the sweep from 85 C down gives the same currents within 2e-6.
 
 Results
 ~~~~~~~
 
-``signoff sim`` of the model bench at each corner with 8 samples (commit 733a0d0, same runs as the CPU table). Nominal run, and the range over the 8 samples where the row reads the samples:
+The model bench in the CI run of a614128 (second-order rule), at each corner with its 8 samples. Nominal run, and the range over the 8 samples where the row reads the samples:
 
 =============================== ================ ================ ================ ==============
 Figure                          tt               slow             fast             Limit
 =============================== ================ ================ ================ ==============
-trim2_error_c, samples          0.548 to 0.713   0.729 to 0.931   0.535 to 0.687   2.0 C
-trim2_error_c, nominal          0.627            0.811            0.590
-  chord part                    0.184            0.228            0.375
-  supply part                   0.338            0.550            0.271
-  quantisation part             0.114            0.109            0.093
-trim1_error_c, samples          0.58 to 2.66     0.88 to 2.06     1.62 to 3.36     2.0 C, stretch
-fast_lsb_c (at, C)              0.2925 (-39.5)   0.3533 (-39.5)   0.2432 (84.5)    0.5 C
+trim2_error_c, samples          0.539 to 0.693   0.749 to 0.937   0.544 to 0.687   2.0 C
+trim2_error_c, nominal          0.603            0.817            0.597
+  chord part                    0.184            0.227            0.375
+  supply part                   0.340            0.553            0.274
+  quantisation part             0.104            0.119            0.091
+trim1_error_c, samples          0.58 to 2.65     0.87 to 1.99     1.61 to 3.35     2.0 C, stretch
+fast_lsb_c (at, C)              0.2926 (-39.5)   0.3533 (-39.5)   0.2432 (84.5)    0.5 C
 slow_lsb_c                      0.0585           0.0707           0.0486           0.1 C
 ready_us                        0.147            0.200            0.127
 fast_time_ms                    2.0663           2.0679           2.0648           2.1 ms
 slow_time_ms                    10.066           10.068           10.065           10.1 ms
-C_node V_TH at 1.2 V (pC)       0.9517           1.0459           0.8574
-t_off at 1.2 V (ns)             1.9              3.7              1.6
+C_node V_TH at 1.2 V (pC)       0.9518           1.0459           0.8575
+t_off at 1.2 V (ns)             2.0              3.9              1.6
 =============================== ================ ================ ================ ==============
 
 Ready rises 0.13 to 0.20 us after en, long before the core settles (12.5 to 14.1 us to 1 %, startup bench), so the 50 wake cycles cover the settling. Both conversion times carry 2059 and 10059 cycles and three periods at -40 C. The coarsest step sits at the cold end at tt and slow, where I_RAMP rises least per degree, and at the hot end at fast, where the pair bends (core notes, Bend at the hot end). The supply part is the largest part of the trim error at tt and slow, and it is largest at slow, where the frequency moves most with the supply. At fast the chord part leads, from the bend at the hot end.
 
-The one-point trim misses the specification's 2.0 C in some samples at every corner and at fast in the nominal run (2.62 C). Its line part, the distance of the count from a line through absolute zero, is 1.47, 0.76 and 2.34 C in the nominal runs and grows with mismatch. The row is a stretch row and gates nothing.
+The one-point trim misses the specification's 2.0 C in some samples at tt and fast and at fast in the nominal run (2.62 C). Its line part, the distance of the count from a line through absolute zero, is 1.47, 0.77 and 2.35 C in the nominal runs and grows with mismatch. The row is a stretch row and gates nothing.
 
 Model against transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The agreement row compares the model with the whole oscillator and its core at the corner's temperature and supply, in the same run. The frequencies at the other ends of the range come from the CI run of fb10b46 (linearity bench at -40 and 85 C, osc bench at 27 C, extracted core, the same netlists as now).
+The agreement row compares the model with the whole oscillator and its core at the corner's temperature and supply, in the same run. The frequencies at the other ends of the range come from the same CI run of a614128 (linearity bench at -40 and 85 C, osc bench at 27 C, extracted core), all under the second-order rule.
 
 =================================== ================ ================ ================
 Frequency (kHz), model / transistor tt               slow             fast
 =================================== ================ ================ ================
--40 C                               413.32 / 413.3   336.90 / 336.9   517.12 / 517.1
-27 C                                528.76 / 528.6   432.44 / 432.3   659.40 / 659.1
-85 C                                629.10 / 629.1   515.65 / 515.7   781.58 / 781.6
-freq_error_pct at the corner        0.034            0.0007           0.007
+-40 C                               413.27 / 413.27  336.87 / 336.87  517.06 / 517.06
+27 C                                528.69 / 528.53  432.39 / 432.25  659.32 / 659.01
+85 C                                629.01 / 629.02  515.58 / 515.59  781.48 / 781.49
+freq_error_pct at the corner        0.035            0.002            0.008
 =================================== ================ ================ ================
 
-At slow and fast the corner's temperature is a fit point, so the agreement there tests the bench currents and the output capacitance against the core. At tt, 27 C lies between the fit points, and the model reads 0.03 % high. The 27 C values of the osc bench are 0.03 to 0.05 % below the model at every corner.
+At slow and fast the corner's temperature is a fit point, so the agreement there tests the bench currents and the output capacitance against the core. At tt, 27 C lies between the fit points, and the model reads 0.03 % high. The 27 C values of the osc bench are 0.03 to 0.05 % below the model at every corner, and the -40 and 85 C values of the linearity bench agree with the model within 0.003 %.
 
-The model's own supply sensitivity beside the sensitivity bench's (CI run of commit 3ee6120, extracted core), worst of -40, 27 and 85 C, in %/V:
+The model's own supply sensitivity beside the sensitivity bench's (both from the CI run of a614128, extracted core), worst of -40, 27 and 85 C, in %/V:
 
 =================================== ========= ========= =========
 Supply sensitivity (%/V)            tt        slow      fast
 =================================== ========= ========= =========
-model, nominal (-40 / 27 / 85 C)    0.985 /   1.341 /   0.805 /
-                                    0.750 /   1.107 /   0.555 /
-                                    0.632     1.018     0.427
-model, worst of 8 samples           1.111     1.495     0.908
-sensitivity bench, worst            0.98      1.34      0.80
+model, nominal (-40 / 27 / 85 C)    0.994 /   1.350 /   0.812 /
+                                    0.759 /   1.116 /   0.567 /
+                                    0.640     1.027     0.444
+model, worst of 8 samples           1.121     1.506     0.918
+sensitivity bench, worst            0.99      1.34      0.81
 =================================== ========= ========= =========
 
-At slow the sensitivity bench read 1.34, 1.13 and 1.01 %/V at -40, 27 and 85 C (CI run of fb10b46), against the model's 1.341, 1.107 and 1.018. Fitting C_node V_TH and t_off at each supply (design review D2) carries the oscillator's own share of the supply term into the trim error.
+At slow the sensitivity bench read 1.344, 1.136 and 1.021 %/V at -40, 27 and 85 C, against the model's 1.350, 1.116 and 1.027. Fitting C_node V_TH and t_off at each supply (design review D2) carries the oscillator's own share of the supply term into the trim error.
 
 Noise estimate
 ~~~~~~~~~~~~~~
@@ -1522,7 +1525,7 @@ The code noise comes almost wholly from the flicker noise of I_RAMP, which a lon
 Planted fault
 ~~~~~~~~~~~~~
 
-``tests/faults/ramp_capacitor_twice.patch`` enters the ramp capacitor C1 82 um wide instead of 41 um. On a patched copy of commit 733a0d0 (``make all``, then ``signoff sim`` of the model bench at the three corners without samples), the fast step read 0.566, 0.682 and 0.467 C per LSB at tt, slow and fast against 0.5 C, so ``fast_resolution`` fails at tt and slow. C_node V_TH rose from 0.952 to 1.841 pC at tt, the frequency at 27 C fell to 273.6 kHz, and the model still agreed with the transistors within 0.08 %. In the CI run of d87839e signoff's fault check applied the patch to a copy and read the same three steps, so the row failed and the fault counts as caught.
+``tests/faults/ramp_capacitor_twice.patch`` enters the ramp capacitor C1 82 um wide instead of 41 um. On a patched copy of commit 733a0d0 (``make all``, then ``signoff sim`` of the model bench at the three corners without samples), the fast step read 0.566, 0.682 and 0.467 C per LSB at tt, slow and fast against 0.5 C, so ``fast_resolution`` fails at tt and slow. C_node V_TH rose from 0.952 to 1.841 pC at tt, the frequency at 27 C fell to 273.6 kHz, and the model still agreed with the transistors within 0.08 %. In the CI run of d87839e signoff's fault check applied the patch to a copy and read the same three steps, so the row failed and the fault counts as caught. In the CI run of a614128, with the second-order rule, it read 0.566, 0.683 and 0.467 C per LSB, C_node V_TH 1.841 pC and 273.6 kHz at tt, and agreement within 0.076 %; caught again.
 
 Not run
 ~~~~~~~
@@ -1547,6 +1550,8 @@ fb10b46    extracted core, 6 um pair units, settled starts 91 min 51  292
 3ee6120    same, osc bench checked by its post script      41 min 27  141
 d87839e    same, with the model, logic and flow benches    53 min 15  189
 c1b480c    same, make demo beside it for 8 minutes         53 min 54  185
+a77ed1a    same, second-order rule for the model and osc   68 min 39  250
+a614128    same, second-order rule for every bench         62 min 2   159
 ========== =============================================== ========== ===========
 
 The run of fb10b46 had other simulations beside it for its first hour. Its oscillator benches (osc, linearity and sensitivity) took 112 CPU-minutes and the whole-circuit decks (conversion, quick and supply_ramp) 146, of which the fast-mode conversion, which now runs to 1.7768 ms before ngspice stops it, took 70.
@@ -1554,3 +1559,5 @@ The run of fb10b46 had other simulations beside it for its first hour. Its oscil
 The run of 3ee6120 simulated the same netlists with nothing beside it until its last four minutes, and every deck stopped at the same time as in the run of fb10b46. It took less than half the CPU time: the oscillator benches 52 CPU-minutes, the whole-circuit decks 72 and the fast-mode conversion 37. The quick deck at slow, which goes to its end in both runs, took 13.5 and 5.9 CPU-minutes. So the CPU time of a run depends on what runs beside it on the machine (eight simulations of CI and the others shared the cores and their caches), and the figures of the run of fb10b46 are not a measure of the benches. The run of 9b578b0 had nothing beside it either, and its oscillator points each spent 30 of their 48 us on the start-up.
 
 The run of d87839e added the model bench (25.5 CPU-minutes over its 27 runs), the flow (2.1), the logic bench and two planted faults (6.8). Every deck that stopped before stopped at the same time. Its wall time grew by 12 minutes, more than its CPU time explains on 8 cores: signoff starts the runs in the order of the rows, so the fast-mode conversion, the longest run at 37.5 CPU-minutes, started only after the 38 runs of the rows above it, about 9.5 minutes into the sensor's sign-off instead of about 2, and the faults then took 4.6 minutes after the rows.
+
+The runs of a77ed1a and a614128 had nothing beside them, on a machine that ran the same decks about 1.4 times slower than the one of the runs before: the quick deck at slow, alone with ``signoff sim`` between the two runs, took 8.4 CPU-minutes against 5.9 in the run of 3ee6120, and every bench of the run of a77ed1a whose rule had not changed took 1.5 to 1.7 times its CPU time in the run of c1b480c. Every deck that stopped before stopped at the same time in both. In the run of a77ed1a, with the second-order rule in the model's decks and the osc bench alone, the fast-mode conversion started 6.8 minutes after CI started, took 58.7 CPU-minutes and ended at 65.9 minutes, and the faults took 2.7 minutes after it; the CPU time, 250 minutes, was over the 200 allowed. In the run of a614128, with the rule in every bench, the conversion started at 4.9 minutes, took 53.7 CPU-minutes (less beside it) and ended at 59.0 minutes, and the faults took 3.0. So CI now takes the conversion's own time and about 8 minutes: under 50 minutes only where that one run takes under about 42 minutes of one core, as it did (39.5) on the machine of the run of c1b480c. The conversion keeps the 2 ns cap that carries it furthest (Simulation stops); a larger cap runs faster but stops sooner, so it was not changed for the time's sake.

@@ -24,21 +24,21 @@ Results
 
 <!-- RESULTS BEGIN: typed by doc/results_table.py -->
 
-From the CI run of 26 December 2026 on commit c1b480c (`bash .ci/run` on a clean clone with shared copied beside it and an empty HOME; `make demo` ran beside it for 8 minutes). It ran `signoff run signoff/ptat_core.toml` first, which ended SIGNOFF PASS (zero DRC errors, an LVS match, extraction, start-up on the extracted core from 12.53 to 14.14 us, and the planted layout fault caught), and then `signoff run signoff/wiltherm.toml`, which ended SIGNOFF OPEN with the table below and its three planted faults caught. The commits after it change documents only. Every bench that holds the PTAT core simulates its extracted layout (capacitance only, from signoff's Magic extraction), with the comparator and osc_ramp as schematic netlists. Status and limits are signoff's words: it writes 'on the schematic' where a run also holds a cell with no layout (the comparator and osc_ramp), and the core in such a run is still the extracted one. A row whose corner did not run says so.
+From the CI run of 26 December 2026 on commit a614128 (`bash .ci/run` on a clean clone with shared copied beside it and an empty HOME, nothing else running). It ran `signoff run signoff/ptat_core.toml` first, which ended SIGNOFF PASS (zero DRC errors, an LVS match, extraction, start-up on the extracted core from 12.32 to 13.97 us, and the planted layout fault caught), and then `signoff run signoff/wiltherm.toml`, which ended SIGNOFF OPEN with the table below and its three planted faults caught. The commits after it change documents only. Every bench that holds the PTAT core simulates its extracted layout (capacitance only, from signoff's Magic extraction), with the comparator and osc_ramp as schematic netlists. Status and limits are signoff's words: it writes 'on the schematic' where a run also holds a cell with no layout (the comparator and osc_ramp), and the core in such a run is still the extracted one. A row whose corner did not run says so.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Start-up, later of enable and VDD at 1.08 V until the PTAT current is within 1% of its settled value (extracted core) | at most 40 | 14.135 | us | slow | 12.526 | 14.135 | met |
-| Largest residual of oscillator frequency from its best-fit line over -40 to 85 C, in C (extracted core, rest as schematic) | at most 0.6 | 0.22958 | C | fast | 0.21685 | 0.22958 | met on the schematic |
-| Largest error after a two-point trim at -40 and 85 C at 1.2 V, slow mode, read at 1.08 to 1.32 V, mismatch included (model) | at most 2 | 0.93052 | C | slow sample 7 | 0.53512 | 0.93052 | met on the schematic |
+| Start-up, later of enable and VDD at 1.08 V until the PTAT current is within 1% of its settled value (extracted core) | at most 40 | 13.973 | us | slow | 12.322 | 13.973 | met |
+| Largest residual of oscillator frequency from its best-fit line over -40 to 85 C, in C (extracted core, rest as schematic) | at most 0.6 | 0.22855 | C | fast | 0.21683 | 0.22855 | met on the schematic |
+| Largest error after a two-point trim at -40 and 85 C at 1.2 V, slow mode, read at 1.08 to 1.32 V, mismatch included (model) | at most 2 | 0.93732 | C | slow sample 7 | 0.53899 | 0.93732 | met on the schematic |
 | Fast mode, enable to valid code (model) | at most 2.1 | 2.0679 | ms | slow | 2.0648 | 2.0679 | met on the schematic |
-| Fast mode, coarsest step over -40 to 85 C, in C per LSB (model) | at most 0.5 | 0.35327 | C | slow | 0.24316 | 0.35327 | met on the schematic |
+| Fast mode, coarsest step over -40 to 85 C, in C per LSB (model) | at most 0.5 | 0.35333 | C | slow | 0.2432 | 0.35333 | met on the schematic |
 | Slow mode, enable to valid code (model) | at most 10.1 | 10.068 | ms | slow | 10.065 | 10.068 | met on the schematic |
-| Slow mode, coarsest step over -40 to 85 C, in C per LSB (model) | at most 0.1 | 0.070654 | C | slow | 0.048631 | 0.070654 | met on the schematic |
-| Active supply current of the analog blocks (transistors) | at most 4 | 2.694 | uA | tt | 2.694 | 2.694 | met on the schematic |
+| Slow mode, coarsest step over -40 to 85 C, in C per LSB (model) | at most 0.1 | 0.070665 | C | slow | 0.048641 | 0.070665 | met on the schematic |
+| Active supply current of the analog blocks (transistors) | at most 4 | 2.6936 | uA | tt | 2.6936 | 2.6936 | met on the schematic |
 | Power-down supply current of the analog blocks (transistors) | at most 50 | 25.312 | nA | fast | 25.312 | 25.312 | met on the schematic |
-| Oscillator frequency, model against transistors, at the corner | at most 2 | 0.034017 | % | tt | 0.00070749 | 0.034017 | met on the schematic |
-| Oscillator frequency at 27 C (transistors) | at least 330 | 432.31 | kHz | slow temp=27 | 432.31 | 659.1 | met on the schematic |
+| Oscillator frequency, model against transistors, at the corner | at most 2 | 0.034768 | % | tt | 0.002257 | 0.034768 | met on the schematic |
+| Oscillator frequency at 27 C (transistors) | at least 330 | 432.25 | kHz | slow temp=27 | 432.25 | 659.01 | met on the schematic |
 | Whole circuit with its controller, fast mode: code against oscillator edges counted in the window | at most 1 |  | LSB |  |  |  | not measured |
 | Whole circuit with its controller, quick mode: code against oscillator edges counted in the window | at most 1 |  | LSB |  |  |  | not measured |
 | Peak over frequency of the self-biased core's loop gain at its operating point | at most -3 | -10.31 | dB | fast | -11.384 | -10.31 | met |
@@ -47,15 +47,15 @@ From the CI run of 26 December 2026 on commit c1b480c (`bash .ci/run` on a clean
 | Routing and DRC violations of the controller's OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 49.177 | ns | tt | 49.177 | 49.177 | met |
 | Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.11286 | ns | tt | 0.11286 | 0.11286 | met |
-| Largest error after a one-point trim at 27 C, mismatch included (model) | at most 2 | 3.3617 | C | fast sample 1 | 0.57573 | 3.3617 | missed on the schematic (stretch) |
+| Largest error after a one-point trim at 27 C, mismatch included (model) | at most 2 | 3.3522 | C | fast sample 1 | 0.57573 | 3.3522 | missed on the schematic (stretch) |
 | Design review R1: V_DS of M2 over U_T at -40 C, so that M2 stays saturated | at least 5 | 14.807 |  | fast | 14.807 | 20.691 | met |
 | Design review R1: V_DS of M2 over U_T at 85 C, so that M2 stays saturated | at least 5 | 9.1695 |  | fast | 9.1695 | 13.066 | met |
-| Design review S7: core back within 1% of its settled current after a 2 us supply dip to 0.5 V with en high | at most 40 | 5.4828 | us | slow | 5.1056 | 5.4828 | met |
-| Design review S7: core left at zero current with en high and the sense node charged, until it is within 1% of its settled current | at most 40 | 35.515 | us | slow | 17.642 | 35.515 | met |
-| Design review R3: part of the off-time that does not track the charging time, share of the 27 C period | at least -2, at most 2 | -1.3225 | % | fast | -1.3225 | -0.71731 | met on the schematic |
-| Design review R4: ramp left after reset at 85 C | at most 0.1 | 0.0051863 | mV | slow | 0.0051863 | 0.0051863 | met on the schematic |
+| Design review S7: core back within 1% of its settled current after a 2 us supply dip to 0.5 V with en high | at most 40 | 5.4375 | us | slow | 5.0339 | 5.4375 | met |
+| Design review S7: core left at zero current with en high and the sense node charged, until it is within 1% of its settled current | at most 40 | 35.318 | us | slow | 17.441 | 35.318 | met |
+| Design review R3: part of the off-time that does not track the charging time, share of the 27 C period | at least -2, at most 2 | -1.3227 | % | fast | -1.3227 | -0.70569 | met on the schematic |
+| Design review R4: ramp left after reset at 85 C | at most 0.1 | 0.0045801 | mV | slow | 0.0045801 | 0.0045801 | met on the schematic |
 | Design review R8: code of a conversion started during a 1 ms supply ramp against the window times the frequency settled after the ramp | at most 2 |  | LSB |  |  |  | not measured |
-| Design review S4: oscillator frequency against the supply over 1.08 to 1.32 V, worst of -40, 27 and 85 C | at most 1 | 1.3371 | %/V | slow | 0.80187 | 1.3371 | missed on the schematic |
+| Design review S4: oscillator frequency against the supply over 1.08 to 1.32 V, worst of -40, 27 and 85 C | at most 1 | 1.344 | %/V | slow | 0.80821 | 1.344 | missed on the schematic |
 
 <!-- RESULTS END -->
 
@@ -76,32 +76,32 @@ Both commands install the Python packages of `requirements.txt` first. `make sim
 
 After a sign-off run, `make plots` draws the datasheet's curves from its runs (frequency, supply sensitivity and the model's trim error), and `make sheets` draws the three leaf sheets with xschem in a virtual X server, which needs Debian's xvfb package. The pictures are committed.
 
-Four targets run what CI leaves out, and their results are recorded in the design notes: `make crossings` runs each block's short benches at the crossings of the specification's ranges (benches/crossings.toml), `make mismatch` runs fixed-seed mismatch samples of the core, the comparator and the oscillator, `make reference` runs the linearity bench at fast on a 5 C grid (26 points, about 35 minutes on three cores) to check the bench's own seven points, and `make limited` runs the stand-in for the whole-circuit decks that stop inside the sign-off (see Known problems). `make limited` builds a Newton-limiting wrapper around the kit's PSP103 with gcc (`tools/psp103_limit.c`) and runs the same decks at the same corners outside `signoff` with it (`benches/limited.py`); nothing of a `signoff` run loads it, and every figure it gives is quoted as coming from outside the sign-off.
+Four targets run what CI leaves out, and their results are recorded in the design notes: `make crossings` runs each block's short benches at the crossings of the specification's ranges (benches/crossings.toml), `make mismatch` runs fixed-seed mismatch samples of the core, the comparator and the oscillator, `make reference` runs the linearity bench at fast on a 5 C grid with a 1 ns step cap (26 points, 6.5 minutes on three cores and 17.9 CPU-minutes when last run, on 26 December 2026) to check the bench's own seven points, and `make limited` runs the stand-in for the whole-circuit decks that stop inside the sign-off (see Known problems). `make limited` builds a Newton-limiting wrapper around the kit's PSP103 with gcc (`tools/psp103_limit.c`) and runs the same decks at the same corners outside `signoff` with it (`benches/limited.py`); nothing of a `signoff` run loads it, and every figure it gives is quoted as coming from outside the sign-off.
 
 CI
 --
 
-CI runs `.ci/run`, which installs the Python packages (and make, python3 and gcc where they are missing), checks the tools and calls `make test`. On a clean clone of commit c1b480c with an empty HOME, on 26 December 2026, it took 53 minutes 54 seconds on 8 cores and 185 minutes of CPU time (user 10969 s and system 143 s), with `make demo` running beside it for 8 of those minutes. A 2-core machine needs about 93 minutes for the same work. The wall time is set by the fast-mode conversion, which takes 39.5 minutes of one core and starts only after 38 earlier runs (signoff starts the runs in the order of the rows, and the model's 27 runs come first), and by the planted faults, which took 4.7 minutes after the rows. The design notes keep the earlier runs.
+CI runs `.ci/run`, which installs the Python packages (and make, python3 and gcc where they are missing), checks the tools and calls `make test`. On a clean clone of commit a614128 with an empty HOME, on 26 December 2026, with nothing else running, it took 62 minutes 2 seconds on 8 cores and 159 minutes of CPU time (user 9404 s and system 123 s). A 2-core machine of the same speed needs about 80 minutes for the same work. That is over the 50 minutes on 8 cores that the work asked for. The wall time is the fast-mode conversion's: it is one ngspice run of 53.7 CPU-minutes, which started 4.9 minutes after CI (after the 38 runs of the rows above it; signoff starts the runs in the order of the rows) and ran until 59.0 minutes, and the planted faults took 3.0 minutes after it. This machine ran the same decks about 1.4 times slower than the machine of the earlier runs (the quick deck at slow, alone, 8.4 CPU-minutes against 5.9), and the run of c1b480c on that machine, with the conversion at 39.5 CPU-minutes, took 53 minutes 54 seconds. Every bench but the whole-circuit decks now integrates with the second-order gear rule, which took the CPU time from 250 to 159 minutes between the runs of a77ed1a and a614128 on this machine (design notes, Integration order). The design notes keep the earlier runs.
 
 CPU time of each bench in that run, in minutes of one core, read every 2 s from each simulator process:
 
 | Bench | tt | slow | fast | All corners | What one run holds |
 |---|---|---|---|---|---|
-| conversion | 39.5 | | | 39.5 | whole circuit, fast mode, stopped at 1.7768 ms of 2.12 ms |
-| linearity | 8.4 | 7.4 | 10.1 | 25.9 | seven temperatures, each 14 us of settling and two periods |
-| model | 7.6 | 7.4 | 7.5 | 22.5 | one run without a seed (2.0 to 2.3) and 8 mismatch samples (5.2 to 5.5 together): core sweeps, six oscillator runs, and in the first run also ready, agreement and noise |
-| sensitivity | 7.5 | 6.5 | 8.5 | 22.5 | three temperatures at 1.08 and 1.32 V |
-| supply_ramp | 8.2 | 7.5 | 3.8 | 19.5 | whole circuit, 1 ms supply ramp (fast stopped at 856 us) |
-| quick | 5.2 | 6.4 | 6.4 | 18.0 | whole circuit, quick mode (tt and fast stopped at 233 and 242 us) |
-| supply | 5.1 | | 6.8 | 11.9 | 170 us with en high and then low |
-| osc | 2.3 | 1.8 | 2.7 | 6.8 | 27 C, 20 us of settling and four periods |
-| flow | 2.1 | | | 2.1 | the controller through the OpenROAD flow (from a `signoff sim` of the same netlist; OpenROAD was not sampled in the run) |
-| startup | 0.4 | 0.5 | 0.3 | 1.2 | the core alone, three start cases (run again, 1.2, by the core's own sign-off) |
-| brownout | 0.3 | 0.3 | 0.2 | 0.7 | the core alone |
+| conversion | 53.7 | | | 53.7 | whole circuit, fast mode, stopped at 1.7768 ms of 2.12 ms |
+| supply_ramp | 10.8 | 9.8 | 5.4 | 25.9 | whole circuit, 1 ms supply ramp (fast stopped at 856 us) |
+| quick | 6.8 | 8.4 | 8.3 | 23.6 | whole circuit, quick mode (tt and fast stopped at 233 and 242 us) |
+| model | 4.1 | 3.9 | 3.2 | 11.1 | one run without a seed (0.9 to 1.2) and 8 mismatch samples (2.0 to 3.2 together): core sweeps, six oscillator runs, and in the first run also ready, agreement and noise |
+| linearity | 3.3 | 3.6 | 4.0 | 11.0 | seven temperatures, each 14 us of settling and two periods |
+| sensitivity | 3.0 | 3.0 | 2.9 | 8.9 | three temperatures at 1.08 and 1.32 V |
+| supply | 2.7 | | 3.1 | 5.8 | 170 us with en high and then low |
+| osc | 1.0 | 0.9 | 1.0 | 2.9 | 27 C, 20 us of settling and four periods |
+| flow | 2.1 | | | 2.1 | the controller through the OpenROAD flow (from a `signoff sim` of the same netlist in an earlier session; OpenROAD was not sampled in the run) |
+| startup | 0.3 | 0.3 | 0.2 | 0.8 | the core alone, three start cases (run again, 0.9, by the core's own sign-off) |
+| brownout | 0.0 | 0.1 | 0.0 | 0.1 | the core alone |
 | logic | 0.0 | | | 0.0 | the controller's testbench and reset test in Icarus (2 CPU-seconds) |
 | loop | 0.0 | 0.0 | 0.0 | 0.0 | operating points and AC |
 
-The planted faults took 7.1 CPU-minutes (6.6 of them the model runs with the ramp capacitor at twice its size), and the rest (netlists, extraction, DRC, LVS, unit tests, post scripts and the model's own Python) about 6. The run of d87839e before it, with nothing beside it, took 53 minutes 15 seconds and 189 CPU-minutes with the same figures.
+The planted faults took 4.1 CPU-minutes (3.9 of them the model runs with the ramp capacitor at twice its size), and the rest (netlists, extraction, DRC, LVS, unit tests, post scripts and the model's own Python) about 8.
 
 Layout of the project
 ---------------------
