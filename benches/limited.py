@@ -4,7 +4,7 @@
 
 For the rows whose decks stop in ngspice 45 (signoff/pending, 'tool:' rows). It writes FOLDER/run.sp
 as sign-off would set the deck up (the corner's kit libraries, supply and temperature from the
-limits file, the options and cells of signoff/wiltherm.toml, the bench deck with its includes
+limits file, the options of signoff/spice.toml and the cells of signoff/wiltherm.toml, the bench deck with its includes
 typed in), and a .spiceinit that loads tools/psp103_limit.c's library in place of the kit's
 psp103.osdi. It runs ngspice on one thread, then the bench's post-processing with the same
 environment names that sign-off gives it, and prints the figures. Nothing of a signoff run is
@@ -96,6 +96,7 @@ def main(argv):
     bench_name, corner_name, folder = argv
     folder = Path(folder).resolve()
     config = tomllib.loads((ROOT / "signoff/wiltherm.toml").read_text())
+    spice = tomllib.loads((ROOT / "signoff/spice.toml").read_text())["spice"]
     limits = tomllib.loads((ROOT / "signoff/wiltherm.limits.toml").read_text())
     corners = {corner["name"]: corner for corner in limits["corner"]}
     benches = {bench["name"]: bench for bench in config["bench"]}
@@ -111,7 +112,7 @@ def main(argv):
     cells = [cell_netlist(config, cell) for cell in config["library"]["cells"]]
     deck = [
         corner_header(corner),
-        f".option seed=1 {config['spice']['options']}",
+        f".option seed=1 {spice['options']}",
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
         f".include {KIT}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
@@ -121,7 +122,7 @@ def main(argv):
     # the cells are copied, so that the run keeps the netlists that it was started with
     (folder / "cells.spice").write_text("".join(cell.read_text() for cell in cells))
     (folder / "run.sp").write_text("\n".join(deck) + "\n")
-    (folder / ".spiceinit").write_text(spiceinit(WRAPPER, config["spice"].get("init", [])))
+    (folder / ".spiceinit").write_text(spiceinit(WRAPPER, spice.get("init", [])))
 
     env = dict(limited_env(), SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(corner["vdd"]),
                SIGNOFF_CORNER=corner_name, SIGNOFF_TEMP=str(corner["temp"]))

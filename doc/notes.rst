@@ -820,7 +820,7 @@ its transients is counted there.
 Integration order
 ^^^^^^^^^^^^^^^^^
 
-Up to commit 4d7f2f4 every transistor bench integrated with backward Euler (gear, maxord=1) and trtol=1, and only the whole-circuit decks with the second-order rule. The model's 27 runs and the osc bench's three come before the fast-mode conversion, CI's longest run, in the order of the rows, so their cost set when it started, and the model's nominal runs are what the ramp-capacitor fault reruns after the rows. Now the configuration gives the second-order gear rule to every deck (``signoff/wiltherm.toml``, and the same options in the core's configuration, the crossings and the reference grid). Backward Euler proved the less accurate rule as well as the slower.
+Up to commit 4d7f2f4 every transistor bench integrated with backward Euler (gear, maxord=1) and trtol=1, and only the whole-circuit decks with the second-order rule. The model's 27 runs and the osc bench's three come before the fast-mode conversion, CI's longest run, in the order of the rows, so their cost set when it started, and the model's nominal runs are what the ramp-capacitor fault reruns after the rows. Now the configuration gives the second-order gear rule to every deck (``signoff/spice.toml``, which the sensor's and the core's configurations, the crossings, the reference grid and the stand-in runner all read). Backward Euler proved the less accurate rule as well as the slower.
 
 The model's oscillator run at tt, 85 C and 1.32 V (scratch copies of ``benches/model_osc.spice`` with the core's currents of the model bench, seven ngspice side by side), period and CPU time:
 

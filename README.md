@@ -117,7 +117,7 @@ Layout of the project
 | `tests/` | unit tests of the post scripts, the model and its bench, the logic bench's runner, the flow's figures, the stand-in runner, the rule script and the merge, their cases, and the planted faults |
 | `tools/` | the LU.b and wide-line rule script, the finger merge of the extracted netlist, and the Newton-limiting wrapper around the kit's PSP103 for the stand-in runs outside sign-off |
 | `benches/` | ngspice benches, their post scripts and the model's command bench with its block decks |
-| `signoff/` | the configurations of the sensor and of the drawn core, the locked limits and the pending list |
+| `signoff/` | the configurations of the sensor and of the drawn core, the simulator options that they and the outside-CI configurations include (`signoff/spice.toml`), the locked limits and the pending list |
 | `doc/` | design notes, design review and datasheet, with the generators of its pictures |
 
 Resistor
