@@ -1552,6 +1552,7 @@ d87839e    same, with the model, logic and flow benches    53 min 15  189
 c1b480c    same, make demo beside it for 8 minutes         53 min 54  185
 a77ed1a    same, second-order rule for the model and osc   68 min 39  250
 a614128    same, second-order rule for every bench         62 min 2   159
+11bd0d0    same, options in one file, make demo beside it  66 min 3   166
 ========== =============================================== ========== ===========
 
 The run of fb10b46 had other simulations beside it for its first hour. Its oscillator benches (osc, linearity and sensitivity) took 112 CPU-minutes and the whole-circuit decks (conversion, quick and supply_ramp) 146, of which the fast-mode conversion, which now runs to 1.7768 ms before ngspice stops it, took 70.

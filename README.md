@@ -24,7 +24,7 @@ Results
 
 <!-- RESULTS BEGIN: typed by doc/results_table.py -->
 
-From the CI run of 26 December 2026 on commit a614128 (`bash .ci/run` on a clean clone with shared copied beside it and an empty HOME, nothing else running). It ran `signoff run signoff/ptat_core.toml` first, which ended SIGNOFF PASS (zero DRC errors, an LVS match, extraction, start-up on the extracted core from 12.32 to 13.97 us, and the planted layout fault caught), and then `signoff run signoff/wiltherm.toml`, which ended SIGNOFF OPEN with the table below and its three planted faults caught. The commits after it change documents only. Every bench that holds the PTAT core simulates its extracted layout (capacitance only, from signoff's Magic extraction), with the comparator and osc_ramp as schematic netlists. Status and limits are signoff's words: it writes 'on the schematic' where a run also holds a cell with no layout (the comparator and osc_ramp), and the core in such a run is still the extracted one. A row whose corner did not run says so.
+From the CI run of 26 December 2026 on commit 11bd0d0 (`bash .ci/run` on a clean clone with shared copied beside it and an empty HOME; `make demo` ran beside it for 12 minutes). It ran `signoff run signoff/ptat_core.toml` first, which ended SIGNOFF PASS (zero DRC errors, an LVS match, extraction, start-up on the extracted core from 12.32 to 13.97 us, and the planted layout fault caught), and then `signoff run signoff/wiltherm.toml`, which ended SIGNOFF OPEN with the table below and its three planted faults caught. The commits after it change documents only. Every bench that holds the PTAT core simulates its extracted layout (capacitance only, from signoff's Magic extraction), with the comparator and osc_ramp as schematic netlists. Status and limits are signoff's words: it writes 'on the schematic' where a run also holds a cell with no layout (the comparator and osc_ramp), and the core in such a run is still the extracted one. A row whose corner did not run says so.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -72,7 +72,7 @@ make test    # unit tests and the layout rule script, then signoff run
              # on signoff/ptat_core.toml (the drawn core) and on signoff/wiltherm.toml
 ```
 
-Both commands install the Python packages of `requirements.txt` first. `make sim BENCH=osc CORNER=tt` runs one bench at one corner. `make logic` runs the controller's testbench and reset test in Icarus as the sign-off's `logic` bench does. `make flow` runs the controller through OpenROAD-flow-scripts in build/flow and prints its violations and its worst setup and hold slack at the slow and fast corners with a 5% derate, as the flow bench does (about 2 CPU-minutes), and `make doc/wiltherm_ctrl.png` renders the routed controller. `make gds` draws the core into build/gds, `make extracted` extracts it and merges the fingers of its arrays into the netlist that the benches simulate, and `make doc/ptat_core.png` renders the picture in the design notes. `make demo` runs the quick conversion of the whole circuit with its controller at tt (`benches/quick.spice`) with the stand-in runner, outside `signoff` and with the Newton-limiting wrapper around the kit's PSP103 (see Known problems), because ngspice 45 stops that deck inside the sign-off. It says so on screen, prints the code (`settled_code`), the oscillator edges counted in the 250 us window (`settled_count`) and their frequency (`settled_freq_khz`), and fails when the run stops. On the clean clone of commit c1b480c, beside its CI run, it read code 133 against 133 edges, 532 kHz, in 8 minutes 4 seconds (7.8 CPU-minutes, build included).
+Both commands install the Python packages of `requirements.txt` first. `make sim BENCH=osc CORNER=tt` runs one bench at one corner. `make logic` runs the controller's testbench and reset test in Icarus as the sign-off's `logic` bench does. `make flow` runs the controller through OpenROAD-flow-scripts in build/flow and prints its violations and its worst setup and hold slack at the slow and fast corners with a 5% derate, as the flow bench does (about 2 CPU-minutes), and `make doc/wiltherm_ctrl.png` renders the routed controller. `make gds` draws the core into build/gds, `make extracted` extracts it and merges the fingers of its arrays into the netlist that the benches simulate, and `make doc/ptat_core.png` renders the picture in the design notes. `make demo` runs the quick conversion of the whole circuit with its controller at tt (`benches/quick.spice`) with the stand-in runner, outside `signoff` and with the Newton-limiting wrapper around the kit's PSP103 (see Known problems), because ngspice 45 stops that deck inside the sign-off. It says so on screen, prints the code (`settled_code`), the oscillator edges counted in the 250 us window (`settled_count`) and their frequency (`settled_freq_khz`), and fails when the run stops. On the clean clone of commit 11bd0d0, beside its CI run, it read code 133 against 133 edges, 532 kHz, in 12 minutes 22 seconds (10.9 CPU-minutes, build included).
 
 After a sign-off run, `make plots` draws the datasheet's curves from its runs (frequency, supply sensitivity and the model's trim error), and `make sheets` draws the three leaf sheets with xschem in a virtual X server, which needs Debian's xvfb package. The pictures are committed.
 
@@ -81,7 +81,7 @@ Four targets run what CI leaves out, and their results are recorded in the desig
 CI
 --
 
-CI runs `.ci/run`, which installs the Python packages (and make, python3 and gcc where they are missing), checks the tools and calls `make test`. On a clean clone of commit a614128 with an empty HOME, on 26 December 2026, with nothing else running, it took 62 minutes 2 seconds on 8 cores and 159 minutes of CPU time (user 9404 s and system 123 s). A 2-core machine of the same speed needs about 80 minutes for the same work. That is over the 50 minutes on 8 cores that the work asked for. The wall time is the fast-mode conversion's: it is one ngspice run of 53.7 CPU-minutes, which started 4.9 minutes after CI (after the 38 runs of the rows above it; signoff starts the runs in the order of the rows) and ran until 59.0 minutes, and the planted faults took 3.0 minutes after it. This machine ran the same decks about 1.4 times slower than the machine of the earlier runs (the quick deck at slow, alone, 8.4 CPU-minutes against 5.9), and the run of c1b480c on that machine, with the conversion at 39.5 CPU-minutes, took 53 minutes 54 seconds. Every bench but the whole-circuit decks now integrates with the second-order gear rule, which took the CPU time from 250 to 159 minutes between the runs of a77ed1a and a614128 on this machine (design notes, Integration order). The design notes keep the earlier runs.
+CI runs `.ci/run`, which installs the Python packages (and make, python3 and gcc where they are missing), checks the tools and calls `make test`. The last run, on a clean clone of commit 11bd0d0 (the options moved into `signoff/spice.toml`, with the same header and the same table of results), took 66 minutes 3 seconds on 8 cores and 166 minutes of CPU time (user 9805 s and system 130 s) with `make demo` beside it for 12 minutes, and ended SIGNOFF OPEN; its conversion took 57.1 CPU-minutes, from 4.8 to 63.4 minutes, and its faults 2.7 minutes. The figures below are from the run before it, with nothing beside it. On a clean clone of commit a614128 with an empty HOME, on 26 December 2026, with nothing else running, it took 62 minutes 2 seconds on 8 cores and 159 minutes of CPU time (user 9404 s and system 123 s). A 2-core machine of the same speed needs about 80 minutes for the same work. That is over the 50 minutes on 8 cores that the work asked for. The wall time is the fast-mode conversion's: it is one ngspice run of 53.7 CPU-minutes, which started 4.9 minutes after CI (after the 38 runs of the rows above it; signoff starts the runs in the order of the rows) and ran until 59.0 minutes, and the planted faults took 3.0 minutes after it. This machine ran the same decks about 1.4 times slower than the machine of the earlier runs (the quick deck at slow, alone, 8.4 CPU-minutes against 5.9), and the run of c1b480c on that machine, with the conversion at 39.5 CPU-minutes, took 53 minutes 54 seconds. Every bench but the whole-circuit decks now integrates with the second-order gear rule, which took the CPU time from 250 to 159 minutes between the runs of a77ed1a and a614128 on this machine (design notes, Integration order). The design notes keep the earlier runs.
 
 CPU time of each bench in that run, in minutes of one core, read every 2 s from each simulator process:
 
