@@ -7,17 +7,19 @@ ptat_core brown-out: a 2 us supply dip to 0.5 V with en held high, and a core le
 vsup vdd 0 pwl(0 0 1u {vdd} 60u {vdd} 61u 0.5 63u 0.5 64u {vdd})
 ven endrv 0 pwl(0 0 1u {vdd})
 ren endrv en 10k
-xdut vdd 0 en ramp bias ready ptat_core
+xdut vdd 0 en ramp bias ref ready ptat_core
 xml ramp ramp 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
 xmb bias bias 0 0 sg13_lv_nmos w=2u l=4u ng=1 m=1
+xmf ref ref 0 0 sg13_lv_nmos w=1u l=20u ng=1 m=1
 
 * A second core starts in the state that a dip can leave behind: en high, the mirror off and the
 * sense node still charged. The start-up leg must see that the core draws nothing and restart it.
 vsup2 vdd2 0 {vdd}
 ren2 vdd2 en2 10k
-xdead vdd2 0 en2 ramp2 bias2 ready2 ptat_core
+xdead vdd2 0 en2 ramp2 bias2 ref2 ready2 ptat_core
 xml2 ramp2 ramp2 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
 xmb2 bias2 bias2 0 0 sg13_lv_nmos w=2u l=4u ng=1 m=1
+xmf2 ref2 ref2 0 0 sg13_lv_nmos w=1u l=20u ng=1 m=1
 .ic v(xdead.pb)={vdd} v(xdead.g)=0 v(xdead.a)=0 v(xdead.vr)=0 v(xdead.sense)={vdd}
 
 .control

@@ -10,7 +10,8 @@ ven enable_source 0 {supply}
 renable enable_source en 10k
 
 * CORE
-xcore vdda 0 en iramp ibias ready ptat_core
+xcore vdda 0 en iramp ibias iref ready ptat_core
+xmf iref iref 0 0 sg13_lv_nmos w=1u l=20u ng=1 m=1
 
 * LOADS
 * iramp flows into a source held at about the ramp's mean voltage. ibias flows into the

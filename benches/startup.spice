@@ -6,24 +6,27 @@ ptat_core start-up: enable on a settled supply, and supply ramps of 1 us and 1 m
 vsup1 vdd1 0 {vdd}
 ven1 endrv1 0 pulse(0 {vdd} 20u 10n 10n 2m 4m)
 ren1 endrv1 en1 10k
-xdut1 vdd1 0 en1 ramp1 bias1 ready1 ptat_core
+xdut1 vdd1 0 en1 ramp1 bias1 ref1 ready1 ptat_core
 vmeas1 ramp1 rampload1 0
 xml1 rampload1 rampload1 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
 xmb1 bias1 bias1 0 0 sg13_lv_nmos w=2u l=4u ng=1 m=1
+xmf1 ref1 ref1 0 0 sg13_lv_nmos w=1u l=20u ng=1 m=1
 
 * CASE 2: SUPPLY RAMP OF 1 US, ENABLE HIGH
 vsup2 vdd2 0 pwl(0 0 20u 0 21u {vdd})
 ren2 vdd2 en2 10k
-xdut2 vdd2 0 en2 ramp2 bias2 ready2 ptat_core
+xdut2 vdd2 0 en2 ramp2 bias2 ref2 ready2 ptat_core
 xml2 ramp2 ramp2 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
 xmb2 bias2 bias2 0 0 sg13_lv_nmos w=2u l=4u ng=1 m=1
+xmf2 ref2 ref2 0 0 sg13_lv_nmos w=1u l=20u ng=1 m=1
 
 * CASE 3: SUPPLY RAMP OF 1 MS, ENABLE HIGH
 vsup3 vdd3 0 pwl(0 0 20u 0 1.02m {vdd})
 ren3 vdd3 en3 10k
-xdut3 vdd3 0 en3 ramp3 bias3 ready3 ptat_core
+xdut3 vdd3 0 en3 ramp3 bias3 ref3 ready3 ptat_core
 xml3 ramp3 ramp3 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
 xmb3 bias3 bias3 0 0 sg13_lv_nmos w=2u l=4u ng=1 m=1
+xmf3 ref3 ref3 0 0 sg13_lv_nmos w=1u l=20u ng=1 m=1
 
 * Temperature of the run, read back for U_T
 btemp tkelvin 0 v=temper+273.15
