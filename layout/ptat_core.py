@@ -2,7 +2,8 @@
 # (KLAYOUT_PATH must point at the kit's klayout folder, which registers its SG13_dev PCells)
 #
 # Floorplan, bottom to top: the resistor array on the left, NMOS rows with a substrate tie
-# strip under each, then the PMOS rows in two n-wells (vsw and vdda). Every row has a wiring
+# strip under each, then the PMOS rows in two n-wells (vdda, then vsw with the bias row, where
+# MCF cascodes iref beside MCR1 and MCR2, under the two mirror rows). Every row has a wiring
 # channel of Metal3 tracks below it (drains and sources, via Metal2 stubs from pads under the
 # devices) and one above it (gates). Nets that leave a channel run on Metal2 spines at the
 # right-hand edge.
@@ -12,7 +13,8 @@
 #   and the whole array has 180-degree symmetry about M1, so the centroids of M1, M2 and M3
 #   fall on one point and a linear gradient in any direction cancels in V_PTAT.
 # - PMOS mirror: each 16 um unit is drawn as two 8 um halves in two rows, again point-symmetric
-#   (A B R I R over R I R B A), so that MPA, MPB, the ramp pair and MPI share one centroid.
+#   (A B R F I R over R I F R B A), so that MPA, MPB, the ramp pair, MPF and MPI share one
+#   centroid. MPF, a half unit, is two 4 um halves, centred on the rows' 8 um height.
 # - Resistor: ten rppd segments in a row, chained in a serpentine; the two rhigh segments sit
 #   at its ends, half-way up, so that both sections share the array's centroid.
 # - Every row ends in a dummy device or segment with all its terminals on its rail.
@@ -90,16 +92,18 @@ def shapes_of(cell, name, dx, dy):
 
 
 class Mos:
-    """One PCell transistor; nets are its diffusion stripes left to right, then its gate."""
+    """One PCell transistor; nets are its diffusion stripes left to right, then its gate.
+    lift raises it above the row's active bottom line."""
 
-    def __init__(self, name, kind, w, l, stripes, gate, ng=1):
-        self.name, self.kind, self.stripes, self.gate = name, kind, stripes, gate
+    def __init__(self, name, kind, w, l, stripes, gate, ng=1, lift=0.0):
+        self.name, self.kind, self.stripes, self.gate, self.lift = name, kind, stripes, gate, lift
         self.cell = pcell(kind, w=w, l=l, ng=str(ng))
         bbox = self.cell.dbbox()
         self.left, self.right = bbox.left, bbox.right
         assert len(stripes) == ng + 1, name
 
     def place(self, x, y):
+        y += self.lift
         dx = x - self.left
         top.insert(pya.DCellInstArray(self.cell.cell_index(), pya.DTrans(dx, y)))
         metal = [b for b in shapes_of(self.cell, "Metal1", dx, y) if b[3] - b[1] > 0.2]
@@ -229,10 +233,12 @@ def composite_row(pattern):
 
 
 def mirror_row(pattern):
-    nets = {"A": "a", "B": "pb", "R": "ir", "I": "ibias"}
+    nets = {"A": "a", "B": "pb", "R": "ir", "F": "fr", "I": "ibias"}
     devices = [dummy("pmos", "vsw", "8u", "16u")]
     for unit in pattern:
-        devices.append(Mos("MP" + unit, "pmos", "8u", "16u", ["vsw", nets[unit]], "pb"))
+        # F is half a unit: 4 um wide, centred on the others so that the rows stay point-symmetric
+        w, lift = ("4u", 2.0) if unit == "F" else ("8u", 0.0)
+        devices.append(Mos("MP" + unit, "pmos", w, "16u", ["vsw", nets[unit]], "pb", lift=lift))
     devices.append(dummy("pmos", "vsw", "8u", "16u"))
     return Row("mirror", devices)
 
@@ -279,7 +285,7 @@ vdda_rows = [
         Mos("MI2P", "pmos", "1u", "0.13u", ["vdda", "ready"], "startb"),
         Mos("MI1P", "pmos", "1u", "0.13u", ["vdda", "startb"], "sense"),
     ]),
-    # the 160 um leaker runs on past the spines, so that they stay close to the other rows
+    # the 160 um leaker runs on under the spines, so that they stay close to the other rows
     Row("leaker", [Mos("MLK1", "pmos", "0.15u", "160u", ["vdda", "sbias"], "en_b")]),
 ]
 
@@ -288,11 +294,12 @@ vsw_rows = [
         Mos("MPC", "pmos", "1u", "64u", ["vsw", "pc"], "pc"),
         Mos("MCR1", "pmos", "8u", "8u", ["ir", "iramp"], "pc"),
         Mos("MCR2", "pmos", "8u", "8u", ["ir", "iramp"], "pc"),
+        Mos("MCF", "pmos", "4u", "8u", ["fr", "iref"], "pc"),
         Mos("MPU", "pmos", "0.5u", "2u", ["vsw", "pb"], "en"),
         Mos("MPS", "pmos", "4u", "16u", ["vsw", "sense"], "pb"),
     ]),
-    mirror_row("ABRIR"),
-    mirror_row("RIRBA"),
+    mirror_row("ABRFIR"),
+    mirror_row("RIFRBA"),
 ]
 
 
@@ -407,7 +414,7 @@ for row in rows:
         tracks.append((net, ty, xs))
 
 # SPINES
-PORTS = ["vdda", "vssa", "en", "iramp", "ibias", "ready"]
+PORTS = ["vdda", "vssa", "en", "iramp", "ibias", "iref", "ready"]
 channels_of = {}
 for net, ty, xs in tracks:
     channels_of.setdefault(net, set()).add(ty)
@@ -415,7 +422,15 @@ spine_nets = sorted(n for n in channels_of if len(channels_of[n]) > 1 or n in PO
 for net, _ in tie_strips:
     if net not in spine_nets:
         spine_nets.append(net)
-spine_x = {net: rows_right + 3.0 + i * SPINE for i, net in enumerate(spine_nets)}
+# the leaker's drain stub stands among the spines, so no spine comes within a pitch of it
+blocked = [xc for row in rows for _, xc, _ in row.stubs if xc > rows_right]
+spine_x = {}
+slot = 0
+for net in spine_nets:
+    while any(abs(rows_right + 3.0 + slot * SPINE - xc) < SPINE for xc in blocked):
+        slot += 1
+    spine_x[net] = rows_right + 3.0 + slot * SPINE
+    slot += 1
 
 for net, ty, xs in tracks:
     ends = xs + [spine_x[net]] if net in spine_x else xs
