@@ -5,7 +5,7 @@ export PDK := ihp-sg13g2
 export FLOW_HOME ?= /opt/orfs/flow
 
 CONFIG  := signoff/wiltherm.toml
-LEAVES  := ptat_core comparator osc_ramp
+LEAVES  := ptat_core comparator osc_ramp vth_ref
 NETLIST := $(LEAVES:%=build/netlist/%.spice)
 DRAWN   := ptat_core
 GDS     := $(DRAWN:%=build/gds/%.gds)
@@ -15,9 +15,9 @@ CORNER  ?= tt
 
 XSCHEM := xschem --rcfile xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all setup netlist gds extracted plots sheets rtl flow sim demo test unit logic layout-rules signoff crossings mismatch reference limited clean
+.PHONY: all setup netlist gds extracted vref-decks plots sheets rtl flow sim demo test unit logic layout-rules signoff crossings mismatch reference limited clean
 
-all: netlist gds extracted rtl
+all: netlist gds extracted rtl vref-decks
 
 setup:
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -48,6 +48,25 @@ build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice layout/extract.to
 build/merged/%.spice: build/extracted/%.spice tools/merge_parallel.py
 	@mkdir -p $(@D)
 	python3 tools/merge_parallel.py $< $@
+
+# The linearity and sensitivity decks again with vth tied to vref, made from the decks that the
+# specification's rows read so that both stay one source. Each rule fails unless its substitution
+# took place.
+VREF_DECKS := build/benches/analog_vref.spice build/benches/linearity_vref.spice build/benches/sensitivity_vref.spice
+
+vref-decks: $(VREF_DECKS)
+
+build/benches/analog_vref.spice: benches/analog_only.spice
+	@mkdir -p $(@D)
+	sed -e '/^vth vth_source 0 0.35$$/d' -e '/^cth vth 0 2p$$/d' \
+		-e 's/^rth vth_source vth 10k$$/vtie vref vth 0/' $< > $@
+	@grep -q '^vtie vref vth 0$$' $@ && ! grep -q 'vth_source' $@ || { rm -f $@; exit 1; }
+
+build/benches/%_vref.spice: benches/%.spice
+	@mkdir -p $(@D)
+	sed -e '1s/$$/, with vth tied to vref/' \
+		-e 's|^\.include \(\$$ROOT/benches/\)\{0,1\}analog_only\.spice$$|.include $$ROOT/build/benches/analog_vref.spice|' $< > $@
+	@grep -q '^\.include \$$ROOT/build/benches/analog_vref\.spice$$' $@ || { rm -f $@; exit 1; }
 
 # Picture of the drawn core for the docs, committed with this rule
 doc/ptat_core.png: build/gds/ptat_core.gds doc/layout_png.py

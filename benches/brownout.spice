@@ -1,6 +1,7 @@
 ptat_core brown-out: a 2 us supply dip to 0.5 V with en held high, and a core left at zero current
 
 .include $ROOT/build/netlist/ptat_core.spice
+.include $ROOT/build/netlist/vth_ref.spice
 
 * Supply up in 1 us, settled, then down to 0.5 V for 2 us with 1 us edges. en comes from
 * its own source, so it stays high through the dip and no power-down resets the core.
@@ -10,7 +11,7 @@ ren endrv en 10k
 xdut vdd 0 en ramp bias ref ready ptat_core
 xml ramp ramp 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
 xmb bias bias 0 0 sg13_lv_nmos w=2u l=4u ng=1 m=1
-xmf ref ref 0 0 sg13_lv_nmos w=1u l=20u ng=1 m=1
+xref vdd 0 en ref vref vth_ref
 
 * A second core starts in the state that a dip can leave behind: en high, the mirror off and the
 * sense node still charged. The start-up leg must see that the core draws nothing and restart it.
@@ -19,8 +20,8 @@ ren2 vdd2 en2 10k
 xdead vdd2 0 en2 ramp2 bias2 ref2 ready2 ptat_core
 xml2 ramp2 ramp2 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
 xmb2 bias2 bias2 0 0 sg13_lv_nmos w=2u l=4u ng=1 m=1
-xmf2 ref2 ref2 0 0 sg13_lv_nmos w=1u l=20u ng=1 m=1
-.ic v(xdead.pb)={vdd} v(xdead.g)=0 v(xdead.a)=0 v(xdead.vr)=0 v(xdead.sense)={vdd}
+xref2 vdd2 0 en2 ref2 vref2 vth_ref
+.ic v(xdead.pb)={vdd} v(xdead.g)=0 v(xdead.a)=0 v(xdead.vr)=0 v(xdead.sense)={vdd} v(ref2)=0 v(vref2)=0
 
 .control
 save v(vdd) v(xdut.vr) v(ready) v(xdead.vr)

@@ -1,6 +1,7 @@
 ptat_core loop gain at its operating point
 
 .include $ROOT/build/netlist/ptat_core.spice
+.include $ROOT/build/netlist/vth_ref.spice
 
 vsup vdd 0 {vdd}
 ven endrv 0 {vdd}
@@ -9,7 +10,7 @@ xdut vdd 0 en ramp bias ref ready ptat_core
 vmeas ramp rampload 0
 xml rampload rampload 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
 xmb bias bias 0 0 sg13_lv_nmos w=2u l=4u ng=1 m=1
-xmf ref ref 0 0 sg13_lv_nmos w=1u l=20u ng=1 m=1
+xref vdd 0 en ref vref vth_ref
 btemp tkelvin 0 v=temper+273.15
 
 * The loop can't be cut inside the cell, so it is measured by Blackman's

@@ -19,7 +19,7 @@ vth vth_source 0 0.35
 rth vth_source vth 10k
 
 * ANALOG BLOCKS
-xanalog vdda 0 en vth osc ready wiltherm_analog
+xanalog vdda 0 en vth vref osc ready wiltherm_analog
 
 * LOADS
 xbuf_osc osc_load osc vddd 0 sg13g2_buf_1

@@ -39,7 +39,7 @@ rth vth_source vth 10k
 cth vth 0 2p
 
 * ANALOG BLOCKS AND CONTROLLER
-xanalog vdda 0 en vth osc ready wiltherm_analog
+xanalog vdda 0 en vth vref osc ready wiltherm_analog
 xdigital vddd 0 clk rst_n enable mode0 mode1 osc ready en
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 code15
 + valid timeout window wiltherm_digital

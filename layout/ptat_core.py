@@ -2,11 +2,11 @@
 # (KLAYOUT_PATH must point at the kit's klayout folder, which registers its SG13_dev PCells)
 #
 # Floorplan, bottom to top: the resistor array on the left, NMOS rows with a substrate tie
-# strip under each, then the PMOS rows in two n-wells (vdda, then vsw with the bias row, where
-# MCF cascodes iref beside MCR1 and MCR2, under the two mirror rows). Every row has a wiring
-# channel of Metal3 tracks below it (drains and sources, via Metal2 stubs from pads under the
-# devices) and one above it (gates). Nets that leave a channel run on Metal2 spines at the
-# right-hand edge.
+# strip under each, then the PMOS rows in two n-wells (vdda, then vsw with the bias row under the
+# two mirror rows). MCF, the iref cascode, ends the bias row, so that no iref or fr track runs
+# beside an iramp track. Every row has a wiring channel of Metal3 tracks below it (drains and
+# sources, via Metal2 stubs from pads under the devices) and one above it (gates). Nets that
+# leave a channel run on Metal2 spines at the right-hand edge.
 #
 # Matching patterns:
 # - Composite pair: 41 units of 6 um / 2 um in three rows. The middle row has M1 at its centre
@@ -294,9 +294,9 @@ vsw_rows = [
         Mos("MPC", "pmos", "1u", "64u", ["vsw", "pc"], "pc"),
         Mos("MCR1", "pmos", "8u", "8u", ["ir", "iramp"], "pc"),
         Mos("MCR2", "pmos", "8u", "8u", ["ir", "iramp"], "pc"),
-        Mos("MCF", "pmos", "4u", "8u", ["fr", "iref"], "pc"),
         Mos("MPU", "pmos", "0.5u", "2u", ["vsw", "pb"], "en"),
         Mos("MPS", "pmos", "4u", "16u", ["vsw", "sense"], "pb"),
+        Mos("MCF", "pmos", "4u", "8u", ["fr", "iref"], "pc"),
     ]),
     mirror_row("ABRFIR"),
     mirror_row("RIFRBA"),
@@ -422,6 +422,11 @@ spine_nets = sorted(n for n in channels_of if len(channels_of[n]) > 1 or n in PO
 for net, _ in tie_strips:
     if net not in spine_nets:
         spine_nets.append(net)
+
+# iref runs outermost, beyond the rails, because the ramp swings iramp by 0.35 V each period and a
+# few fF from it into iref's 1 MOhm node moved the threshold by 0.26%
+spine_nets.remove("iref")
+spine_nets.append("iref")
 # the leaker's drain stub stands among the spines, so no spine comes within a pitch of it
 blocked = [xc for row in rows for _, xc, _ in row.stubs if xc > rows_right]
 spine_x = {}

@@ -1,7 +1,8 @@
-* wiltherm_analog: PTAT core and relaxation oscillator
+* wiltherm_analog: PTAT core, threshold reference and relaxation oscillator
+* The integrator ties vth to vref or drives vth from the system.
 
-.subckt wiltherm_analog vdda vssa en vth osc ready
+.subckt wiltherm_analog vdda vssa en vth vref osc ready
 xcore vdda vssa en iramp ibias iref ready ptat_core
-xmf iref iref vssa vssa sg13_lv_nmos w=1u l=20u ng=1 m=1
+xref vdda vssa en iref vref vth_ref
 xosc vdda vssa en ibias iramp vth osc relax_osc
 .ends wiltherm_analog

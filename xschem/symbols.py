@@ -1,4 +1,4 @@
-# Types out the symbols of comparator and osc_ramp: python3 xschem/symbols.py
+# Types out the symbols of comparator, osc_ramp and vth_ref: python3 xschem/symbols.py
 import sys
 from pathlib import Path
 def sym(path, left, right):
@@ -38,3 +38,5 @@ write('comparator.sym', ['vdda', 'vssa', 'en', 'ibias', 'inp', 'inn', 'out'],
       [('vdda', 'inout'), ('vssa', 'inout'), ('en', 'in'), ('ibias', 'inout'), ('inp', 'in'), ('inn', 'in')], [('out', 'out')])
 write('osc_ramp.sym', ['vdda', 'vssa', 'en', 'iramp', 'ramp', 'cmp', 'osc'],
       [('vdda', 'inout'), ('vssa', 'inout'), ('en', 'in'), ('iramp', 'inout'), ('cmp', 'in')], [('ramp', 'inout'), ('osc', 'out')])
+write('vth_ref.sym', ['vdda', 'vssa', 'en', 'iref', 'vref'],
+      [('vdda', 'inout'), ('vssa', 'inout'), ('en', 'in'), ('iref', 'inout')], [('vref', 'out')])
