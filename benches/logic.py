@@ -6,6 +6,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl/wiltherm_ctrl.sv"
+INCLUDE = ROOT / "tb"
 BENCH = [ROOT / "tb/wiltherm_ctrl_bench.sv", RTL]
 RESET = [ROOT / "tb/wiltherm_ctrl_reset.sv", RTL]
 
@@ -23,7 +24,7 @@ def simulate(name, sources, folder):
     image = folder / f"{name}.vvp"
     log = folder / f"{name}.log"
     try:
-        compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, sources)],
+        compiled = subprocess.run(["iverilog", "-g2012", "-I", str(INCLUDE), "-o", str(image), *map(str, sources)],
                                   capture_output=True, text=True)
         (folder / f"{name}.compile.log").write_text(compiled.stdout + compiled.stderr)
         if compiled.returncode != 0:

@@ -30,20 +30,7 @@ module wiltherm_ctrl_bench;
     localparam real SLOW_LIMIT_US   = 10100.0;
     localparam real QUICK_LIMIT_US  = 400.0;   // a bound of our own, as the specification sets none
 
-    logic        clk = 1'b0;
-    logic        rst_n;                        // unknown until the first reset, so that it gives an edge
-    logic        enable = 1'b0;
-    logic [1:0]  mode = 2'b10;
-    logic        osc = 1'b0;
-    logic        ready = 1'b0;
-    logic        analog_en;
-    logic [15:0] code;
-    logic        valid;
-    logic        timeout;
-
-    wiltherm_ctrl dut (.*);
-
-    always #500 clk = ~clk;
+    `include "wiltherm_ctrl_dut.svh"
 
     // CORE
     real ready_us = -1.0;                      // below zero: drawn from the start-up range

@@ -9,20 +9,7 @@ module wiltherm_ctrl_reset;
     localparam real JITTER   = 0.02;
     localparam int  SEED     = 2;
 
-    logic        clk = 1'b0;
-    logic        rst_n;                        // unknown until the first reset, so that it gives an edge
-    logic        enable = 1'b0;
-    logic [1:0]  mode = 2'b00;
-    logic        osc = 1'b0;
-    logic        ready = 1'b0;
-    logic        analog_en;
-    logic [15:0] code;
-    logic        valid;
-    logic        timeout;
-
-    wiltherm_ctrl dut (.*);
-
-    always #500 clk = ~clk;
+    `include "wiltherm_ctrl_dut.svh"
 
     // CORE
     // ready keeps the level that a run sets until analog_en next moves, then follows the core
