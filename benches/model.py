@@ -19,11 +19,27 @@ RAMP_NODE_ESTIMATE = 2.6e-12  # F
 T_OFF_ESTIMATE = 60e-9
 FIRST_MARGIN = 1.4  # the first point's estimate, for the corners' capacitors and mismatch
 STOP_ROOM = 0.3  # periods after the last edge
-LONGER = 2.5
 
 AGREEMENT_SETTLE = 10e-6
 AGREEMENT_PERIODS = 3.75  # three edges after the settling time, with room for a model 25 % slow
 CORE_FLOOR = 100e-9  # I_RAMP below this is the core's zero-current state
+
+# RERUNS
+# A transient that stops with 'timestep too small' stops again at the same time with the same
+# options, so it is run again with the next finer step cap. An oscillator run that fails otherwise
+# (an edge beyond its stop time) is run again once with a longer stop time.
+STEP_CAPS = (2e-9, 1e-9, 0.5e-9)
+LONGER = 2.5
+STOPPED = re.compile(r"(?i)timestep too small")
+
+# CORE SWEEPS
+# Start, stop and itl2 of the core's temperature sweep, tried in turn. A sweep point that misses
+# itl2 iterations goes on to gmin and source stepping from its diverged iterate, which end in the
+# transient fallback, and once a point 11 % off passed as converged. Another direction and limit
+# reach the same currents (within 6e-5 in the schematic samples).
+CORE_SWEEPS = ((85, -40, 50), (-40, 85, 1000), (85, -40, 1000))
+FALLBACK = re.compile(r"(?i)transient op started")
+JUMP_LIMIT = 5e-4  # second difference of a swept current over the current, 6e-5 at most when converged
 
 # The two oscillator runs at a supply sit at the two ends of the temperature range, each at the core's
 # own I_RAMP and ibias there. The comparator's delay follows its bias current and the temperature, so
@@ -84,6 +100,18 @@ def read_values(text, names):
 
 
 # CORE
+class SweepJump(MeasureError):
+    pass
+
+
+def check_smooth(temps, current, what):
+    """Fail where a current swept over evenly spaced temperatures leaves its neighbours' curve."""
+    jumps = np.abs(np.diff(current, 2)) / np.abs(current[1:-1])
+    if len(jumps) and np.max(jumps) > JUMP_LIMIT:
+        where = int(np.argmax(jumps)) + 1
+        raise SweepJump(f"{what} jumps by {np.max(jumps):.2g} of its value at {temps[where]:g} C")
+
+
 def read_core(folder, text):
     """I_RAMP and ibias over temperature at each supply, and the core's output capacitance on iramp."""
     table = read_points(text, ("supply", "op_iramp_na", "cout_ff"))
@@ -104,6 +132,8 @@ def read_core(folder, text):
             raise MeasureError("the core's sweeps are not at the same temperatures")
         if np.min(ramp[supply]) < CORE_FLOOR or point["op_iramp_na"] * 1e-9 < CORE_FLOOR:
             raise MeasureError(f"the core sits at zero current at {supply:g} V")
+        check_smooth(temps, ramp[supply], f"I_RAMP at {supply:g} V")
+        check_smooth(temps, bias[supply], f"ibias at {supply:g} V")
         if not 0 < point["cout_ff"] < 1000:
             raise MeasureError(f"the core's output capacitance at {supply:g} V is {point['cout_ff']:g} fF")
         cout[supply] = point["cout_ff"] * 1e-15
@@ -114,10 +144,40 @@ def read_core(folder, text):
     return core, cout
 
 
+def core_tag(attempt):
+    return "model_core" + (f"_sweep{attempt}" if attempt else "")
+
+
+def run_core(folder):
+    """The core's currents and output capacitance, from the first sweep of CORE_SWEEPS that holds."""
+    for attempt, (start, stop, iterations) in enumerate(CORE_SWEEPS):
+        (folder / "model_core_sweep.spice").write_text(
+            f".csparam sweep_start={start} sweep_stop={stop} sweep_step={1 if stop > start else -1} sweep_iterations={iterations}\n")
+        text, code, errors = run_deck(folder, "model_core", core_tag(attempt))
+        last = attempt == len(CORE_SWEEPS) - 1
+        if not code and errors and all(FALLBACK.search(error) for error in errors) and not last:
+            continue
+        text = checked((text, code, errors), "core")
+        try:
+            return read_core(folder, text)
+        except SweepJump:
+            if last:
+                raise
+
+
+def core_log(folder):
+    """The log of the core run that the bench read, the last of its sweeps."""
+    logs = [folder / f"{core_tag(attempt)}.log" for attempt in range(len(CORE_SWEEPS))]
+    found = [log for log in logs if log.is_file()]
+    if not found or found != logs[: len(found)]:
+        raise MeasureError(f"the core runs in {folder} are missing or out of order")
+    return found[-1].read_text(errors="replace")
+
+
 # OSCILLATOR
-def write_point(path, supply, temp, ramp, bias, capacitance, stop, check):
+def write_point(path, supply, temp, ramp, bias, capacitance, stop, step_cap, check):
     path.write_text(f".param supply={supply:.10g} ramp={ramp:.10g} bias={bias:.10g} capacitance={capacitance:.10g}\n"
-                    f".csparam celsius={temp:.10g} tstop={stop:.10g} check={int(check)}\n")
+                    f".csparam celsius={temp:.10g} tstop={stop:.10g} step_cap={step_cap:.10g} check={int(check)}\n")
 
 
 def read_period(text, check, drift_limit_ppm=100.0):
@@ -129,13 +189,41 @@ def read_period(text, check, drift_limit_ppm=100.0):
     return values["period_ns"] * 1e-9
 
 
+def cap_tag(cap):
+    return "_cap" + f"{STEP_CAPS[cap] * 1e9:g}n".replace(".", "p") if cap else ""
+
+
+def finer_cap(cap, errors):
+    """The index in STEP_CAPS for the rerun of a transient that stopped, or None."""
+    if any(STOPPED.search(error) for error in errors) and cap + 1 < len(STEP_CAPS):
+        return cap + 1
+    return None
+
+
+def attempt_tag(index, attempt):
+    longer, cap = attempt
+    return f"model_osc_{index}" + ("_longer" if longer else "") + cap_tag(cap)
+
+
+def next_attempt(attempt, errors):
+    """The rerun after an oscillator run that failed with these errors, or None if none is left.
+
+    An attempt is (longer, cap): whether the stop time is stretched, and the index in STEP_CAPS.
+    """
+    longer, cap = attempt
+    if any(STOPPED.search(error) for error in errors):
+        finer = finer_cap(cap, errors)
+        return None if finer is None else (longer, finer)
+    return None if longer else (True, cap)
+
+
 def run_oscillator(folder, core, cout, check):
     """(supply, I_RAMP, period) at both ends of the range at each supply.
 
     The shortest period runs first with a generous stop time, and each later stop time comes from the
-    period times current of the point before, since the period follows 1/I_RAMP closely. A point whose
-    edges still fall beyond its stop time runs once more with a longer one. With check, each run goes
-    on to a second period and fails unless it equals the first.
+    period times current of the point before, since the period follows 1/I_RAMP closely. A failed run
+    is run again as next_attempt says. With check, each run goes on to a second period and fails
+    unless it equals the first.
     """
     edges = 3 if check else 2
     points = [(supply, temp) for temp in sorted(FIT_TEMPS, reverse=True) for supply in sorted(model.SUPPLIES, reverse=True)]
@@ -143,17 +231,38 @@ def run_oscillator(folder, core, cout, check):
     for index, (supply, temp) in enumerate(points):
         ramp, bias = float(core.ramp_current(temp, supply)), float(core.bias_current(temp, supply))
         expected = charge / ramp if charge else FIRST_MARGIN * (RAMP_NODE_ESTIMATE * model.THRESHOLD / ramp + T_OFF_ESTIMATE)
-        for tag, stretch in ((f"model_osc_{index}", 1.0), (f"model_osc_{index}_longer", LONGER)):
-            write_point(folder / "model_osc_point.spice", supply, temp, ramp, bias, cout[supply], (edges + STOP_ROOM) * stretch * expected, check)
-            text, code, errors = run_deck(folder, "model_osc", tag)
+        attempt = (False, 0)
+        while True:
+            stop = (edges + STOP_ROOM) * (LONGER if attempt[0] else 1.0) * expected
+            write_point(folder / "model_osc_point.spice", supply, temp, ramp, bias, cout[supply], stop, STEP_CAPS[attempt[1]], check)
+            text, code, errors = run_deck(folder, "model_osc", attempt_tag(index, attempt))
             if not code and not errors:
                 break
-        else:
-            raise MeasureError(f"the oscillator run at {supply:g} V and {temp:g} C failed: {(errors or [f'ngspice exited with {code}'])[0]}")
+            errors = errors or [f"ngspice exited with {code}"]
+            attempt = next_attempt(attempt, errors)
+            if attempt is None:
+                raise MeasureError(f"the oscillator run at {supply:g} V and {temp:g} C failed: {errors[0]}")
         period = read_period(text, check)
         runs.append((supply, ramp, period))
         charge = period * ramp
     return runs
+
+
+def oscillator_log(folder, index):
+    """The log of the run that gave oscillator point index its period, after the bench's reruns."""
+    attempt = (False, 0)
+    while True:
+        path = folder / f"{attempt_tag(index, attempt)}.log"
+        if not path.is_file():
+            raise MeasureError(f"{path.name} is missing")
+        text = path.read_text(errors="replace")
+        errors = simulation_errors(text)
+        rerun = next_attempt(attempt, errors)
+        if rerun is None or not (folder / f"{attempt_tag(index, rerun)}.log").is_file():
+            if errors:
+                raise MeasureError(f"{path.name} holds a failed run: {errors[0]}")
+            return text
+        attempt = rerun
 
 
 # READY AND AGREEMENT
@@ -166,6 +275,20 @@ def read_ready(text):
     if not values["ready_us"] > 0:
         raise MeasureError("ready rose before enable")
     return values["ready_us"] * 1e-6
+
+
+def run_agreement(folder, stop):
+    """The log of the agreement run, rerun with finer step caps while it stops."""
+    cap = 0
+    while True:
+        (folder / "model_agreement_stop.spice").write_text(
+            f".csparam settle={AGREEMENT_SETTLE:.6g} tstop={stop:.6g} step_cap={STEP_CAPS[cap]:.6g}\n")
+        text, code, errors = run_deck(folder, "model_agreement", "model_agreement" + cap_tag(cap))
+        if not code and not errors:
+            return text
+        cap = finer_cap(cap, errors)
+        if cap is None:
+            return checked((text, code, errors), "agreement")
 
 
 def read_agreement(text, drift_limit_ppm=1000.0):
@@ -215,7 +338,7 @@ def environment():
 def main():
     folder, vdd, temp, sampled = environment()
 
-    core, cout = read_core(folder, checked(run_deck(folder, "model_core"), "core"))
+    core, cout = run_core(folder)
     try:
         sensor = model.Sensor(core, model.fit_oscillator(run_oscillator(folder, core, cout, check=not sampled)))
     except model.ModelError as error:
@@ -230,8 +353,7 @@ def main():
         ready_time = read_ready(checked(run_deck(folder, "model_ready"), "ready"))
         period = 1 / float(sensor.frequency(temp, vdd))
         stop = AGREEMENT_SETTLE + AGREEMENT_PERIODS * period
-        (folder / "model_agreement_stop.spice").write_text(f".csparam settle={AGREEMENT_SETTLE:.6g} tstop={stop:.6g}\n")
-        transistor_frequency = read_agreement(checked(run_deck(folder, "model_agreement"), "agreement"))
+        transistor_frequency = read_agreement(run_agreement(folder, stop))
 
     try:
         found = model.figures(sensor, vdd, temp, ready_time, transistor_frequency)

@@ -35,7 +35,7 @@ let half = vdd_half
 
 * From the operating point the period settles from 1.9e-3 off with a time constant of about 2.8 us
 * (linearity bench), so 10 us leaves about 5e-5 of it, far inside the 2 % that this run is held to
-tran 10n $&tstop 0 2n
+tran 10n $&tstop 0 $&step_cap
 
 * PERIOD
 meas tran t_first when v(osc)=$&half rise=1 td=$&settle

@@ -3,6 +3,10 @@ Wiltherm model: PTAT core currents over temperature at three supplies
 .include header.spice
 .include cells.spice
 
+* SWEEP
+* Direction and Newton iteration limit of the temperature sweep, from benches/model.py
+.include model_core_sweep.spice
+
 * SUPPLY AND ENABLE
 .param supply=1.2
 vsup vdda 0 {supply}
@@ -45,11 +49,12 @@ foreach supply 1.08 1.2 1.32
 
   * CURRENTS OVER TEMPERATURE
   * A DC sweep goes on from the point before, and with the bench options' reltol of 1e-4 a current
-  * came out up to 9e-5 apart in sweeps of 1 and 0.25 C, which is 0.03 C at 85 C. The sweep runs
-  * from the hot end, where its first point converges at 1e-7 in every sample of the three corners;
-  * from -40 C one sample at slow found it only by the transient fallback. reset restores the options.
-  option reltol=1e-7
-  dc temp 85 -40 -1
+  * came out up to 9e-5 apart in sweeps of 1 and 0.25 C, which is 0.03 C at 85 C. A point that does
+  * not converge in itl2 iterations falls back to gmin and source stepping, which start from the
+  * diverged iterate and often end in the transient fallback, so the bench reruns such a deck with
+  * another direction and limit. reset restores the options.
+  option reltol=1e-7 itl2=$&sweep_iterations
+  dc temp $&sweep_start $&sweep_stop $&sweep_step
   let iramp = i(vramp)
   let ibias = i(vbias)
   wrdata model_core_{$&index}.dat iramp ibias

@@ -6,7 +6,8 @@ Wiltherm model: oscillator period at one of the core's currents, driven from the
 .include $ROOT/spice/relax_osc.spice
 
 * POINT
-* Supply, temperature, currents, the core's output capacitance and the stop time, from benches/model.py
+* Supply, temperature, currents, the core's output capacitance, the stop time and the step cap, from
+* benches/model.py
 .include model_osc_point.spice
 .csparam half={supply / 2}
 
@@ -39,7 +40,7 @@ option temp = $&celsius
 
 * With bench currents the first edge already ends a steady period, so the period is taken from the
 * first edge to the second. A run with check = 1 goes on to a third edge to show that.
-tran 10n $&tstop 0 2n
+tran 10n $&tstop 0 $&step_cap
 meas tran t_first when v(osc)=$&half rise=1
 meas tran t_second when v(osc)=$&half rise=2
 let period_ns = 1e9 * (t_second - t_first)

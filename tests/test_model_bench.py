@@ -1,3 +1,4 @@
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -150,3 +151,177 @@ def test_core_sweep_from_the_hot_end_reads_the_same(tmp_path):
     assert descending.temps[0] == -40
     assert descending.ramp_current(85, 1.08) == ascending.ramp_current(85, 1.08)
     assert descending.ramp_current(-39, 1.32) == ascending.ramp_current(-39, 1.32)
+
+
+# RERUNS
+STOPPED = (CASES / "osc_stopped.log").read_text()
+MISSED = (CASES / "osc_missed_edge.log").read_text()
+
+
+def test_stopped_run_is_rerun_with_finer_caps():
+    errors = bench.simulation_errors(STOPPED)
+    assert bench.next_attempt((False, 0), errors) == (False, 1)
+    assert bench.next_attempt((False, 1), errors) == (False, 2)
+    assert bench.next_attempt((True, 1), errors) == (True, 2)
+    assert bench.next_attempt((False, 2), errors) is None
+
+
+def test_run_that_misses_an_edge_is_rerun_once_longer():
+    errors = bench.simulation_errors(MISSED)
+    assert bench.next_attempt((False, 0), errors) == (True, 0)
+    assert bench.next_attempt((False, 2), errors) == (True, 2)
+    assert bench.next_attempt((True, 0), errors) is None
+    assert bench.next_attempt((False, 0), ["ngspice exited with 1"]) == (True, 0)
+
+
+def test_attempt_tags():
+    assert [bench.attempt_tag(3, attempt) for attempt in ((False, 0), (True, 0), (False, 1), (True, 2))] == [
+        "model_osc_3", "model_osc_3_longer", "model_osc_3_cap1n", "model_osc_3_longer_cap0p5n"]
+
+
+def fake_decks(monkeypatch, outcomes):
+    """Stand-in for run_deck that returns the log of outcomes under each tag, or a good run."""
+    calls = []
+
+    def run_deck(folder, name, tag):
+        calls.append((tag, (folder / "model_osc_point.spice").read_text()))
+        text = outcomes.get(tag, (CASES / "osc.log").read_text())
+        return text, 0, bench.simulation_errors(text)
+
+    monkeypatch.setattr(bench, "run_deck", run_deck)
+    return calls
+
+
+def point_value(point, name):
+    return float(re.search(rf"\b{name}=(\S+)", point).group(1))
+
+
+def test_oscillator_reruns_give_every_period(tmp_path, monkeypatch):
+    core, cout = bench.read_core(*core_folder(tmp_path))
+    calls = fake_decks(monkeypatch, {"model_osc_1": STOPPED, "model_osc_1_cap1n": STOPPED, "model_osc_4": MISSED})
+    runs = bench.run_oscillator(tmp_path, core, cout, check=True)
+    assert [period for _, _, period in runs] == pytest.approx([1588.616e-9] * 6)
+    assert [tag for tag, _ in calls] == ["model_osc_0", "model_osc_1", "model_osc_1_cap1n", "model_osc_1_cap0p5n", "model_osc_2",
+                                         "model_osc_3", "model_osc_4", "model_osc_4_longer", "model_osc_5"]
+    points = dict(calls)
+    assert [point_value(points[tag], "step_cap") for tag in ("model_osc_1", "model_osc_1_cap1n", "model_osc_1_cap0p5n")] == [2e-9, 1e-9, 0.5e-9]
+    assert point_value(points["model_osc_1_cap0p5n"], "tstop") == point_value(points["model_osc_1"], "tstop")
+    assert point_value(points["model_osc_4_longer"], "tstop") == pytest.approx(2.5 * point_value(points["model_osc_4"], "tstop"))
+
+
+def test_oscillator_run_that_stops_at_every_cap_fails(tmp_path, monkeypatch):
+    core, cout = bench.read_core(*core_folder(tmp_path))
+    fake_decks(monkeypatch, {tag: STOPPED for tag in ("model_osc_2", "model_osc_2_cap1n", "model_osc_2_cap0p5n")})
+    with pytest.raises(MeasureError, match="1.08 V and 85 C failed: .*[Tt]imestep too small"):
+        bench.run_oscillator(tmp_path, core, cout, check=False)
+
+
+def write_logs(folder, logs):
+    for tag, text in logs.items():
+        (folder / f"{tag}.log").write_text(text)
+
+
+def test_log_of_the_run_that_gave_the_period(tmp_path):
+    good = (CASES / "osc.log").read_text()
+    write_logs(tmp_path, {"model_osc_0": good, "model_osc_1": STOPPED, "model_osc_1_cap1n": good.replace("1.5886160000e+03", "1.6e+03"),
+                          "model_osc_2": MISSED, "model_osc_2_longer": STOPPED, "model_osc_2_longer_cap1n": good.replace("1.5886160000e+03", "1.7e+03")})
+    assert [bench.read_period(bench.oscillator_log(tmp_path, index), False) for index in range(3)] == pytest.approx([1588.616e-9, 1.6e-6, 1.7e-6])
+
+
+@pytest.mark.parametrize(
+    "logs",
+    [
+        {},
+        {"model_osc_0_cap1n": (CASES / "osc.log").read_text()},  # the first run's log is missing
+        {"model_osc_0": STOPPED},  # stopped with no rerun
+        {"model_osc_0": STOPPED, "model_osc_0_cap1n": STOPPED, "model_osc_0_cap0p5n": STOPPED},
+        {"model_osc_0": MISSED, "model_osc_0_longer": MISSED},
+    ],
+)
+def test_log_of_a_failed_or_missing_run_fails(tmp_path, logs):
+    write_logs(tmp_path, logs)
+    with pytest.raises(MeasureError):
+        bench.oscillator_log(tmp_path, 0)
+
+
+def test_agreement_run_that_stopped_is_rerun_with_a_finer_cap(tmp_path, monkeypatch):
+    good = (CASES / "agreement.log").read_text()
+    caps = {}
+
+    def run_deck(folder, name, tag):
+        caps[tag] = point_value((folder / "model_agreement_stop.spice").read_text(), "step_cap")
+        text = good if tag == "model_agreement_cap0p5n" else STOPPED
+        return text, 0, bench.simulation_errors(text)
+
+    monkeypatch.setattr(bench, "run_deck", run_deck)
+    assert bench.read_agreement(bench.run_agreement(tmp_path, 20e-6)) == pytest.approx(1 / 1891.86e-9)
+    assert caps == {"model_agreement": 2e-9, "model_agreement_cap1n": 1e-9, "model_agreement_cap0p5n": 0.5e-9}
+
+
+def test_agreement_run_that_stops_at_every_cap_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "run_deck", lambda folder, name, tag: (STOPPED, 0, bench.simulation_errors(STOPPED)))
+    with pytest.raises(MeasureError, match="agreement run failed"):
+        bench.run_agreement(tmp_path, 20e-6)
+
+
+# CORE RERUNS
+def jump(folder, index=1, row=40, share=0.01):
+    path = folder / f"model_core_{index}.dat"
+    lines = path.read_text().split("\n")
+    words = lines[row].split()
+    words[1] = f"{float(words[1]) * (1 + share):.10e}"
+    lines[row] = "  ".join(words)
+    path.write_text("\n".join(lines))
+
+
+def test_core_sweep_that_jumps_fails(tmp_path):
+    folder, log = core_folder(tmp_path)
+    jump(folder, share=1e-4)
+    bench.read_core(folder, log)
+    jump(folder, share=1e-2)
+    with pytest.raises(bench.SweepJump, match="I_RAMP at 1.2 V jumps"):
+        bench.read_core(folder, log)
+
+
+def fake_core_decks(monkeypatch, outcomes):
+    """Stand-in for run_deck on the core deck: outcomes maps a tag to a fallback log or a jumped sweep."""
+    sweeps = {}
+
+    def run_deck(folder, name, tag):
+        sweeps[tag] = (folder / "model_core_sweep.spice").read_text()
+        for index in range(3):
+            shutil.copy(CASES / f"model_core_{index}.dat", folder)
+        if outcomes.get(tag) == "jump":
+            jump(folder)
+        text = (CASES / "core_fallback.log").read_text() if outcomes.get(tag) == "fallback" else (CASES / "core.log").read_text()
+        (folder / f"{tag}.log").write_text(text)
+        return text, 0, bench.simulation_errors(text)
+
+    monkeypatch.setattr(bench, "run_deck", run_deck)
+    return sweeps
+
+
+def test_core_run_is_rerun_with_the_next_sweep(tmp_path, monkeypatch):
+    sweeps = fake_core_decks(monkeypatch, {"model_core": "fallback", "model_core_sweep1": "jump"})
+    core, cout = bench.run_core(tmp_path)
+    assert core.ramp_current(27, 1.2) == pytest.approx(503.76e-9, rel=1e-4)
+    assert list(sweeps) == ["model_core", "model_core_sweep1", "model_core_sweep2"]
+    assert [point_value(sweeps[tag], "sweep_start") for tag in sweeps] == [85, -40, 85]
+    assert [point_value(sweeps[tag], "sweep_step") for tag in sweeps] == [-1, 1, -1]
+    assert [point_value(sweeps[tag], "sweep_iterations") for tag in sweeps] == [50, 1000, 1000]
+    assert bench.core_log(tmp_path) == (CASES / "core.log").read_text()
+
+
+@pytest.mark.parametrize("outcome", ["fallback", "jump"])
+def test_core_run_that_fails_every_sweep_fails(tmp_path, monkeypatch, outcome):
+    fake_core_decks(monkeypatch, {bench.core_tag(attempt): outcome for attempt in range(3)})
+    with pytest.raises(MeasureError, match="[Tt]ransient op started" if outcome == "fallback" else "jumps"):
+        bench.run_core(tmp_path)
+
+
+def test_core_log_of_a_missing_or_broken_sequence_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        bench.core_log(tmp_path)
+    (tmp_path / "model_core_sweep1.log").write_text("")
+    with pytest.raises(MeasureError):
+        bench.core_log(tmp_path)
