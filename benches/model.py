@@ -175,6 +175,11 @@ def core_log(folder):
 
 
 # OSCILLATOR
+def oscillator_points():
+    """(supply, temperature) of the oscillator runs in the order that they run, shortest period first."""
+    return [(supply, temp) for temp in sorted(FIT_TEMPS, reverse=True) for supply in sorted(model.SUPPLIES, reverse=True)]
+
+
 def write_point(path, supply, temp, ramp, bias, capacitance, stop, step_cap, check):
     path.write_text(f".param supply={supply:.10g} ramp={ramp:.10g} bias={bias:.10g} capacitance={capacitance:.10g}\n"
                     f".csparam celsius={temp:.10g} tstop={stop:.10g} step_cap={step_cap:.10g} check={int(check)}\n")
@@ -226,9 +231,8 @@ def run_oscillator(folder, core, cout, check):
     unless it equals the first.
     """
     edges = 3 if check else 2
-    points = [(supply, temp) for temp in sorted(FIT_TEMPS, reverse=True) for supply in sorted(model.SUPPLIES, reverse=True)]
     runs, charge = [], None
-    for index, (supply, temp) in enumerate(points):
+    for index, (supply, temp) in enumerate(oscillator_points()):
         ramp, bias = float(core.ramp_current(temp, supply)), float(core.bias_current(temp, supply))
         expected = charge / ramp if charge else FIRST_MARGIN * (RAMP_NODE_ESTIMATE * model.THRESHOLD / ramp + T_OFF_ESTIMATE)
         attempt = (False, 0)

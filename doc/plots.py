@@ -81,9 +81,8 @@ def supply(spec, out):
 def sensor_of(folder):
     """The model as the bench built it in one run folder, from that run's own files."""
     core, _ = bench.read_core(folder, bench.core_log(folder))
-    points = [(supply, temp) for temp in sorted(bench.FIT_TEMPS, reverse=True) for supply in sorted(sensor_model.SUPPLIES, reverse=True)]
     runs = []
-    for index, (supply, temp) in enumerate(points):
+    for index, (supply, temp) in enumerate(bench.oscillator_points()):
         runs.append((supply, float(core.ramp_current(temp, supply)), bench.read_period(bench.oscillator_log(folder, index), False)))
     return sensor_model.Sensor(core, sensor_model.fit_oscillator(runs))
 

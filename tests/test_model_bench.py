@@ -216,6 +216,10 @@ def test_oscillator_run_that_stops_at_every_cap_fails(tmp_path, monkeypatch):
         bench.run_oscillator(tmp_path, core, cout, check=False)
 
 
+def test_oscillator_points_run_shortest_period_first():
+    assert bench.oscillator_points() == [(1.32, 85), (1.2, 85), (1.08, 85), (1.32, -40), (1.2, -40), (1.08, -40)]
+
+
 def write_logs(folder, logs):
     for tag, text in logs.items():
         (folder / f"{tag}.log").write_text(text)
