@@ -1431,8 +1431,8 @@ model_agreement     wiltherm_analog                                 transient, 1
 
 - In the oscillator runs, ideal sources from the bench stand in for the core's iramp and ibias outputs at the core's own currents, with the core's output capacitance on iramp (32.4 fF at tt and 1.2 V, from the AC point of the core run). Its charge comes back into the ramp at each release. Without it the period at tt and 27 C read 0.04 % long against the whole oscillator (scratch runs).
 - The two runs at each supply sit at -40 and 85 C, each at the core's currents there. The comparator's delay follows its bias current and the temperature, so it is neither a fixed time nor exactly proportional to 1/I_RAMP. Fitted at the two ends, the model is exact at both trim temperatures, and between them the tracking part of the delay goes into the charging term. The fitted t_off comes out within a few ns of zero (1.9 ns at tt and 1.2 V, -6 to +12 ns over samples), because the reset pulse is timed from I_RAMP and the comparator's bias tracks it.
-- With bench currents the oscillator is steady from its first edge on: the second period differed from the first by less than 10 ppm in every nominal run, so the sampled runs measure one period and the nominal run checks a second. The shortest period runs first with a generous stop time, and each later one stops 0.3 periods after its last edge, scaled from the period of the point before. A point that still misses an edge runs once more with 2.5 times the stop time.
-- The sweep converges at reltol 1e-7 and runs from 85 C down. With the bench options' 1e-4, I_RAMP at 85 C differed by 9e-5 between sweeps of 1 C and 0.25 C steps, which moved the chord error at fast by 0.023 C. From -40 C, one sample at slow reached its first point only by the transient fallback, so the sweep starts at the hot end.
+- With bench currents the oscillator is steady from its first edge on: the second period differed from the first by less than 10 ppm in every nominal run, so the sampled runs measure one period and the nominal run checks a second. The shortest period runs first with a generous stop time, and each later one stops 0.3 periods after its last edge, scaled from the period of the point before. A point that still misses an edge runs once more with 2.5 times the stop time, and one that stops runs again with a finer step cap (Reruns below).
+- The sweep converges at reltol 1e-7 and runs from 85 C down. With the bench options' 1e-4, I_RAMP at 85 C differed by 9e-5 between sweeps of 1 C and 0.25 C steps, which moved the chord error at fast by 0.023 C. The sweep starts at the hot end, and a run that needs the transient fallback runs again from -40 C up (Reruns below).
 - The agreement run starts with the ramp released and the latch cleared, as the osc bench does, and measures two periods after 10 us. The period has then settled to about 5e-5 (from 1.9e-3 with a time constant of 2.8 us, linearity bench), and the two periods differed by 31 to 40 ppm at the three corners, well inside the row's 2 %.
 
 The rows without samples (conversion times, steps and agreement) are judged on the run without a seed, so only that run holds the ready, agreement and noise decks and the third edge of each oscillator run. The sampled runs, which the trim rows read, print the trims, steps and supply sensitivity.
@@ -1448,6 +1448,32 @@ all 9 runs (min)        4.1        3.9        3.2
 ======================= ========== ========== ==========
 
 The bench took 11.1 CPU-minutes of ngspice over the three corners of that run, against 22.5 under backward Euler in the run of c1b480c on a machine about 1.4 times faster (Integration order). The planted fault below reruns the three nominal runs with twice the periods. We checked the grid once, under backward Euler before the change of integration order: with 0.25 C steps in the core's sweep and in the reading, on the runs of the tt and fast corners, the two-point trim error stayed the same to 1e-6 C, the chord moved by less than 1e-4 C, the steps by less than 0.0005 C per LSB and the one-point trim error by 0.023 C at fast. That check swept from -40 C up, and the sweep from 85 C down gives the same currents within 2e-6.
+
+Reruns
+^^^^^^
+
+A run that fails for one of two simulator causes is run again with other solver settings. The checks stay as they are, so a rerun that fails in the same way still voids the run.
+
+- An oscillator or agreement transient that stops with 'timestep too small' stops again at the same time with the same options and stop time. It runs again with a 1 ns step cap and, if that stops too, with 0.5 ns. The 0.5 ns cap moves the period by 4 ppm against the 2 ns cap (Integration order).
+- The core's temperature sweep can miss the 50 Newton iterations (itl2) of one point. ngspice then starts gmin and source stepping from the diverged iterate, and these end in the transient fallback. In one sample at tt a point at -39 C even passed as converged with I_RAMP 11 % high and the start-up stack node st1 at -73 mV, and the next point fell back. Such a deck runs again from -40 C up with itl2=1000, and then from 85 C down with itl2=1000. In the 86 runs of the three corners that converged both ways, the two sweeps gave the same currents within 6e-5.
+- A swept current whose second difference over 1 C exceeds 5e-4 of its value also fails the sweep and takes the same reruns, so that a point like the one at -39 C cannot pass. Converged sweeps stayed below 6e-5 in those runs.
+
+The core's nodesets were not changed. With every inner node of the core set near its value at 85 C, 8 of 13 decks that had fallen back still fell back, because the trouble lies inside the sweep and not at its first point.
+
+We ran the model bench with 32 samples at tt, slow and fast (``signoff sim signoff/wiltherm.toml model --corner C --samples 32 -j 3 --schematic``), once on commit 954feac without the reruns and once on commit ea1359b with them. The core ran from its schematic netlist in both, since the layout has no iref yet and cannot be extracted. Samples that gave a value, and the runs that gave none before:
+
+=========== ============== ================================================================== ===================
+Corner      Before, after  No value before (cause)                                            trim2_error_c after
+=========== ============== ================================================================== ===================
+tt          24, 32         samples 1, 2, 8, 22, 25, 26, 27 and 31 (core fallback), nominal     0.543 to 0.710 C
+                           (agreement run stopped at 1.96 us)
+slow        31, 32         sample 7 (oscillator at 1.32 V and -40 C stopped at 3.16 us)       0.699 to 0.994 C
+fast        25, 32         samples 2, 25, 26 and 30 and nominal (core fallback), samples 1     0.505 to 0.733 C
+                           (1.08 V, -40 C, 1.98 us), 16 (1.32 V, 85 C, 2.61 us) and 22
+                           (1.2 V, 85 C, 1.28 us) (oscillator stopped)
+=========== ============== ================================================================== ===================
+
+After, every sample and nominal run gave its value, and each of the 18 failed runs went through at its first rerun (a 1 ns cap or the sweep from -40 C up). The 81 runs that gave a value before gave the same values after. The three corners took 35 CPU-minutes before and 40 after.
 
 Results
 ~~~~~~~
@@ -1531,6 +1557,7 @@ Not run
 ~~~~~~~
 
 - The model bench at the crossings of the specification's ranges, and readings between the three supplies.
+- The 32-sample runs on the extracted core with its iref, which the layout does not have yet.
 - The noise estimate over samples, and noise inside the trim error.
 
 CI runs
