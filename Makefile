@@ -50,8 +50,10 @@ build/merged/%.spice: build/extracted/%.spice tools/merge_parallel.py
 	python3 tools/merge_parallel.py $< $@
 
 # The linearity and sensitivity decks again with vth tied to vref, made from the decks that the
-# specification's rows read so that both stay one source. Each rule fails unless its substitution
-# took place.
+# specification's rows read so that both stay one source. Their points settle for 20 us instead of
+# 14, because the comparator's kicks into vref build up with its time constant of about 3.6 us and
+# at 14 us a period at slow still moved by 38 ppm. Each rule fails unless its substitutions took
+# place.
 VREF_DECKS := build/benches/analog_vref.spice build/benches/linearity_vref.spice build/benches/sensitivity_vref.spice
 
 vref-decks: $(VREF_DECKS)
@@ -64,9 +66,9 @@ build/benches/analog_vref.spice: benches/analog_only.spice
 
 build/benches/%_vref.spice: benches/%.spice
 	@mkdir -p $(@D)
-	sed -e '1s/$$/, with vth tied to vref/' \
+	sed -e '1s/$$/, with vth tied to vref/' -e 's/^let settle = 14u$$/let settle = 20u/' \
 		-e 's|^\.include \(\$$ROOT/benches/\)\{0,1\}analog_only\.spice$$|.include $$ROOT/build/benches/analog_vref.spice|' $< > $@
-	@grep -q '^\.include \$$ROOT/build/benches/analog_vref\.spice$$' $@ || { rm -f $@; exit 1; }
+	@grep -q '^\.include \$$ROOT/build/benches/analog_vref\.spice$$' $@ && grep -q '^let settle = 20u$$' $@ || { rm -f $@; exit 1; }
 
 # Picture of the drawn core for the docs, committed with this rule
 doc/ptat_core.png: build/gds/ptat_core.gds doc/layout_png.py

@@ -113,17 +113,18 @@ def check_smooth(temps, current, what):
 
 
 def read_core(folder, text):
-    """I_RAMP and ibias over temperature at each supply, and the core's output capacitance on iramp."""
+    """I_RAMP, ibias and vref over temperature at each supply, and the core's output capacitance on iramp."""
     table = read_points(text, ("supply", "op_iramp_na", "cout_ff"))
     if [point["supply"] for point in table] != list(model.SUPPLIES):
         raise MeasureError(f"the core runs are not at {model.SUPPLIES} V")
-    temps, ramp, bias, cout = None, {}, {}, {}
+    temps, ramp, bias, threshold, cout = None, {}, {}, {}, {}
     for index, point in enumerate(table):
         supply = point["supply"]
         data = read_wrdata(folder / f"model_core_{index}.dat")
         try:
             order = np.argsort(data["temp-sweep"])
             sweep, ramp[supply], bias[supply] = data["temp-sweep"][order], data["iramp"][order], data["ibias"][order]
+            threshold[supply] = data["vref"][order]
         except KeyError as missing:
             raise MeasureError(f"model_core_{index}.dat lacks {missing.args[0]}") from None
         if temps is None:
@@ -134,11 +135,12 @@ def read_core(folder, text):
             raise MeasureError(f"the core sits at zero current at {supply:g} V")
         check_smooth(temps, ramp[supply], f"I_RAMP at {supply:g} V")
         check_smooth(temps, bias[supply], f"ibias at {supply:g} V")
+        check_smooth(temps, threshold[supply], f"vref at {supply:g} V")
         if not 0 < point["cout_ff"] < 1000:
             raise MeasureError(f"the core's output capacitance at {supply:g} V is {point['cout_ff']:g} fF")
         cout[supply] = point["cout_ff"] * 1e-15
     try:
-        core = model.Core(temps, ramp, bias)
+        core = model.Core(temps, ramp, bias, threshold)
     except model.ModelError as error:
         raise MeasureError(str(error)) from None
     return core, cout

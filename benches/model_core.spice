@@ -1,4 +1,4 @@
-Wiltherm model: PTAT core currents over temperature at three supplies
+Wiltherm model: PTAT core currents and the threshold reference over temperature at three supplies
 
 .include header.spice
 .include cells.spice
@@ -15,7 +15,7 @@ renable enable_source en 10k
 
 * CORE
 xcore vdda 0 en iramp ibias iref ready ptat_core
-xmf iref iref 0 0 sg13_lv_nmos w=1u l=20u ng=1 m=1
+xref vdda 0 en iref vref vth_ref
 
 * LOADS
 * iramp flows into a source held at about the ramp's mean voltage. ibias flows into the
@@ -31,7 +31,7 @@ vth_level vth_level 0 0.35
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vramp) i(vbias)
+save i(vramp) i(vbias) v(vref)
 let index = 0
 foreach supply 1.08 1.2 1.32
   alterparam supply=$supply
@@ -57,7 +57,8 @@ foreach supply 1.08 1.2 1.32
   dc temp $&sweep_start $&sweep_stop $&sweep_step
   let iramp = i(vramp)
   let ibias = i(vbias)
-  wrdata model_core_{$&index}.dat iramp ibias
+  let vref = v(vref)
+  wrdata model_core_{$&index}.dat iramp ibias vref
   destroy all
   let index = index + 1
 end

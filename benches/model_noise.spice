@@ -11,7 +11,7 @@ renable enable_source en 10k
 * CORE
 * iramp into a source at about the ramp's mean voltage, its current read as a voltage across 1 Ohm
 xcore vdda 0 en iramp ibias iref ready ptat_core
-xmf iref iref 0 0 sg13_lv_nmos w=1u l=20u ng=1 m=1
+xref vdda 0 en iref vref vth_ref
 vramp iramp 0 0.175
 hsense ramp_noise 0 vramp 1
 

@@ -14,7 +14,7 @@ renable enable_source en 10k
 
 * CORE
 xcore vdda 0 en iramp ibias iref ready ptat_core
-xmf iref iref 0 0 sg13_lv_nmos w=1u l=20u ng=1 m=1
+xref vdda 0 en iref vref vth_ref
 
 * LOADS
 vramp iramp 0 0.175

@@ -48,6 +48,7 @@ class Core:
     temps: np.ndarray  # C, ascending
     ramp: dict  # supply: I_RAMP (A) at temps
     bias: dict  # supply: ibias (A) at temps
+    reference: dict = None  # supply: vref (V) at temps, from the threshold reference on iref
 
     def __post_init__(self):
         self.temps = np.asarray(self.temps, float)
@@ -58,7 +59,8 @@ class Core:
             raise ModelError(f"the core's sweep does not reach both ends of {LOW_TEMP:g} to {HIGH_TEMP:g} C")
         if np.max(steps) > 1 + 1e-9:
             raise ModelError("the core's sweep is coarser than one degree")
-        for name, table in (("I_RAMP", self.ramp), ("ibias", self.bias)):
+        tables = [("I_RAMP", self.ramp), ("ibias", self.bias)] + ([("vref", self.reference)] if self.reference is not None else [])
+        for name, table in tables:
             if set(table) != set(SUPPLIES):
                 raise ModelError(f"{name} is not given at each of {SUPPLIES} V")
             for supply, values in table.items():
@@ -72,6 +74,11 @@ class Core:
 
     def bias_current(self, temp, vdd):
         return np.interp(temp, self.temps, self.bias[_supply(vdd)])
+
+    def reference_voltage(self, temp, vdd):
+        if self.reference is None:
+            raise ModelError("the core's runs hold no threshold reference")
+        return np.interp(temp, self.temps, self.reference[_supply(vdd)])
 
 
 # OSCILLATOR
@@ -108,16 +115,23 @@ def fit_oscillator(runs):
 class Sensor:
     core: Core
     oscillator: Oscillator
+    tied: bool = False  # vth tied to vref, in place of THRESHOLD from the system
 
     @property
     def temps(self):
         return self.core.temps
 
+    def charge(self, temp, vdd):
+        """C_node V_TH. The oscillator runs are fitted at THRESHOLD, so a tied vth scales it by vref / THRESHOLD."""
+        if not self.tied:
+            return self.oscillator.charge[vdd]
+        return self.oscillator.charge[vdd] * self.core.reference_voltage(temp, vdd) / THRESHOLD
+
     def frequency(self, temp, vdd):
         vdd = _supply(vdd)
         if np.min(temp) < self.temps[0] or np.max(temp) > self.temps[-1]:
             raise ModelError(f"{temp} C is outside the core's sweep")
-        return 1 / (self.oscillator.charge[vdd] / self.core.ramp_current(temp, vdd) + self.oscillator.t_off[vdd])
+        return 1 / (self.charge(temp, vdd) / self.core.ramp_current(temp, vdd) + self.oscillator.t_off[vdd])
 
     def count(self, temp, vdd, mode):
         return self.frequency(temp, vdd) * WINDOW_CYCLES[mode] * CLOCK_PERIOD
@@ -295,4 +309,23 @@ def figures(sensor, vdd, temp, ready_time=None, transistor_frequency=None):
         label = f"{supply:.2f}".replace(".", "v")
         found[f"cnode_vth_pc_{label}"] = sensor.oscillator.charge[supply] * 1e12
         found[f"toff_ns_{label}"] = sensor.oscillator.t_off[supply] * 1e9
+    if sensor.core.reference is not None:
+        found |= tied_figures(sensor, vdd)
+    return found
+
+
+def tied_figures(sensor, vdd):
+    """The trims, steps, supply sensitivity and 27 C frequency with vth tied to vref."""
+    tied = Sensor(sensor.core, sensor.oscillator, tied=True)
+    found = {}
+    error = two_point_error(tied)
+    found["trim2_vref_error_c"] = error["error"]
+    found["trim2_vref_chord_c"] = error["line"]
+    found["trim2_vref_supply_c"] = error["supply"]
+    found["trim2_vref_quantisation_c"] = error["quantisation"]
+    for mode in ("fast", "slow"):
+        found[f"{mode}_lsb_vref_c"] = coarsest_step(tied, mode)[0]
+    found["freq_pct_per_v_vref"] = abs(worst_sensitivity(tied))
+    found["freq_27_vref_khz"] = float(tied.frequency(ONE_POINT_TEMP, vdd)) / 1e3
+    found["vref_27_mv"] = float(sensor.core.reference_voltage(ONE_POINT_TEMP, vdd)) * 1e3
     return found

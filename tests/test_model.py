@@ -198,3 +198,53 @@ def test_frequency_error_of_either_sign():
     assert model.frequency_error_pct(98e3, 100e3) == pytest.approx(2.0)
     with pytest.raises(model.ModelError):
         model.frequency_error_pct(100e3, 0.0)
+
+
+# THRESHOLD REFERENCE
+def tied_sensor_of(reference):
+    """A sensor with a count of 8 per kelvin at THRESHOLD, whose vref is reference(T) at every supply."""
+    sensor = sensor_of(lambda temps: 8 * (temps + model.KELVIN) + 0.5)
+    bench = sensor.core
+    core = model.Core(bench.temps, dict(bench.ramp), dict(bench.bias), {vdd: reference(bench.temps) for vdd in model.SUPPLIES})
+    return model.Sensor(core, sensor.oscillator, tied=True), sensor
+
+
+def test_tied_at_the_bench_threshold_reads_as_the_bench():
+    tied, bench = tied_sensor_of(lambda temps: np.full_like(temps, model.THRESHOLD))
+    assert np.allclose(tied.frequency(tied.temps, 1.2), bench.frequency(bench.temps, 1.2))
+    assert model.two_point_error(tied) == pytest.approx(model.two_point_error(bench))
+
+
+def test_tied_at_twice_the_threshold_halves_the_frequency():
+    tied, bench = tied_sensor_of(lambda temps: np.full_like(temps, 2 * model.THRESHOLD))
+    assert np.allclose(tied.frequency(tied.temps, 1.2), bench.frequency(bench.temps, 1.2) / 2)
+    assert model.coarsest_step(tied, "slow")[0] == pytest.approx(2 * model.coarsest_step(bench, "slow")[0], rel=1e-9)
+
+
+@pytest.mark.parametrize("sign", [-1, 1])
+def test_tied_reference_with_a_slope_bends_the_trimmed_reading(sign):
+    # f ~ T / (1 + alpha dT) bends the two-point reading by about alpha dT^2 between the trims,
+    # 0.39 C at the middle for 100 ppm/K, whichever the sign
+    alpha = sign * 100e-6
+    tied, _ = tied_sensor_of(lambda temps: model.THRESHOLD * (1 + alpha * (temps - 22.5)))
+    error = model.two_point_error(tied)
+    assert 0.3 < error["line"] < 0.5
+
+
+def test_figures_hold_the_tied_rows_only_with_a_reference():
+    tied, bench = tied_sensor_of(lambda temps: np.full_like(temps, model.THRESHOLD))
+    with_reference = model.figures(model.Sensor(tied.core, tied.oscillator), 1.2, 27.0)
+    assert with_reference["trim2_vref_error_c"] == pytest.approx(with_reference["trim2_error_c"])
+    assert with_reference["freq_27_vref_khz"] == pytest.approx(with_reference["freq_27_khz"])
+    assert "trim2_vref_error_c" not in model.figures(bench, 1.2, 27.0)
+
+
+def test_reference_that_is_missing_or_garbled_fails():
+    _, bench = tied_sensor_of(lambda temps: np.full_like(temps, model.THRESHOLD))
+    with pytest.raises(model.ModelError):
+        model.Sensor(bench.core, bench.oscillator, tied=True).frequency(27.0, 1.2)
+    core = bench.core
+    with pytest.raises(model.ModelError):
+        model.Core(core.temps, dict(core.ramp), dict(core.bias), {1.2: np.full_like(core.temps, model.THRESHOLD)})
+    with pytest.raises(model.ModelError):
+        model.Core(core.temps, dict(core.ramp), dict(core.bias), {vdd: np.full(3, model.THRESHOLD) for vdd in model.SUPPLIES})

@@ -22,10 +22,12 @@ def core_folder(tmp_path):
 
 def test_core_run_gives_its_currents(tmp_path):
     core, cout = bench.read_core(*core_folder(tmp_path))
-    assert core.ramp_current(27, 1.2) == pytest.approx(503.76e-9, rel=1e-4)
-    assert core.ramp_current(-40, 1.08) == pytest.approx(393.26e-9, rel=1e-4)
-    assert core.bias_current(85, 1.32) == pytest.approx(302.76e-9, rel=1e-4)
-    assert cout[1.2] == pytest.approx(32.40e-15, rel=1e-3)
+    assert core.ramp_current(27, 1.2) == pytest.approx(503.67e-9, rel=1e-4)
+    assert core.ramp_current(-40, 1.08) == pytest.approx(393.20e-9, rel=1e-4)
+    assert core.bias_current(85, 1.32) == pytest.approx(302.70e-9, rel=1e-4)
+    assert core.reference_voltage(27, 1.2) == pytest.approx(0.356346, rel=1e-5)
+    assert core.reference_voltage(85, 1.32) == pytest.approx(0.357567, rel=1e-5)
+    assert cout[1.2] == pytest.approx(35.80e-15, rel=1e-3)
 
 
 @pytest.mark.parametrize(
@@ -34,6 +36,7 @@ def test_core_run_gives_its_currents(tmp_path):
         lambda folder, log: ((folder / "model_core_1.dat").unlink(), log)[1],
         lambda folder, log: ((folder / "model_core_2.dat").write_text((folder / "model_core_2.dat").read_text().replace("e-07", "x-07", 1)), log)[1],
         lambda folder, log: ((folder / "model_core_0.dat").write_text((folder / "model_core_0.dat").read_text().replace("iramp", "i_ramp")), log)[1],
+        lambda folder, log: ((folder / "model_core_1.dat").write_text((folder / "model_core_1.dat").read_text().replace("vref", "vth")), log)[1],
         lambda folder, log: ((folder / "model_core_0.dat").write_text("\n".join((folder / "model_core_0.dat").read_text().split("\n")[:60])), log)[1],
         lambda folder, log: log.replace("point_2_cout_ff", "point_2_cout"),
         lambda folder, log: log.replace("point_1_supply = 1.2", "point_1_supply = 1.3"),
@@ -51,7 +54,7 @@ def test_core_at_zero_current_fails(tmp_path):
     path = folder / "model_core_1.dat"
     lines = path.read_text().split("\n")
     words = lines[5].split()
-    lines[5] = "  ".join([words[0], "2.1e-09", words[2]])
+    lines[5] = "  ".join([words[0], "2.1e-09"] + words[2:])
     path.write_text("\n".join(lines))
     with pytest.raises(MeasureError, match="zero current"):
         bench.read_core(folder, log)
@@ -308,7 +311,7 @@ def fake_core_decks(monkeypatch, outcomes):
 def test_core_run_is_rerun_with_the_next_sweep(tmp_path, monkeypatch):
     sweeps = fake_core_decks(monkeypatch, {"model_core": "fallback", "model_core_sweep1": "jump"})
     core, cout = bench.run_core(tmp_path)
-    assert core.ramp_current(27, 1.2) == pytest.approx(503.76e-9, rel=1e-4)
+    assert core.ramp_current(27, 1.2) == pytest.approx(503.67e-9, rel=1e-4)
     assert list(sweeps) == ["model_core", "model_core_sweep1", "model_core_sweep2"]
     assert [point_value(sweeps[tag], "sweep_start") for tag in sweeps] == [85, -40, 85]
     assert [point_value(sweeps[tag], "sweep_step") for tag in sweeps] == [-1, 1, -1]
