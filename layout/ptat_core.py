@@ -3,8 +3,7 @@
 #
 # Floorplan, bottom to top: the resistor array on the left, NMOS rows with a substrate tie
 # strip under each, then the PMOS rows in two n-wells (vdda, then vsw with the bias row under the
-# two mirror rows). MCF, the iref cascode, ends the bias row, so that no iref or fr track runs
-# beside an iramp track. Every row has a wiring channel of Metal3 tracks below it (drains and
+# two mirror rows). Every row has a wiring channel of Metal3 tracks below it (drains and
 # sources, via Metal2 stubs from pads under the devices) and one above it (gates). Nets that
 # leave a channel run on Metal2 spines at the right-hand edge.
 #
@@ -233,7 +232,7 @@ def composite_row(pattern):
 
 
 def mirror_row(pattern):
-    nets = {"A": "a", "B": "pb", "R": "ir", "F": "fr", "I": "ibias"}
+    nets = {"A": "a", "B": "pb", "R": "ir", "F": "iref", "I": "ibias"}
     devices = [dummy("pmos", "vsw", "8u", "16u")]
     for unit in pattern:
         # F is half a unit: 4 um wide, centred on the others so that the rows stay point-symmetric
@@ -296,7 +295,6 @@ vsw_rows = [
         Mos("MCR2", "pmos", "8u", "8u", ["ir", "iramp"], "pc"),
         Mos("MPU", "pmos", "0.5u", "2u", ["vsw", "pb"], "en"),
         Mos("MPS", "pmos", "4u", "16u", ["vsw", "sense"], "pb"),
-        Mos("MCF", "pmos", "4u", "8u", ["fr", "iref"], "pc"),
     ]),
     mirror_row("ABRFIR"),
     mirror_row("RIFRBA"),

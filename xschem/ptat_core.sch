@@ -298,12 +298,7 @@ N 1020 -860 1220 -860 {}
 N 1220 -860 1220 -830 {}
 N 980 -745 1180 -745 {}
 N 1180 -800 1180 -745 {}
-N 1220 -770 1220 -730 {}
-N 1220 -730 1220 -710 {}
-N 1220 -730 1270 -730 {}
-N 980 -630 1180 -630 {}
-N 1180 -680 1180 -630 {}
-N 1220 -650 1220 -640 {}
+N 1220 -770 1220 -640 {}
 N 1220 -640 1400 -640 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1700 -930 0 0 {name=MENP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1700 -820 0 0 {name=MENN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -329,10 +324,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -800 0 0 {name=MPR2 l=16u w=16u ng=1 m=1 mod
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -680 0 0 {name=MCR1 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -680 0 0 {name=MCR2 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -800 0 0 {name=MPF l=16u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -680 0 0 {name=MCF l=8u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -800 0 1 {name=l200 sig_type=std_logic lab=vsw}
-C {lab_pin.sym} 1220 -680 0 1 {name=l201 sig_type=std_logic lab=vsw}
-C {lab_wire.sym} 1270 -730 0 0 {name=l202 sig_type=std_logic lab=fr}
 C {sg13g2_pr/sg13_lv_nmos.sym} -520 -560 0 0 {name=MSC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 -560 0 0 {name=MS1 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 -480 0 0 {name=MS2 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -510,7 +502,8 @@ T {The mirror's well is on vsw, so that MPEN cuts its leakage in power-down.} -2
 T {sets MPR1 and MPR2 at 0.17 V of V_SD at ss -40 C} 440 -890 0 0 0.2 0.2 {}
 T {iramp cascode, saturated to 0.66 V at slow} 840 -700 0 0 0.2 0.2 {}
 T {iref, half unit: a whole one slows the dead-core restart} 1240 -890 0 0 0.2 0.2 {}
-T {same current density as MCR1} 1240 -700 0 0 0.2 0.2 {}
+T {no cascode: iref's rise with the supply lifts vref} 1240 -720 0 0 0.2 0.2 {}
+T {and takes 0.3 %/V off the frequency at slow, -40 C} 1240 -700 0 0 0.2 0.2 {}
 T {sense to vssa} -580 -520 0 0 0.2 0.2 {}
 T {pull-down, 8 units in series, 3 to 13 nA} -300 -560 0 0 0.2 0.2 {}
 T {keeps d3 still as pb follows the supply} -260 -600 0 0 0.2 0.2 {}

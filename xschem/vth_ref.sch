@@ -101,7 +101,7 @@ N 800 -300 1000 -300 {}
 N 1000 -300 1200 -300 {}
 N 1200 -300 1300 -300 {}
 N 1000 -300 1000 -230 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 -200 0 0 {name=C1 model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 -200 0 0 {name=C1 model=cap_cmim w=41e-6 l=41e-6 m=1 spiceprefix=X}
 N 1000 -170 1000 700 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1220 100 0 1 {name=MPD1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1220 260 0 1 {name=MPD2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -119,6 +119,6 @@ T {twice the core's resistor in the same mix, so that iref R_A is 2 V_PTAT and i
 T {MN: W/L 0.08 sets the inversion level that flattens vref at 0.35 V;} 660 420 0 0 0.2 0.2 {}
 T {L 30u halves the process spread of a 10u device and keeps V_DS above 7 U_T} 660 450 0 0 0.2 0.2 {}
 T {RF: no DC current, so vref equals the top of the chain} 840 -450 0 0 0.2 0.2 {}
-T {C1 3 pF takes the comparator's kick at each trip} 1040 -220 0 0 0.2 0.2 {}
+T {C1 2.5 pF: a larger one takes less of the comparator's kick but settles too slowly at slow} 1040 -220 0 0 0.2 0.2 {}
 T {vref to vssa with en low; stacked, as one 0.13u device leaked} 1260 40 0 0 0.2 0.2 {}
 T {enough at ff 85 C to bend vref down by 0.35 mV} 1260 70 0 0 0.2 0.2 {}

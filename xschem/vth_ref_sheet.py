@@ -97,7 +97,7 @@ wire(800, -300, 1000, -300)
 wire(1000, -300, 1200, -300)
 wire(1200, -300, 1300, -300)
 wire(1000, -300, 1000, -230)
-part("sg13g2_pr/cap_cmim.sym", 1000, -200, "name=C1 model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X")
+part("sg13g2_pr/cap_cmim.sym", 1000, -200, "name=C1 model=cap_cmim w=41e-6 l=41e-6 m=1 spiceprefix=X")
 wire(1000, -170, 1000, 700)
 
 # POWER-DOWN PULL-DOWN
@@ -119,7 +119,7 @@ text("twice the core's resistor in the same mix, so that iref R_A is 2 V_PTAT an
 text("MN: W/L 0.08 sets the inversion level that flattens vref at 0.35 V;", 660, 420)
 text("L 30u halves the process spread of a 10u device and keeps V_DS above 7 U_T", 660, 450)
 text("RF: no DC current, so vref equals the top of the chain", 840, -450)
-text("C1 3 pF takes the comparator's kick at each trip", 1040, -220)
+text("C1 2.5 pF: a larger one takes less of the comparator's kick but settles too slowly at slow", 1040, -220)
 text("vref to vssa with en low; stacked, as one 0.13u device leaked", 1260, 40)
 text("enough at ff 85 C to bend vref down by 0.35 mV", 1260, 70)
 Path(__file__).with_name("vth_ref.sch").write_text("\n".join(lines) + "\n")
