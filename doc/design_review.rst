@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, and a second reading of the plan added cases C1 and C2. No circuit was simulated in either review. The first circuit was then reviewed by running it at its corners and tracing its simulation stops, which added cases S1 to S7. The drawn core added L1 and L2, and a review of the landed design run as a new user would run it added D1 to D5. Each line below gives the failing case, its severity, the fix taken and the test or run that covers it. A test marked pending is listed in ``signoff/pending`` and does not run yet.
+The plan was reviewed before design work by reading and hand calculation, and a second reading of the plan added cases C1 and C2. No circuit was simulated in either review. The first circuit was then reviewed by running it at its corners and tracing its simulation stops, which added cases S1 to S7. The drawn core added L1 and L2, and a review of the landed design run as a new user would run it added D1 to D5. A reading of the plan for the on-chip threshold reference added E1 to E5, and a review of the complete specification, run as a new user would with held-out cases, added V1 to V3. Each line below gives the failing case, its severity, the fix taken and the test or run that covers it. A test marked pending is listed in ``signoff/pending`` and does not run yet.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,43 @@ The plan was reviewed before design work by reading and hand calculation, and a 
      - blocks the main job
      - ``make demo`` runs the quick deck at tt with the stand-in runner and its Newton-limiting wrapper, outside the sign-off, and says so
      - ``make demo`` on a clean clone, its result and time in the README
+   * - E1
+     - A diode-connected long lv NMOS as the reference's CTAT part sits at about 0.10 V at ff and 85 C, a V_DS of about 3.3 U_T, and the weak-inversion drain term then lifts vref by 0.41 % at 85 C alone, about 0.59 C of residual at fast.
+     - blocks the residual with vref at fast
+     - The CTAT device runs in moderate inversion (2.4 um / 30 um at I_0/2), which keeps its V_DS at 7.3 U_T or more at 85 C; a weak-inversion diode was run among the candidates and left 1.4 to 2.8 U_T at fast (design notes, Threshold reference)
+     - row ``e1_ctat_vds`` (``vref`` at 85 C, lowest supply) at every corner; row ``residual_vref`` at every corner
+   * - E2
+     - The threshold moves about 50 mV between the process corners and the resistor part of a V_GS plus PTAT sum does not follow it, so vref moves by up to 13 % over process and the frequency at slow falls toward the 330 kHz floor.
+     - risks the frequency floor and resolution with vref
+     - vref within 15 % of 0.35 V over corners and samples; the 30 um length halves the spread of a 10 um device (scratch candidates, design notes); the resolution rows and the frequency at 27 C are judged with vref at every corner and sample
+     - rows ``e2_vref`` at every corner and ``e2_vref_samples`` (8 samples at tt); model rows ``fast_resolution_vref``, ``slow_resolution_vref`` and ``e2_frequency_vref`` (8 samples at every corner)
+   * - E3
+     - A copy for the reference as one or two more 16/16 units on the mirror gate pb adds 19 or 38 % to its gate, and the dead-core restart at slow already took 35.3 of its 40 us.
+     - risks row s7_dead_core
+     - iref is a half unit (MPF, two 4 um halves in the mirror rows), 9.5 % more gate on pb; the restart at slow now takes 38.8 us, inside the 40 us but with little margin
+     - row ``s7_dead_core`` at every corner with vth_ref on iref
+   * - E4
+     - The plan's CI figure was stale: the last runs took 159 to 166 CPU-minutes and 62 to 66 minutes, set by the fast-mode conversion, which started after the earlier rows' runs.
+     - minor
+     - The locked rows now start the whole-circuit decks first; the reference's benches are kept to DC sweeps, one settling transient and one two-copy oscillator run a corner
+     - CI time and each bench's CPU time in the README
+   * - E5
+     - The active budget kept a 3.0 uA target although the reference adds up to 0.5 uA, and the kit notes lacked the HBT note the plan pointed at.
+     - minor
+     - Target 3.5 uA with the reference; the reference draws I_0/2 (about 125 nA at tt); the HBT candidate stalled at -35 C as the kit notes say
+     - row ``active_current`` (``supply``, which holds vth_ref)
+   * - V1
+     - The model bench gave no value in 4 of 96 mismatch runs: three oscillator runs stopped with 'timestep too small' and stopped again in their longer reruns, and one core sweep came only from ngspice's transient fallback. CI's 8 samples passed by the luck of their seeds.
+     - risks trim2_error
+     - A stopped oscillator or agreement run is rerun with a 1 ns and then a 0.5 ns step cap; a core sweep that falls back or jumps is rerun from -40 C up and then from 85 C down with itl2 = 1000; no check was loosened
+     - 32 samples of the model bench at each corner, outside CI, recorded in the design notes (Model, Reruns); the bench's unit tests
+   * - V2
+     - CI's wall time was the fast-mode conversion's single run plus the 5.7 minutes before it started, because signoff starts its runs in the order of the rows.
+     - minor
+     - The lock puts the whole-circuit rows first, with their rows and limits unchanged
+     - CI time in the README
+   * - V3
+     - The comparator's trip disturbs vth. Through the bench's 10 kOhm it recovers within tens of ns, but vref's source impedance is about 1 MOhm, so a kick lasts microseconds.
+     - risks the residual with vref
+     - The trip-disturbance row compares the oscillator with vth tied to vref against a copy held at vref's settled value. It found a larger effect first, the ramp coupling into iref through the core's wiring, which the layout now avoids; the comparator's own kick is left, and the row stays pending after three attempts
+     - row ``v3_trip_disturbance`` at every corner (pending); row ``residual_vref`` at every corner

@@ -246,7 +246,7 @@ What was run
 Layout of the PTAT core
 -----------------------
 
-The core, its resistor and the start-up leg are drawn by ``layout/ptat_core.py``, which places the kit's PCells one at a time with the KLayout Python API and draws the wiring of this cell only (``make gds``). The cell is 195.6 um by 181.9 um.
+The core, its resistor and the start-up leg are drawn by ``layout/ptat_core.py``, which places the kit's PCells one at a time with the KLayout Python API and draws the wiring of this cell only (``make gds``). The cell is 199.4 um by 183.0 um.
 
 .. image:: ptat_core.png
 
@@ -256,13 +256,13 @@ Floorplan
 - The resistor array stands on the left. The NMOS rows are stacked to its right, bottom to top: the three rows of the composite pair, the cascodes (MC2T, MC2, MC3, MC3T), the stacks (MK, MB, MLD, MS) and the switches. A P+ tie strip runs under every NMOS row.
 - Above them are two n-wells, each with an N+ tie strip under every row. The vdda well holds the enable inverter, the ready inverters and MPEN in one row, and the 160 um leaker in a row of its own. The vsw well holds the bias row (MPC, MCR1, MCR2, MPU, MPS) and the two mirror rows.
 - Each row has a wiring channel below it and one above it. Drains and sources reach the lower channel's Metal3 tracks through Metal1 pads and Metal2 stubs, staggered so that the stripes of a 0.13 um device keep their Metal1 space. The gates of a run of devices on one net share a Metal1 bar, which reaches the upper channel the same way. Nets that leave a channel run on Metal2 spines at the right-hand edge.
-- The ports are labelled on Metal2 at the top of their spines. The inner nets that benches probe (vr, x, d2, g, a, pb, vsw, sense) are labelled on their spines as well.
+- The ports are labelled on Metal2 at the top of their spines. The iref spine runs outermost, beyond the rails, away from the iramp spine. The inner nets that benches probe (vr, x, d2, g, a, pb, vsw, sense) are labelled on their spines as well.
 
 Matching
 ~~~~~~~~
 
 - The composite pair is 41 units of 6 um / 2 um in three rows of 14, 13 and 14 units, with a dummy at each end of each row. M1 sits in the middle of the middle row, and the array has 180-degree symmetry about it, so the centroids of M1, M2 and M3 fall on one point and a linear gradient in any direction cancels in V_PTAT.
-- The 16 um mirror units are drawn as two 8 um / 16 um halves each, in two rows (A B R I R over R I R B A, dummies at the ends). MPA, MPB, the ramp pair MPR1 and MPR2, and MPI then share one centroid.
+- The 16 um mirror units are drawn as two 8 um / 16 um halves each, in two rows (A B R F I R over R I F R B A, dummies at the ends). MPF, the half unit for iref, is two 4 um / 16 um halves, centred on the rows' height. MPA, MPB, the ramp pair MPR1 and MPR2, MPF and MPI then share one centroid.
 - MC2 and MC3 sit side by side, between MC2T and MC3T.
 - The ten rppd segments stand in a row, chained as a serpentine from vr to r10, with a dummy segment at each end. The two rhigh segments sit at the two ends of the row, half-way up, so that the rppd and rhigh sections share one centroid.
 
@@ -303,6 +303,7 @@ Design failures met
 - Short track. A track ran from its stub only, so where the spine lay to the left of the stub (sbias at the leaker's far end) it missed the spine. LVS split sbias, and DRC found M3.d on the short piece. Every track now spans its stubs and its spine.
 - LU.a at the leaker. With the leaker run past the spines, its far end lay more than 20 um from the vdda well tie. The tie strip now runs the leaker's whole length.
 - Shorted dummies. Magic books the whole diffusion of a net on one device of that net, and on this cell that is a dummy: the vssa dummies carried 483 um2 and 2.3 mm of junction perimeter (every substrate tie strip) and the vsw dummies 251 um2 and 1.3 mm (the n-well ties). The junction has no voltage across it, yet in the first CI run on the extracted core the sensitivity bench's operating point at ss, -40 C and 1.32 V went to NaN after gmin and source stepping, and the quick conversion stopped at 34.7 us at tt and at 145 us at slow, where it had gone through on the schematic. The same operating point with the dummies dropped, or on the schematic, converged at once. The merge now drops a device whose four terminals share one net, as LVS does. With them dropped the quick conversion at slow went through (84 / 84), and the one at tt stopped later, at 96.0 us (``signoff sim``), which is the stop of the design review's finding S1 and no longer the dummies.
+- Ramp coupling into iref. With iref added, its cascode's tracks ran beside the iramp tracks in the bias row's channel and the iref spine beside the iramp spine, about 14 fF from a node that swings 0.35 V each period into one of about 1 MOhm. The oscillator with vth tied to vref ran 0.26 % slow at tt (Threshold reference). The cascode went to the end of the row (it was dropped later for the supply sensitivity), the iref spine outermost, and the coupling fell under 0.1 fF.
 - Sense wiring. In the first floorplan the sense node ran from the switches row at the bottom to the ready row at the top, 193 fF in all. The sense pull-down sinks a few nA, so the dead-core restart at slow took 57.5 us (limit 40 us) and the 1 us supply ramp at slow took 27.1 us to start. The vdda well now sits between the NMOS rows and the vsw well, and the start-up and ready devices sit at the right-hand ends of their rows beside the spines. sense fell to 78 fF, the dead-core restart at slow to 35.4 us and the start-up at slow to 14.0 us (``signoff sim`` on Magic's netlist).
 
 Relaxation oscillator
@@ -972,6 +973,77 @@ powerdown_na                0.06        20.3         0.56            25.4
 =========================== =========== ============ =============== ===============
 
 Every transient went through, and every figure meets the row that holds it at the specification's corners (330 kHz, +-2 %, 0.1 mV, 4 uA and 50 nA). The ramp left after reset is largest with fast transistors at 1.08 V and 85 C (0.077 mV against 0.1 mV), where the reset pulse is shortest; we keep that case as a known weak point rather than a row, since the row of the design review is set at ss. The lowest frequency, 324 kHz at -40 C, comes with fast transistors and slow passives, and 27 C stays at 415 kHz.
+
+Threshold reference
+-------------------
+
+vth_ref makes the comparator's threshold on chip, so that the sensor needs nothing from the system but its supply and clock. The integrator ties vth to vref, or drives vth from the system as before. The specification's rows keep the bench threshold (0.35 V through 10 kOhm), and project rows judge the sensor with vth tied to vref against the same limits.
+
+Design
+~~~~~~
+
+vref is the V_GS of an NMOS diode MN carrying iref plus iref across R_A:
+
+- iref is I_0/2 from MPF, a half unit of the core's PMOS mirror on pb, so vth_ref has no start-up of its own and powers down with the core.
+- R_A is 20 rppd segments of 1 um x 122.3 um and 4 rhigh segments of 0.5 um x 8 um, twice the core's resistor in the same mix. iref R_A is then V_R of the core (about 93 mV at tt, PTAT) and the resistor's TC cancels.
+- MN (2.4 um / 30 um) runs in moderate inversion. Its V_GS falls with temperature, and its W/L of 0.08 sets the slope that the PTAT part leaves. V_DS is V_GS, 7.3 U_T or more at 85 C.
+- RF, one rppd segment, carries no DC current and joins the top of the chain to vref, where C1 (2.5 pF cap_cmim) takes the comparator's charge at each trip.
+- MPD1 and MPD2, stacked 0.13 um devices, pull vref to vssa when en is low. A local inverter makes en_b.
+
+The frequency is I_RAMP / (C_node V_TH), so the value of vref is trimmed with the gain, and its shape is not. Over -40 to 85 C vref departs from its best-fit line by 0.03 to 0.07 % of itself, and its TC (-2 to +114 ppm/K) bends the line against the core's own bend at tt and fast.
+
+=================== ====== ====================================================
+Port                Dir    Function
+=================== ====== ====================================================
+vdda, vssa          supply analog supply
+en                  in     high to run; low pulls vref to vssa
+iref                in     I_0/2 from ptat_core, into the top of R_A
+vref                out    about 0.35 V, to vth
+=================== ====== ====================================================
+
+Candidates
+~~~~~~~~~~
+
+Three kinds of CTAT part were run at the three corners, each as a DC sweep from -40 to 85 C at the corner's process and supply, on the schematic core of 954feac (scratch decks, not committed). The weak-inversion and HBT candidates each had a core of their own. The moderate-inversion devices were fed from one core through ideal current copies of its iref, and the resistor part was added to their V_GS afterwards, scaled so that vref is 0.35 V at tt. The residual column is the best-fit residual of I_RAMP / vref from the same sweeps, in C, as a first look at the sensor's line.
+
+================================== ========================== =========================== ================== ===================
+Candidate                          vref at 27 C (V)           TC (ppm/K)                  V_DS / U_T, 85 C   Residual (C)
+                                   tt / slow / fast           tt / slow / fast            tt / slow / fast   worst corner
+================================== ========================== =========================== ================== ===================
+Weak inversion, 10 um / 2 um, 3 R  0.258 / 0.294 / 0.226      -1668 / -1546 / -1666       2.2 / 3.2 / 1.4
+Weak inversion, 4 um / 2 um, 3 R   0.306 / 0.344 / 0.271      -1141 / -1040 / -1227       3.8 / 4.9 / 2.8
+Moderate, 0.5 um / 10 um, 0.82 R   0.350 / 0.386 / 0.315      -153 / -195 / -93           9.8 / 10.9 / 8.7   0.46 (slow)
+Moderate, 1.6 um / 20 um, 1.71 R   0.350 / 0.375 / 0.327      -78 / -124 / -21            8.2 / 8.9 / 7.5    0.55 (slow)
+Moderate, 2.4 um / 30 um, 1.91 R   0.350 / 0.371 / 0.330      +12 / -41 / +74             7.9 / 8.5 / 7.3    0.35 (slow)
+Moderate, 3.2 um / 40 um, 2.07 R   0.350 / 0.369 / 0.332      +80 / +24 / +145            7.6 / 8.2 / 7.1    0.51 (fast)
+HBT diode and R_A, halved          0.586 / 0.633 / 0.520      -277 / -368 / +138
+================================== ========================== =========================== ================== ===================
+
+- The weak-inversion diode needs about five times the core's resistor to reach a flat vref, at about 0.41 V, and its V_DS at fast and 85 C is under 5 U_T.
+- In moderate inversion the zero-TC point falls to about 0.37 V. A longer device spreads less over process: the slow corner sits 10 % above 0.35 V at 10 um and 6 % at 30 um.
+- The HBT candidate (npn13G2 diode under R_A, with an rhigh divider to halve it) bent by 1.7 to 3.4 % of itself, and its sweep stopped at -35 C when run from the cold end, as the kit notes warn. A bandgap with a proper current-mode sum would need an amplifier, which this budget does not hold, so it was not taken further.
+
+We took 2.4 um / 30 um with R_A at exactly twice the core's resistor, so that R_A is the core's own segments and the ratio is set by their count. vref then sits at 0.358 V at tt.
+
+Trip disturbance
+~~~~~~~~~~~~~~~~
+
+The trip bench runs two copies of wiltherm_analog: one with vth tied to vref, and one whose vth is held by an ideal source at its own vref's mean over whole periods of a first run. No comparator loads that second vref, so it is the settled value in operation, with the core's ripple but without a trip. The first bench held the copy at vref's operating point instead, and at slow that operating point was the oscillator's unstable balance (283 mV), so the mean is taken.
+
+- The first runs read -0.26 % at tt. The top of R_A rose by 2 mV during each ramp in both copies, while V_R and pb stayed within 0.01 %. The cause was the drawn core's wiring: the iref and fr tracks ran beside the iramp track in the bias row's channel and the iref spine beside the iramp spine, about 14 fF in all. The ramp swings iramp by 0.35 V each period into vref's node of about 1 MOhm. MCF moved to the end of its row and the iref spine to the far side of the rails, and the coupling from iramp fell under 0.1 fF. The row read -0.105 %, and -0.074 % against the mean.
+- C1 at 4.5 pF read -0.052, -0.041 and -0.066 % at tt, slow and fast, but vref then missed its settling row at slow (0.58 %).
+- iref without its cascode read -0.055 % at slow with 3 pF.
+
+What is left is the comparator's own kick through its input pair into vref during each trip, a charge of about 0.6 fC. A larger C1 takes it down only at the cost of vref's settling, because R_A sets the time constant, so the row stays pending with its best figure. A buffer or a cascoded input stage in the comparator would be the next step.
+
+Design failures met
+~~~~~~~~~~~~~~~~~~~
+
+- Leaking pull-down. One 0.13 um NMOS from vref to vssa leaked enough at ff and 85 C to bend vref down by 0.35 mV at the hot end (shape 0.105 %). Two stacked devices took the shape to 0.072 %.
+- Supply sensitivity. With a cascode on iref (MCF on pc) the frequency with vth tied to vref moved 1.003 %/V at slow and -40 C. Without it iref rises with the supply, vref follows, and the frequency moves 0.71 %/V there. The cascode is gone.
+- Settling. Without the cascode, iref follows the core's start-up overshoot (V_R 33 % high 5 us after enable at slow), and vref overshot by 38 % and then fell with a time constant of 5 us at slow (3 pF). It missed its 0.05 % 40 us after ready (0.063 %). C1 at 2.5 pF settles to 0.024 %.
+- Drift in the tied linearity bench. At slow a period still moved by 38 ppm after 14 us, because the kicks into vref build up with its time constant. The tied decks settle for 20 us (``make vref-decks``).
+- Restart. The half unit on pb took the dead-core restart at slow from 35.3 to 38.8 us (limit 40 us), close to the limit. A quarter unit would double R_A and vref's time constant.
 
 Controller and digital interface
 --------------------------------

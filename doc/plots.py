@@ -2,12 +2,15 @@
 
     python3 doc/plots.py build/signoff/wiltherm/spec doc
 
-It reads linearity/<corner>/run.log and sensitivity/<corner>/run.log under the folder for the
-corners tt, slow and fast, and the model bench's files in model/<corner> and model/<corner>_sample_N.
-frequency.png holds the oscillator frequency against temperature (points and their spline) and its
-residual from the best-fit line over -40 to 85 C, supply.png the frequency's change over 1.08 to
-1.32 V at each temperature, and trim.png the model's reading after the two-point trim against the
-true temperature at each supply, nominal and mismatch samples. The PNGs are committed; the runs are not.
+It reads linearity/<corner>/run.log, linearity_vref/<corner>/run.log, sensitivity/<corner>/run.log
+and vref/<corner>/vref_N.dat under the folder for the corners tt, slow and fast, and the model bench's
+files in model/<corner> and model/<corner>_sample_N. frequency.png holds the oscillator frequency
+against temperature (points and their spline) and its residual from the best-fit line over -40 to
+85 C, and frequency_vref.png the same with vth tied to vref; supply.png the frequency's change over
+1.08 to 1.32 V at each temperature; vref.png the threshold reference against temperature at the
+corner's supply and its departure from its best-fit line; and trim.png the model's reading after the
+two-point trim against the true temperature at each supply, nominal and mismatch samples. The PNGs
+are committed; the runs are not.
 """
 
 import sys
@@ -23,7 +26,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import model as bench  # noqa: E402
 import wiltherm_model as sensor_model  # noqa: E402
-from measure import best_line, read_points  # noqa: E402
+from measure import best_line, read_points, read_wrdata  # noqa: E402
 from sensitivity import sensitivities  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
@@ -36,10 +39,10 @@ def points(spec, bench, corner, fields):
     return read_points(log.read_text(errors="replace"), fields)
 
 
-def frequency(spec, out):
+def frequency(spec, out, name="linearity", title="Oscillator frequency, extracted core, linearity bench"):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 5.5), sharex=True, dpi=100)
     for corner in CORNERS:
-        table = points(spec, "linearity", corner, ("temp", "freq_khz"))
+        table = points(spec, name, corner, ("temp", "freq_khz"))
         temps = np.array([point["temp"] for point in table])
         freqs = np.array([point["freq_khz"] for point in table])
         slope, offset, curve = best_line(temps, freqs)
@@ -56,7 +59,7 @@ def frequency(spec, out):
     bottom.axhline(0.6, color="grey", linestyle="--", linewidth=0.8)
     bottom.axhline(-0.6, color="grey", linestyle="--", linewidth=0.8)
     bottom.grid(True, alpha=0.3)
-    figure.suptitle("Oscillator frequency, extracted core, linearity bench", fontsize=10)
+    figure.suptitle(title, fontsize=10)
     figure.tight_layout()
     figure.savefig(out)
 
@@ -74,6 +77,31 @@ def supply(spec, out):
     axes.set_title("Supply sensitivity over 1.08 to 1.32 V, extracted core, sensitivity bench", fontsize=9)
     axes.legend()
     axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def reference(spec, out):
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 5.0), sharex=True, dpi=100)
+    supplies = {"tt": 1.2, "slow": 1.08, "fast": 1.32}
+    for corner in CORNERS:
+        path = spec / "vref" / corner / f"vref_{sensor_model.SUPPLIES.index(supplies[corner])}.dat"
+        if not path.exists():
+            sys.exit(f"{path} is missing")
+        data = read_wrdata(path)
+        order = np.argsort(data["temp-sweep"])
+        temps, values = data["temp-sweep"][order], data["vref"][order] * 1e3
+        slope, offset, _ = best_line(temps, values)
+        line = top.plot(temps, values, linewidth=1.2, label=f"{corner}, {supplies[corner]:g} V")[0]
+        bottom.plot(temps, 100 * (values - (slope * temps + offset)) / np.interp(27, temps, values), linewidth=1.2, color=line.get_color())
+    top.axhspan(297.5, 402.5, color="grey", alpha=0.08)
+    top.set_ylabel("vref (mV)")
+    top.legend(fontsize=8)
+    top.grid(True, alpha=0.3)
+    bottom.set_ylabel("from best-fit line (% of vref)")
+    bottom.set_xlabel("temperature (C)")
+    bottom.grid(True, alpha=0.3)
+    figure.suptitle("Threshold reference with the extracted core, vref bench", fontsize=10)
     figure.tight_layout()
     figure.savefig(out)
 
@@ -120,6 +148,8 @@ def main():
         sys.exit("usage: plots.py SPEC_FOLDER DOC_FOLDER")
     spec, doc = Path(sys.argv[1]), Path(sys.argv[2])
     frequency(spec, doc / "frequency.png")
+    frequency(spec, doc / "frequency_vref.png", "linearity_vref", "Oscillator frequency with vth tied to vref, extracted core")
+    reference(spec, doc / "vref.png")
     supply(spec, doc / "supply.png")
     trim(spec, doc / "trim.png")
 

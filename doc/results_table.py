@@ -27,10 +27,10 @@ def main():
     _, tail = rest.split(END)
     body = (
         f"{BEGIN}\n\nFrom {sys.argv[2]}. Every bench that holds the PTAT core simulates its extracted "
-        "layout (capacitance only, from signoff's Magic extraction), with the comparator and osc_ramp "
-        "as schematic netlists. Status and limits are signoff's words: it writes 'on the schematic' where "
-        "a run also holds a cell with no layout (the comparator and osc_ramp), and the core in such a run "
-        "is still the extracted one. A row whose corner did not run says so.\n\n"
+        "layout (capacitance only, from signoff's Magic extraction), with the comparator, osc_ramp and "
+        "vth_ref as schematic netlists. Status and limits are signoff's words: it writes 'on the schematic' "
+        "where a run also holds a cell with no layout (the comparator, osc_ramp and vth_ref), and the core "
+        "in such a run is still the extracted one. A row whose corner did not run says so.\n\n"
         f"{table}\n\n{END}"
     )
     readme.write_text(head + body + tail)
