@@ -1,18 +1,9 @@
-import subprocess
-import sys
-from pathlib import Path
-
 import pytest
-
-SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "osc.py"
+from post_script import run_post
 
 
 def run(folder, log):
-    if log is not None:
-        (folder / "run.log").write_text(log)
-    result = subprocess.run([sys.executable, str(SCRIPT)], env={"SIGNOFF_DIR": str(folder)}, capture_output=True, text=True)
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    return result.returncode, {name: float(value) for name, value in figures.items()}
+    return run_post("osc", folder, log)
 
 
 def point(freq=528.6, drift=5.0, start=93.0, mean=93.05, index=0):
