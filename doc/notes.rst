@@ -1547,6 +1547,18 @@ fast        25, 32         samples 2, 25, 26 and 30 and nominal (core fallback),
 
 After, every sample and nominal run gave its value, and each of the 18 failed runs went through at its first rerun (a 1 ns cap or the sweep from -40 C up). The 81 runs that gave a value before gave the same values after. The three corners took 35 CPU-minutes before and 40 after.
 
+With the reference in place (commit 1948b92, whose netlists the later commits keep, extracted core with iref, vth_ref on iref in the core's deck, ``signoff sim signoff/wiltherm.toml model --corner C --samples 32 -j 3``), every one of the 96 samples and the three nominal runs gave its value. Two oscillator runs stopped at the 2 ns cap and went through at 1 ns (slow samples 22 and 23); no core sweep needed a rerun.
+
+=========== ======== ===================== ===================== ======================== ==================
+Corner      Values   trim2_error_c         trim2_vref_error_c    freq_27_vref_khz         fast_lsb_vref_c
+=========== ======== ===================== ===================== ======================== ==================
+tt          32 of 32 0.529 to 0.733 C      0.212 to 0.402 C      503.0 to 537.9           0.302 (nominal)
+slow        32 of 32 0.729 to 0.937 C      0.617 to 0.832 C      389.4 to 416.3           0.383 (nominal)
+fast        32 of 32 0.466 to 0.821 C      0.446 to 0.718 C      662.9 to 708.9           0.242 (nominal)
+=========== ======== ===================== ===================== ======================== ==================
+
+The reference bench gave its value in every one of 32 samples at each corner too (``signoff sim signoff/wiltherm.toml vref --corner C --samples 32`` on the same netlists): vref at 27 C from 352.9 to 361.4 mV at tt, 373.2 to 381.6 mV at slow and 333.6 to 342.3 mV at fast, inside 297.5 to 402.5 mV.
+
 Results
 ~~~~~~~
 
@@ -1629,7 +1641,7 @@ Not run
 ~~~~~~~
 
 - The model bench at the crossings of the specification's ranges, and readings between the three supplies.
-- The 32-sample runs on the extracted core with its iref, which the layout does not have yet.
+- The noise of vref itself: the noise estimate takes the comparator's threshold as quiet, as it is from the bench.
 - The noise estimate over samples, and noise inside the trim error.
 
 CI runs
