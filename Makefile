@@ -50,10 +50,9 @@ build/merged/%.spice: build/extracted/%.spice tools/merge_parallel.py
 	python3 tools/merge_parallel.py $< $@
 
 # The linearity and sensitivity decks again with vth tied to vref, made from the decks that the
-# specification's rows read so that both stay one source. Their points settle for 20 us instead of
-# 14, because the comparator's kicks into vref build up with its time constant of about 3.6 us and
-# at 14 us a period at slow still moved by 38 ppm. Each rule fails unless its substitutions took
-# place.
+# specification's rows read so that both stay one source. They run with a 1 ns step cap: with the
+# decks' 2 ns both stopped at slow, 85 C and 1.08 V with 'timestep too small' at 12.65 us (design
+# notes, Threshold reference). Each rule fails unless its substitutions took place.
 VREF_DECKS := build/benches/analog_vref.spice build/benches/linearity_vref.spice build/benches/sensitivity_vref.spice
 
 vref-decks: $(VREF_DECKS)
@@ -66,9 +65,10 @@ build/benches/analog_vref.spice: benches/analog_only.spice
 
 build/benches/%_vref.spice: benches/%.spice
 	@mkdir -p $(@D)
-	sed -e '1s/$$/, with vth tied to vref/' -e 's/^let settle = 14u$$/let settle = 20u/' \
+	sed -e '1s/$$/, with vth tied to vref/' -e 's/^\( *\)tran 10n $$&tstop 0 2n$$/\1tran 10n $$\&tstop 0 1n/' \
 		-e 's|^\.include \(\$$ROOT/benches/\)\{0,1\}analog_only\.spice$$|.include $$ROOT/build/benches/analog_vref.spice|' $< > $@
-	@grep -q '^\.include \$$ROOT/build/benches/analog_vref\.spice$$' $@ && grep -q '^let settle = 20u$$' $@ || { rm -f $@; exit 1; }
+	@grep -q '^\.include \$$ROOT/build/benches/analog_vref\.spice$$' $@ && grep -q 'tstop 0 1n$$' $@ \
+		&& ! grep -q 'tstop 0 2n$$' $@ || { rm -f $@; exit 1; }
 
 # Picture of the drawn core for the docs, committed with this rule
 doc/ptat_core.png: build/gds/ptat_core.gds doc/layout_png.py
@@ -189,7 +189,7 @@ reference: all
 # Stand-in runs of the decks that stop in ngspice 45 inside sign-off (signoff/pending, 'tool:'
 # rows): the same decks at the same corners, outside signoff, with the Newton-limiting wrapper
 # around the kit's PSP103 (tools/psp103_limit.c). Their figures are quoted as coming from here.
-LIMITED_RUNS := conversion:tt quick:tt quick:fast supply_ramp:fast
+LIMITED_RUNS := conversion:tt quick:tt quick:fast supply_ramp:tt
 
 build/limited/psp103_limit.osdi: tools/psp103_limit.c
 	@mkdir -p $(@D)

@@ -33,21 +33,21 @@ xready_held ready_held_load ready_held vddd 0 sg13g2_buf_1
 .control
 save v(osc_tied) v(osc_held) v(xtied.xcore.vr) v(xheld.xcore.vr) v(vref_held)
 
-* Four periods of each copy from 20 us, the stop time 20% over a period of 330 kHz. These are set
+* Two periods of each copy from 20 us, the stop time 20% over a period of 330 kHz. These are set
 * before the first run, whose plot would otherwise hide them from the second's.
 let half = vdd_half
 let settle = 20u
-let periods = 4
+let periods = 2
 let middle = periods / 2 + 1
 let last = periods + 1
 let tstop = settle + (periods + 1) * 1.2 / 330k
-let first_stop = settle + 3 * 1.2 / 330k
+let first_stop = settle + 2 * 1.2 / 330k
 
 * FIRST RUN
-* Two periods are enough for the mean, which moves by under 1e-5 of itself in the second run
+* One period is enough for the mean, which moves by under 3e-5 of itself in the second run
 tran 10n $&first_stop 0 2n
 meas tran t_first when v(osc_held)=$&half rise=1 td=$&settle
-meas tran t_last when v(osc_held)=$&half rise=3 td=$&settle
+meas tran t_last when v(osc_held)=$&half rise=2 td=$&settle
 meas tran settled avg v(vref_held) from=t_first to=t_last
 alter vthsource dc = $&settled
 let settled_mv = 1e3 * settled

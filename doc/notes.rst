@@ -988,9 +988,9 @@ vref is the V_GS of an NMOS diode MN carrying iref plus iref across R_A:
 - R_A is 20 rppd segments of 1 um x 122.3 um and 4 rhigh segments of 0.5 um x 8 um, twice the core's resistor in the same mix. iref R_A is then V_R of the core (about 93 mV at tt, PTAT) and the resistor's TC cancels.
 - MN (2.4 um / 30 um) runs in moderate inversion. Its V_GS falls with temperature, and its W/L of 0.08 sets the slope that the PTAT part leaves. V_DS is V_GS, 7.3 U_T or more at 85 C.
 - RF, one rppd segment, carries no DC current and joins the top of the chain to vref, where C1 (2.5 pF cap_cmim) takes the comparator's charge at each trip.
-- MPD1 and MPD2, stacked 0.13 um devices, pull vref to vssa when en is low. A local inverter makes en_b.
+- MPD, a narrow 0.13 um device, pulls vref to vssa when en is low. A local inverter makes en_b.
 
-The frequency is I_RAMP / (C_node V_TH), so the value of vref is trimmed with the gain, and its shape is not. Over -40 to 85 C vref departs from its best-fit line by 0.03 to 0.07 % of itself, and its TC (-2 to +114 ppm/K) bends the line against the core's own bend at tt and fast.
+The frequency is I_RAMP / (C_node V_TH), so the value of vref is trimmed with the gain, and its shape is not. Over -40 to 85 C vref departs from its best-fit line by 0.03 to 0.09 % of itself, and its TC (-2 to +114 ppm/K) bends the line against the core's own bend at tt and fast.
 
 =================== ====== ====================================================
 Port                Dir    Function
@@ -1039,7 +1039,7 @@ What is left is the comparator's own kick through its input pair into vref durin
 Design failures met
 ~~~~~~~~~~~~~~~~~~~
 
-- Leaking pull-down. One 0.13 um NMOS from vref to vssa leaked enough at ff and 85 C to bend vref down by 0.35 mV at the hot end (shape 0.105 %). Two stacked devices took the shape to 0.072 %.
+- Leaking pull-down. One 0.5 um / 0.13 um NMOS from vref to vssa leaked enough at ff and 85 C to bend vref down by 0.35 mV at the hot end (shape 0.105 %). Two stacked devices took the shape to 0.072 %, but left a floating node between them, and in the CI run of e338862 the linearity and supply benches at tt stopped with 'timestep too small' (at 3.79 and 10.13 us), where they had gone through before the reference, and so did both tied decks at slow (12.65 us). One device of 0.15 um / 0.13 um leaks a third as much (shape 0.088 % at fast), and with it those four runs went through (``signoff sim``, the tied decks with a 2 ns cap).
 - Supply sensitivity. With a cascode on iref (MCF on pc) the frequency with vth tied to vref moved 1.003 %/V at slow and -40 C. Without it iref rises with the supply, vref follows, and the frequency moves 0.71 %/V there. The cascode is gone.
 - Settling. Without the cascode, iref follows the core's start-up overshoot (V_R 33 % high 5 us after enable at slow), and vref overshot by 38 % and then fell with a time constant of 5 us at slow (3 pF). It missed its 0.05 % 40 us after ready (0.063 %). C1 at 2.5 pF settles to 0.024 %.
 - Drift in the tied linearity bench. At slow a period still moved by 38 ppm after 14 us, because the kicks into vref build up with its time constant. The tied decks settle for 20 us (``make vref-decks``).

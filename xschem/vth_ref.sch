@@ -103,15 +103,10 @@ N 1200 -300 1300 -300 {}
 N 1000 -300 1000 -230 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 -200 0 0 {name=C1 model=cap_cmim w=41e-6 l=41e-6 m=1 spiceprefix=X}
 N 1000 -170 1000 700 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1220 100 0 1 {name=MPD1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1220 260 0 1 {name=MPD2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1220 100 0 1 {name=MPD l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1200 100 0 0 {name=l6 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1200 260 0 0 {name=l7 sig_type=std_logic lab=vssa}
 N 1200 70 1200 -300 {}
-N 1200 130 1200 230 {}
-N 1200 290 1200 700 {}
-N 1240 260 1400 260 {}
-N 1400 100 1400 260 {}
+N 1200 130 1200 700 {}
 T {vth_ref: threshold reference, V_GS of MN plus iref across R_A = 2 R of the core} -400 -860 0 0 0.4 0.4 {}
 T {en inverter} -160 -360 0 0 0.2 0.2 {}
 T {R_A: 20 rppd segments of 1 um x 122.3 um and 4 rhigh of 0.5 um x 8 um,} 240 -800 0 0 0.2 0.2 {}
@@ -120,5 +115,5 @@ T {MN: W/L 0.08 sets the inversion level that flattens vref at 0.35 V;} 660 420 
 T {L 30u halves the process spread of a 10u device and keeps V_DS above 7 U_T} 660 450 0 0 0.2 0.2 {}
 T {RF: no DC current, so vref equals the top of the chain} 840 -450 0 0 0.2 0.2 {}
 T {C1 2.5 pF: a larger one takes less of the comparator's kick but settles too slowly at slow} 1040 -220 0 0 0.2 0.2 {}
-T {vref to vssa with en low; stacked, as one 0.13u device leaked} 1260 40 0 0 0.2 0.2 {}
-T {enough at ff 85 C to bend vref down by 0.35 mV} 1260 70 0 0 0.2 0.2 {}
+T {vref to vssa with en low; narrow, as a 0.5u device leaked enough at ff 85 C} 1260 40 0 0 0.2 0.2 {}
+T {to bend vref down by 0.35 mV, and a stack of two left a floating node} 1260 70 0 0 0.2 0.2 {}

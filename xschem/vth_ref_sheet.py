@@ -101,15 +101,10 @@ part("sg13g2_pr/cap_cmim.sym", 1000, -200, "name=C1 model=cap_cmim w=41e-6 l=41e
 wire(1000, -170, 1000, 700)
 
 # POWER-DOWN PULL-DOWN
-part("sg13g2_pr/sg13_lv_nmos.sym", 1220, 100, "name=MPD1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X", flip=1)
-part("sg13g2_pr/sg13_lv_nmos.sym", 1220, 260, "name=MPD2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X", flip=1)
+part("sg13g2_pr/sg13_lv_nmos.sym", 1220, 100, "name=MPD l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X", flip=1)
 part("lab_pin.sym", 1200, 100, "name=l6 sig_type=std_logic lab=vssa")
-part("lab_pin.sym", 1200, 260, "name=l7 sig_type=std_logic lab=vssa")
 wire(1200, 70, 1200, -300)
-wire(1200, 130, 1200, 230)
-wire(1200, 290, 1200, 700)
-wire(1240, 260, 1400, 260)
-wire(1400, 100, 1400, 260)
+wire(1200, 130, 1200, 700)
 
 # NOTES
 text("vth_ref: threshold reference, V_GS of MN plus iref across R_A = 2 R of the core", -400, -860, 0.4)
@@ -120,6 +115,6 @@ text("MN: W/L 0.08 sets the inversion level that flattens vref at 0.35 V;", 660,
 text("L 30u halves the process spread of a 10u device and keeps V_DS above 7 U_T", 660, 450)
 text("RF: no DC current, so vref equals the top of the chain", 840, -450)
 text("C1 2.5 pF: a larger one takes less of the comparator's kick but settles too slowly at slow", 1040, -220)
-text("vref to vssa with en low; stacked, as one 0.13u device leaked", 1260, 40)
-text("enough at ff 85 C to bend vref down by 0.35 mV", 1260, 70)
+text("vref to vssa with en low; narrow, as a 0.5u device leaked enough at ff 85 C", 1260, 40)
+text("to bend vref down by 0.35 mV, and a stack of two left a floating node", 1260, 70)
 Path(__file__).with_name("vth_ref.sch").write_text("\n".join(lines) + "\n")
