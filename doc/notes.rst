@@ -269,9 +269,9 @@ Matching
 Sign-off of the block
 ~~~~~~~~~~~~~~~~~~~~~
 
-``signoff/ptat_core.toml`` (kind analog) runs the kit's DRC, LVS against the sheet's netlist, and extraction of capacitance only, and holds the start-up row on the extracted cell at the three corners. In the CI run of c6a84f6 it ended SIGNOFF PASS, with start-up from 12.42 us (fast) to 13.83 us (slow) and an area of 36,745 um2. The planted fault ``tests/faults/resistor_via_missing.patch`` leaves out the via between the vr stub and the first rppd segment, and LVS catches it.
+``signoff/ptat_core.toml`` (kind analog) runs the kit's DRC, LVS against the sheet's netlist, and extraction of capacitance only, and holds the start-up row on the extracted cell at the three corners. In the CI run of dc08920, with iref drawn, it ended SIGNOFF PASS, with start-up from 13.39 us (fast) to 15.02 us (slow) and an area of 36,480 um2 (36,745 um2 in the CI run of c6a84f6 before iref, with start-up from 12.42 to 13.83 us). The planted fault ``tests/faults/resistor_via_missing.patch`` leaves out the via between the vr stub and the first rppd segment, and LVS catches it.
 
-The project's own rule script (``tools/layout_rules.py``, run by ``make test``) measures LU.b and the spaces beside wide lines on the GDS. On the drawn core it reads a largest distance of 13.45 um from N+ area to a substrate tie (limit 20 um), and finds no Metal1 to Metal5 or TopMetal2 line beside a wide line closer than twice the rule.
+The project's own rule script (``tools/layout_rules.py``, run by ``make test``) measures LU.b and the spaces beside wide lines on the GDS. On the drawn core it reads a largest distance of 11.30 um from N+ area to a substrate tie (limit 20 um, CI run of dc08920), and finds no Metal1 to Metal5 or TopMetal2 line beside a wide line closer than twice the rule.
 
 Extracted netlist
 ~~~~~~~~~~~~~~~~~
@@ -800,6 +800,20 @@ The controller then changed (a5615a2): the window opens only after the oscillato
 
 On the schematic core (CI run of b51d961) the stops were elsewhere: the fast-mode conversion at 578.1 us, the quick conversion at fast at 298.8 us and the supply ramp at tt at 1.184 ms. The stand-in runs of those decks on the schematic netlists read code 1043 against 1043 edges (69.9 min, 18684 of 6.95e8 iterates clamped), 192 against 192 (16.0 min, 2791 of 1.31e8) and 130 against 130 with 0.43 LSB from the settled frequency (15.0 min, 2394 of 1.22e8).
 
+With the threshold reference inside wiltherm_analog the stops moved again. In the CI run of e338862 (the reference's stacked pull-down) the oscillator benches met them too: the linearity bench and the supply bench at tt stopped at 3.79 and 10.13 us, and both tied decks at slow at 12.65 us, where every one had gone through before. A single pull-down device, without the stack's floating node, and a 1 ns cap for the tied decks carried all of them through (``signoff sim`` on the working tree, then the CI run of dc08920). The whole-circuit decks of dc08920, with their stand-ins on the same netlists:
+
+=============================== ======================== =================================== ==================
+Deck and corner                 CI run of dc08920        make limited, outside the sign-off  clamped iterates
+=============================== ======================== =================================== ==================
+fast-mode conversion, tt, 2 ns  stopped at 33.38 us      CONVERSION_ROW
+quick conversion, fast, 2 ns    stopped at 164.57 us     code 196, 196 edges (15.7 min)      3663 of 1.34e8
+quick conversion, tt and slow   132 and 84, = edges      not needed
+supply ramp, every corner       132, 84 and 195, = edges; not needed
+                                0.13, 0.22 and 0.32 LSB
+=============================== ======================== =================================== ==================
+
+The supply-ramp deck now goes through at every corner inside the sign-off, so its row left the pending list. ``make demo`` (the quick deck at tt with the wrapper) read 132 against 132 edges on the same netlists.
+
 Every figure in the third column comes from outside the sign-off, with the wrapper. The wrapper
 clamped one evaluation in 30,000 to 51,000. A trace of the quick deck at tt with the stack leaker
 (``WILTHERM_LIMIT_OBSERVE``, which reports the iterates beyond 5 V and clamps none) found them
@@ -1024,6 +1038,11 @@ HBT diode and R_A, halved          0.586 / 0.633 / 0.520      -277 / -368 / +138
 - The HBT candidate (npn13G2 diode under R_A, with an rhigh divider to halve it) bent by 1.7 to 3.4 % of itself, and its sweep stopped at -35 C when run from the cold end, as the kit notes warn. A bandgap with a proper current-mode sum would need an amplifier, which this budget does not hold, so it was not taken further.
 
 We took 2.4 um / 30 um with R_A at exactly twice the core's resistor, so that R_A is the core's own segments and the ratio is set by their count. vref then sits at 0.358 V at tt.
+
+Results
+~~~~~~~
+
+In the CI run of dc08920 (extracted core, vth_ref and the oscillator as schematic) every row of the reference was met but the trip disturbance. vref at 27 C read 358.0, 378.2 and 338.8 mV at tt, slow and fast (354.3 to 360.7 mV over the 8 samples at tt), the CTAT diode's V_DS at 85 C 7.36 U_T or more, and vref was within 0.024 % of its settled value 40 us after ready. With vth tied to vref the residual read 0.112, 0.291 and 0.197 C, the supply sensitivity 0.39, 0.70 and 0.25 %/V, and the model's two-point trim error 0.25 to 0.78 C over its samples, with the fast and slow steps at 0.383 and 0.077 C at worst and the frequency at 27 C at 393 kHz or more. The datasheet (On-chip threshold) gives every figure by corner. The dead-core restart with the reference on iref took 38.9 us at slow.
 
 Trip disturbance
 ~~~~~~~~~~~~~~~~
@@ -1664,6 +1683,8 @@ c1b480c    same, make demo beside it for 8 minutes         53 min 54  185
 a77ed1a    same, second-order rule for the model and osc   68 min 39  250
 a614128    same, second-order rule for every bench         62 min 2   159
 11bd0d0    same, options in one file, make demo beside it  66 min 3   166
+e338862    threshold reference, stacked pull-down          35 min 24  185
+dc08920    threshold reference, one pull-down, 1 ns tied   32 min 37  175
 ========== =============================================== ========== ===========
 
 The run of fb10b46 had other simulations beside it for its first hour. Its oscillator benches (osc, linearity and sensitivity) took 112 CPU-minutes and the whole-circuit decks (conversion, quick and supply_ramp) 146, of which the fast-mode conversion, which now runs to 1.7768 ms before ngspice stops it, took 70.
@@ -1673,3 +1694,5 @@ The run of 3ee6120 simulated the same netlists with nothing beside it until its 
 The run of d87839e added the model bench (25.5 CPU-minutes over its 27 runs), the flow (2.1), the logic bench and two planted faults (6.8). Every deck that stopped before stopped at the same time. Its wall time grew by 12 minutes, more than its CPU time explains on 8 cores: signoff starts the runs in the order of the rows, so the fast-mode conversion, the longest run at 37.5 CPU-minutes, started only after the 38 runs of the rows above it, about 9.5 minutes into the sensor's sign-off instead of about 2, and the faults then took 4.6 minutes after the rows.
 
 The runs of a77ed1a and a614128 had nothing beside them, on a machine that ran the same decks about 1.4 times slower than the one of the runs before: the quick deck at slow, alone with ``signoff sim`` between the two runs, took 8.4 CPU-minutes against 5.9 in the run of 3ee6120, and every bench of the run of a77ed1a whose rule had not changed took 1.5 to 1.7 times its CPU time in the run of c1b480c. Every deck that stopped before stopped at the same time in both. In the run of a77ed1a, with the second-order rule in the model's decks and the osc bench alone, the fast-mode conversion started 6.8 minutes after CI started, took 58.7 CPU-minutes and ended at 65.9 minutes, and the faults took 2.7 minutes after it; the CPU time, 250 minutes, was over the 200 allowed. In the run of a614128, with the rule in every bench, the conversion started at 4.9 minutes, took 53.7 CPU-minutes (less beside it) and ended at 59.0 minutes, and the faults took 3.0. So CI now takes the conversion's own time and about 8 minutes: under 50 minutes only where that one run takes under about 42 minutes of one core, as it did (39.5) on the machine of the run of c1b480c. The conversion keeps the 2 ns cap that carries it furthest (Simulation stops); a larger cap runs faster but stops sooner, so it was not changed for the time's sake.
+
+The runs of e338862 and dc08920 added the threshold reference and its benches, with ``make demo`` and stand-in runs of ``make limited`` beside them for most of their time. In the run of e338862 the linearity and supply benches at tt and both tied decks at slow stopped (Simulation stops), so it ended SIGNOFF FAIL, and its fast-mode conversion stopped at 839.5 us. In the run of dc08920 every row gave its value but the two 'tool:' rows, and it ended SIGNOFF OPEN. The fast-mode conversion stopped at 33.38 us and took 1.1 CPU-minutes, so it no longer sets the wall time. The reference's benches took 48.5 CPU-minutes (the tied linearity and sensitivity benches 34.8 at the 1 ns cap, the trip bench 13.4, the reference's DC and settling benches 0.3), more than the 25 the plan had set aside, and the supply-ramp deck, which now goes through at every corner, took 37.4.
