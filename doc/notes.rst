@@ -1061,7 +1061,7 @@ Design failures met
 - Leaking pull-down. One 0.5 um / 0.13 um NMOS from vref to vssa leaked enough at ff and 85 C to bend vref down by 0.35 mV at the hot end (shape 0.105 %). Two stacked devices took the shape to 0.072 %, but left a floating node between them, and in the CI run of e338862 the linearity and supply benches at tt stopped with 'timestep too small' (at 3.79 and 10.13 us), where they had gone through before the reference, and so did both tied decks at slow (12.65 us). One device of 0.15 um / 0.13 um leaks a third as much (shape 0.088 % at fast), and with it those four runs went through (``signoff sim``, the tied decks with a 2 ns cap).
 - Supply sensitivity. With a cascode on iref (MCF on pc) the frequency with vth tied to vref moved 1.003 %/V at slow and -40 C. Without it iref rises with the supply, vref follows, and the frequency moves 0.71 %/V there. The cascode is gone.
 - Settling. Without the cascode, iref follows the core's start-up overshoot (V_R 33 % high 5 us after enable at slow), and vref overshot by 38 % and then fell with a time constant of 5 us at slow (3 pF). It missed its 0.05 % 40 us after ready (0.063 %). C1 at 2.5 pF settles to 0.024 %.
-- Drift in the tied linearity bench. At slow a period still moved by 38 ppm after 14 us, because the kicks into vref build up with its time constant. The tied decks settle for 20 us (``make vref-decks``).
+- Drift and stops in the tied decks. With C1 at 3 pF a period at slow still moved by 38 ppm after 14 us, because the kicks into vref build up with its time constant, so the tied decks first settled for 20 us. With 2.5 pF the drift at 14 us was 18 ppm at most, and they settle for 14 us like the decks they are made from. With the decks' 2 ns cap both stopped with 'timestep too small' at slow, 85 C and 1.08 V at 12.65 us, so ``make vref-decks`` gives them a 1 ns cap (Simulation stops).
 - Restart. The half unit on pb took the dead-core restart at slow from 35.3 to 38.8 us (limit 40 us), close to the limit. A quarter unit would double R_A and vref's time constant.
 
 Controller and digital interface

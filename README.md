@@ -98,7 +98,7 @@ Four targets run what CI leaves out, and their results are recorded in the desig
 CI
 --
 
-CI runs `.ci/run`, which installs the Python packages (and make, python3 and gcc where they are missing), checks the tools and calls `make test`. The last run, on a clean clone of commit dc08920 with shared copied beside it and an empty HOME, on 26 December 2026, took 32 minutes 37 seconds on 8 cores and 175 minutes of CPU time (user 10358 s and system 115 s), and ended SIGNOFF OPEN, with ptat_core SIGNOFF PASS. `make demo` (12.3 CPU-minutes) and two stand-in runs of `make limited` ran beside it, on the same machine but outside its process tree, so the CI time counts none of them but shared the cores with them. On this machine the quick deck at slow, alone in `signoff sim` after the run, took QS_CPU CPU-minutes, against 8.4 on the machine of the run of a614128, so the same work there would be about QS_SCALED CPU-minutes. A 2-core machine of this speed needs about 90 minutes for it. The wall time is no longer set by the fast-mode conversion, which now stops at 33.38 us, but by the whole-circuit supply-ramp and quick decks and the tied oscillator benches, which run side by side in the first 25 minutes, and the planted faults took 2.7 minutes after the rows.
+CI runs `.ci/run`, which installs the Python packages (and make, python3 and gcc where they are missing), checks the tools and calls `make test`. The last run, on a clean clone of commit dc08920 with shared copied beside it and an empty HOME, on 26 December 2026, took 32 minutes 37 seconds on 8 cores and 175 minutes of CPU time (user 10358 s and system 115 s), and ended SIGNOFF OPEN, with ptat_core SIGNOFF PASS. `make demo` (12.3 CPU-minutes) and two stand-in runs of `make limited` ran beside it, on the same machine but outside its process tree, so the CI time counts none of them but shared the cores with them. On this machine the quick deck at slow, alone in `signoff sim` after the run, took 9.6 CPU-minutes (user and system time of `signoff sim`, with one stand-in run beside it), against 8.4 on the machine of the run of a614128, so the same work there would take about 153 CPU-minutes. A 2-core machine of this speed needs about 90 minutes for it. The wall time is no longer set by the fast-mode conversion, which now stops at 33.38 us, but by the whole-circuit supply-ramp and quick decks and the tied oscillator benches, which run side by side in the first 25 minutes, and the planted faults took 2.7 minutes after the rows.
 
 CPU time of each bench in that run, in minutes of one core, read every 2 s from each simulator process:
 
