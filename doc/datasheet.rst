@@ -151,7 +151,7 @@ Supply ramp, code against settled   0.13 LSB     0.22 LSB     0.32 LSB
 Fast mode, code against edges       stopped      not run      not run
 =================================== ============ ============ ============
 
-A stopped run ended with 'timestep too small' before its code: the quick conversion at fast at 164.57 us and the fast-mode conversion at tt at 33.38 us, both with a 2 ns step cap (see the design notes, Simulation stops). The same decks went through outside the sign-off, with a Newton-limiting wrapper around the kit's PSP103 (``make limited``, same netlists): quick at fast 196 / 196 and fast mode at tt CONVERSION_STANDIN. Those figures are not from the sign-off run. These decks hold vth from the bench.
+A stopped run ended with 'timestep too small' before its code: the quick conversion at fast at 164.57 us and the fast-mode conversion at tt at 33.38 us, both with a 2 ns step cap (see the design notes, Simulation stops). The same decks went through outside the sign-off, with a Newton-limiting wrapper around the kit's PSP103 (``make limited``, same netlists): quick at fast 196 / 196 and fast mode at tt 1057 / 1057. Those figures are not from the sign-off run. These decks hold vth from the bench.
 
 Controller
 ----------

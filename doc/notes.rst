@@ -805,7 +805,7 @@ With the threshold reference inside wiltherm_analog the stops moved again. In th
 =============================== ======================== =================================== ==================
 Deck and corner                 CI run of dc08920        make limited, outside the sign-off  clamped iterates
 =============================== ======================== =================================== ==================
-fast-mode conversion, tt, 2 ns  stopped at 33.38 us      CONVERSION_ROW
+fast-mode conversion, tt, 2 ns  stopped at 33.38 us      code 1057, 1057 edges (78.5 min)    21500 of 7.20e8
 quick conversion, fast, 2 ns    stopped at 164.57 us     code 196, 196 edges (15.7 min)      3663 of 1.34e8
 quick conversion, tt and slow   132 and 84, = edges      not needed
 supply ramp, every corner       132, 84 and 195, = edges; not needed
@@ -1685,6 +1685,7 @@ a614128    same, second-order rule for every bench         62 min 2   159
 11bd0d0    same, options in one file, make demo beside it  66 min 3   166
 e338862    threshold reference, stacked pull-down          35 min 24  185
 dc08920    threshold reference, one pull-down, 1 ns tied   32 min 37  175
+afbbf84    same netlists, pending list and docs            26 min 12  153
 ========== =============================================== ========== ===========
 
 The run of fb10b46 had other simulations beside it for its first hour. Its oscillator benches (osc, linearity and sensitivity) took 112 CPU-minutes and the whole-circuit decks (conversion, quick and supply_ramp) 146, of which the fast-mode conversion, which now runs to 1.7768 ms before ngspice stops it, took 70.
@@ -1695,4 +1696,4 @@ The run of d87839e added the model bench (25.5 CPU-minutes over its 27 runs), th
 
 The runs of a77ed1a and a614128 had nothing beside them, on a machine that ran the same decks about 1.4 times slower than the one of the runs before: the quick deck at slow, alone with ``signoff sim`` between the two runs, took 8.4 CPU-minutes against 5.9 in the run of 3ee6120, and every bench of the run of a77ed1a whose rule had not changed took 1.5 to 1.7 times its CPU time in the run of c1b480c. Every deck that stopped before stopped at the same time in both. In the run of a77ed1a, with the second-order rule in the model's decks and the osc bench alone, the fast-mode conversion started 6.8 minutes after CI started, took 58.7 CPU-minutes and ended at 65.9 minutes, and the faults took 2.7 minutes after it; the CPU time, 250 minutes, was over the 200 allowed. In the run of a614128, with the rule in every bench, the conversion started at 4.9 minutes, took 53.7 CPU-minutes (less beside it) and ended at 59.0 minutes, and the faults took 3.0. So CI now takes the conversion's own time and about 8 minutes: under 50 minutes only where that one run takes under about 42 minutes of one core, as it did (39.5) on the machine of the run of c1b480c. The conversion keeps the 2 ns cap that carries it furthest (Simulation stops); a larger cap runs faster but stops sooner, so it was not changed for the time's sake.
 
-The runs of e338862 and dc08920 added the threshold reference and its benches, with ``make demo`` and stand-in runs of ``make limited`` beside them for most of their time. In the run of e338862 the linearity and supply benches at tt and both tied decks at slow stopped (Simulation stops), so it ended SIGNOFF FAIL, and its fast-mode conversion stopped at 839.5 us. In the run of dc08920 every row gave its value but the two 'tool:' rows, and it ended SIGNOFF OPEN. The fast-mode conversion stopped at 33.38 us and took 1.1 CPU-minutes, so it no longer sets the wall time. The reference's benches took 48.5 CPU-minutes (the tied linearity and sensitivity benches 34.8 at the 1 ns cap, the trip bench 13.4, the reference's DC and settling benches 0.3), more than the 25 the plan had set aside, and the supply-ramp deck, which now goes through at every corner, took 37.4.
+The runs of e338862 and dc08920 added the threshold reference and its benches, with ``make demo`` and stand-in runs of ``make limited`` beside them for most of their time. In the run of e338862 the linearity and supply benches at tt and both tied decks at slow stopped (Simulation stops), so it ended SIGNOFF FAIL, and its fast-mode conversion stopped at 839.5 us. In the run of dc08920 every row gave its value but the two 'tool:' rows, and it ended SIGNOFF OPEN. The fast-mode conversion stopped at 33.38 us and took 1.1 CPU-minutes, so it no longer sets the wall time. The reference's benches took 48.5 CPU-minutes (the tied linearity and sensitivity benches 34.8 at the 1 ns cap, the trip bench 13.4, the reference's DC and settling benches 0.3), more than the 25 the plan had set aside, and the supply-ramp deck, which now goes through at every corner, took 37.4. The run of afbbf84 simulated the same netlists with only the conversion's stand-in beside it: the same table of results, 26 minutes 12 seconds and 153 CPU-minutes.

@@ -30,7 +30,7 @@ Results
 
 <!-- RESULTS BEGIN: typed by doc/results_table.py -->
 
-From the CI run of 26 December 2026 on commit dc08920 (`bash .ci/run` on a clean clone with shared copied beside it and an empty HOME; `make demo` and two stand-in runs of `make limited` ran beside it). It ran `signoff run signoff/ptat_core.toml` first, which ended SIGNOFF PASS (zero DRC errors, an LVS match, extraction, start-up on the extracted core from 13.39 to 15.02 us, and the planted layout fault caught), and then `signoff run signoff/wiltherm.toml`, which ended SIGNOFF OPEN with the table below and its three planted faults caught. The commits after it change documents, the pending list's reasons and comments only. Every bench that holds the PTAT core simulates its extracted layout (capacitance only, from signoff's Magic extraction), with the comparator, osc_ramp and vth_ref as schematic netlists. Status and limits are signoff's words: it writes 'on the schematic' where a run also holds a cell with no layout (the comparator, osc_ramp and vth_ref), and the core in such a run is still the extracted one. A row whose corner did not run says so.
+From the CI run of 26 December 2026 on commit afbbf84 (`bash .ci/run` on a clean clone with shared copied beside it and an empty HOME; a stand-in run of `make limited` ran beside it). It ran `signoff run signoff/ptat_core.toml` first, which ended SIGNOFF PASS (zero DRC errors, an LVS match, extraction, start-up on the extracted core from 13.39 to 15.02 us, and the planted layout fault caught), and then `signoff run signoff/wiltherm.toml`, which ended SIGNOFF OPEN with the table below and its three planted faults caught. The run of dc08920, on the same netlists, gave the same table, and the datasheet quotes it. The commits after afbbf84 change documents and the pending list's reasons only. Every bench that holds the PTAT core simulates its extracted layout (capacitance only, from signoff's Magic extraction), with the comparator, osc_ramp and vth_ref as schematic netlists. Status and limits are signoff's words: it writes 'on the schematic' where a run also holds a cell with no layout (the comparator, osc_ramp and vth_ref), and the core in such a run is still the extracted one. A row whose corner did not run says so.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -98,29 +98,29 @@ Four targets run what CI leaves out, and their results are recorded in the desig
 CI
 --
 
-CI runs `.ci/run`, which installs the Python packages (and make, python3 and gcc where they are missing), checks the tools and calls `make test`. The last run, on a clean clone of commit dc08920 with shared copied beside it and an empty HOME, on 26 December 2026, took 32 minutes 37 seconds on 8 cores and 175 minutes of CPU time (user 10358 s and system 115 s), and ended SIGNOFF OPEN, with ptat_core SIGNOFF PASS. `make demo` (12.3 CPU-minutes) and two stand-in runs of `make limited` ran beside it, on the same machine but outside its process tree, so the CI time counts none of them but shared the cores with them. On this machine the quick deck at slow, alone in `signoff sim` after the run, took 9.6 CPU-minutes (user and system time of `signoff sim`, with one stand-in run beside it), against 8.4 on the machine of the run of a614128, so the same work there would take about 153 CPU-minutes. A 2-core machine of this speed needs about 90 minutes for it. The wall time is no longer set by the fast-mode conversion, which now stops at 33.38 us, but by the whole-circuit supply-ramp and quick decks and the tied oscillator benches, which run side by side in the first 25 minutes, and the planted faults took 2.7 minutes after the rows.
+CI runs `.ci/run`, which installs the Python packages (and make, python3 and gcc where they are missing), checks the tools and calls `make test`. The last run, on a clean clone of commit afbbf84 with shared copied beside it and an empty HOME, on 26 December 2026, took 26 minutes 12 seconds on 8 cores and 153 minutes of CPU time (user 9098 s and system 95 s), and ended SIGNOFF OPEN, with ptat_core SIGNOFF PASS. One stand-in run of `make limited` (the fast-mode conversion at tt) ran beside it, on the same machine but outside its process tree. The run before it, of dc08920 on the same netlists, took 32 minutes 37 seconds and 175 CPU-minutes with `make demo` and two stand-in runs beside it. On this machine the quick deck at slow, alone in `signoff sim`, took 9.6 CPU-minutes (user and system time, with one stand-in run beside it), against 8.4 on the machine of the run of a614128, so the same work there would take about 134 CPU-minutes. A 2-core machine of this speed needs about 80 minutes for it. The wall time is no longer set by the fast-mode conversion, which now stops at 33.38 us, but by the whole-circuit supply-ramp and quick decks and the tied oscillator benches, which run side by side in the first 20 minutes, and the planted faults took 2.5 minutes after the rows.
 
 CPU time of each bench in that run, in minutes of one core, read every 2 s from each simulator process:
 
 | Bench | tt | slow | fast | All corners | What one run holds |
 |---|---|---|---|---|---|
-| supply_ramp | 12.4 | 11.3 | 13.7 | 37.4 | whole circuit, 1 ms supply ramp (all three went through) |
-| quick | 11.9 | 10.3 | 6.9 | 29.1 | whole circuit, quick mode (fast stopped at 164.57 us) |
-| linearity_vref | 6.2 | 6.1 | 6.3 | 18.5 | seven temperatures with vth tied to vref, 1 ns cap |
-| sensitivity_vref | 5.5 | 5.4 | 5.5 | 16.3 | three temperatures at 1.08 and 1.32 V with vth tied to vref, 1 ns cap |
-| trip | 4.4 | 3.6 | 5.5 | 13.4 | two copies of the analog blocks, a short run and a run of two periods |
-| linearity | 4.0 | 3.7 | 4.2 | 11.9 | seven temperatures, each 14 us of settling and two periods |
-| sensitivity | 3.6 | 3.5 | 3.7 | 10.7 | three temperatures at 1.08 and 1.32 V |
-| model | 3.6 | 4.0 | 3.0 | 10.7 | one run without a seed and 8 mismatch samples: core and reference sweeps, six oscillator runs, and in the first run also ready, agreement and noise |
-| supply | 3.3 | | 3.7 | 7.0 | 170 us with en high and then low |
-| osc | 1.1 | 1.0 | 1.1 | 3.2 | 27 C, 20 us of settling and four periods |
+| supply_ramp | 10.6 | 9.8 | 12.4 | 32.8 | whole circuit, 1 ms supply ramp (all three went through) |
+| quick | 10.1 | 8.7 | 6.0 | 24.9 | whole circuit, quick mode (fast stopped at 164.57 us) |
+| linearity_vref | 5.5 | 5.6 | 5.6 | 16.7 | seven temperatures with vth tied to vref, 1 ns cap |
+| sensitivity_vref | 4.9 | 5.0 | 4.9 | 14.7 | three temperatures at 1.08 and 1.32 V with vth tied to vref, 1 ns cap |
+| trip | 4.0 | 3.3 | 5.0 | 12.2 | two copies of the analog blocks, a short run and a run of two periods |
+| linearity | 3.4 | 3.2 | 3.6 | 10.2 | seven temperatures, each 14 us of settling and two periods |
+| model | 2.9 | 3.3 | 2.6 | 8.9 | one run without a seed and 8 mismatch samples: core and reference sweeps, six oscillator runs, and in the first run also ready, agreement and noise |
+| sensitivity | 2.9 | 2.8 | 3.0 | 8.7 | three temperatures at 1.08 and 1.32 V |
+| supply | 2.7 | | 3.1 | 5.8 | 170 us with en high and then low |
+| osc | 0.9 | 0.8 | 1.0 | 2.7 | 27 C, 20 us of settling and four periods |
 | conversion | 1.1 | | | 1.1 | whole circuit, fast mode, stopped at 33.38 us |
-| startup | 0.2 | 0.2 | 0.2 | 0.6 | the core alone, three start cases (run again, 0.7, by the core's own sign-off) |
-| vref, vref_settle | 0.2 | 0.0 | 0.0 | 0.3 | the core and the reference, DC sweeps (and 8 samples at tt) and a 200 us start |
-| brownout | 0.1 | 0.1 | 0.1 | 0.2 | the core with the reference |
+| startup | 0.2 | 0.2 | 0.2 | 0.6 | the core alone, three start cases (run again, 0.6, by the core's own sign-off) |
+| vref, vref_settle | 0.2 | 0.0 | 0.0 | 0.2 | the core and the reference, DC sweeps (and 8 samples at tt) and a 200 us start |
+| brownout | 0.0 | 0.0 | 0.0 | 0.1 | the core with the reference |
 | loop, logic, flow | 0.0 | | | 0.0 | operating points and AC; Icarus; OpenROAD was not sampled (about 2 CPU-minutes in an earlier session) |
 
-The planted faults took 3.7 CPU-minutes (3.6 of them the model runs with the ramp capacitor at twice its size), and the rest (netlists, extraction, DRC, LVS, unit tests, post scripts and the model's own Python) about 10.
+The planted faults took 3.4 CPU-minutes (3.3 of them the model runs with the ramp capacitor at twice its size), and the rest (netlists, extraction, DRC, LVS, unit tests, post scripts and the model's own Python) about 9. The reference's benches (linearity_vref, sensitivity_vref, trip, vref and vref_settle) took 43.8 CPU-minutes.
 
 The design notes (CI runs) keep the earlier runs.
 
