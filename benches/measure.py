@@ -32,6 +32,26 @@ def read_wrdata(path):
     return {name: rows[:, column] for column, name in enumerate(names)}
 
 
+VALUE = re.compile(r"(?m)^(\w+) = ([-+0-9.eE]+)\s*$")
+
+
+def read_values(text, names):
+    """The scalars that a deck prints, each once and finite."""
+    found = {}
+    for name, value in VALUE.findall(text):
+        if name in names:
+            if name in found:
+                raise MeasureError(f"{name} is printed twice")
+            try:
+                found[name] = float(value)
+            except ValueError:
+                raise MeasureError(f"{name} = {value} is not a number") from None
+    for name in names:
+        if name not in found or not np.isfinite(found[name]):
+            raise MeasureError(f"{name} is missing or not finite")
+    return found
+
+
 def read_points(log, fields):
     """Rows of the numbered points that a bench echoes as point_N_FIELD = VALUE, as dicts."""
     pattern = re.compile(rf"(?m)^point_(\d+)_({'|'.join(fields)}) = ([-+0-9.eE]+)\s*$")

@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
-from measure import MeasureError, check_settled_start, check_steady, figure, main_guard, read_points, read_wrdata  # noqa: E402
+from measure import MeasureError, check_settled_start, check_steady, figure, main_guard, read_points, read_values, read_wrdata  # noqa: E402
 import wiltherm_model as model  # noqa: E402
 
 # STOP TIMES
@@ -54,7 +54,6 @@ ERRORS = re.compile(
     r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|failed!\s*$|transient op started"
     r"|^\s*warning from checkvalid|^\s*warning: (upper|lower) limit|ic on non-existent node"
 )
-VALUE = re.compile(r"(?m)^(\w+) = ([-+0-9.eE]+)\s*$")
 
 
 # SIMULATION
@@ -80,23 +79,6 @@ def checked(result, what):
     if code or errors:
         raise MeasureError(f"the {what} run failed: " + (errors[0] if errors else f"ngspice exited with {code}"))
     return text
-
-
-def read_values(text, names):
-    """The scalars that a deck prints, each once and finite."""
-    found = {}
-    for name, value in VALUE.findall(text):
-        if name in names:
-            if name in found:
-                raise MeasureError(f"{name} is printed twice")
-            try:
-                found[name] = float(value)
-            except ValueError:
-                raise MeasureError(f"{name} = {value} is not a number") from None
-    for name in names:
-        if name not in found or not np.isfinite(found[name]):
-            raise MeasureError(f"{name} is missing or not finite")
-    return found
 
 
 # CORE

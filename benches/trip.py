@@ -1,16 +1,14 @@
 """Trip disturbance: frequency with vth tied to vref against vth held at vref's settled value."""
 
 import os
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, check_settled_start, check_steady, figure, main_guard, read_points  # noqa: E402
+from measure import MeasureError, check_settled_start, check_steady, figure, main_guard, read_points, read_values  # noqa: E402
 
 FIELDS = ("freq_khz", "drift_ppm", "vr_start_mv", "vr_mean_mv")
 HELD_SHIFT_LIMIT_PCT = 0.005  # a tenth of the row's limit
-VALUE = re.compile(r"(?m)^(vref_settled_mv|vref_held_mean_mv) = ([-+0-9.eE]+)\s*$")
 
 
 def disturbance_pct(table):
@@ -27,13 +25,7 @@ def disturbance_pct(table):
 
 def held_shift_pct(log):
     """How far the held copy's mean vref moved between the run that set vthsource and the measured run, in %."""
-    found = {}
-    for name, value in VALUE.findall(log):
-        if name in found:
-            raise MeasureError(f"{name} is printed twice")
-        found[name] = float(value)
-    if set(found) != {"vref_settled_mv", "vref_held_mean_mv"}:
-        raise MeasureError("the log lacks vref_settled_mv or vref_held_mean_mv")
+    found = read_values(log, ("vref_settled_mv", "vref_held_mean_mv"))
     if not found["vref_settled_mv"] > 0:
         raise MeasureError("the settled vref is not positive")
     shift = 100 * (found["vref_held_mean_mv"] / found["vref_settled_mv"] - 1)
