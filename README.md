@@ -30,7 +30,7 @@ Results
 
 <!-- RESULTS BEGIN: typed by doc/results_table.py -->
 
-From the CI run of 26 December 2026 on commit afbbf84 (`bash .ci/run` on a clean clone with shared copied beside it and an empty HOME; a stand-in run of `make limited` ran beside it). It ran `signoff run signoff/ptat_core.toml` first, which ended SIGNOFF PASS (zero DRC errors, an LVS match, extraction, start-up on the extracted core from 13.39 to 15.02 us, and the planted layout fault caught), and then `signoff run signoff/wiltherm.toml`, which ended SIGNOFF OPEN with the table below and its three planted faults caught. The run of dc08920, on the same netlists, gave the same table, and the datasheet quotes it. The commits after afbbf84 change documents and the pending list's reasons only. Every bench that holds the PTAT core simulates its extracted layout (capacitance only, from signoff's Magic extraction), with the comparator, osc_ramp and vth_ref as schematic netlists. Status and limits are signoff's words: it writes 'on the schematic' where a run also holds a cell with no layout (the comparator, osc_ramp and vth_ref), and the core in such a run is still the extracted one. A row whose corner did not run says so.
+From the CI run of 27 December 2026 on commit 06ecaf5 (`bash .ci/run` on a clean clone with shared copied beside it and an empty HOME, nothing else running). It ran `signoff run signoff/ptat_core.toml` first, which ended SIGNOFF PASS (zero DRC errors, an LVS match, extraction, start-up on the extracted core from 13.39 to 15.02 us, and the planted layout fault caught), and then `signoff run signoff/wiltherm.toml`, which ended SIGNOFF OPEN with the table below and its three planted faults caught. The runs of dc08920 and afbbf84, on the same netlists, gave the same table, and the datasheet quotes the first. The commit after 06ecaf5 changes the README only. Every bench that holds the PTAT core simulates its extracted layout (capacitance only, from signoff's Magic extraction), with the comparator, osc_ramp and vth_ref as schematic netlists. Status and limits are signoff's words: it writes 'on the schematic' where a run also holds a cell with no layout (the comparator, osc_ramp and vth_ref), and the core in such a run is still the extracted one. A row whose corner did not run says so.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -98,9 +98,9 @@ Four targets run what CI leaves out, and their results are recorded in the desig
 CI
 --
 
-CI runs `.ci/run`, which installs the Python packages (and make, python3 and gcc where they are missing), checks the tools and calls `make test`. The last run, on a clean clone of commit afbbf84 with shared copied beside it and an empty HOME, on 26 December 2026, took 26 minutes 12 seconds on 8 cores and 153 minutes of CPU time (user 9098 s and system 95 s), and ended SIGNOFF OPEN, with ptat_core SIGNOFF PASS. One stand-in run of `make limited` (the fast-mode conversion at tt) ran beside it, on the same machine but outside its process tree. The run before it, of dc08920 on the same netlists, took 32 minutes 37 seconds and 175 CPU-minutes with `make demo` and two stand-in runs beside it. On this machine the quick deck at slow, alone in `signoff sim`, took 9.6 CPU-minutes (user and system time, with one stand-in run beside it), against 8.4 on the machine of the run of a614128, so the same work there would take about 134 CPU-minutes. A 2-core machine of this speed needs about 80 minutes for it. The wall time is no longer set by the fast-mode conversion, which now stops at 33.38 us, but by the whole-circuit supply-ramp and quick decks and the tied oscillator benches, which run side by side in the first 20 minutes, and the planted faults took 2.5 minutes after the rows.
+CI runs `.ci/run`, which installs the Python packages (and make, python3 and gcc where they are missing), checks the tools and calls `make test`. The last run, on a clean clone of commit 06ecaf5 with shared copied beside it and an empty HOME, on 27 December 2026, with nothing else running, took 27 minutes 46 seconds on 8 cores and 181 minutes of CPU time (user 10756 s and system 118 s), and ended SIGNOFF OPEN, with ptat_core SIGNOFF PASS. The run before it, of afbbf84 on the same netlists with one stand-in run beside it, took 26 minutes 12 seconds and 153 CPU-minutes (user 9098 s and system 95 s), and that of dc08920 32 minutes 37 seconds and 175 CPU-minutes with `make demo` and two stand-in runs beside it, so the CPU time of the same work moved by a sixth between runs on this machine. On this machine the quick deck at slow, alone in `signoff sim`, took 9.6 CPU-minutes (user and system time, with one stand-in run beside it), against 8.4 on the machine of the run of a614128, so the last run's work there would take about 158 CPU-minutes. A 2-core machine of this speed needs about 95 minutes for it. The wall time is no longer set by the fast-mode conversion, which now stops at 33.38 us, but by the whole-circuit supply-ramp and quick decks and the tied oscillator benches, which run side by side in the first 20 minutes, and the planted faults took 2.5 minutes after the rows.
 
-CPU time of each bench in that run, in minutes of one core, read every 2 s from each simulator process:
+CPU time of each bench in the run of afbbf84, in minutes of one core, read every 2 s from each simulator process (the last run was not sampled):
 
 | Bench | tt | slow | fast | All corners | What one run holds |
 |---|---|---|---|---|---|
