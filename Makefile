@@ -15,7 +15,7 @@ CORNER  ?= tt
 
 XSCHEM := xschem --rcfile xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all setup netlist gds extracted vref-decks plots sheets rtl flow sim demo test unit logic layout-rules signoff crossings mismatch reference limited clean
+.PHONY: all setup netlist gds extracted vref-decks plots sheets layouts rtl flow sim demo test unit logic layout-rules signoff crossings mismatch reference limited clean
 
 all: netlist gds extracted rtl vref-decks
 
@@ -70,8 +70,12 @@ build/benches/%_vref.spice: benches/%.spice
 	@grep -q '^\.include \$$ROOT/build/benches/analog_vref\.spice$$' $@ && grep -q 'tstop 0 1n$$' $@ \
 		&& ! grep -q 'tstop 0 2n$$' $@ || { rm -f $@; exit 1; }
 
-# Picture of the drawn core for the docs, committed with this rule
-doc/ptat_core.png: build/gds/ptat_core.gds doc/layout_png.py
+# Pictures of the drawn cells for the notes and the datasheet, committed with this rule
+LAYOUT_PNG := $(DRAWN:%=doc/%.png)
+
+layouts: $(LAYOUT_PNG)
+
+$(LAYOUT_PNG): doc/%.png: build/gds/%.gds doc/layout_png.py
 	klayout -zz -r doc/layout_png.py -rd gds=$< -rd png=$@
 
 # The datasheet's curves from the runs of the last signoff run, committed with this rule
@@ -137,13 +141,13 @@ logic:
 	@grep -qx "unknown_outputs = 0" build/logic/figures.txt
 
 signoff: all
-	signoff run signoff/ptat_core.toml
+	for cell in $(DRAWN); do signoff run signoff/$$cell.toml || exit 1; done
 	signoff run $(CONFIG)
 
 test: all unit
 	@echo "--- signoff/pending"
 	@cat signoff/pending
-	signoff run signoff/ptat_core.toml
+	for cell in $(DRAWN); do signoff run signoff/$$cell.toml || exit 1; done
 	signoff run $(CONFIG)
 
 # OUTSIDE CI

@@ -20,5 +20,8 @@ while not iterator.at_end():
     view.set_layer_properties(iterator, properties)
     iterator.next()
 
+# 900 pixels across the longer side, the other side in proportion
+bbox = view.active_cellview().layout().top_cell().dbbox()
+scale = 900 / max(bbox.width(), bbox.height())
 view.zoom_fit()
-view.save_image(png, 900, 860)
+view.save_image(png, round(bbox.width() * scale) + 20, round(bbox.height() * scale) + 20)
