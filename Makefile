@@ -7,7 +7,7 @@ export FLOW_HOME ?= /opt/orfs/flow
 CONFIG  := signoff/wiltherm.toml
 LEAVES  := ptat_core comparator osc_ramp vth_ref
 NETLIST := $(LEAVES:%=build/netlist/%.spice)
-DRAWN   := ptat_core
+DRAWN   := ptat_core osc_ramp
 GDS     := $(DRAWN:%=build/gds/%.gds)
 MERGED  := $(DRAWN:%=build/merged/%.spice)
 BENCH   ?= osc
