@@ -175,7 +175,7 @@ horizontal("Metal3", track_y["vssa"], vssa_x, min(x for net, x, _ in nmos_row.st
 # Each top plate drops a TopMetal1 tab onto its net's track, carried on from the row channel.
 caps_x = runs["vssa"][0] + 2.0
 caps_y = max(track_y.values()) + 2.5
-small_caps = [("sw", 3.6), ("cp", 5.5), ("dly", 5.5)]
+small_caps = [("sw", 3.6), ("cp", 3.0), ("dly", 5.5)]    # C2 small, since cp's wiring adds about 33 fF
 x = caps_x
 for net, width in small_caps:
     small_plate = capacitor(f"{width}u", f"{width}u", x, caps_y)

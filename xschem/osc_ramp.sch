@@ -341,7 +341,7 @@ C {sg13g2_pr/cap_cmim.sym} 2320 -100 0 0 {name=C1 model=cap_cmim w=41e-6 l=41e-6
 C {lab_pin.sym} 2320 -50 0 1 {name=l54 sig_type=std_logic lab=vssa}
 C {iopin.sym} 2500 -200 0 0 {name=p_ramp lab=ramp}
 C {lab_wire.sym} 2650 -350 0 0 {name=l56 sig_type=std_logic lab=cp}
-C {sg13g2_pr/cap_cmim.sym} 2600 -250 0 0 {name=C2 model=cap_cmim w=5.5e-6 l=5.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2600 -250 0 0 {name=C2 model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2600 -200 0 1 {name=l57 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2820 0 0 0 {name=M25 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2860 0 0 1 {name=l59 sig_type=std_logic lab=vssa}
@@ -406,7 +406,7 @@ T {20 fF, both devices open together and the edges of rst kicked sw to -0.31 V} 
 T {2.5 pF of the 2.6 pF ramp node} 2200 -40 0 0 0.2 0.2 {}
 T {PULSE TIMER} 2700 -760 0 0 0.3 0.3 {}
 T {cp charges from iramp until M28 pulls dn low, so the pulse tracks the period} 2700 -740 0 0 0.2 0.2 {}
-T {45 fF, about 54 ns at 500 nA} 2470 -300 0 0 0.2 0.2 {}
+T {13.5 fF, since the layout adds about 33 fF of cp wiring} 2470 -300 0 0 0.2 0.2 {}
 T {clears cp in a few ns once dly is high} 2840 -95 0 0 0.2 0.2 {}
 T {holds cp low when disabled} 2960 60 0 0 0.2 0.2 {}
 T {weak load, trips near one VT of M28} 3250 -660 0 0 0.2 0.2 {}
