@@ -14,7 +14,8 @@ import pya
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
     "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0),
-    "Metal2.pin": (10, 2), "Metal2.text": (10, 25),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
+    "TopMetal1": (126, 0), "Metal2.pin": (10, 2), "Metal2.text": (10, 25),
 }
 
 TRACK = 0.55     # Metal3 track pitch in a channel
@@ -76,13 +77,34 @@ def label(net, x, y, pin=False):
     top.shapes(layer["Metal2.text"]).insert(pya.DText(net, pya.DTrans(x, y)))
 
 
+# VIA STACKS
+def via(name, lower, upper, x, y, size, pad):
+    box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    for metal, half in ((lower, pad[0] / 2), (upper, pad[1] / 2)):
+        box(metal, x - half, y - half, x + half, y + half)
+
+
+def stack(x, y, low, high):
+    """Vias from Metal<low> up to Metal<high> (6 is TopMetal1) at (x, y); pads meet the
+    minimum area of the inner metals."""
+    steps = {
+        2: ("Via2", "Metal2", "Metal3", 0.19, (0.38, 0.38)),
+        3: ("Via3", "Metal3", "Metal4", 0.19, (0.38, 0.38)),
+        4: ("Via4", "Metal4", "Metal5", 0.19, (0.38, 0.62)),
+        5: ("TopVia1", "Metal5", "TopMetal1", 0.42, (0.62, 1.64)),
+    }
+    for level in range(low, high):
+        via(steps[level][0], *steps[level][1:3], x, y, *steps[level][3:])
+
+
 # PCELLS
 def pcell(kind, **params):
     key = (kind, tuple(sorted(params.items())))
     if key not in pcells:
         cell = layout.create_cell(kind, "SG13_dev", params)
         if cell is None:
-            raise SystemExit(f"no PCell {kind}: is KLAYOUT_PATH set to the kit's klayout folder?")
+            # not SystemExit, which klayout -zz ends with code 0 and no message
+            raise RuntimeError(f"no PCell {kind}: is KLAYOUT_PATH set to the kit's klayout folder?")
         pcells[key] = cell
     return pcells[key]
 

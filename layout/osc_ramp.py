@@ -17,38 +17,15 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import Mos, Row, box, horizontal, label, pcell, spines, substrate_tie, vertical, \
+from draw import Mos, Row, box, horizontal, label, pcell, spines, stack, substrate_tie, vertical, \
     well_tie  # noqa: E402
 import draw  # noqa: E402
 
 OUT = globals().get("out", "build/gds/osc_ramp.gds")
 layout, top = draw.begin("osc_ramp")
-for name, number in {"Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-                     "TopVia1": (125, 0), "TopMetal1": (126, 0)}.items():
-    draw.layer[name] = layout.layer(*number)
 
 RAMP_W = "41u"   # C1, most of the ramp node
 RAMP_L = "41u"
-
-
-# VIA STACKS
-def via(name, lower, upper, x, y, size, pad):
-    box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-    for metal, half in ((lower, pad[0] / 2), (upper, pad[1] / 2)):
-        box(metal, x - half, y - half, x + half, y + half)
-
-
-def stack(x, y, low, high):
-    """Vias from Metal<low> up to Metal<high> (6 is TopMetal1) at (x, y); pads meet the
-    minimum area of the inner metals."""
-    steps = {
-        2: ("Via2", "Metal2", "Metal3", 0.19, (0.38, 0.38)),
-        3: ("Via3", "Metal3", "Metal4", 0.19, (0.38, 0.38)),
-        4: ("Via4", "Metal4", "Metal5", 0.19, (0.38, 0.62)),
-        5: ("TopVia1", "Metal5", "TopMetal1", 0.42, (0.62, 1.64)),
-    }
-    for level in range(low, high):
-        via(steps[level][0], *steps[level][1:3], x, y, *steps[level][3:])
 
 
 def capacitor(w, l, x, y):

@@ -27,15 +27,12 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import GAP, Mos, Row, box, horizontal, label, pcell, spines, substrate_tie, vertical, \
-    via1, via2, well_tie  # noqa: E402
+from draw import GAP, Mos, Row, box, horizontal, label, pcell, spines, stack, substrate_tie, \
+    vertical, via1, via2, well_tie  # noqa: E402
 import draw  # noqa: E402
 
 OUT = globals().get("out", "build/gds/vth_ref.gds")
 layout, top = draw.begin("vth_ref")
-for name, number in {"Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-                     "TopVia1": (125, 0), "TopMetal1": (126, 0)}.items():
-    draw.layer[name] = layout.layer(*number)
 
 SEGMENT_L = 122.3   # rppd segment length, as in the core
 RHIGH_L = 8.0       # rhigh segment length, as in the core
@@ -46,30 +43,6 @@ PITCH = 2.0         # resistor column pitch, as in the core
 def pad(name, x, y):
     """0.4 um square, which meets the 0.144 um2 minimum area where a stack passes through a metal."""
     box(name, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-
-
-def via3(x, y):
-    box("Via3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    pad("Metal3", x, y)
-    pad("Metal4", x, y)
-
-
-def via4(x, y):
-    box("Via4", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    pad("Metal4", x, y)
-    pad("Metal5", x, y)
-
-
-def topvia1(x, y):
-    # TopMetal1 is at least 1.64 um wide, which also covers the via's 0.42 um enclosure
-    box("TopVia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
-    box("Metal5", x - 0.31, y - 0.31, x + 0.31, y + 0.31)
-    box("TopMetal1", x - 0.82, y - 0.82, x + 0.82, y + 0.82)
-
-
-def stack(x, y, levels):
-    for via in levels:
-        via(x, y)
 
 
 # DEVICES
@@ -179,14 +152,14 @@ c1_x = x0 + 3 * PITCH + (20 * PITCH - 1.0) / 2 - C1_W / 2
 c1_y = rf_y + 1.16 - 40.66
 capacitor = pcell("cmim", w="41u", l="41u")
 top.insert(pya.DCellInstArray(capacitor.cell_index(), pya.DTrans(c1_x, c1_y)))
-stack(rf_x, rf_y, (via2, via3, via4, topvia1))
+stack(rf_x, rf_y, 2, 6)
 box("TopMetal1", c1_x + 40.0, rf_y - 0.82, rf_x + 0.82, rf_y + 0.82)
 tracks.append(("vref", rf_y, [rf_x]))
 
 # the bottom plate to vssa on the left-hand dummy's Metal2 line
 tab_y = c1_y + C1_W / 2
 box("Metal5", dummy_x - 0.5, tab_y - 0.5, c1_x, tab_y + 0.5)
-stack(dummy_x, tab_y, (via2, via3, via4))
+stack(dummy_x, tab_y, 2, 5)
 
 # SPINES
 # vref runs outermost, away from en and en_b, with vssa between it and iref
