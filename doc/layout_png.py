@@ -11,8 +11,8 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.max_hier()
 
-# hide implant, marker and text layers, which only clutter a small picture
-shown = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (31, 0), (128, 0)}
+# hide implant, marker and text layers, which only clutter a small picture; MIM (36/0) stays
+shown = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (31, 0), (36, 0), (128, 0)}
 iterator = view.begin_layers()
 while not iterator.at_end():
     properties = iterator.current()

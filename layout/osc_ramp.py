@@ -23,6 +23,9 @@ import draw  # noqa: E402
 
 OUT = globals().get("out", "build/gds/osc_ramp.gds")
 layout, top = draw.begin("osc_ramp")
+# Tracks at twice the usual pitch. At 0.55 um the coupling on q, rstb, done and cp slowed the latch
+# and the pulse at low supply, and the frequency with vref moved 1.28 %/V at slow.
+draw.TRACK = 1.1
 
 RAMP_W = "41u"   # C1, most of the ramp node
 RAMP_L = "41u"
@@ -53,12 +56,12 @@ nmos_row = Row("nmos", [
     nmos("XM21", "ramp", "rst", "sw", "1u"),
     nmos("XM22", "sw", "rst", "vssa", "1u"),
     nmos("XM1", "vssa", "en", "enb", "0.15u"),
-    nmos("XM5", "qb", "cmp", "vssa", "0.15u"),
-    nmos("XM6", "vssa", "q", "qb", "0.15u"),
-    nmos("XM10", "q", "done", "vssa", "0.15u"),
-    nmos("XM11", "vssa", "qb", "q", "0.15u"),
-    nmos("XM12", "q", "enb", "vssa", "0.15u"),
-    nmos("XM13", "vssa", "q", "rstb", "0.3u"),
+    nmos("XM5", "qb", "cmp", "vssa", "0.3u"),
+    nmos("XM6", "vssa", "q", "qb", "0.3u"),
+    nmos("XM10", "q", "done", "vssa", "0.3u"),
+    nmos("XM11", "vssa", "qb", "q", "0.3u"),
+    nmos("XM12", "q", "enb", "vssa", "0.3u"),
+    nmos("XM13", "vssa", "q", "rstb", "0.6u"),
     nmos("XM16", "vssa", "en", "c3", "0.6u"),
     nmos("XM15", "c3", "rstb", "rst", "0.6u"),
     nmos("XM19", "vssa", "rstb", "osc", "0.6u"),
@@ -75,10 +78,10 @@ pmos_row = Row("pmos", [
     pmos("XM2", "vdda", "en", "enb", "0.3u"),
     pmos("XM3", "vdda", "cmp", "a1", "0.6u"),
     pmos("XM4", "a1", "q", "qb", "0.6u"),
-    pmos("XM7", "vdda", "enb", "b1", "0.9u"),
-    pmos("XM8", "b1", "qb", "b2", "0.9u"),
-    pmos("XM9", "b2", "done", "q", "0.9u"),
-    pmos("XM14", "vdda", "q", "rstb", "0.6u"),
+    pmos("XM7", "vdda", "enb", "b1", "1.8u"),
+    pmos("XM8", "b1", "qb", "b2", "1.8u"),
+    pmos("XM9", "b2", "done", "q", "1.8u"),
+    pmos("XM14", "vdda", "q", "rstb", "1.2u"),
     pmos("XM17", "vdda", "rstb", "rst", "0.6u"),
     pmos("XM18", "rst", "en", "vdda", "0.6u"),
     pmos("XM20", "vdda", "rstb", "osc", "1.2u"),

@@ -279,33 +279,33 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 200 -450 0 0 {name=M3 l=0.13u w=0.6u ng=1 m=1 mod
 C {lab_pin.sym} 240 -450 0 1 {name=l6 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=M4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 240 -300 0 1 {name=l7 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=M5 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=M5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 300 0 1 {name=l8 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 300 0 0 {name=M6 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 300 0 0 {name=M6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 300 0 1 {name=l9 sig_type=std_logic lab=vssa}
 C {lab_wire.sym} 220 -375 0 0 {name=l10 sig_type=std_logic lab=a1}
 C {lab_wire.sym} 220 100 0 0 {name=l12 sig_type=std_logic lab=qb}
 C {ipin.sym} -380 500 0 0 {name=p_cmp lab=cmp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -600 0 0 {name=M7 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -600 0 0 {name=M7 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 -600 0 1 {name=l15 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -450 0 0 {name=M8 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -450 0 0 {name=M8 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 -450 0 1 {name=l16 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=M9 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=M9 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 -300 0 1 {name=l17 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=M10 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=M10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 300 0 1 {name=l18 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 300 0 0 {name=M11 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 300 0 0 {name=M11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 760 300 0 1 {name=l19 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 300 0 0 {name=M12 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 300 0 0 {name=M12 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 300 0 1 {name=l20 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 560 -600 0 0 {name=l21 sig_type=std_logic lab=enb}
 C {lab_wire.sym} 620 -525 0 0 {name=l22 sig_type=std_logic lab=b1}
 C {lab_wire.sym} 620 -375 0 0 {name=l24 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 800 300 0 0 {name=l26 sig_type=std_logic lab=enb}
 C {lab_wire.sym} 620 100 0 0 {name=l27 sig_type=std_logic lab=q}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -300 0 0 {name=M14 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -300 0 0 {name=M14 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1080 -300 0 1 {name=l29 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 300 0 0 {name=M13 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 300 0 0 {name=M13 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1080 300 0 1 {name=l30 sig_type=std_logic lab=vssa}
 C {lab_wire.sym} 1060 -100 0 0 {name=l31 sig_type=std_logic lab=rstb}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1240 -300 0 0 {name=M17 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -390,11 +390,11 @@ T {minimum inverter, drives gates only} -330 260 0 0 0.2 0.2 {}
 T {RESET LATCH} 120 -760 0 0 0.3 0.3 {}
 T {qb = nor(cmp, q) and q = nor(done, qb, enb). done and q sit on the devices next to the outputs,} 120 -720 0 0 0.2 0.2 {}
 T {so no stack node is left floating when the pulse ends.} 120 -695 0 0 0.2 0.2 {}
-T {M3, M4 at 0.6u: two PMOS in series against one minimum NMOS} 120 460 0 0 0.2 0.2 {}
+T {M3, M4 at 0.6u: two PMOS in series against M5 and M6} 120 460 0 0 0.2 0.2 {}
 T {q is held low when disabled} 650 -640 0 0 0.2 0.2 {}
-T {M7 to M9 at 0.9u: three PMOS in series} 560 460 0 0 0.2 0.2 {}
+T {M7 to M9 at 1.8u, M5, M6, M10 to M12 at 0.3u: the drawn q and qb carry about 35 fF each} 560 460 0 0 0.2 0.2 {}
 T {DRIVERS} 1000 -760 0 0 0.3 0.3 {}
-T {drives the switch and steering gates} 980 400 0 0 0.2 0.2 {}
+T {drives the switch and steering gates, M13 and M14 at twice the minimum for the drawn rstb} 980 400 0 0 0.2 0.2 {}
 T {rst = nand(rstb, en) holds the switch on as the ramp clamp when disabled} 1180 -420 0 0 0.2 0.2 {}
 T {M15, M16 at 0.6u: two in series} 1180 440 0 0 0.2 0.2 {}
 T {drives a standard-cell input} 1580 -345 0 0 0.2 0.2 {}
