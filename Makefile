@@ -50,9 +50,10 @@ build/merged/%.spice: build/extracted/%.spice tools/merge_parallel.py
 	python3 tools/merge_parallel.py $< $@
 
 # The linearity and sensitivity decks again with vth tied to vref, made from the decks that the
-# specification's rows read so that both stay one source. They run with a 1 ns step cap: with the
-# decks' 2 ns both stopped at slow, 85 C and 1.08 V with 'timestep too small' at 12.65 us (design
-# notes, Threshold reference). Each rule fails unless its substitutions took place.
+# specification's rows read so that both stay one source, with their 2 ns step cap. A 1 ns cap, which
+# the schematic oscillator needed at slow, read the same figures within 0.001 C and 0.001 %/V on the
+# extracted blocks at twice the CPU time (design notes, Threshold reference). Each rule fails unless
+# its substitutions took place.
 VREF_DECKS := build/benches/analog_vref.spice build/benches/linearity_vref.spice build/benches/sensitivity_vref.spice
 
 vref-decks: $(VREF_DECKS)
@@ -65,10 +66,9 @@ build/benches/analog_vref.spice: benches/analog_only.spice
 
 build/benches/%_vref.spice: benches/%.spice
 	@mkdir -p $(@D)
-	sed -e '1s/$$/, with vth tied to vref/' -e 's/^\( *\)tran 10n $$&tstop 0 2n$$/\1tran 10n $$\&tstop 0 1n/' \
+	sed -e '1s/$$/, with vth tied to vref/' \
 		-e 's|^\.include \(\$$ROOT/benches/\)\{0,1\}analog_only\.spice$$|.include $$ROOT/build/benches/analog_vref.spice|' $< > $@
-	@grep -q '^\.include \$$ROOT/build/benches/analog_vref\.spice$$' $@ && grep -q 'tstop 0 1n$$' $@ \
-		&& ! grep -q 'tstop 0 2n$$' $@ || { rm -f $@; exit 1; }
+	@grep -q '^\.include \$$ROOT/build/benches/analog_vref\.spice$$' $@ || { rm -f $@; exit 1; }
 
 # Pictures of the drawn cells for the notes and the datasheet, committed with this rule
 LAYOUT_PNG := $(DRAWN:%=doc/%.png)

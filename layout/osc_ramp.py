@@ -115,15 +115,21 @@ y = 2.0
 tie_strips = [("vssa", y + 0.4)]
 channel_bottom = y + 1.2
 y = nmos_row.place(ROWS_X, channel_bottom) + 0.2
+
+# a second tie above each row's gate channel keeps every device within 20 um of a tie (LU.a, LU.b)
+tie_strips.append(("vssa", y + 0.4))
+y += 1.2
 nwell_bottom = y + 2.5
 y += 3.5
 tie_strips.append(("vdda", y + 0.4))
 y = pmos_row.place(ROWS_X, y + 1.2) + 0.2
+tie_strips.append(("vdda", y + 0.4))
+y += 1.2
 nwell_top = y + 0.5
 
 rows_right = max(nmos_row.right, pmos_row.right)
-substrate_tie(ROWS_X - 1.0, rows_right, tie_strips[0][1])
-well_tie(ROWS_X - 1.0, rows_right, tie_strips[1][1])
+for net, tie_y in tie_strips:
+    (substrate_tie if net == "vssa" else well_tie)(ROWS_X - 1.0, rows_right, tie_y)
 box("NWell", ROWS_X - 2.0, nwell_bottom, rows_right + 1.0, nwell_top)
 
 tracks = nmos_row.tracks() + pmos_row.tracks()
