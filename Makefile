@@ -116,13 +116,13 @@ doc/wiltherm_ctrl.png: $(FLOW_GDS) doc/layout_png.py
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# ngspice 45 stops the whole-circuit decks inside signoff at times that move with every change of
-# the netlists (signoff/pending), so the demo runs the quick deck with the stand-in runner and its
-# wrapper instead, and fails when the run stops
+# ngspice 45 has stopped the whole-circuit decks inside signoff at times that moved with every change
+# of the netlists (design notes, Simulation stops), so the demo runs the quick deck with the stand-in
+# runner and its wrapper instead, and fails when the run stops
 demo: setup all build/limited/psp103_limit.osdi
 	@echo "The demo runs the quick conversion at tt outside sign-off, with the Newton-limiting wrapper around the"
-	@echo "kit's PSP103, because ngspice 45 stops the whole-circuit decks inside signoff at times that move with"
-	@echo "every change of the netlists. The run takes 10 to 20 minutes of one core."
+	@echo "kit's PSP103, because ngspice 45 has stopped the whole-circuit decks inside signoff at times that moved"
+	@echo "with every change of the netlists. The run takes 10 to 20 minutes of one core."
 	python3 benches/limited.py quick tt build/demo
 
 unit: setup layout-rules
@@ -192,9 +192,10 @@ reference: all
 	cat build/reference/runs/spec/linearity_5c_*/fast/run.log > build/reference/run.log
 	SIGNOFF_DIR=build/reference python3 benches/linearity.py
 
-# Stand-in runs of the decks that stop in ngspice 45 inside sign-off (signoff/pending, 'tool:'
-# rows): the same decks at the same corners, outside signoff, with the Newton-limiting wrapper
-# around the kit's PSP103 (tools/psp103_limit.c). Their figures are quoted as coming from here.
+# Stand-in runs of the whole-circuit decks that ngspice 45 stopped inside sign-off in earlier runs
+# (design notes, Simulation stops): the same decks at the same corners, outside signoff, with the
+# Newton-limiting wrapper around the kit's PSP103 (tools/psp103_limit.c). Their figures are quoted
+# as coming from here.
 LIMITED_RUNS := conversion:tt quick:fast
 
 build/limited/psp103_limit.osdi: tools/psp103_limit.c

@@ -265,17 +265,39 @@ def read_ready(text):
     return values["ready_us"] * 1e-6
 
 
+# The whole oscillator's operating point once failed into the transient fallback on the extracted
+# cells ('singular matrix' at a node of vth_ref's resistor chain, then 'timestep too small'). The run
+# is then tried once more with 1 TOhm from every node to ground, which loads no node by more than
+# a few pA, and the same operating point converged.
+SHUNT = ".option rshunt=1e12"
+
+
+def next_agreement(attempt, errors):
+    """The rerun after an agreement run that failed with these errors, or None if none is left.
+
+    An attempt is (cap, shunt): the index in STEP_CAPS and whether every node has its shunt.
+    """
+    cap, shunt = attempt
+    if not shunt and any(FALLBACK.search(error) for error in errors):
+        return (cap, True)
+    finer = finer_cap(cap, errors)
+    return None if finer is None else (finer, shunt)
+
+
 def run_agreement(folder, stop):
-    """The log of the agreement run, rerun with finer step caps while it stops."""
-    cap = 0
+    """The log of the agreement run, rerun as next_agreement says while it fails."""
+    attempt = (0, False)
     while True:
+        cap, shunt = attempt
         (folder / "model_agreement_stop.spice").write_text(
-            f".csparam settle={AGREEMENT_SETTLE:.6g} tstop={stop:.6g} step_cap={STEP_CAPS[cap]:.6g}\n")
-        text, code, errors = run_deck(folder, "model_agreement", "model_agreement" + cap_tag(cap))
+            f".csparam settle={AGREEMENT_SETTLE:.6g} tstop={stop:.6g} step_cap={STEP_CAPS[cap]:.6g}\n"
+            + (SHUNT + "\n" if shunt else ""))
+        tag = "model_agreement" + cap_tag(cap) + ("_shunt" if shunt else "")
+        text, code, errors = run_deck(folder, "model_agreement", tag)
         if not code and not errors:
             return text
-        cap = finer_cap(cap, errors)
-        if cap is None:
+        attempt = next_agreement(attempt, errors or [f"ngspice exited with {code}"])
+        if attempt is None:
             return checked((text, code, errors), "agreement")
 
 

@@ -27,6 +27,11 @@ xbuf_held osc_held_load osc_held vddd 0 sg13g2_buf_1
 xready_tied ready_tied_load ready_tied vddd 0 sg13g2_buf_1
 xready_held ready_held_load ready_held vddd 0 sg13g2_buf_1
 
+* 1 TOhm from every node to ground. Without it the operating point of the two extracted copies at
+* slow met a singular matrix at the core's resistor chain and settled V_R 5 % high; 1 TOhm loads no
+* node by more than a few pA.
+.option rshunt=1e12
+
 * Ramps just released and latches cleared for the operating point, as in the linearity bench
 .ic v(xtied.xosc.ramp)=0 v(xtied.xosc.xramp.q)=0 v(xheld.xosc.ramp)=0 v(xheld.xosc.xramp.q)=0
 

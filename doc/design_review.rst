@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, and a second reading of the plan added cases C1 and C2. No circuit was simulated in either review. The first circuit was then reviewed by running it at its corners and tracing its simulation stops, which added cases S1 to S7. The drawn core added L1 and L2, and a review of the landed design run as a new user would run it added D1 to D5. A reading of the plan for the on-chip threshold reference added E1 to E5, and a review of the complete specification, run as a new user would with held-out cases, added V1 to V3. Each line below gives the failing case, its severity, the fix taken and the test or run that covers it. A test marked pending is listed in ``signoff/pending`` and does not run yet.
+The plan was reviewed before design work by reading and hand calculation, and a second reading of the plan added cases C1 and C2. No circuit was simulated in either review. The first circuit was then reviewed by running it at its corners and tracing its simulation stops, which added cases S1 to S7. The drawn core added L1 and L2, and the drawn comparator and osc_ramp added L3 and L4. A review of the landed design, run as a new user would run it, added D1 to D5. A reading of the plan for the on-chip threshold reference added E1 to E5, and a review of the complete specification, run as a new user would with held-out cases, added V1 to V3. Each line below gives the failing case, its severity, the fix taken and the test or run that covers it. A test marked pending is listed in ``signoff/pending`` and does not run yet.
 
 .. list-table::
    :header-rows: 1
@@ -86,7 +86,7 @@ The plan was reviewed before design work by reading and hand calculation, and a 
      - Whole-circuit conversions and some oscillator transients stopped with 'timestep too small'. The kit's PSP103 has no Newton limiting, so at a latch flip inside one step a node inside a stack (b1 of the q pull-up) ran away to tens of volts and then NaN, from which ngspice 45 never recovers.
      - blocks the whole-circuit rows
      - Estimated wire load on every net of the leaf cells; the input that switches at the end of the pulse on the device next to the output; a reset handover in a fixed order with a Schmitt trigger after the pulse detector; trtol=1 in every transient
-     - every transistor-only transient of the sign-off run goes to its end at every corner, and the quick conversion at tt and slow (``conversion_quick``); the quick deck at fast, the fast-mode conversion and the supply ramp at tt still stop, so ``conversion_quick``, ``conversion_fast`` and ``r8_supply_ramp`` stand in ``signoff/pending`` with 'tool:' reasons, and ``make limited`` runs those decks outside the sign-off with a Newton-limiting wrapper around the kit's PSP103 (design notes, Simulation stops)
+     - every transient of the sign-off run goes to its end at every corner on the extracted cells, the whole-circuit decks included (``conversion_fast``, ``conversion_quick``, ``r8_supply_ramp``, CI run of 27e0b63), so no 'tool:' row is left in ``signoff/pending``; the stops moved with every change of the netlists before, and ``make limited`` keeps the stand-in runs with a Newton-limiting wrapper around the kit's PSP103 (design notes, Simulation stops)
    * - S2
      - With backward Euler and the XSPICE bridges, ngspice 45 writes past its fourth state vector at the first time point and corrupts the solution.
      - corrupts whole-circuit runs
@@ -101,7 +101,7 @@ The plan was reviewed before design work by reading and hand calculation, and a 
      - The frequency moved 2.1 %/V with the supply at tt and 27 C (2.6 at -40 C), against the 1.0 %/V that the trim budget allows.
      - risks trim2_error
      - Mirror units of 16 um / 16 um, a cascode on the iramp leg alone and a self-cascode top device on MC2 and MC3, whose drain followed the supply through pb; two more attempts are recorded in the design notes (24 um units; a faster comparator, which met the row but took the residual at fast over 0.6 C)
-     - row ``s4_supply_sensitivity`` (``sensitivity`` at -40, 27 and 85 C) at every corner; missed at the slow corner (1.19 %/V at -40 C) after three attempts, and pending
+     - row ``s4_supply_sensitivity`` (``sensitivity`` at -40, 27 and 85 C) at every corner; missed at the slow corner after three attempts (1.55 %/V at -40 C on the extracted cells, 1.34 on the sheets) and at tt on the extracted cells (1.13 %/V), and pending
    * - S5
      - The leaf schematics were typed out as sheets of net labels, so a reviewer could not follow the core's loop or the reset latch.
      - review
@@ -127,11 +127,21 @@ The plan was reviewed before design work by reading and hand calculation, and a 
      - risks the CI time
      - The fingers that share every net, model, length and finger width are merged into one multi-finger device before simulation, with their junction areas summed, and dummies with all terminals on one net are dropped, as LVS drops them (Magic booked every tie strip's diffusion on them, which took an operating point to NaN); capacitors and resistors stay as Magic wrote them
      - the merge script's tests; the startup bench at tt gives V_R and the current of Magic's own netlist to five digits; CI time recorded in the README
+   * - L3
+     - In the first layout of the comparator every net ran to the right-hand spines, and n1 and n2 carried 49 and 55 fF against estimates of 5 fF, so the trip delay at tt was 128.9 ns against 52 ns on the sheet.
+     - risks the off-time share and the supply sensitivity
+     - n1, d1, tail and n2 join their channels on short Metal2 columns in spaces between devices, with the rows aligned on them (4.8 to 12.1 fF)
+     - row ``trip_delay`` (comparator bench) on the extracted comparator at every corner, in ``signoff/comparator.toml``
+   * - L4
+     - With the first drawn osc_ramp the latch and pulse nets (q, qb, rstb, done, rst, cp) carried 33 to 59 fF against estimates of 2 to 10 fF. The latch and drivers slowed at low supply, and the frequency with vth tied to vref moved 1.28 %/V at slow and -40 C, over its 1 %/V row.
+     - blocks supply_sensitivity_vref
+     - Channel tracks at twice the pitch, the latch and the rstb inverter at twice their widths, and C2 at 3 um for the wiring on cp; a second tie strip above each row for LU.a and LU.b
+     - rows ``supply_sensitivity_vref`` and ``s4_supply_sensitivity`` at every corner on the extracted cells; row ``ramp_left`` in ``signoff/osc_ramp.toml``
    * - D1
      - The three whole-circuit decks stop inside the sign-off where the project's own runs stopped them (the fast-mode conversion at tt, the quick conversion at tt and the supply ramp at fast, each with a step of 2.5e-21 s), so their rows can't leave the pending list while ngspice 45 stops them.
      - blocks the model's ending as first planned
      - The rows stay in ``signoff/pending`` with their 'tool:' reasons and the stand-in runs outside the sign-off, rerun after the last change of a netlist or of the controller; the stops moved with the 6 um pair units (fast-mode conversion at 1.7768 ms, quick at tt and fast at 232.93 and 242.34 us, supply ramp at fast at 856.26 us, CI runs of fb10b46 and 3ee6120)
-     - CI prints them; ``make limited``
+     - CI prints them while they stop; on the extracted cells every deck went through (CI run of 27e0b63), and their 'tool:' rows left ``signoff/pending``; ``make limited``
    * - D2
      - A model with one C_node and t_off per corner reads too little of the supply's effect. At the slow corner and -40 C the frequency moves +0.306 % from 1.08 to 1.32 V while the ramp's slope moves +0.229 %, because the reset pulse and the ramp's restart level both grow with the supply.
      - risks trim2_error

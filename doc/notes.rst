@@ -246,7 +246,7 @@ What was run
 Layout of the PTAT core
 -----------------------
 
-The core, its resistor and the start-up leg are drawn by ``layout/ptat_core.py``, which places the kit's PCells one at a time with the KLayout Python API and draws the wiring of this cell only (``make gds``). The cell is 199.4 um by 183.0 um.
+The core, its resistor and the start-up leg are drawn by ``layout/ptat_core.py``, which places the kit's PCells one at a time with the KLayout Python API and draws the wiring of this cell only (``make gds``), with the placement helpers that the four cells' scripts share (``layout/draw.py``). The cell is 199.4 um by 183.0 um.
 
 .. image:: ptat_core.png
 
@@ -305,6 +305,87 @@ Design failures met
 - Shorted dummies. Magic books the whole diffusion of a net on one device of that net, and on this cell that is a dummy: the vssa dummies carried 483 um2 and 2.3 mm of junction perimeter (every substrate tie strip) and the vsw dummies 251 um2 and 1.3 mm (the n-well ties). The junction has no voltage across it, yet in the first CI run on the extracted core the sensitivity bench's operating point at ss, -40 C and 1.32 V went to NaN after gmin and source stepping, and the quick conversion stopped at 34.7 us at tt and at 145 us at slow, where it had gone through on the schematic. The same operating point with the dummies dropped, or on the schematic, converged at once. The merge now drops a device whose four terminals share one net, as LVS does. With them dropped the quick conversion at slow went through (84 / 84), and the one at tt stopped later, at 96.0 us (``signoff sim``), which is the stop of the design review's finding S1 and no longer the dummies.
 - Ramp coupling into iref. With iref added, its cascode's tracks ran beside the iramp tracks in the bias row's channel and the iref spine beside the iramp spine, about 14 fF from a node that swings 0.35 V each period into one of about 1 MOhm. The oscillator with vth tied to vref ran 0.26 % slow at tt (Threshold reference). The cascode went to the end of the row (it was dropped later for the supply sensitivity), the iref spine outermost, and the coupling fell under 0.1 fF.
 - Sense wiring. In the first floorplan the sense node ran from the switches row at the bottom to the ready row at the top, 193 fF in all. The sense pull-down sinks a few nA, so the dead-core restart at slow took 57.5 us (limit 40 us) and the 1 us supply ramp at slow took 27.1 us to start. The vdda well now sits between the NMOS rows and the vsw well, and the start-up and ready devices sit at the right-hand ends of their rows beside the spines. sense fell to 78 fF, the dead-core restart at slow to 35.4 us and the start-up at slow to 14.0 us (``signoff sim`` on Magic's netlist).
+
+Layout of the oscillator and the reference
+------------------------------------------
+
+The comparator, osc_ramp and vth_ref are drawn by ``layout/comparator.py``, ``layout/osc_ramp.py`` and ``layout/vth_ref.py`` in the core's manner: the kit's PCells placed one at a time, rows of devices with a Metal3 channel below and above each, and Metal2 spines at the right-hand edge where the ports are pinned. The placement helpers that the four scripts share (PCell placement, rows, ties, spines and via stacks) are in ``layout/draw.py``. Every bench of the sensor now simulates the four extracted netlists (capacitance only, fingers merged), and each cell has a configuration of kind analog with one row on the cell alone.
+
+=========== ===================== =========== ================ ==============================================
+Cell        Size (um)             Area (um2)  Wiring (fF)      Row on the cell alone (tt / slow / fast)
+=========== ===================== =========== ================ ==============================================
+ptat_core   199.3 x 183.0         36,480      2,076            start-up 13.69 / 15.02 / 13.39 us (40 or less)
+comparator  47.1 x 58.5           2,750       164              trip delay 51.20 / 53.25 / 47.51 ns (60 or less)
+osc_ramp    130.2 x 78.2          10,181      315              ramp left at 85 C 0.043 / 0.053 / 0.043 mV (0.1 or less)
+vth_ref     60.5 x 152.4          9,211       632              CTAT V_DS at 85 C 7.66 / 8.54 / 6.79 U_T (5 or more)
+=========== ===================== =========== ================ ==============================================
+
+Figures from the CI run of 27e0b63 (``signoff run`` on each cell's configuration, SIGNOFF PASS for each). Wiring is the extraction's total capacitance of the cell's nets.
+
+.. image:: comparator.png
+
+.. image:: osc_ramp.png
+
+.. image:: vth_ref.png
+
+Comparator
+~~~~~~~~~~
+
+- Floorplan, bottom to top: the NMOS switches with the output inverter's NMOS, the load row (bias diode M1, cascode M3, load mirror, M15 and the second stage M12), then one n-well with the input pair, the bias mirror and the PMOS switches with the inverter's PMOS.
+- The input pair is drawn as 2 um / 1 um halves in an A B B A row with a dummy at each end, so both devices share one centroid. M5, M7 and M14 are 2 um / 2 um units interdigitated as 7 14 5 14 7 in the pair's well, with dummies. M10 and M11 stand side by side under the pair between dummies.
+- n1, d1, tail and n2 do not go to the spines. Each joins its channels on a short Metal2 column of its own in a space between devices, and the rows are aligned on those columns. These four nets carry 4.8, 7.0, 7.8 and 12.1 fF.
+- The trip delay on the comparator bench is close to the sheet's with its estimated loads (51.2 against 52.0 ns at tt in the block's own run).
+
+osc_ramp
+~~~~~~~~
+
+- Floorplan, left to right: C1 (41 um x 41 um), an NMOS row over a substrate tie with the PMOS row above it in one vdda well, the spines, then C7, C2 and C28 on a shared bottom plate. A second tie strip runs above each row's gate channel.
+- The ramp node is short and shielded. XM23 and XM21 stand at the left-hand end of the NMOS row beside C1, and their ramp stubs meet on the lowest track of the channel, which runs straight into the via stack at C1's edge, where the ramp port is pinned. The substrate tie lies under that track and the vssa track over it, and C1's bottom plate shields its top plate from below. rst, rstb, q and osc have their stubs further right, so none of their tracks runs beside the ramp. The ramp node's own wiring is 16.2 fF, against C1's 2.52 pF.
+- The channels have tracks at 1.1 um, twice the core's pitch, to keep the coupling on the latch and pulse nets low (design failures below).
+
+vth_ref
+~~~~~~~
+
+- Floorplan, bottom to top: an NMOS row (MENN, MN, MPD) over a substrate tie, the PMOS row (MENP) in its n-well, the resistor channel and the resistor array. C1 sits over the top third of the array, so that its Metal5 bottom plate at vssa shields the resistor from above.
+- R_A is made of the core's own segments (rppd 1 um x 122.3 um and rhigh 0.5 um x 8 um), twice as many, so the ratio R_A / R = 2 is set by the count. The twenty rppd segments form a serpentine, and the four rhigh sit half-way up, two at each end, so that both sections share the array's centroid. A dummy segment on vssa closes each end. RF is one more segment, inside the right-hand dummy.
+- The ratio to the core's resistor is taken across two cells. A gradient over the distance between the two arrays, which the models do not hold, and the random mismatch of the segments both go into vref. In the CI run the 8 mismatch samples at tt, with every device's mismatch in them, read vref from 354.8 to 360.8 mV. Placing the two arrays side by side at the level above would remove most of the gradient part, and the random part would stay.
+- The vref spine runs outermost, with the vssa spine between it and iref. vref couples 0.05 fF to en and 0.03 fF to en_b.
+
+What the parasitics moved
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sensor's figures on the four extracted cells (CI run of 27e0b63) against those with the comparator, osc_ramp and vth_ref as sheets with estimated wire loads (CI run of 06ecaf5, the same as dc08920), tt / slow / fast:
+
+=========================================== ======================== ========================
+Figure                                      Sheets with estimates    Extracted cells
+=========================================== ======================== ========================
+Frequency at 27 C (kHz)                     528.5 / 432.2 / 658.8    526.1 / 431.1 / 654.5
+Residual (C)                                0.218 / 0.226 / 0.229    0.161 / 0.163 / 0.318
+Residual with vref (C)                      0.112 / 0.291 / 0.197    0.060 / 0.233 / 0.290
+Supply sensitivity, worst (%/V)             0.98 / 1.34 / 0.81       1.13 / 1.55 / 0.88
+Supply sensitivity with vref (%/V)          0.39 / 0.70 / 0.25       0.52 / 0.88 / 0.31
+Ramp left after reset at 85 C (mV), worst   0.004                    0.034
+Trip disturbance (%)                        -0.085 / -0.064 / -0.109 -0.155 / no value / -0.185
+Active current at tt (uA)                   2.83                     3.11
+=========================================== ======================== ========================
+
+- The frequency falls by 0.2 to 0.7 %, because the ramp node gains its 16 fF of wiring and the comparator's drawn input, and the reset pulse is longer (95 against 77 ns at tt and 27 C in the osc bench).
+- The supply sensitivity rises with osc_ramp's wiring on the latch and pulse nets (design failures below). After the mend the row with vref is met with 0.88 %/V, and the design review's row with the bench threshold stays pending at 1.55 %/V, now missed at tt as well (1.13 %/V at -40 C).
+- The residual at fast rises to 0.32 C, under the 0.4 C target, and falls at tt and slow. The part of t_off that does not track the period is -0.40, +0.02 and -0.74 % at 27 C.
+- The active current rises by 0.28 uA, close to the charge of the added switching capacitance at the oscillator's frequency.
+- The trip disturbance grows, and at slow the bench's check that the core starts settled failed in this run (V_R 78.65 mV at the start against 74.79 mV later), so it gave no value there (``signoff/pending``).
+
+Design failures met
+~~~~~~~~~~~~~~~~~~~
+
+- Comparator wiring. In the first layout every net ran to the right-hand spines. n1 carried 49 fF and n2 55 fF, and the trip delay at tt was 128.9 ns against 52 ns on the sheet. With the rows right-aligned and the n1 and n2 devices at the right-hand ends it was 78.2 ns, with n1 at 15.1 fF (28 ns of it) and n2 at 27.2 fF (18 ns), found by removing each net's wiring capacitance in scratch runs. The local columns brought it to 51.2 ns at tt.
+- Comparator via. A column's Via2 lay 0.06 um from a stub's Via2 on the mirror's tail track, and the two merged into a 0.25 um via (V2.a). No column via is now drawn where a stub lies within 0.3 um.
+- Reset pulse of osc_ramp. The drawn cp carries about 33 fF of wiring against the sheet's 2 fF estimate, and with C2 at 5.5 um the reset pulse grew from 77 to 142 ns at tt and 27 C, and the fixed part of t_off reached -2.05 % at fast (limit 2 %). C2 is now 3 um square (13.5 fF).
+- Supply sensitivity of osc_ramp. With the first drawn osc_ramp the frequency with vth tied to vref moved 1.28 %/V at slow and -40 C (row limit 1 %/V, 0.70 on the sheet), and with the bench threshold 1.96 %/V. Exchanging the blocks one at a time at slow and 27 C (osc bench at 1.08 and 1.32 V) put the cause in osc_ramp, not the comparator: q, rstb, qb, done, rst and cp carried 33 to 59 fF each against 2 to 10 fF estimates, so the latch and drivers slowed at low supply and the trip delay fell by 7.0 ns from 1.08 to 1.32 V against 5.1 ns on the sheet. Tracks at twice the pitch took those nets to 22 to 36 fF, and the latch and the rstb inverter at twice their widths brought the tied sensitivity back to 0.87 %/V at slow (``signoff sim``).
+- Latch-up spacing. At the wider pitch the devices lay up to 22.4 um from the tie strips (LU.a, LU.b). A second tie strip above each row's gate channel mended it.
+- Via stacks of vth_ref. The 0.29 um pads of the first stacks were under the 0.144 um2 minimum area of Metal2 to Metal4 (M2.d to M4.d). The shared stacks draw 0.38 um pads.
+- iref against vref. The iref and vref spines first ran side by side, 11.2 fF that bypassed RF. The vssa spine now runs between them (0.04 fF).
+- A missing PCell. ``layout/draw.py`` ended a script with SystemExit when the kit had no PCell of a name ("cap_cmim" for "cmim"), and KLayout in batch mode ends that with code 0 and no message, so ``make gds`` passed without a GDS. It now raises an error, which fails the build.
 
 Relaxation oscillator
 ---------------------
@@ -735,6 +816,13 @@ odds move with round-off. The rows ``conversion_fast`` and ``r8_supply_ramp`` st
 ``signoff/pending`` with a 'tool:' reason, and the stand-in runs below take
 their place outside the sign-off.
 
+On the extracted cells
+^^^^^^^^^^^^^^^^^^^^^^
+
+With all four cells drawn and extracted (CI run of 27e0b63) every deck of the sign-off went to its end: the quick conversion at tt, slow and fast (131 / 131, 84 / 84 and 193 / 193), the supply ramp at every corner and the fast-mode conversion at tt (1052 / 1052). The quick and fast-mode decks ran with a 10 ns step cap, for the CI's CPU time. At 2 ns the fast-mode conversion on the extracted cells before the osc_ramp mend was still running after 69 CPU-minutes when the run was ended, and at 10 ns it went through in 55.6 CPU-minutes (``signoff sim`` on those netlists) and in 59.5 in the CI run. The quick deck at fast took 10.2 CPU-minutes at 10 ns against 15.0 at 2 ns, with the same code. The rows ``conversion_fast`` and ``conversion_quick`` left ``signoff/pending``. Nothing in ngspice changed, and a later change of a netlist can bring a stop back, so ``make limited`` stays.
+
+Two operating points failed on the extracted cells. Magic's netlists of the resistor chains put the serpentine's nodes in an order in which the first Newton pass met a singular matrix. In the model bench's agreement run with the ramp capacitor at twice its size (the planted fault) at slow, gmin and source stepping failed and the transient fallback stopped, and in the trip bench at slow the operating point of the two copies settled V_R 5 % high. Both decks now get 1 TOhm from every node to ground (``rshunt``), which loads no node by more than a few pA: the model bench only when the first agreement run falls back, and the trip bench always. The same agreement deck then converged at once.
+
 Stand-in runs with Newton limiting
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
@@ -1061,7 +1149,7 @@ Design failures met
 - Leaking pull-down. One 0.5 um / 0.13 um NMOS from vref to vssa leaked enough at ff and 85 C to bend vref down by 0.35 mV at the hot end (shape 0.105 %). Two stacked devices took the shape to 0.072 %, but left a floating node between them, and in the CI run of e338862 the linearity and supply benches at tt stopped with 'timestep too small' (at 3.79 and 10.13 us), where they had gone through before the reference, and so did both tied decks at slow (12.65 us). One device of 0.15 um / 0.13 um leaks a third as much (shape 0.088 % at fast), and with it those four runs went through (``signoff sim``, the tied decks with a 2 ns cap).
 - Supply sensitivity. With a cascode on iref (MCF on pc) the frequency with vth tied to vref moved 1.003 %/V at slow and -40 C. Without it iref rises with the supply, vref follows, and the frequency moves 0.71 %/V there. The cascode is gone.
 - Settling. Without the cascode, iref follows the core's start-up overshoot (V_R 33 % high 5 us after enable at slow), and vref overshot by 38 % and then fell with a time constant of 5 us at slow (3 pF). It missed its 0.05 % 40 us after ready (0.063 %). C1 at 2.5 pF settles to 0.024 %.
-- Drift and stops in the tied decks. With C1 at 3 pF a period at slow still moved by 38 ppm after 14 us, because the kicks into vref build up with its time constant, so the tied decks first settled for 20 us. With 2.5 pF the drift at 14 us was 18 ppm at most, and they settle for 14 us like the decks they are made from. With the decks' 2 ns cap both stopped with 'timestep too small' at slow, 85 C and 1.08 V at 12.65 us, so ``make vref-decks`` gives them a 1 ns cap (Simulation stops).
+- Drift and stops in the tied decks. With C1 at 3 pF a period at slow still moved by 38 ppm after 14 us, because the kicks into vref build up with its time constant, so the tied decks first settled for 20 us. With 2.5 pF the drift at 14 us was 18 ppm at most, and they settle for 14 us like the decks they are made from. With the decks' 2 ns cap both stopped with 'timestep too small' at slow, 85 C and 1.08 V at 12.65 us on the schematic oscillator, so ``make vref-decks`` gave them a 1 ns cap (Simulation stops). With every cell extracted they run at the decks' own 2 ns again: on the extracted cells (commit 466b88a netlists, ``signoff sim`` at each corner) the 2 ns cap read a residual of 0.0545, 0.2367 and 0.3165 C against 0.0540, 0.2363 and 0.3164 C at 1 ns, and a supply sensitivity of 0.880, 1.274 and 0.626 %/V against 0.880, 1.275 and 0.626 %/V, at about half the CPU time (4.0 against 7.1 CPU-minutes for the linearity deck at tt).
 - Restart. The half unit on pb took the dead-core restart at slow from 35.3 to 38.8 us (limit 40 us), close to the limit. A quarter unit would double R_A and vref's time constant.
 
 Controller and digital interface

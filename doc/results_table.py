@@ -26,11 +26,13 @@ def main():
     head, rest = text.split(BEGIN)
     _, tail = rest.split(END)
     body = (
-        f"{BEGIN}\n\nFrom {sys.argv[2]}. Every bench that holds the PTAT core simulates its extracted "
-        "layout (capacitance only, from signoff's Magic extraction), with the comparator, osc_ramp and "
-        "vth_ref as schematic netlists. Status and limits are signoff's words: it writes 'on the schematic' "
-        "where a run also holds a cell with no layout (the comparator, osc_ramp and vth_ref), and the core "
-        "in such a run is still the extracted one. A row whose corner did not run says so.\n\n"
+        f"{BEGIN}\n\nFrom {sys.argv[2]}. Every bench simulates the extracted layouts of the four analog "
+        "cells (capacitance only, from signoff's Magic extraction, fingers merged). Status and limits are "
+        "signoff's words: it writes 'on the schematic' where a run also holds a kit cell with no layout of "
+        "the project's (sg13g2_buf_1, the bench's load on osc and ready, or the controller's interface "
+        "cells), and the analog cells in such a run are still the extracted ones. The words '(extracted "
+        "core, rest as schematic)' in the residual row are the locked row's own, written before the other "
+        "cells were drawn. A row whose corner did not run says so.\n\n"
         f"{table}\n\n{END}"
     )
     readme.write_text(head + body + tail)

@@ -271,6 +271,40 @@ def test_agreement_run_that_stops_at_every_cap_fails(tmp_path, monkeypatch):
         bench.run_agreement(tmp_path, 20e-6)
 
 
+def test_agreement_run_that_falls_back_is_rerun_once_with_the_shunt(tmp_path, monkeypatch):
+    good = (CASES / "agreement.log").read_text()
+    fallback = "Warning: singular matrix:  check node x\nNote: Transient op started\nError: Transient op failed, timestep too small\n"
+    stops = {}
+
+    def run_deck(folder, name, tag):
+        stops[tag] = (folder / "model_agreement_stop.spice").read_text()
+        text = good if tag == "model_agreement_shunt" else fallback
+        return text, 0, bench.simulation_errors(text)
+
+    monkeypatch.setattr(bench, "run_deck", run_deck)
+    assert bench.read_agreement(bench.run_agreement(tmp_path, 20e-6)) == pytest.approx(1 / 1891.86e-9)
+    assert list(stops) == ["model_agreement", "model_agreement_shunt"]
+    assert "rshunt" not in stops["model_agreement"]
+    assert ".option rshunt=1e12" in stops["model_agreement_shunt"]
+
+
+def test_agreement_reruns_in_order():
+    fallback = ["Note: Transient op started", "doAnalyses: TRAN:  Timestep too small"]
+    stopped = ["doAnalyses: TRAN:  Timestep too small"]
+    assert bench.next_agreement((0, False), fallback) == (0, True)
+    assert bench.next_agreement((0, True), fallback) == (1, True)
+    assert bench.next_agreement((1, False), stopped) == (2, False)
+    assert bench.next_agreement((2, True), fallback) is None
+    assert bench.next_agreement((0, False), ["ngspice exited with 1"]) is None
+
+
+def test_agreement_run_that_falls_back_every_time_fails(tmp_path, monkeypatch):
+    fallback = "Note: Transient op started\nError: Transient op failed, timestep too small\n"
+    monkeypatch.setattr(bench, "run_deck", lambda folder, name, tag: (fallback, 0, bench.simulation_errors(fallback)))
+    with pytest.raises(MeasureError, match="agreement run failed"):
+        bench.run_agreement(tmp_path, 20e-6)
+
+
 # CORE RERUNS
 def jump(folder, index=1, row=40, share=0.01):
     path = folder / f"model_core_{index}.dat"

@@ -85,13 +85,13 @@ The machine needs ngspice with d_cosim, xschem, Icarus Verilog, KLayout with its
 
 ```
 make demo    # one quick conversion on transistors at tt, outside signoff, printing the code, the edges and the frequency
-make test    # unit tests and the layout rule script, then signoff run
-             # on signoff/ptat_core.toml (the drawn core) and on signoff/wiltherm.toml
+make test    # unit tests and the layout rule script, then signoff run on the four drawn cells'
+             # configurations (signoff/ptat_core.toml, comparator, osc_ramp, vth_ref) and on signoff/wiltherm.toml
 ```
 
-Both commands install the Python packages of `requirements.txt` first. `make demo` runs the quick conversion of the whole circuit with its controller at tt (`benches/quick.spice`, vth from the bench) with the stand-in runner, outside `signoff` and with the Newton-limiting wrapper around the kit's PSP103 (see Known problems), because ngspice 45 stops that deck inside the sign-off. It says so on screen, prints the code (`settled_code`), the oscillator edges counted in the 250 us window (`settled_count`) and their frequency (`settled_freq_khz`), and fails when the run stops. On the clean clone of commit dc08920, beside its CI run, it read code 132 against 132 edges, 528 kHz, in 15 minutes 21 seconds (12.3 CPU-minutes, build included).
+Both commands install the Python packages of `requirements.txt` first. `make demo` runs the quick conversion of the whole circuit with its controller at tt (`benches/quick.spice`, vth from the bench) with the stand-in runner, outside `signoff` and with the Newton-limiting wrapper around the kit's PSP103 (see Known problems), because ngspice 45 has stopped that deck inside the sign-off at times that moved with every change of the netlists, and a command that a user runs first must not depend on them. It says so on screen, prints the code (`settled_code`), the oscillator edges counted in the 250 us window (`settled_count`) and their frequency (`settled_freq_khz`), and fails when the run stops. On a clean clone of commit 27e0b63, beside its CI run, it read code 131 against 131 edges, 524 kHz, in 11 minutes 32 seconds (11.3 CPU-minutes, build included), and the wrapper clamped none of the model's 78.9 million evaluations.
 
-`make sim BENCH=osc CORNER=tt` runs one bench at one corner. `make logic` runs the controller's testbench and reset test in Icarus as the sign-off's `logic` bench does, and `make flow` runs the controller through OpenROAD-flow-scripts in build/flow. `make gds` draws the core into build/gds, `make extracted` extracts it and merges the fingers of its arrays into the netlist that the benches simulate, and `make vref-decks` makes the linearity and sensitivity decks with vth tied to vref from the specification's own decks. After a sign-off run, `make plots` draws the datasheet's curves from its runs, and `make sheets` draws the four leaf sheets with xschem in a virtual X server (Debian's xvfb package). The pictures are committed.
+`make sim BENCH=osc CORNER=tt` runs one bench at one corner. `make logic` runs the controller's testbench and reset test in Icarus as the sign-off's `logic` bench does, and `make flow` runs the controller through OpenROAD-flow-scripts in build/flow. `make gds` draws the four leaf cells into build/gds, `make extracted` extracts them and merges the fingers of their arrays into the netlists that the benches simulate, and `make vref-decks` makes the linearity and sensitivity decks with vth tied to vref from the specification's own decks. After a sign-off run, `make plots` draws the datasheet's curves from its runs, `make sheets` draws the four leaf sheets with xschem in a virtual X server (Debian's xvfb package), and `make layouts` draws the four layouts with KLayout. The pictures are committed.
 
 Four targets run what CI leaves out, and their results are recorded in the design notes: `make crossings` (each block's short benches at the crossings of the specification's ranges), `make mismatch` (fixed-seed mismatch samples of the core, the comparator and the oscillator), `make reference` (the linearity bench at fast on a 5 C grid) and `make limited` (the stand-in for the whole-circuit decks that stop inside the sign-off). `make limited` builds a Newton-limiting wrapper around the kit's PSP103 with gcc (`tools/psp103_limit.c`) and runs the same decks at the same corners outside `signoff` with it (`benches/limited.py`); nothing of a `signoff` run loads it, and every figure it gives is quoted as coming from outside the sign-off.
 
@@ -134,11 +134,11 @@ Layout of the project
 | `rtl/`, `tb/` | the controller, its d_cosim wrapper, its self-checking testbench and its reset test |
 | `flow/` | the controller's OpenROAD flow: its configuration, SDC, hooks, run script and figures |
 | `model/` | the sensor's model: frequency, codes, steps, conversion times, trims and the noise estimate |
-| `layout/` | the drawing script of the PTAT core, and the configuration that extracts it for the merge |
+| `layout/` | the drawing scripts of the four leaf cells, the placement helpers that they share (`layout/draw.py`), and the configuration that extracts them for the merge |
 | `tests/` | unit tests of the post scripts, the model and its bench, the logic bench's runner, the flow's figures, the stand-in runner, the rule script and the merge, their cases, and the planted faults |
 | `tools/` | the LU.b and wide-line rule script, the finger merge of the extracted netlist, and the Newton-limiting wrapper around the kit's PSP103 for the stand-in runs outside sign-off |
 | `benches/` | ngspice benches, their post scripts and the model's command bench with its block decks |
-| `signoff/` | the configurations of the sensor and of the drawn core, the simulator options that they and the outside-CI configurations include (`signoff/spice.toml`), the locked limits and the pending list |
+| `signoff/` | the configurations of the sensor and of the four drawn cells, the corners that the cells' configurations include (`signoff/corners.toml`), the simulator options that they and the outside-CI configurations include (`signoff/spice.toml`), the locked limits and the pending list |
 | `doc/` | design notes, design review and datasheet, with the generators of its pictures |
 
 Resistor
@@ -151,8 +151,7 @@ Known problems
 
 - The threshold reference's trip disturbance misses its row: with vth tied to vref the frequency is 0.064 to 0.109 % below a copy held at vref's settled value (`v3_trip_disturbance`, pending after three attempts). The sensor's own rows with vref are met (residual 0.11 to 0.29 C, trimmed error 0.25 to 0.78 C in the model), so the kick is near a gain error, but it was not shown to stay constant over supply and process. The design notes (Threshold reference) give the attempts.
 - With the bench threshold the frequency moves 1.34 %/V with the supply at the slow corner and -40 C, against the 1 %/V of the design review's row (`s4_supply_sensitivity`, pending after three attempts). With vth tied to vref it moves 0.70 %/V there, because vref follows the same mirror. The design notes give the attempts.
-- The kit's PSP103 has no Newton limiting, and ngspice 45 does not recover once a Newton pass returns NaN. Inside the sign-off it stops the fast-mode conversion at tt (at 33.38 us) and the quick conversion at fast (at 164.57 us) with 'timestep too small' (CI run of dc08920); the corner and time at which they stop move with each change of the netlists, and the supply-ramp deck now goes through at every corner. Their rows stand in `signoff/pending` with 'tool:' reasons, and `make limited` runs the same decks outside the sign-off with the Newton-limiting wrapper, where each went through with its code equal to the edges counted (design notes, Simulation stops).
+- The kit's PSP103 has no Newton limiting, and ngspice 45 does not recover once a Newton pass returns NaN. In earlier runs it stopped the whole-circuit decks inside the sign-off with 'timestep too small', at times that moved with each change of the netlists. On the extracted cells (CI run of 27e0b63) every deck went to its end, the fast-mode conversion at tt with code 1052 against 1052 edges, so their 'tool:' rows left `signoff/pending`. A later change of a netlist can bring a stop back, and `make limited` keeps the stand-in runs with the Newton-limiting wrapper (design notes, Simulation stops).
 - The dead-core restart at slow takes 38.9 us against the design review's 40 us, because iref's half unit adds 9.5 % to the mirror's gate. A smaller copy would double the reference's resistor and time constant.
-- The comparator, osc_ramp and vth_ref are not drawn. vth_ref's sheet carries no estimated wire loads: its nodes are dominated by C1 (2.5 pF) and the rppd chain's own capacitance in the kit's model, and its layout is the next step.
 - Mismatch enters the trims through the model's 8 fixed-seed samples at each corner in CI (two-point trim error 0.51 to 0.94 C with the bench threshold and 0.25 to 0.78 C with vref). The design notes (Model, Reruns) record 32 samples at each corner, every one with a value. Each sample draws the core, the comparator, osc_ramp and vth_ref, but the oscillator's own runs are fed from the bench at the sample's core currents, and no transistor run of the whole oscillator is sampled in CI.
 - The one-point trim at 27 C (a stretch row, which gates nothing) misses the specification's 2.0 C in the model, up to 3.71 C over its samples at fast, because the count is not proportional to absolute temperature (design notes, Model).
