@@ -32,10 +32,12 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschemrc
 
 gds: $(GDS)
 
-# The kit's PCells register themselves from KLAYOUT_PATH
+# The kit's PCells register themselves from KLAYOUT_PATH. Their library writes
+# /tmp/via_stack_code_pre.py as it loads, so two KLayout runs at once break each other (two planted
+# faults' builds inside sign-off did): flock lets one run at a time on the machine.
 build/gds/%.gds: layout/%.py
 	@mkdir -p $(@D)
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $< -rd out=$@
+	flock /tmp/sg13g2-pcells.lock env KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $< -rd out=$@
 
 extracted: $(MERGED)
 .SECONDARY: $(DRAWN:%=build/extracted/%.spice)

@@ -3,7 +3,7 @@ Wiltherm datasheet
 
 Wiltherm is a duty-cycled temperature sensor for IHP SG13G2 sensor-node chips. A self-biased core forces U_T ln(1 + S), with S = 20, from a weak-inversion composite NMOS pair across an rppd resistor with an rhigh section. Two copies of that current charge a MIM capacitor in a relaxation oscillator, so the oscillator's frequency rises in proportion to absolute temperature. A third copy makes the comparator's threshold on chip (vth_ref), or the system drives it. The controller powers the analog blocks, waits 50 clock cycles after the core reports ready, counts oscillator edges in a window of the 1 MHz system clock and powers the blocks down again. The code is the number of edges in the window.
 
-Every figure on this page names its run and says whether it comes from the transistors or from the model. The four analog cells (ptat_core, the comparator, osc_ramp and vth_ref) are drawn, and every transistor figure comes from their extracted layouts (capacitance only, fingers merged). The sign-off run is ``.ci/run`` of commit 27e0b63 on a clean clone, which ran ``signoff run`` on the four cells' configurations (SIGNOFF PASS each) and on ``signoff/wiltherm.toml`` (SIGNOFF OPEN). The model takes its parameters from block runs of the same netlists at each corner and mismatch sample, in the same run.
+Every figure on this page names its run and says whether it comes from the transistors or from the model. The four analog cells (ptat_core, the comparator, osc_ramp and vth_ref) are drawn, and every transistor figure comes from their extracted layouts (capacitance only, fingers merged). The sign-off run is ``.ci/run`` of commit c162d92 on a clean clone, which ran ``signoff run`` on the four cells' configurations (SIGNOFF PASS each) and on ``signoff/wiltherm.toml`` (SIGNOFF OPEN). The model takes its parameters from block runs of the same netlists at each corner and mismatch sample, in the same run.
 
 Pins
 ----
@@ -35,7 +35,7 @@ slow        01         10000 cycles 0.071 (0.1 or less)   10.068 (10.1 or less)
 quick       10, 11     250 cycles   2.8                   0.32
 =========== ========== ============ ===================== ==========================
 
-Worst of the three corners, from the model (sign-off run of 27e0b63), with the limits in parentheses. The quick mode is a coarse test mode, for a plausibility reading and for simulating the whole circuit. Its figures are not printed by the model: its step is eight times the fast mode's, and its time follows from the cycle count below.
+Worst of the three corners, from the model (sign-off run of c162d92), with the limits in parentheses. The quick mode is a coarse test mode, for a plausibility reading and for simulating the whole circuit. Its figures are not printed by the model: its step is eight times the fast mode's, and its time follows from the cycle count below.
 
 A conversion takes the core's start from enable to ready (0.14 to 0.22 us in the model's core transient), then the controller's own cycles, counted from its RTL: two for the enable synchroniser and the state machine, the ready synchroniser, 50 cycles of wake, the window, at most three oscillator periods for the oscillator domain to hand the count over and three clock cycles to take it. The sum is 58 + N + floor(t_ready / 1 us) + 1 clock cycles and three periods for a window of N cycles. The 50 wake cycles cover the core's settling, 12.3 to 15.0 us to 1 % in the startup bench. If ready or the handover does not come within 64 cycles, timeout rises with valid and the code is 0.
 
@@ -44,7 +44,7 @@ The reading is the code divided by the window length, that is, the oscillator's 
 Characteristics
 ---------------
 
-Transistors, extracted cells, sign-off run of 27e0b63, at the specification's corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast (ff, 1.32 V, 85 C, bcs). A bench that sweeps temperature keeps the corner's process and supply.
+Transistors, extracted cells, sign-off run of c162d92, at the specification's corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast (ff, 1.32 V, 85 C, bcs). A bench that sweeps temperature keeps the corner's process and supply.
 
 =========================================== ========= ========= ========= ==============
 Figure                                      tt        slow      fast      Limit
@@ -78,7 +78,7 @@ On-chip threshold
 
 vth_ref makes vref from iref, a half unit of the core's PTAT mirror: the V_GS of a moderate-inversion NMOS diode (2.4 um / 30 um) plus iref across twice the core's resistor in the same rppd and rhigh mix, behind a 2.5 pF output capacitor. It has no start-up of its own, and en low pulls vref to vssa. The integrator ties vth to vref, and then the sensor needs nothing from the system but its supply and clock.
 
-Transistors (extracted cells) and model, sign-off run of 27e0b63. vref is read at 27 C at each corner's process and supply, from a DC sweep of the core and the reference over -40 to 85 C.
+Transistors (extracted cells) and model, sign-off run of c162d92. vref is read at 27 C at each corner's process and supply, from a DC sweep of the core and the reference over -40 to 85 C.
 
 =========================================== ============= ============= ============= ==================
 Figure                                      tt            slow          fast          Limit
@@ -93,7 +93,7 @@ CTAT diode V_DS / U_T at 85 C               7.93          8.54          7.36    
 vref 40 us after ready (% from settled)     0.009         0.027         0.003         0.05 or less
 Residual with vth tied to vref (C)          0.060         0.233         0.290         0.6 or less
 Supply sensitivity with vref (%/V)          0.52          0.88          0.31          1 or less
-Trip disturbance (%)                        -0.155        no value      -0.185        within 0.05 (missed)
+Trip disturbance (%)                        -0.155        -0.127        -0.185        within 0.05 (missed)
 Two-point trim error with vref, samples (C) 0.29 to 0.39  0.66 to 0.81  0.22 to 0.77  2.0 or less (model)
 Fast / slow step with vref (C per LSB)      0.306 / 0.061 0.385 / 0.077 0.244 / 0.049 0.5 / 0.1 (model)
 Frequency at 27 C with vref, samples (kHz)  505 to 538    392 to 418    664 to 706    330 or more (model)
@@ -101,7 +101,7 @@ Frequency at 27 C with vref, samples (kHz)  505 to 538    392 to 418    664 to 7
 
 The reference's current is I_0/2, about 126 nA at tt. vref's value is trimmed with the gain, and its shape is not: it departs from its best-fit line by 0.09 % of itself at most, and its TC bends the sensor's line against the core's own bend at tt and fast. Because vref follows the same mirror as the ramp current, the frequency moves less with the supply than with the bench threshold (0.88 against 1.55 %/V at slow and -40 C).
 
-The trip disturbance is the frequency with vth tied to vref against a copy whose vth is held by an ideal source at vref's mean in operation. At slow the bench gave no value in this run, because its check that the core starts settled failed (V_R 78.65 mV at the start against 74.79 mV later). It misses its 0.05 %: the comparator's kick through its input pair into vref, about 1 MOhm behind 2.5 pF, lasts into the trip. A larger capacitor would take it down only at the cost of vref's settling after enable (design notes, Threshold reference).
+The trip disturbance is the frequency with vth tied to vref against a copy whose vth is held by an ideal source at vref's mean in operation. It misses its 0.05 %: the comparator's kick through its input pair into vref, about 1 MOhm behind 2.5 pF, lasts into the trip. A larger capacitor would take it down only at the cost of vref's settling after enable (design notes, Threshold reference).
 
 .. image:: vref.png
 
@@ -114,7 +114,7 @@ Frequency against temperature with vth tied to vref, and its residual from the b
 Trimmed accuracy
 ----------------
 
-From the model, sign-off run of 27e0b63: trimmed with slow-mode codes at -40 and 85 C at 1.2 V, and read at every degree of -40 to 85 C at 1.08, 1.2 and 1.32 V, with either code that a window can give at the reading and at each trim point. Mismatch enters through 8 fixed-seed samples at each corner.
+From the model, sign-off run of c162d92: trimmed with slow-mode codes at -40 and 85 C at 1.2 V, and read at every degree of -40 to 85 C at 1.08, 1.2 and 1.32 V, with either code that a window can give at the reading and at each trim point. Mismatch enters through 8 fixed-seed samples at each corner.
 
 =========================================== ============= ============= ============= ==============
 Figure                                      tt            slow          fast          Limit
@@ -156,7 +156,7 @@ Every deck went through to its code in this run, the quick and fast-mode decks w
 Controller
 ----------
 
-The controller is synthesisable SystemVerilog (``rtl/wiltherm_ctrl.sv``). In the sign-off run of 27e0b63 its self-checking testbench ran 22 cases and 351 checks in Icarus with no failure, its reset test found no unknown output, and the stock OpenROAD flow on ihp-sg13g2 routed it with no violation on a 162.61 um square die (394 cells, 72 flops). With a 5 % derate the worst setup slack was 49.18 ns and the worst hold slack 0.113 ns over the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries.
+The controller is synthesisable SystemVerilog (``rtl/wiltherm_ctrl.sv``). In the sign-off run of c162d92 its self-checking testbench ran 22 cases and 351 checks in Icarus with no failure, its reset test found no unknown output, and the stock OpenROAD flow on ihp-sg13g2 routed it with no violation on a 162.61 um square die (394 cells, 72 flops). With a 5 % derate the worst setup slack was 49.18 ns and the worst hold slack 0.113 ns over the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries.
 
 .. image:: wiltherm_ctrl.png
 
@@ -165,7 +165,7 @@ The routed controller (``make flow``, then ``make doc/wiltherm_ctrl.png``).
 Layout and sheets
 -----------------
 
-The four analog cells are drawn by KLayout scripts that place the kit's PCells (``make gds``), pass the kit's DRC and LVS with no error, and are extracted for every transistor figure on this page (``signoff/ptat_core.toml``, ``signoff/comparator.toml``, ``signoff/osc_ramp.toml`` and ``signoff/vth_ref.toml``, SIGNOFF PASS each in the sign-off run of 27e0b63). The pictures are ``make layouts``.
+The four analog cells are drawn by KLayout scripts that place the kit's PCells (``make gds``), pass the kit's DRC and LVS with no error, and are extracted for every transistor figure on this page (``signoff/ptat_core.toml``, ``signoff/comparator.toml``, ``signoff/osc_ramp.toml`` and ``signoff/vth_ref.toml``, SIGNOFF PASS each in the sign-off run of c162d92). The pictures are ``make layouts``.
 
 =========== ================ =========== ========================================================
 Cell        Size (um)        Area (um2)  Contents

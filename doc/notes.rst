@@ -320,7 +320,7 @@ osc_ramp    130.2 x 78.2          10,181      315              ramp left at 85 C
 vth_ref     60.5 x 152.4          9,211       632              CTAT V_DS at 85 C 7.66 / 8.54 / 6.79 U_T (5 or more)
 =========== ===================== =========== ================ ==============================================
 
-Figures from the CI run of 27e0b63 (``signoff run`` on each cell's configuration, SIGNOFF PASS for each). Wiring is the extraction's total capacitance of the cell's nets.
+Figures from the CI runs of c162d92 and 27e0b63, which gave the same (``signoff run`` on each cell's configuration, SIGNOFF PASS for each). Wiring is the extraction's total capacitance of the cell's nets.
 
 .. image:: comparator.png
 
@@ -354,7 +354,7 @@ vth_ref
 What the parasitics moved
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The sensor's figures on the four extracted cells (CI run of 27e0b63) against those with the comparator, osc_ramp and vth_ref as sheets with estimated wire loads (CI run of 06ecaf5, the same as dc08920), tt / slow / fast:
+The sensor's figures on the four extracted cells (CI run of c162d92, the same as 27e0b63 but for the trip bench) against those with the comparator, osc_ramp and vth_ref as sheets with estimated wire loads (CI run of 06ecaf5, the same as dc08920), tt / slow / fast:
 
 =========================================== ======================== ========================
 Figure                                      Sheets with estimates    Extracted cells
@@ -365,7 +365,7 @@ Residual with vref (C)                      0.112 / 0.291 / 0.197    0.060 / 0.2
 Supply sensitivity, worst (%/V)             0.98 / 1.34 / 0.81       1.13 / 1.55 / 0.88
 Supply sensitivity with vref (%/V)          0.39 / 0.70 / 0.25       0.52 / 0.88 / 0.31
 Ramp left after reset at 85 C (mV), worst   0.004                    0.034
-Trip disturbance (%)                        -0.085 / -0.064 / -0.109 -0.155 / no value / -0.185
+Trip disturbance (%)                        -0.085 / -0.064 / -0.109 -0.155 / -0.127 / -0.185
 Active current at tt (uA)                   2.83                     3.11
 =========================================== ======================== ========================
 
@@ -373,7 +373,7 @@ Active current at tt (uA)                   2.83                     3.11
 - The supply sensitivity rises with osc_ramp's wiring on the latch and pulse nets (design failures below). After the mend the row with vref is met with 0.88 %/V, and the design review's row with the bench threshold stays pending at 1.55 %/V, now missed at tt as well (1.13 %/V at -40 C).
 - The residual at fast rises to 0.32 C, under the 0.4 C target, and falls at tt and slow. The part of t_off that does not track the period is -0.40, +0.02 and -0.74 % at 27 C.
 - The active current rises by 0.28 uA, close to the charge of the added switching capacitance at the oscillator's frequency.
-- The trip disturbance grows, and at slow the bench's check that the core starts settled failed in this run (V_R 78.65 mV at the start against 74.79 mV later), so it gave no value there (``signoff/pending``).
+- The trip disturbance grows to -0.13 to -0.19 % (``signoff/pending``). In the run of 27e0b63 the bench's check that the core starts settled failed at slow (V_R 78.65 mV at the start against 74.79 mV later), and the figures above are from the run of c162d92, with the shunt of Simulation stops.
 
 Design failures met
 ~~~~~~~~~~~~~~~~~~~
@@ -1654,7 +1654,7 @@ fast        25, 32         samples 2, 25, 26 and 30 and nominal (core fallback),
 
 After, every sample and nominal run gave its value, and each of the 18 failed runs went through at its first rerun (a 1 ns cap or the sweep from -40 C up). The 81 runs that gave a value before gave the same values after. The three corners took 35 CPU-minutes before and 40 after.
 
-With the reference in place (commit 1948b92, whose netlists the later commits keep, extracted core with iref, vth_ref on iref in the core's deck, ``signoff sim signoff/wiltherm.toml model --corner C --samples 32 -j 3``), every one of the 96 samples and the three nominal runs gave its value. Two oscillator runs stopped at the 2 ns cap and went through at 1 ns (slow samples 22 and 23); no core sweep needed a rerun.
+With the reference in place (commit 1948b92, whose netlists the later commits keep, extracted core with iref, vth_ref on iref in the core's deck, ``signoff sim signoff/wiltherm.toml model --corner C --samples 32 -j 3``), every one of the 96 samples and the three nominal runs gave its value. Two oscillator runs stopped at the 2 ns cap and went through at 1 ns (slow samples 22 and 23); no core sweep needed a rerun. With all four cells extracted (netlists of c162d92, the same command beside the CI run of that commit), every one of the 96 samples and the three nominal runs gave its value again. The two-point trim error read 0.53 to 0.72 C at tt, 0.78 to 0.94 C at slow and 0.57 to 1.00 C at fast, and with vth tied to vref 0.26 to 0.39, 0.61 to 0.87 and 0.21 to 0.77 C.
 
 =========== ======== ===================== ===================== ======================== ==================
 Corner      Values   trim2_error_c         trim2_vref_error_c    freq_27_vref_khz         fast_lsb_vref_c
@@ -1774,6 +1774,8 @@ a614128    same, second-order rule for every bench         62 min 2   159
 e338862    threshold reference, stacked pull-down          35 min 24  185
 dc08920    threshold reference, one pull-down, 1 ns tied   32 min 37  175
 afbbf84    same netlists, pending list and docs            26 min 12  153
+06ecaf5    same netlists, one reader of printed scalars    27 min 46  181
+27e0b63    four cells extracted, 10 ns whole-circuit caps  67 min 57  233
 ========== =============================================== ========== ===========
 
 The run of fb10b46 had other simulations beside it for its first hour. Its oscillator benches (osc, linearity and sensitivity) took 112 CPU-minutes and the whole-circuit decks (conversion, quick and supply_ramp) 146, of which the fast-mode conversion, which now runs to 1.7768 ms before ngspice stops it, took 70.
@@ -1785,3 +1787,5 @@ The run of d87839e added the model bench (25.5 CPU-minutes over its 27 runs), th
 The runs of a77ed1a and a614128 had nothing beside them, on a machine that ran the same decks about 1.4 times slower than the one of the runs before: the quick deck at slow, alone with ``signoff sim`` between the two runs, took 8.4 CPU-minutes against 5.9 in the run of 3ee6120, and every bench of the run of a77ed1a whose rule had not changed took 1.5 to 1.7 times its CPU time in the run of c1b480c. Every deck that stopped before stopped at the same time in both. In the run of a77ed1a, with the second-order rule in the model's decks and the osc bench alone, the fast-mode conversion started 6.8 minutes after CI started, took 58.7 CPU-minutes and ended at 65.9 minutes, and the faults took 2.7 minutes after it; the CPU time, 250 minutes, was over the 200 allowed. In the run of a614128, with the rule in every bench, the conversion started at 4.9 minutes, took 53.7 CPU-minutes (less beside it) and ended at 59.0 minutes, and the faults took 3.0. So CI now takes the conversion's own time and about 8 minutes: under 50 minutes only where that one run takes under about 42 minutes of one core, as it did (39.5) on the machine of the run of c1b480c. The conversion keeps the 2 ns cap that carries it furthest (Simulation stops); a larger cap runs faster but stops sooner, so it was not changed for the time's sake.
 
 The runs of e338862 and dc08920 added the threshold reference and its benches, with ``make demo`` and stand-in runs of ``make limited`` beside them for most of their time. In the run of e338862 the linearity and supply benches at tt and both tied decks at slow stopped (Simulation stops), so it ended SIGNOFF FAIL, and its fast-mode conversion stopped at 839.5 us. In the run of dc08920 every row gave its value but the two 'tool:' rows, and it ended SIGNOFF OPEN. The fast-mode conversion stopped at 33.38 us and took 1.1 CPU-minutes, so it no longer sets the wall time. The reference's benches took 48.5 CPU-minutes (the tied linearity and sensitivity benches 34.8 at the 1 ns cap, the trip bench 13.4, the reference's DC and settling benches 0.3), more than the 25 the plan had set aside, and the supply-ramp deck, which now goes through at every corner, took 37.4. The run of afbbf84 simulated the same netlists with only the conversion's stand-in beside it: the same table of results, 26 minutes 12 seconds and 153 CPU-minutes.
+
+The run of 27e0b63 simulated the four extracted cells, with ``make demo`` and a scratch fast-mode conversion beside it for most of its time. Every deck went through, the fast-mode conversion at tt in 59.5 CPU-minutes, which set the wall time. The whole-circuit decks took 123.5 CPU-minutes, the trip bench 27.7, the tied decks 23.9 at the decks' 2 ns cap and the other oscillator benches 25.2. It ended SIGNOFF FAIL, because the planted ramp capacitor fault was not caught: the model bench's agreement run at slow in the patched copy could not find its operating point (Simulation stops, On the extracted cells).

@@ -93,7 +93,7 @@ Both commands install the Python packages of `requirements.txt` first. `make dem
 
 `make sim BENCH=osc CORNER=tt` runs one bench at one corner. `make logic` runs the controller's testbench and reset test in Icarus as the sign-off's `logic` bench does, and `make flow` runs the controller through OpenROAD-flow-scripts in build/flow. `make gds` draws the four leaf cells into build/gds, `make extracted` extracts them and merges the fingers of their arrays into the netlists that the benches simulate, and `make vref-decks` makes the linearity and sensitivity decks with vth tied to vref from the specification's own decks. After a sign-off run, `make plots` draws the datasheet's curves from its runs, `make sheets` draws the four leaf sheets with xschem in a virtual X server (Debian's xvfb package), and `make layouts` draws the four layouts with KLayout. The pictures are committed.
 
-Four targets run what CI leaves out, and their results are recorded in the design notes: `make crossings` (each block's short benches at the crossings of the specification's ranges), `make mismatch` (fixed-seed mismatch samples of the core, the comparator and the oscillator), `make reference` (the linearity bench at fast on a 5 C grid) and `make limited` (the stand-in for the whole-circuit decks that stop inside the sign-off). `make limited` builds a Newton-limiting wrapper around the kit's PSP103 with gcc (`tools/psp103_limit.c`) and runs the same decks at the same corners outside `signoff` with it (`benches/limited.py`); nothing of a `signoff` run loads it, and every figure it gives is quoted as coming from outside the sign-off.
+Four targets run what CI leaves out, and their results are recorded in the design notes: `make crossings` (each block's short benches at the crossings of the specification's ranges), `make mismatch` (fixed-seed mismatch samples of the core, the comparator and the oscillator), `make reference` (the linearity bench at fast on a 5 C grid) and `make limited` (the stand-in for the whole-circuit decks, which ngspice 45 stopped inside the sign-off in earlier runs). `make limited` builds a Newton-limiting wrapper around the kit's PSP103 with gcc (`tools/psp103_limit.c`) and runs the same decks at the same corners outside `signoff` with it (`benches/limited.py`); nothing of a `signoff` run loads it, and every figure it gives is quoted as coming from outside the sign-off.
 
 CI
 --
