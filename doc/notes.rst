@@ -1776,6 +1776,7 @@ dc08920    threshold reference, one pull-down, 1 ns tied   32 min 37  175
 afbbf84    same netlists, pending list and docs            26 min 12  153
 06ecaf5    same netlists, one reader of printed scalars    27 min 46  181
 27e0b63    four cells extracted, 10 ns whole-circuit caps  67 min 57  233
+c162d92    same, shunts in the trip and agreement runs     73 min 25  264
 ========== =============================================== ========== ===========
 
 The run of fb10b46 had other simulations beside it for its first hour. Its oscillator benches (osc, linearity and sensitivity) took 112 CPU-minutes and the whole-circuit decks (conversion, quick and supply_ramp) 146, of which the fast-mode conversion, which now runs to 1.7768 ms before ngspice stops it, took 70.
@@ -1788,4 +1789,4 @@ The runs of a77ed1a and a614128 had nothing beside them, on a machine that ran t
 
 The runs of e338862 and dc08920 added the threshold reference and its benches, with ``make demo`` and stand-in runs of ``make limited`` beside them for most of their time. In the run of e338862 the linearity and supply benches at tt and both tied decks at slow stopped (Simulation stops), so it ended SIGNOFF FAIL, and its fast-mode conversion stopped at 839.5 us. In the run of dc08920 every row gave its value but the two 'tool:' rows, and it ended SIGNOFF OPEN. The fast-mode conversion stopped at 33.38 us and took 1.1 CPU-minutes, so it no longer sets the wall time. The reference's benches took 48.5 CPU-minutes (the tied linearity and sensitivity benches 34.8 at the 1 ns cap, the trip bench 13.4, the reference's DC and settling benches 0.3), more than the 25 the plan had set aside, and the supply-ramp deck, which now goes through at every corner, took 37.4. The run of afbbf84 simulated the same netlists with only the conversion's stand-in beside it: the same table of results, 26 minutes 12 seconds and 153 CPU-minutes.
 
-The run of 27e0b63 simulated the four extracted cells, with ``make demo`` and a scratch fast-mode conversion beside it for most of its time. Every deck went through, the fast-mode conversion at tt in 59.5 CPU-minutes, which set the wall time. The whole-circuit decks took 123.5 CPU-minutes, the trip bench 27.7, the tied decks 23.9 at the decks' 2 ns cap and the other oscillator benches 25.2. It ended SIGNOFF FAIL, because the planted ramp capacitor fault was not caught: the model bench's agreement run at slow in the patched copy could not find its operating point (Simulation stops, On the extracted cells).
+The run of 27e0b63 simulated the four extracted cells, with ``make demo`` and a scratch fast-mode conversion beside it for most of its time. Every deck went through, the fast-mode conversion at tt in 59.5 CPU-minutes, which set the wall time. The whole-circuit decks took 123.5 CPU-minutes, the trip bench 27.7, the tied decks 23.9 at the decks' 2 ns cap and the other oscillator benches 25.2. It ended SIGNOFF FAIL, because the planted ramp capacitor fault was not caught: the model bench's agreement run at slow in the patched copy could not find its operating point (Simulation stops, On the extracted cells). The run of c162d92 had 96 mismatch runs of the model bench and two scratch runs beside it, which made each bench about 30 % dearer. Every row gave its value, and it ended SIGNOFF FAIL, because two planted faults' builds ran KLayout at once and the kit's PCell library, which writes /tmp/via_stack_code_pre.py as it loads, broke one of them. The GDS rule now takes a lock (flock) around KLayout.

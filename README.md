@@ -30,49 +30,49 @@ Results
 
 <!-- RESULTS BEGIN: typed by doc/results_table.py -->
 
-From the CI run of 27 December 2026 on commit 06ecaf5 (`bash .ci/run` on a clean clone with shared copied beside it and an empty HOME, nothing else running). It ran `signoff run signoff/ptat_core.toml` first, which ended SIGNOFF PASS (zero DRC errors, an LVS match, extraction, start-up on the extracted core from 13.39 to 15.02 us, and the planted layout fault caught), and then `signoff run signoff/wiltherm.toml`, which ended SIGNOFF OPEN with the table below and its three planted faults caught. The runs of dc08920 and afbbf84, on the same netlists, gave the same table, and the datasheet quotes the first. The commit after 06ecaf5 changes the README only. Every bench that holds the PTAT core simulates its extracted layout (capacitance only, from signoff's Magic extraction), with the comparator, osc_ramp and vth_ref as schematic netlists. Status and limits are signoff's words: it writes 'on the schematic' where a run also holds a cell with no layout (the comparator, osc_ramp and vth_ref), and the core in such a run is still the extracted one. A row whose corner did not run says so.
+From the CI run of 27 December 2026 on commit c162d92 (`bash .ci/run` on a clean clone with shared copied beside it and an empty HOME). It ran `signoff run` on the four drawn cells' configurations first, each of which ended SIGNOFF PASS (zero DRC errors, an LVS match, extraction and its row on the extracted cell), and then `signoff run signoff/wiltherm.toml`, whose rows gave the table below (36 of 38 met, the other two in `signoff/pending`) and which ended SIGNOFF FAIL, because one of its three planted faults could not be built: two faults' builds drew GDS at once and the kit's PCell library broke one of them. Commit 1cc44cf lets KLayout run one at a time; it was not run through a whole CI run (see CI). Every bench simulates the extracted layouts of the four analog cells (capacitance only, from signoff's Magic extraction, fingers merged). Status and limits are signoff's words: it writes 'on the schematic' where a run also holds a kit cell with no layout of the project's (sg13g2_buf_1, the bench's load on osc and ready, or the controller's interface cells), and the analog cells in such a run are still the extracted ones. The words '(extracted core, rest as schematic)' in the residual row are the locked row's own, written before the other cells were drawn. A row whose corner did not run says so.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit with its controller, fast mode: code against oscillator edges counted in the window | at most 1 |  | LSB |  |  |  | not measured |
-| Whole circuit with its controller, quick mode: code against oscillator edges counted in the window | at most 1 |  | LSB |  |  |  | not measured |
+| Whole circuit with its controller, fast mode: code against oscillator edges counted in the window | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
+| Whole circuit with its controller, quick mode: code against oscillator edges counted in the window | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | Start-up, later of enable and VDD at 1.08 V until the PTAT current is within 1% of its settled value (extracted core) | at most 40 | 15.022 | us | slow | 13.39 | 15.022 | met |
-| Largest residual of oscillator frequency from its best-fit line over -40 to 85 C, in C (extracted core, rest as schematic) | at most 0.6 | 0.22856 | C | fast | 0.21795 | 0.22856 | met on the schematic |
-| Largest error after a two-point trim at -40 and 85 C at 1.2 V, slow mode, read at 1.08 to 1.32 V, mismatch included (model) | at most 2 | 0.93672 | C | slow sample 7 | 0.50943 | 0.93672 | met on the schematic |
-| Fast mode, enable to valid code (model) | at most 2.1 | 2.0679 | ms | slow | 2.0648 | 2.0679 | met on the schematic |
-| Fast mode, coarsest step over -40 to 85 C, in C per LSB (model) | at most 0.5 | 0.35324 | C | slow | 0.24321 | 0.35324 | met on the schematic |
-| Slow mode, enable to valid code (model) | at most 10.1 | 10.068 | ms | slow | 10.065 | 10.068 | met on the schematic |
-| Slow mode, coarsest step over -40 to 85 C, in C per LSB (model) | at most 0.1 | 0.070649 | C | slow | 0.048641 | 0.070649 | met on the schematic |
-| Active supply current of the analog blocks (transistors) | at most 4 | 2.8266 | uA | tt | 2.8266 | 2.8266 | met on the schematic |
-| Power-down supply current of the analog blocks (transistors) | at most 50 | 26.282 | nA | fast | 26.282 | 26.282 | met on the schematic |
-| Oscillator frequency, model against transistors, at the corner | at most 2 | 0.037044 | % | tt | 0.0049516 | 0.037044 | met on the schematic |
-| Oscillator frequency at 27 C (transistors) | at least 330 | 432.23 | kHz | slow temp=27 | 432.23 | 658.83 | met on the schematic |
-| Peak over frequency of the self-biased core's loop gain at its operating point | at most -3 | -10.311 | dB | fast | -11.385 | -10.311 | met on the schematic |
+| Largest residual of oscillator frequency from its best-fit line over -40 to 85 C, in C (extracted core, rest as schematic) | at most 0.6 | 0.31845 | C | fast | 0.16115 | 0.31845 | met on the schematic |
+| Largest error after a two-point trim at -40 and 85 C at 1.2 V, slow mode, read at 1.08 to 1.32 V, mismatch included (model) | at most 2 | 0.94196 | C | slow sample 4 | 0.56575 | 0.94196 | met |
+| Fast mode, enable to valid code (model) | at most 2.1 | 2.0679 | ms | slow | 2.0648 | 2.0679 | met |
+| Fast mode, coarsest step over -40 to 85 C, in C per LSB (model) | at most 0.5 | 0.35556 | C | slow | 0.24727 | 0.35556 | met |
+| Slow mode, enable to valid code (model) | at most 10.1 | 10.068 | ms | slow | 10.065 | 10.068 | met |
+| Slow mode, coarsest step over -40 to 85 C, in C per LSB (model) | at most 0.1 | 0.071112 | C | slow | 0.049454 | 0.071112 | met |
+| Active supply current of the analog blocks (transistors) | at most 4 | 3.1146 | uA | tt | 3.1146 | 3.1146 | met on the schematic |
+| Power-down supply current of the analog blocks (transistors) | at most 50 | 27.592 | nA | fast | 27.592 | 27.592 | met on the schematic |
+| Oscillator frequency, model against transistors, at the corner | at most 2 | 0.028182 | % | tt | 0.00043735 | 0.028182 | met |
+| Oscillator frequency at 27 C (transistors) | at least 330 | 431.11 | kHz | slow temp=27 | 431.11 | 654.47 | met on the schematic |
+| Peak over frequency of the self-biased core's loop gain at its operating point | at most -3 | -10.311 | dB | fast | -11.385 | -10.311 | met |
 | Self-checking controller bench against the model's timing | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing and DRC violations of the controller's OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 49.177 | ns | tt | 49.177 | 49.177 | met |
 | Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.11286 | ns | tt | 0.11286 | 0.11286 | met |
-| Largest error after a one-point trim at 27 C, mismatch included (model) | at most 2 | 3.7074 | C | fast sample 7 | 0.64275 | 3.7074 | missed on the schematic (stretch) |
-| Design review R1: V_DS of M2 over U_T at -40 C, so that M2 stays saturated | at least 5 | 14.806 |  | fast | 14.806 | 20.691 | met on the schematic |
-| Design review R1: V_DS of M2 over U_T at 85 C, so that M2 stays saturated | at least 5 | 9.1672 |  | fast | 9.1672 | 13.066 | met on the schematic |
-| Design review S7: core back within 1% of its settled current after a 2 us supply dip to 0.5 V with en high | at most 40 | 5.389 | us | tt | 5.1842 | 5.389 | met on the schematic |
-| Design review S7: core left at zero current with en high and the sense node charged, until it is within 1% of its settled current | at most 40 | 38.854 | us | slow | 19.066 | 38.854 | met on the schematic |
-| Design review R3: part of the off-time that does not track the charging time, share of the 27 C period | at least -2, at most 2 | -1.4389 | % | fast | -1.4389 | -0.76364 | met on the schematic |
-| Design review R4: ramp left after reset at 85 C | at most 0.1 | 0.0041704 | mV | slow | 0.0041704 | 0.0041704 | met on the schematic |
-| Design review R8: code of a conversion started during a 1 ms supply ramp against the window times the frequency settled after the ramp | at most 2 | 0.31942 | LSB | fast | 0.13043 | 0.31942 | met on the schematic |
-| Design review S4: oscillator frequency against the supply over 1.08 to 1.32 V, worst of -40, 27 and 85 C | at most 1 | 1.3418 | %/V | slow | 0.80588 | 1.3418 | missed on the schematic |
-| Threshold reference at 27 C, within 15% of 0.35 V | at least 297.5, at most 402.5 | 378.18 | mV | slow | 338.83 | 378.18 | met on the schematic |
-| Threshold reference at 27 C, within 15% of 0.35 V, mismatch included | at least 297.5, at most 402.5 | 360.74 | mV | tt sample 1 | 354.34 | 360.74 | met on the schematic |
-| V_DS of the reference's CTAT diode over U_T at 85 C, lowest supply | at least 5 | 7.3595 |  | fast | 7.3595 | 8.5416 | met on the schematic |
-| Threshold reference 40 us after ready, from its settled value | at most 0.05 | 0.023988 | % | slow | 0.0025246 | 0.023988 | met on the schematic |
-| Largest residual of oscillator frequency from its best-fit line over -40 to 85 C with vth tied to vref | at most 0.6 | 0.29087 | C | slow | 0.11207 | 0.29087 | met on the schematic |
-| Oscillator frequency against the supply over 1.08 to 1.32 V with vth tied to vref, worst of -40, 27 and 85 C | at most 1 | 0.70371 | %/V | slow | 0.24529 | 0.70371 | met on the schematic |
-| Frequency with vth tied to vref against vth held by an ideal source at vref's settled value | at least -0.05, at most 0.05 | -0.1089 | % | fast | -0.1089 | -0.064023 | missed on the schematic |
-| Largest error after a two-point trim with vth tied to vref, as trim2_error (model) | at most 2 | 0.78481 | C | slow sample 4 | 0.24915 | 0.78481 | met on the schematic |
-| Fast mode, coarsest step with vth tied to vref, in C per LSB (model) | at most 0.5 | 0.38282 | C | slow | 0.24009 | 0.38282 | met on the schematic |
-| Slow mode, coarsest step with vth tied to vref, in C per LSB (model) | at most 0.1 | 0.076565 | C | slow | 0.048017 | 0.076565 | met on the schematic |
-| Oscillator frequency at 27 C with vth tied to vref, mismatch included (model) | at least 330 | 392.64 | kHz | slow sample 5 | 392.64 | 695.74 | met on the schematic |
+| Largest error after a one-point trim at 27 C, mismatch included (model) | at most 2 | 4.1748 | C | fast sample 7 | 0.67285 | 4.1748 | missed (stretch) |
+| Design review R1: V_DS of M2 over U_T at -40 C, so that M2 stays saturated | at least 5 | 14.806 |  | fast | 14.806 | 20.691 | met |
+| Design review R1: V_DS of M2 over U_T at 85 C, so that M2 stays saturated | at least 5 | 9.1672 |  | fast | 9.1672 | 13.066 | met |
+| Design review S7: core back within 1% of its settled current after a 2 us supply dip to 0.5 V with en high | at most 40 | 5.389 | us | tt | 5.1856 | 5.389 | met |
+| Design review S7: core left at zero current with en high and the sense node charged, until it is within 1% of its settled current | at most 40 | 38.853 | us | slow | 19.066 | 38.853 | met |
+| Design review R3: part of the off-time that does not track the charging time, share of the 27 C period | at least -2, at most 2 | -0.73885 | % | fast | -0.73885 | 0.023729 | met on the schematic |
+| Design review R4: ramp left after reset at 85 C | at most 0.1 | 0.028319 | mV | slow | 0.028319 | 0.028319 | met on the schematic |
+| Design review R8: code of a conversion started during a 1 ms supply ramp against the window times the frequency settled after the ramp | at most 2 | 0.52606 | LSB | tt | 0.11918 | 0.52606 | met on the schematic |
+| Design review S4: oscillator frequency against the supply over 1.08 to 1.32 V, worst of -40, 27 and 85 C | at most 1 | 1.5498 | %/V | slow | 0.88368 | 1.5498 | missed on the schematic |
+| Threshold reference at 27 C, within 15% of 0.35 V | at least 297.5, at most 402.5 | 378.18 | mV | slow | 338.83 | 378.18 | met |
+| Threshold reference at 27 C, within 15% of 0.35 V, mismatch included | at least 297.5, at most 402.5 | 360.76 | mV | tt sample 7 | 354.77 | 360.76 | met |
+| V_DS of the reference's CTAT diode over U_T at 85 C, lowest supply | at least 5 | 7.3595 |  | fast | 7.3595 | 8.5416 | met |
+| Threshold reference 40 us after ready, from its settled value | at most 0.05 | 0.027453 | % | slow | 0.0029944 | 0.027453 | met on the schematic |
+| Largest residual of oscillator frequency from its best-fit line over -40 to 85 C with vth tied to vref | at most 0.6 | 0.28984 | C | fast | 0.059556 | 0.28984 | met on the schematic |
+| Oscillator frequency against the supply over 1.08 to 1.32 V with vth tied to vref, worst of -40, 27 and 85 C | at most 1 | 0.87769 | %/V | slow | 0.31083 | 0.87769 | met on the schematic |
+| Frequency with vth tied to vref against vth held by an ideal source at vref's settled value | at least -0.05, at most 0.05 | -0.18457 | % | fast | -0.18457 | -0.12654 | missed on the schematic |
+| Largest error after a two-point trim with vth tied to vref, as trim2_error (model) | at most 2 | 0.8149 | C | slow sample 8 | 0.22097 | 0.8149 | met |
+| Fast mode, coarsest step with vth tied to vref, in C per LSB (model) | at most 0.5 | 0.38466 | C | slow | 0.24368 | 0.38466 | met |
+| Slow mode, coarsest step with vth tied to vref, in C per LSB (model) | at most 0.1 | 0.076931 | C | slow | 0.048735 | 0.076931 | met |
+| Oscillator frequency at 27 C with vth tied to vref, mismatch included (model) | at least 330 | 391.94 | kHz | slow sample 6 | 391.94 | 706.1 | met |
 
 <!-- RESULTS END -->
 
@@ -98,29 +98,29 @@ Four targets run what CI leaves out, and their results are recorded in the desig
 CI
 --
 
-CI runs `.ci/run`, which installs the Python packages (and make, python3 and gcc where they are missing), checks the tools and calls `make test`. The last run, on a clean clone of commit 06ecaf5 with shared copied beside it and an empty HOME, on 27 December 2026, with nothing else running, took 27 minutes 46 seconds on 8 cores and 181 minutes of CPU time (user 10756 s and system 118 s), and ended SIGNOFF OPEN, with ptat_core SIGNOFF PASS. The run before it, of afbbf84 on the same netlists with one stand-in run beside it, took 26 minutes 12 seconds and 153 CPU-minutes (user 9098 s and system 95 s), and that of dc08920 32 minutes 37 seconds and 175 CPU-minutes with `make demo` and two stand-in runs beside it, so the CPU time of the same work moved by a sixth between runs on this machine. On this machine the quick deck at slow, alone in `signoff sim`, took 9.6 CPU-minutes (user and system time, with one stand-in run beside it), against 8.4 on the machine of the run of a614128, so the last run's work there would take about 158 CPU-minutes. A 2-core machine of this speed needs about 95 minutes for it. The wall time is no longer set by the fast-mode conversion, which now stops at 33.38 us, but by the whole-circuit supply-ramp and quick decks and the tied oscillator benches, which run side by side in the first 20 minutes, and the planted faults took 2.5 minutes after the rows.
+CI runs `.ci/run`, which installs the Python packages (and make, python3, gcc and flock where they are missing), checks the tools and calls `make test`. The last whole run, on a clean clone of commit c162d92 with shared copied beside it and an empty HOME, on 27 December 2026, took 73 minutes 25 seconds on 8 cores and 264 minutes of CPU time (user 15653 s and system 198 s), with 96 mismatch runs of the model bench, a trip bench run and a quick deck run beside it for most of its time. The four cells' configurations ended SIGNOFF PASS, and `signoff/wiltherm.toml` ended SIGNOFF FAIL: every row gave its value (36 of 38 met, the two others pending), but the planted fault `sense_pulldown_on_core_gate` could not be built, because two faults' builds ran KLayout with the kit's PCells at once and the kit's library, which writes /tmp/via_stack_code_pre.py as it loads, broke one of them. Commit 1cc44cf runs KLayout one at a time (flock). On a clean clone of it, `make all` and then `signoff run signoff/wiltherm.toml --only faults` was started at the end of this session and had not ended when this was written, so whether it catches all three planted faults is not recorded here; a whole CI run of 1cc44cf was not made.
 
-CPU time of each bench in the run of afbbf84, in minutes of one core, read every 2 s from each simulator process (the last run was not sampled):
+The run before it, of 27e0b63 (the same netlists and decks but for the trip bench's shunt and the model bench's agreement retry, which gave the same table but for the trip row and the ramp capacitor fault, see the design notes, Simulation stops), took 67 minutes 57 seconds and 233 CPU-minutes with `make demo` and a scratch fast-mode conversion beside it. The fast-mode conversion now runs to its end on the extracted cells and sets the wall time (59.5 CPU-minutes at its 10 ns step cap). The quick deck at slow on the netlists of 06ecaf5, alone in `signoff sim` beside the run of c162d92, took 10.4 CPU-minutes, against 8.4 on the machine of the run of a614128 and 9.6 here in the session before, so the run of 27e0b63 would take 188 to 204 CPU-minutes on that machine, and that of c162d92 about 213. That is at the 200 CPU-minute bound, not clearly under it: on a 2-core machine of this speed the run of 27e0b63 needs about 117 minutes. The planted faults took 3.0 CPU-minutes.
+
+CPU time of each bench in the run of c162d92, in minutes of one core, read every 2 s from each simulator process, with the runs beside it (about 30 % more than the same benches in the run of 27e0b63; the model and startup runs that ended in the first 8 minutes, before the reading started, are missing from the model row):
 
 | Bench | tt | slow | fast | All corners | What one run holds |
 |---|---|---|---|---|---|
-| supply_ramp | 10.6 | 9.8 | 12.4 | 32.8 | whole circuit, 1 ms supply ramp (all three went through) |
-| quick | 10.1 | 8.7 | 6.0 | 24.9 | whole circuit, quick mode (fast stopped at 164.57 us) |
-| linearity_vref | 5.5 | 5.6 | 5.6 | 16.7 | seven temperatures with vth tied to vref, 1 ns cap |
-| sensitivity_vref | 4.9 | 5.0 | 4.9 | 14.7 | three temperatures at 1.08 and 1.32 V with vth tied to vref, 1 ns cap |
-| trip | 4.0 | 3.3 | 5.0 | 12.2 | two copies of the analog blocks, a short run and a run of two periods |
-| linearity | 3.4 | 3.2 | 3.6 | 10.2 | seven temperatures, each 14 us of settling and two periods |
-| model | 2.9 | 3.3 | 2.6 | 8.9 | one run without a seed and 8 mismatch samples: core and reference sweeps, six oscillator runs, and in the first run also ready, agreement and noise |
-| sensitivity | 2.9 | 2.8 | 3.0 | 8.7 | three temperatures at 1.08 and 1.32 V |
-| supply | 2.7 | | 3.1 | 5.8 | 170 us with en high and then low |
-| osc | 0.9 | 0.8 | 1.0 | 2.7 | 27 C, 20 us of settling and four periods |
-| conversion | 1.1 | | | 1.1 | whole circuit, fast mode, stopped at 33.38 us |
-| startup | 0.2 | 0.2 | 0.2 | 0.6 | the core alone, three start cases (run again, 0.6, by the core's own sign-off) |
-| vref, vref_settle | 0.2 | 0.0 | 0.0 | 0.2 | the core and the reference, DC sweeps (and 8 samples at tt) and a 200 us start |
-| brownout | 0.0 | 0.0 | 0.0 | 0.1 | the core with the reference |
-| loop, logic, flow | 0.0 | | | 0.0 | operating points and AC; Icarus; OpenROAD was not sampled (about 2 CPU-minutes in an earlier session) |
+| conversion | 61.5 | | | 61.5 | whole circuit, fast mode at a 10 ns cap, to its end (1052 against 1052 edges) |
+| supply_ramp | 16.9 | 16.0 | 18.6 | 51.5 | whole circuit, 1 ms supply ramp |
+| quick | 10.1 | 8.8 | 12.8 | 31.7 | whole circuit, quick mode at a 10 ns cap |
+| trip | 5.9 | 4.4 | 7.2 | 17.5 | two copies of the analog blocks, a short run and a run of two periods |
+| linearity_vref | 5.2 | 5.1 | 5.8 | 16.2 | seven temperatures with vth tied to vref |
+| sensitivity_vref | 4.9 | 5.0 | 5.0 | 15.0 | three temperatures at 1.08 and 1.32 V with vth tied to vref |
+| linearity | 4.8 | 4.7 | 5.2 | 14.7 | seven temperatures, each 14 us of settling and two periods |
+| sensitivity | 4.5 | 4.4 | 4.6 | 13.5 | three temperatures at 1.08 and 1.32 V |
+| supply | 4.1 | | 4.7 | 8.7 | 170 us with en high and then low |
+| model | 1.1 | 4.0 | 3.2 | 8.3 | one run without a seed and 8 mismatch samples (8.4 in the run of 27e0b63) |
+| osc | 1.7 | 1.3 | 1.6 | 4.6 | 27 C, 20 us of settling and four periods |
+| vref, vref_settle, brownout, loop | 0.4 | 0.2 | 0.2 | 0.9 | DC sweeps and short transients |
+| cells' sign-off | | | | 2.3 | DRC, LVS, extraction and one row for each of the four cells (run of 27e0b63) |
 
-The planted faults took 3.4 CPU-minutes (3.3 of them the model runs with the ramp capacitor at twice its size), and the rest (netlists, extraction, DRC, LVS, unit tests, post scripts and the model's own Python) about 9. The reference's benches (linearity_vref, sensitivity_vref, trip, vref and vref_settle) took 43.8 CPU-minutes.
+The rest (netlists, extraction, unit tests, post scripts, the model's own Python and signoff itself) took about 9 CPU-minutes.
 
 The design notes (CI runs) keep the earlier runs.
 
