@@ -35,7 +35,7 @@ gds: $(GDS)
 # The kit's PCells register themselves from KLAYOUT_PATH. Their library writes
 # /tmp/via_stack_code_pre.py as it loads, so two KLayout runs at once break each other (two planted
 # faults' builds inside sign-off did): flock lets one run at a time on the machine.
-build/gds/%.gds: layout/%.py
+build/gds/%.gds: layout/%.py layout/draw.py
 	@mkdir -p $(@D)
 	flock /tmp/sg13g2-pcells.lock env KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $< -rd out=$@
 

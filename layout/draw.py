@@ -150,10 +150,11 @@ def dummy(kind, rail, w="8u", l="2u"):
 
 # ROWS
 class Row:
-    """Devices side by side, aligned on their active bottoms, with a channel below and above."""
+    """Devices side by side, aligned on their active bottoms, with a channel below and above,
+    whose tracks lie track apart."""
 
-    def __init__(self, name, devices):
-        self.name, self.devices = name, devices
+    def __init__(self, name, devices, track=TRACK):
+        self.name, self.devices, self.track = name, devices, track
         self.bottom_nets = list(dict.fromkeys(n for d in devices for n in d.stripes))
         self.gate_runs = []
         for device in devices:
@@ -169,14 +170,14 @@ class Row:
 
     def place(self, x, y):
         """Place with the bottom channel starting at y; returns the row's top edge."""
-        self.bottom_tracks = {net: y + 0.4 + i * TRACK for i, net in enumerate(reversed(self.bottom_nets))}
-        device_y = y + len(self.bottom_nets) * TRACK + 2.2
+        self.bottom_tracks = {net: y + 0.4 + i * self.track for i, net in enumerate(reversed(self.bottom_nets))}
+        device_y = y + len(self.bottom_nets) * self.track + 2.2
         cursor = x
         for device in self.devices:
             cursor = device.place(cursor, device_y) + GAP
         self.right = cursor
         highest = max(d.active_top for d in self.devices) + 1.0
-        self.top_tracks = {net: highest + 0.3 + i * TRACK for i, net in enumerate(self.top_nets)}
+        self.top_tracks = {net: highest + 0.3 + i * self.track for i, net in enumerate(self.top_nets)}
         self.stubs = []
 
         # source and drain pads, staggered so that close stripes keep Metal1 space

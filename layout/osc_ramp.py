@@ -23,9 +23,10 @@ import draw  # noqa: E402
 
 OUT = globals().get("out", "build/gds/osc_ramp.gds")
 layout, top = draw.begin("osc_ramp")
-# Tracks at twice the usual pitch. At 0.55 um the coupling on q, rstb, done and cp slowed the latch
-# and the pulse at low supply, and the frequency with vref moved 1.28 %/V at slow.
-draw.TRACK = 1.1
+
+# Channel tracks at twice the usual pitch. At 0.55 um the coupling on q, rstb, done and cp slowed
+# the latch and the pulse at low supply, and the frequency with vref moved 1.28 %/V at slow.
+TRACK = 1.1
 
 RAMP_W = "41u"   # C1, most of the ramp node
 RAMP_L = "41u"
@@ -72,7 +73,7 @@ nmos_row = Row("nmos", [
     nmos("XM29", "vssa", "dn", "sn", "0.15u"),
     nmos("XM34", "sn", "dn", "done", "0.15u"),
     nmos("XM36", "sn", "done", "vdda", "0.15u"),
-])
+], track=TRACK)
 
 pmos_row = Row("pmos", [
     pmos("XM2", "vdda", "en", "enb", "0.3u"),
@@ -92,7 +93,7 @@ pmos_row = Row("pmos", [
     pmos("XM30", "vdda", "dn", "sp", "0.3u"),
     pmos("XM33", "sp", "dn", "done", "0.3u"),
     pmos("XM35", "sp", "done", "vssa", "0.15u"),
-])
+], track=TRACK)
 
 # Channel order, bottom up: ramp under vssa, then sw between vssa and enb, with cp and dly apart.
 # sw floats while the switch is open, and a switching track beside it would kick it below ground
