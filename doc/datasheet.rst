@@ -12,7 +12,7 @@ Pins
 Pin         Dir    Function
 =========== ====== ==================================================
 vdda, vssa  supply analog supply, 1.08 to 1.32 V
-vddd        supply controller and interface cells
+vddd        supply controller and interface cells, at the same voltage as vdda
 clk         in     system clock, 1 MHz
 rst_n       in     asynchronous reset, active low; hold low until the supply has reached 1.08 V
 enable      in     a rising edge starts one conversion
@@ -23,6 +23,8 @@ code[15:0]  out    edges counted in the window, saturating at 65535
 valid       out    the code is ready; held until enable falls
 timeout     out    ready or the oscillator's handover did not come in 64 cycles; code is 0
 =========== ====== ==================================================
+
+en drives PMOS switches on vdda, so vddd must sit at vdda's voltage. With vddd below vdda those switches conduct and the reading fails.
 
 Modes and timing
 ----------------
@@ -116,22 +118,22 @@ Trimmed accuracy
 
 From the model, sign-off run of c162d92: trimmed with slow-mode codes at -40 and 85 C at 1.2 V, and read at every degree of -40 to 85 C at 1.08, 1.2 and 1.32 V, with either code that a window can give at the reading and at each trim point. Mismatch enters through 8 fixed-seed samples at each corner.
 
-=========================================== ============= ============= ============= ==============
-Figure                                      tt            slow          fast          Limit
-=========================================== ============= ============= ============= ==============
-Two-point trim error, 8 samples (C)         0.57 to 0.72  0.80 to 0.94  0.65 to 0.84  2.0 or less
-Two-point trim error, nominal (C)           0.591         0.810         0.757
-  of which the chord                        0.118         0.150         0.431
-  of which the supply                       0.465         0.692         0.360
-  of which quantisation                     0.111         0.134         0.085
-One-point trim error at 27 C, 8 samples (C) 1.21 to 3.47  0.67 to 2.85  2.23 to 4.17  2.0, stretch
-Model frequency against transistors (%)     0.028         0.0004        0.005         2 or less
-Model supply sensitivity, worst (%/V)       1.133         1.558         0.933
-Period jitter, estimate (ns rms)            1.90          2.83          1.36
-Slow-mode code noise, estimate (C rms)      0.038         0.034         0.044
-=========================================== ============= ============= ============= ==============
+================================================================= ============= ============= ============= ==============
+Figure                                                            tt            slow          fast          Limit
+================================================================= ============= ============= ============= ==============
+Two-point trim error, 8 samples (C)                               0.57 to 0.72  0.80 to 0.94  0.65 to 0.84  2.0 or less
+Two-point trim error, nominal (C)                                 0.591         0.810         0.757
+  of which the chord                                              0.118         0.150         0.431
+  of which the supply                                             0.465         0.692         0.360
+  of which quantisation                                           0.111         0.134         0.085
+One-point trim error at 27 C, 8 samples (C)                       1.21 to 3.47  0.67 to 2.85  2.23 to 4.17  2.0, stretch
+Model frequency against transistors (%)                           0.028         0.0004        0.005         2 or less
+Model supply sensitivity, worst (%/V)                             1.133         1.558         0.933
+Period jitter, estimate (ns rms)                                  1.90          2.83          1.36
+Slow-mode code noise of I_RAMP alone, estimate from 1 Hz (C rms)  0.038         0.034         0.044
+================================================================= ============= ============= ============= ==============
 
-The one-point trim at 27 C (a stretch row) misses 2.0 C in some samples at every corner, because the count is not proportional to absolute temperature (t_off and the resistor's curvature). The noise figures are estimates from ``.noise`` of the ramp current and the comparator, since ngspice has no periodic noise analysis (design notes, Model).
+The one-point trim at 27 C (a stretch row) misses 2.0 C in some samples at every corner, because the count is not proportional to absolute temperature (t_off and the resistor's curvature). The noise figures are estimates from ``.noise`` of the ramp current and the comparator, since ngspice has no periodic noise analysis (design notes, Model). The code-noise figure leaves out the comparator's low-frequency noise, which moves the trip threshold for a whole window.
 
 .. image:: trim.png
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, and a second reading of the plan added cases C1 and C2. No circuit was simulated in either review. The first circuit was then reviewed by running it at its corners and tracing its simulation stops, which added cases S1 to S7. The drawn core added L1 and L2, and the drawn comparator and osc_ramp added L3 and L4. A review of the landed design, run as a new user would run it, added D1 to D5. A reading of the plan for the on-chip threshold reference added E1 to E5, and a review of the complete specification, run as a new user would with held-out cases, added V1 to V3. Each line below gives the failing case, its severity, the fix taken and the test or run that covers it. A test marked pending is listed in ``signoff/pending`` and does not run yet.
+The plan was reviewed before design work by reading and hand calculation, and a second reading of the plan added cases C1 and C2. No circuit was simulated in either review. The first circuit was then reviewed by running it at its corners and tracing its simulation stops, which added cases S1 to S7. The drawn core added L1 and L2, and the drawn comparator and osc_ramp added L3 and L4. A review of the landed design, run as a new user would run it, added D1 to D5. A reading of the plan for the on-chip threshold reference added E1 to E5, a review of the complete specification, run as a new user would with held-out cases, added V1 to V3, and a reading of the documents against the extracted cells added N1. Each line below gives the failing case, its severity, the fix taken and the test or run that covers it. A test marked pending is listed in ``signoff/pending`` and does not run yet.
 
 .. list-table::
    :header-rows: 1
@@ -202,3 +202,8 @@ The plan was reviewed before design work by reading and hand calculation, and a 
      - risks the residual with vref
      - The trip-disturbance row compares the oscillator with vth tied to vref against a copy held at vref's settled value. It found a larger effect first, the ramp coupling into iref through the core's wiring, which the layout now avoids; the comparator's own kick is left, and the row stays pending after three attempts
      - row ``v3_trip_disturbance`` at every corner (pending); row ``residual_vref`` at every corner
+   * - N1
+     - The datasheet left vddd's level free though en gates PMOS switches on vdda, and its code noise silently left out the comparator's low-frequency noise.
+     - misleads integrators
+     - vddd tied to vdda; the noise row names I_RAMP alone from 1 Hz
+     - documents only

@@ -1293,6 +1293,8 @@ The deck must run ``make rtl`` first (build/rtl/wiltherm_ctrl_cosim.vvp) and
 define ``vdd``. The kit's standard cells are supplied by signoff, and a plain
 ngspice run must include them itself.
 
+- ``vddd`` must sit at ``vdda``'s voltage: ``en`` drives PMOS switches on
+  ``vdda``, and with ``vddd`` below ``vdda`` they conduct and the reading fails.
 - ``clk``, ``osc`` and ``ready`` pass an ``sg13g2_buf_1`` on ``vddd`` with
   5 fF of estimated flop input load, and ``analog_en`` leaves through another.
   ``rst_n``, ``enable`` and ``mode`` go straight to the bridge.
@@ -1726,7 +1728,7 @@ At slow the sensitivity bench read 1.344, 1.136 and 1.021 %/V at -40, 27 and 85 
 Noise estimate
 ~~~~~~~~~~~~~~
 
-ngspice has no periodic noise analysis, so the run without a seed estimates noise from ``.noise`` at the corner. The density of I_RAMP (iramp into 0.175 V) is averaged over a period or a window with a sinc² weight from 1 Hz up, so the flicker noise below 1 Hz, a drift between conversions, is left out. The comparator's first-stage output noise is referred to its input by the stage's DC gain over the whole band, and moves each trip by that voltage over the ramp's slope. Trips are taken as independent, so a period holds two and a count sees one at each end of its window, which overstates the comparator's flicker part. These are estimates and no row holds them.
+ngspice has no periodic noise analysis, so the run without a seed estimates noise from ``.noise`` at the corner. The density of I_RAMP (iramp into 0.175 V) is averaged over a period or a window with a sinc² weight from 1 Hz up, so the flicker noise below 1 Hz, a drift between conversions, is left out. The comparator's first-stage output noise is referred to its input by the stage's DC gain over the whole band, and moves each trip by that voltage over the ramp's slope. Trips are taken as independent, so a period holds two and a count sees one at each end of its window. The comparator's noise is taken per trip, so its low-frequency part, which moves the threshold of every period in a window, is left out of the code noise. These are estimates and no row holds them.
 
 =================================== ========= ========= =========
 Estimate (rms)                      tt        slow      fast
@@ -1737,7 +1739,7 @@ code noise, slow mode (LSB)         0.66      0.48      0.89
 code noise, slow mode (C)           0.038     0.034     0.043
 =================================== ========= ========= =========
 
-The code noise comes almost wholly from the flicker noise of I_RAMP, which a longer window averages less well than white noise, so the slow mode has about four times the fast mode's LSB noise. The trim error above does not include it.
+I_RAMP's share of the code noise comes almost wholly from its flicker noise, which a longer window averages less well than white noise, so the slow mode has about four times the fast mode's LSB noise. The trim error above does not include it.
 
 Planted fault
 ~~~~~~~~~~~~~
