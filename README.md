@@ -100,7 +100,7 @@ CI
 
 CI runs `.ci/run`, which installs the Python packages (and make, python3, gcc and flock where they are missing), checks the tools and calls `make test`. The last whole run, on a clean clone of commit c162d92 with shared copied beside it and an empty HOME, on 27 December 2026, took 73 minutes 25 seconds on 8 cores and 264 minutes of CPU time (user 15653 s and system 198 s), with 96 mismatch runs of the model bench, a trip bench run and a quick deck run beside it for most of its time. The four cells' configurations ended SIGNOFF PASS, and `signoff/wiltherm.toml` ended SIGNOFF FAIL: every row gave its value (36 of 38 met, the two others pending), but the planted fault `sense_pulldown_on_core_gate` could not be built, because two faults' builds ran KLayout with the kit's PCells at once and the kit's library, which writes /tmp/via_stack_code_pre.py as it loads, broke one of them. Commit 1cc44cf runs KLayout one at a time (flock). On a clean clone of it, `make all` and then `signoff run signoff/wiltherm.toml --only faults` was started at the end of this session: both circuit faults' builds went through, and in each of the three patched copies its row failed (s7_dead_core, fast_resolution, logic_bench), but the run of the same rows on the clean copy, and with it signoff's verdict on the faults, had not ended when this was written. A whole CI run of 1cc44cf was not made.
 
-A whole run of commit 858da96 (a change of the datasheet, the design notes and the design review only; the same netlists, decks and configurations as 413ba73, whose landing was reported with CI passed in 3520 s) on a clean clone with shared copied beside it and an empty HOME, on 27 December 2026, ran on a machine about 1.9 times slower per run: the osc bench at tt, alone in `signoff sim`, took 3.2 CPU-minutes there against the 1.7 of the table below. It took 110 minutes on 8 cores and 485 CPU-minutes (user 29122 s and system 240 s), with nothing beside it. The four cells' configurations ended SIGNOFF PASS. `signoff/wiltherm.toml` ended SIGNOFF FAIL, because the fast-mode conversion had not finished at the bench's 100-minute time-out, so `conversion_fast` gave no value. Every other row read the same figure as in the run of c162d92, and all three planted faults were caught, so running KLayout one at a time (1cc44cf) holds in a whole run. On a machine of that speed CI misses its 120 minutes on 8 cores and would need about four hours on 2; the fast-mode conversion's cost is the open item.
+A whole run of commit 858da96 (a change of the datasheet, the design notes and the design review only; the same netlists, decks and configurations as 413ba73, whose landing was reported with CI passed in 3520 s) on a clean clone with shared copied beside it and an empty HOME, on 27 December 2026, ran on a machine about 1.9 times slower per run: the osc bench at tt, alone in `signoff sim`, took 3.2 CPU-minutes there against the 1.7 of the table below. It took 110 minutes on 8 cores and 485 CPU-minutes (user 29122 s and system 240 s), with nothing beside it. The four cells' configurations ended SIGNOFF PASS. `signoff/wiltherm.toml` ended SIGNOFF FAIL, because the fast-mode conversion had not finished at the bench's 100-minute time-out, so `conversion_fast` gave no value. Every other row read the same figure as in the run of c162d92, and all three planted faults were caught, so running KLayout one at a time (1cc44cf) holds in a whole run. On a machine of that speed CI misses its 120 minutes on 8 cores and would need about four hours on 2; the fast-mode conversion's cost is the open item. A second whole run on the same machine, of 885139b (this paragraph added), took 109 minutes and 460 CPU-minutes (user 27354 s and system 218 s) and ended the same way, with the same table; `make demo` in its clone afterwards went to its end with code 131 against 131 edges, 524 kHz, in 17.5 minutes of ngspice, and the wrapper clamped none of 78.9 million evaluations.
 
 The run before it, of 27e0b63 (the same netlists and decks but for the trip bench's shunt and the model bench's agreement retry, which gave the same table but for the trip row and the ramp capacitor fault, see the design notes, Simulation stops), took 67 minutes 57 seconds and 233 CPU-minutes with `make demo` and a scratch fast-mode conversion beside it. The fast-mode conversion now runs to its end on the extracted cells and sets the wall time (59.5 CPU-minutes at its 10 ns step cap). The quick deck at slow on the netlists of 06ecaf5, alone in `signoff sim` beside the run of c162d92, took 10.4 CPU-minutes, against 8.4 on the machine of the run of a614128 and 9.6 here in the session before, so the run of 27e0b63 would take 188 to 204 CPU-minutes on that machine, and that of c162d92 about 213. That is at the 200 CPU-minute bound, not clearly under it: on a 2-core machine of this speed the run of 27e0b63 needs about 117 minutes. The planted faults took 3.0 CPU-minutes.
 
