@@ -187,7 +187,7 @@ reference: all
 		set -- $$(echo $$part | tr : ' '); \
 		sed -e "s/^set celsius_list = .*/set celsius_list = ( $$(seq -s ' ' $$3 5 $$4) )/" \
 			-e "s/^let index = 0$$/let index = $$2/" \
-			-e 's/^  tran 10n $$&tstop 0 2n$$/  tran 10n $$\&tstop 0 1n/' benches/linearity.spice > build/reference/linearity_5c_$$1.spice; \
+			-e 's/^  tran 10n $$&tstop 0 10n$$/  tran 10n $$\&tstop 0 1n/' benches/linearity.spice > build/reference/linearity_5c_$$1.spice; \
 		grep -q 'tstop 0 1n$$' build/reference/linearity_5c_$$1.spice || exit 1; \
 	done
 	signoff sim benches/reference.toml linearity_5c_0 linearity_5c_1 linearity_5c_2 --corner fast -j 3 --out build/reference/runs

@@ -36,7 +36,7 @@ let index = 0
 foreach celsius $celsius_list
   option temp=$celsius
   let tstop = settle + (periods + 1) * period_kelvin / ($celsius + 273.15)
-  tran 10n $&tstop 0 2n
+  tran 10n $&tstop 0 10n
 
   * PERIOD
   meas tran t_first when v(osc)=$&half rise=1 td=$&settle

@@ -39,7 +39,7 @@ let periods = 4
 let middle = periods / 2 + 1
 let last = periods + 1
 let tstop = settle + (periods + 1) * 1.2 / 330k
-tran 10n $&tstop 0 2n
+tran 10n $&tstop 0 10n
 
 * PERIOD
 meas tran t_first when v(osc)=$&half rise=1 td=$&settle

@@ -23,7 +23,7 @@ foreach celsius -40 27 85
     option temp=$celsius
     alter @ven[pwl] = [ 0 $supply 1 $supply ]
     let tstop = settle + (periods + 1) * period_kelvin / ($celsius + 273.15)
-    tran 10n $&tstop 0 2n
+    tran 10n $&tstop 0 10n
 
     let half = $supply / 2
     meas tran t_first when v(osc)=$&half rise=1 td=$&settle

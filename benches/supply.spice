@@ -6,7 +6,7 @@ Wiltherm supply current, converting and then powered down
 
 .control
 save i(vdda) v(osc)
-tran 10n 170u 0 2n
+tran 10n 170u 0 10n
 let half = vdd_half
 
 * ACTIVE

@@ -50,7 +50,7 @@ let first_stop = settle + 2 * 1.2 / 330k
 
 * FIRST RUN
 * One period is enough for the mean, which moves by under 3e-5 of itself in the second run
-tran 10n $&first_stop 0 2n
+tran 10n $&first_stop 0 10n
 meas tran t_first when v(osc_held)=$&half rise=1 td=$&settle
 meas tran t_last when v(osc_held)=$&half rise=2 td=$&settle
 meas tran settled avg v(vref_held) from=t_first to=t_last
@@ -60,7 +60,7 @@ echo "vref_settled_mv = $&settled_mv"
 destroy all
 
 * SECOND RUN
-tran 10n $&tstop 0 2n
+tran 10n $&tstop 0 10n
 meas tran t_first when v(osc_held)=$&half rise=1 td=$&settle
 meas tran t_last when v(osc_held)=$&half rise=$&last td=$&settle
 meas tran held_mean avg v(vref_held) from=t_first to=t_last

@@ -5,9 +5,12 @@
 .include $ROOT/spice/ctrl_io.spice
 
 * Backward Euler with the XSPICE bridges overruns ngspice 45's state vectors (design notes,
-* Simulation stops), so these decks set the second-order gear rule themselves, whatever the
-* configuration gives.
-.options method=gear maxord=2
+* Simulation stops), so these decks set their rule themselves, whatever the configuration gives.
+* The trapezoidal rule takes a fifth fewer Newton passes than second-order gear here, and KLU
+* factors the matrix in a third of Sparse's time. Together they took the fast-mode conversion at tt
+* from about 117 to 72 CPU-minutes (design notes, CI time). With reltol=1e-3 each of these decks
+* stopped.
+.options method=trap klu
 
 * SUPPLIES
 * Analog and digital supplies are kept apart so that the analog current can be read alone.

@@ -964,6 +964,20 @@ The reference grid at fast (``make reference``, 26 points) under the second-orde
 
 The second-order rule was first kept to the model's decks and the osc bench alone (commit a77ed1a). CI then took 68 minutes 39 seconds and 250 CPU-minutes (CI runs below), over the 200 CPU-minutes allowed, on a machine that ran the same decks about 1.4 times slower than in the earlier runs: the quick deck at slow, run alone with ``signoff sim``, took 8.4 CPU-minutes against 5.9 in the CI run of 3ee6120, and the fast-mode conversion 58.7 CPU-minutes against 39.5 in the run of c1b480c, stopping at the same 1.7768 ms. That run's linearity, sensitivity and supply benches took 98.6 CPU-minutes under backward Euler, so the rule went to every deck.
 
+CI time
+^^^^^^^
+
+The runs of 858da96 and 885139b (CI runs below) came on a machine that ran the osc bench about 1.9 times slower than the machine of the run of c162d92. CI took 109 to 110 minutes and 460 to 485 CPU-minutes there, and the fast-mode conversion, one ngspice run, had not finished at its 100-minute time-out, so ``conversion_fast`` gave no value. The whole-circuit decks spend their time in the kit's PSP103. In 30 us of the fast-mode deck at tt (a scratch copy outside signoff with the kit's model, netlists of 413ba73) ngspice made 58,305 Newton passes over 13,091 accepted and 5,073 rejected time points, and of its 88 s of CPU time 63.5 s went to loading the matrix and 17.1 s to factoring it. We changed only what leaves the figures where they were:
+
+- The whole-circuit decks solve with KLU, which factored the same matrices in 5.4 s, and integrate with the trapezoidal rule, which took 46,252 passes over 10,407 accepted time points. With both, the fast-mode conversion at tt went to its end in 72.4 CPU-minutes (code 1052 against 1052 edges, ``signoff sim`` on this machine). With KLU and the gear rule the same run took 91.6 CPU-minutes to the same code. With both, the quick deck and the supply-ramp deck went to their ends at every corner (quick codes 131, 84 and 193 against as many edges, supply ramp 0.516, 0.119 and 0.212 LSB at tt, slow and fast), in 95.4 CPU-minutes for the six runs side by side, against 109.1 with KLU and the gear rule.
+- The oscillator benches (osc, linearity, sensitivity, their tied copies, trip and supply) cap their steps at 10 ns instead of 2 ns. On the linearity bench at tt (scratch copy) this moved the frequency by 2 ppm at -40 C and 44 ppm at 85 C and the residual from 0.1611 to 0.1629 C, and it took 325 s of CPU time against 460 s. The CI run of this change is compared with the 2 ns figures of the run of c162d92 in the README.
+
+Tried and dropped:
+
+- reltol=1e-3 in the whole-circuit decks, with KLU. It stopped the quick deck at 92.4, 116.4 and 91.2 us (tt, slow and fast), the fast-mode conversion at 216.1 us and the supply ramp at tt at 1.0333 ms, each with 'timestep too small'. In a scratch copy of the fast-mode deck it had cut the CPU time of its first 100 us by 39 %.
+- KLU in every bench. At slow and -40 C the operating point of the linearity and sensitivity benches came out with V_R at 78.65 mV against 74.79 mV settled, and each bench's own check voided its run. Sparse finds the settled point, so the other benches keep it. The whole-circuit decks start from a supply ramp and need no operating point of the core.
+- A 20 ns cap on the fast-mode deck saved 5 %, and with reltol=1e-3 and abstol=1e-12 it stopped at 11.1 us.
+
 Not run
 ~~~~~~~
 
