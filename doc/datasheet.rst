@@ -82,24 +82,24 @@ vth_ref makes vref from iref, a half unit of the core's PTAT mirror: the V_GS of
 
 Transistors (extracted cells) and model, sign-off run of c162d92. vref is read at 27 C at each corner's process and supply, from a DC sweep of the core and the reference over -40 to 85 C.
 
-=========================================== ============= ============= ============= ==================
-Figure                                      tt            slow          fast          Limit
-=========================================== ============= ============= ============= ==================
-vref at 27 C (mV)                           358.0         378.2         338.8         297.5 to 402.5
-vref at 27 C, 8 samples at tt (mV)          354.8 to 360.8                            297.5 to 402.5
-vref at -40 C / 85 C (mV)                   356.7 / 358.9 378.1 / 378.0 336.2 / 340.6
-TC of vref's best-fit line (ppm/K)          +51           -2            +111
-vref from its best-fit line (% of vref)     0.027         0.030         0.088
-vref against supply, worst (%/V)            0.68          0.74          0.70
-CTAT diode V_DS / U_T at 85 C               7.93          8.54          7.36          5 or more
-vref 40 us after ready (% from settled)     0.009         0.027         0.003         0.05 or less
-Residual with vth tied to vref (C)          0.060         0.233         0.290         0.6 or less
-Supply sensitivity with vref (%/V)          0.52          0.88          0.31          1 or less
-Trip disturbance (%)                        -0.155        -0.127        -0.185        within 0.05 (missed)
-Two-point trim error with vref, samples (C) 0.29 to 0.39  0.66 to 0.81  0.22 to 0.77  2.0 or less (model)
-Fast / slow step with vref (C per LSB)      0.306 / 0.061 0.385 / 0.077 0.244 / 0.049 0.5 / 0.1 (model)
-Frequency at 27 C with vref, samples (kHz)  505 to 538    392 to 418    664 to 706    330 or more (model)
-=========================================== ============= ============= ============= ==================
+=========================================== ============== ============= ============= ==================
+Figure                                      tt             slow          fast          Limit
+=========================================== ============== ============= ============= ==================
+vref at 27 C (mV)                           358.0          378.2         338.8         297.5 to 402.5
+vref at 27 C, 8 samples at tt (mV)          354.8 to 360.8                             297.5 to 402.5
+vref at -40 C / 85 C (mV)                   356.7 / 358.9  378.1 / 378.0 336.2 / 340.6
+TC of vref's best-fit line (ppm/K)          +51            -2            +111
+vref from its best-fit line (% of vref)     0.027          0.030         0.088
+vref against supply, worst (%/V)            0.68           0.74          0.70
+CTAT diode V_DS / U_T at 85 C               7.93           8.54          7.36          5 or more
+vref 40 us after ready (% from settled)     0.009          0.027         0.003         0.05 or less
+Residual with vth tied to vref (C)          0.060          0.233         0.290         0.6 or less
+Supply sensitivity with vref (%/V)          0.52           0.88          0.31          1 or less
+Trip disturbance (%)                        -0.155         -0.127        -0.185        within 0.05 (missed)
+Two-point trim error with vref, samples (C) 0.29 to 0.39   0.66 to 0.81  0.22 to 0.77  2.0 or less (model)
+Fast / slow step with vref (C per LSB)      0.306 / 0.061  0.385 / 0.077 0.244 / 0.049 0.5 / 0.1 (model)
+Frequency at 27 C with vref, samples (kHz)  505 to 538     392 to 418    664 to 706    330 or more (model)
+=========================================== ============== ============= ============= ==================
 
 The reference's current is I_0/2, about 126 nA at tt. vref's value is trimmed with the gain, and its shape is not: it departs from its best-fit line by 0.09 % of itself at most, and its TC bends the sensor's line against the core's own bend at tt and fast. Because vref follows the same mirror as the ramp current, the frequency moves less with the supply than with the bench threshold (0.88 against 1.55 %/V at slow and -40 C).
 

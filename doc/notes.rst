@@ -890,15 +890,15 @@ On the schematic core (CI run of b51d961) the stops were elsewhere: the fast-mod
 
 With the threshold reference inside wiltherm_analog the stops moved again. In the CI run of e338862 (the reference's stacked pull-down) the oscillator benches met them too: the linearity bench and the supply bench at tt stopped at 3.79 and 10.13 us, and both tied decks at slow at 12.65 us, where every one had gone through before. A single pull-down device, without the stack's floating node, and a 1 ns cap for the tied decks carried all of them through (``signoff sim`` on the working tree, then the CI run of dc08920). The whole-circuit decks of dc08920, with their stand-ins on the same netlists:
 
-=============================== ======================== =================================== ==================
-Deck and corner                 CI run of dc08920        make limited, outside the sign-off  clamped iterates
-=============================== ======================== =================================== ==================
-fast-mode conversion, tt, 2 ns  stopped at 33.38 us      code 1057, 1057 edges (78.5 min)    21500 of 7.20e8
-quick conversion, fast, 2 ns    stopped at 164.57 us     code 196, 196 edges (15.7 min)      3663 of 1.34e8
-quick conversion, tt and slow   132 and 84, = edges      not needed
-supply ramp, every corner       132, 84 and 195, = edges; not needed
+=============================== ========================== =================================== ==================
+Deck and corner                 CI run of dc08920          make limited, outside the sign-off  clamped iterates
+=============================== ========================== =================================== ==================
+fast-mode conversion, tt, 2 ns  stopped at 33.38 us        code 1057, 1057 edges (78.5 min)    21500 of 7.20e8
+quick conversion, fast, 2 ns    stopped at 164.57 us       code 196, 196 edges (15.7 min)      3663 of 1.34e8
+quick conversion, tt and slow   132 and 84, = edges        not needed
+supply ramp, every corner       132, 84 and 195, = edges;   not needed
                                 0.13, 0.22 and 0.32 LSB
-=============================== ======================== =================================== ==================
+=============================== ========================== =================================== ==================
 
 The supply-ramp deck now goes through at every corner inside the sign-off, so its row left the pending list. ``make demo`` (the quick deck at tt with the wrapper) read 132 against 132 edges on the same netlists.
 
@@ -1793,6 +1793,9 @@ afbbf84    same netlists, pending list and docs            26 min 12  153
 06ecaf5    same netlists, one reader of printed scalars    27 min 46  181
 27e0b63    four cells extracted, 10 ns whole-circuit caps  67 min 57  233
 c162d92    same, shunts in the trip and agreement runs     73 min 25  264
+858da96    same netlists, slower machine from here on      110 min    485
+885139b    same                                            109 min    460
+26f4b2c    same, trapezoidal rule and KLU, 10 ns caps      83 min 53  319
 ========== =============================================== ========== ===========
 
 The run of fb10b46 had other simulations beside it for its first hour. Its oscillator benches (osc, linearity and sensitivity) took 112 CPU-minutes and the whole-circuit decks (conversion, quick and supply_ramp) 146, of which the fast-mode conversion, which now runs to 1.7768 ms before ngspice stops it, took 70.
@@ -1806,3 +1809,7 @@ The runs of a77ed1a and a614128 had nothing beside them, on a machine that ran t
 The runs of e338862 and dc08920 added the threshold reference and its benches, with ``make demo`` and stand-in runs of ``make limited`` beside them for most of their time. In the run of e338862 the linearity and supply benches at tt and both tied decks at slow stopped (Simulation stops), so it ended SIGNOFF FAIL, and its fast-mode conversion stopped at 839.5 us. In the run of dc08920 every row gave its value but the two 'tool:' rows, and it ended SIGNOFF OPEN. The fast-mode conversion stopped at 33.38 us and took 1.1 CPU-minutes, so it no longer sets the wall time. The reference's benches took 48.5 CPU-minutes (the tied linearity and sensitivity benches 34.8 at the 1 ns cap, the trip bench 13.4, the reference's DC and settling benches 0.3), more than the 25 the plan had set aside, and the supply-ramp deck, which now goes through at every corner, took 37.4. The run of afbbf84 simulated the same netlists with only the conversion's stand-in beside it: the same table of results, 26 minutes 12 seconds and 153 CPU-minutes.
 
 The run of 27e0b63 simulated the four extracted cells, with ``make demo`` and a scratch fast-mode conversion beside it for most of its time. Every deck went through, the fast-mode conversion at tt in 59.5 CPU-minutes, which set the wall time. The whole-circuit decks took 123.5 CPU-minutes, the trip bench 27.7, the tied decks 23.9 at the decks' 2 ns cap and the other oscillator benches 25.2. It ended SIGNOFF FAIL, because the planted ramp capacitor fault was not caught: the model bench's agreement run at slow in the patched copy could not find its operating point (Simulation stops, On the extracted cells). The run of c162d92 had 96 mismatch runs of the model bench and two scratch runs beside it, which made each bench about 30 % dearer. Every row gave its value, and it ended SIGNOFF FAIL, because two planted faults' builds ran KLayout at once and the kit's PCell library, which writes /tmp/via_stack_code_pre.py as it loads, broke one of them. The GDS rule now takes a lock (flock) around KLayout.
+
+The runs of 858da96 and 885139b simulated the same netlists and decks as the run of c162d92, with nothing beside them, on a machine that ran the osc bench at tt about 1.9 times slower (3.2 against 1.7 CPU-minutes, alone in ``signoff sim``). The four cells' configurations ended SIGNOFF PASS. ``signoff/wiltherm.toml`` ended SIGNOFF FAIL in both, because the fast-mode conversion had not finished at its 100-minute time-out, so ``conversion_fast`` gave no value. Every other row read the same figure as in the run of c162d92, and all three planted faults were caught, so KLayout run one at a time (1cc44cf) holds in a whole run. ``make demo`` in the clone of 885139b went to its end with code 131 against 131 edges, 524 kHz, in 17.5 minutes of ngspice. The whole-circuit decks now use the trapezoidal rule and KLU, and the oscillator benches a 10 ns cap (CI time above).
+
+The run of 26f4b2c, on the same slower machine with nothing beside it, was the first with the trapezoidal rule and KLU in the whole-circuit decks and the 10 ns cap in the oscillator benches (CI time above). Every row gave its value, the three planted faults were caught, and ``signoff/wiltherm.toml`` ended SIGNOFF OPEN on the two pending rows. The fast-mode conversion took 75.5 CPU-minutes and ended about 80 minutes into the run; the README gives each bench's CPU time. At 319 CPU-minutes the run is still over CI's bound of 200 on this machine (``ci_cpu_minutes`` in ``signoff/pending``).

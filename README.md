@@ -30,14 +30,14 @@ Results
 
 <!-- RESULTS BEGIN: typed by doc/results_table.py -->
 
-From the CI run of 27 December 2026 on commit c162d92 (`bash .ci/run` on a clean clone with shared copied beside it and an empty HOME). It ran `signoff run` on the four drawn cells' configurations first, each of which ended SIGNOFF PASS (zero DRC errors, an LVS match, extraction and its row on the extracted cell), and then `signoff run signoff/wiltherm.toml`, whose rows gave the table below (36 of 38 met, the other two in `signoff/pending`) and which ended SIGNOFF FAIL, because one of its three planted faults could not be built: two faults' builds drew GDS at once and the kit's PCell library broke one of them. Commit 1cc44cf lets KLayout run one at a time; it was not run through a whole CI run (see CI). Every bench simulates the extracted layouts of the four analog cells (capacitance only, from signoff's Magic extraction, fingers merged). Status and limits are signoff's words: it writes 'on the schematic' where a run also holds a kit cell with no layout of the project's (sg13g2_buf_1, the bench's load on osc and ready, or the controller's interface cells), and the analog cells in such a run are still the extracted ones. The words '(extracted core, rest as schematic)' in the residual row are the locked row's own, written before the other cells were drawn. A row whose corner did not run says so.
+From the CI run of 27 December 2026 on commit 26f4b2c (`bash .ci/run` on a clean clone with shared copied beside it and an empty HOME). It ran `signoff run` on the four drawn cells' configurations first, each of which ended SIGNOFF PASS (zero DRC errors, an LVS match, extraction and its row on the extracted cell), and then `signoff run signoff/wiltherm.toml`, whose rows gave the table below (36 of 38 met, the other two in `signoff/pending`) and whose three planted faults were caught, so it ended SIGNOFF OPEN. Every bench simulates the extracted layouts of the four analog cells (capacitance only, from signoff's Magic extraction, fingers merged). Status and limits are signoff's words: it writes 'on the schematic' where a run also holds a kit cell with no layout of the project's (sg13g2_buf_1, the bench's load on osc and ready, or the controller's interface cells), and the analog cells in such a run are still the extracted ones. The words '(extracted core, rest as schematic)' in the residual row are the locked row's own, written before the other cells were drawn. A row whose corner did not run says so.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Whole circuit with its controller, fast mode: code against oscillator edges counted in the window | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | Whole circuit with its controller, quick mode: code against oscillator edges counted in the window | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | Start-up, later of enable and VDD at 1.08 V until the PTAT current is within 1% of its settled value (extracted core) | at most 40 | 15.022 | us | slow | 13.39 | 15.022 | met |
-| Largest residual of oscillator frequency from its best-fit line over -40 to 85 C, in C (extracted core, rest as schematic) | at most 0.6 | 0.31845 | C | fast | 0.16115 | 0.31845 | met on the schematic |
+| Largest residual of oscillator frequency from its best-fit line over -40 to 85 C, in C (extracted core, rest as schematic) | at most 0.6 | 0.31911 | C | fast | 0.16291 | 0.31911 | met on the schematic |
 | Largest error after a two-point trim at -40 and 85 C at 1.2 V, slow mode, read at 1.08 to 1.32 V, mismatch included (model) | at most 2 | 0.94196 | C | slow sample 4 | 0.56575 | 0.94196 | met |
 | Fast mode, enable to valid code (model) | at most 2.1 | 2.0679 | ms | slow | 2.0648 | 2.0679 | met |
 | Fast mode, coarsest step over -40 to 85 C, in C per LSB (model) | at most 0.5 | 0.35556 | C | slow | 0.24727 | 0.35556 | met |
@@ -46,7 +46,7 @@ From the CI run of 27 December 2026 on commit c162d92 (`bash .ci/run` on a clean
 | Active supply current of the analog blocks (transistors) | at most 4 | 3.1146 | uA | tt | 3.1146 | 3.1146 | met on the schematic |
 | Power-down supply current of the analog blocks (transistors) | at most 50 | 27.592 | nA | fast | 27.592 | 27.592 | met on the schematic |
 | Oscillator frequency, model against transistors, at the corner | at most 2 | 0.028182 | % | tt | 0.00043735 | 0.028182 | met |
-| Oscillator frequency at 27 C (transistors) | at least 330 | 431.11 | kHz | slow temp=27 | 431.11 | 654.47 | met on the schematic |
+| Oscillator frequency at 27 C (transistors) | at least 330 | 431.11 | kHz | slow temp=27 | 431.11 | 654.5 | met on the schematic |
 | Peak over frequency of the self-biased core's loop gain at its operating point | at most -3 | -10.311 | dB | fast | -11.385 | -10.311 | met |
 | Self-checking controller bench against the model's timing | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -58,17 +58,17 @@ From the CI run of 27 December 2026 on commit c162d92 (`bash .ci/run` on a clean
 | Design review R1: V_DS of M2 over U_T at 85 C, so that M2 stays saturated | at least 5 | 9.1672 |  | fast | 9.1672 | 13.066 | met |
 | Design review S7: core back within 1% of its settled current after a 2 us supply dip to 0.5 V with en high | at most 40 | 5.389 | us | tt | 5.1856 | 5.389 | met |
 | Design review S7: core left at zero current with en high and the sense node charged, until it is within 1% of its settled current | at most 40 | 38.853 | us | slow | 19.066 | 38.853 | met |
-| Design review R3: part of the off-time that does not track the charging time, share of the 27 C period | at least -2, at most 2 | -0.73885 | % | fast | -0.73885 | 0.023729 | met on the schematic |
-| Design review R4: ramp left after reset at 85 C | at most 0.1 | 0.028319 | mV | slow | 0.028319 | 0.028319 | met on the schematic |
-| Design review R8: code of a conversion started during a 1 ms supply ramp against the window times the frequency settled after the ramp | at most 2 | 0.52606 | LSB | tt | 0.11918 | 0.52606 | met on the schematic |
-| Design review S4: oscillator frequency against the supply over 1.08 to 1.32 V, worst of -40, 27 and 85 C | at most 1 | 1.5498 | %/V | slow | 0.88368 | 1.5498 | missed on the schematic |
+| Design review R3: part of the off-time that does not track the charging time, share of the 27 C period | at least -2, at most 2 | -0.74958 | % | fast | -0.74958 | 0.01996 | met on the schematic |
+| Design review R4: ramp left after reset at 85 C | at most 0.1 | 0.028303 | mV | slow | 0.028303 | 0.028303 | met on the schematic |
+| Design review R8: code of a conversion started during a 1 ms supply ramp against the window times the frequency settled after the ramp | at most 2 | 0.51616 | LSB | tt | 0.11907 | 0.51616 | met on the schematic |
+| Design review S4: oscillator frequency against the supply over 1.08 to 1.32 V, worst of -40, 27 and 85 C | at most 1 | 1.5498 | %/V | slow | 0.88262 | 1.5498 | missed on the schematic |
 | Threshold reference at 27 C, within 15% of 0.35 V | at least 297.5, at most 402.5 | 378.18 | mV | slow | 338.83 | 378.18 | met |
 | Threshold reference at 27 C, within 15% of 0.35 V, mismatch included | at least 297.5, at most 402.5 | 360.76 | mV | tt sample 7 | 354.77 | 360.76 | met |
 | V_DS of the reference's CTAT diode over U_T at 85 C, lowest supply | at least 5 | 7.3595 |  | fast | 7.3595 | 8.5416 | met |
 | Threshold reference 40 us after ready, from its settled value | at most 0.05 | 0.027453 | % | slow | 0.0029944 | 0.027453 | met on the schematic |
-| Largest residual of oscillator frequency from its best-fit line over -40 to 85 C with vth tied to vref | at most 0.6 | 0.28984 | C | fast | 0.059556 | 0.28984 | met on the schematic |
-| Oscillator frequency against the supply over 1.08 to 1.32 V with vth tied to vref, worst of -40, 27 and 85 C | at most 1 | 0.87769 | %/V | slow | 0.31083 | 0.87769 | met on the schematic |
-| Frequency with vth tied to vref against vth held by an ideal source at vref's settled value | at least -0.05, at most 0.05 | -0.18457 | % | fast | -0.18457 | -0.12654 | missed on the schematic |
+| Largest residual of oscillator frequency from its best-fit line over -40 to 85 C with vth tied to vref | at most 0.6 | 0.29016 | C | fast | 0.06037 | 0.29016 | met on the schematic |
+| Oscillator frequency against the supply over 1.08 to 1.32 V with vth tied to vref, worst of -40, 27 and 85 C | at most 1 | 0.87703 | %/V | slow | 0.30861 | 0.87703 | met on the schematic |
+| Frequency with vth tied to vref against vth held by an ideal source at vref's settled value | at least -0.05, at most 0.05 | -0.19012 | % | fast | -0.19012 | -0.1267 | missed on the schematic |
 | Largest error after a two-point trim with vth tied to vref, as trim2_error (model) | at most 2 | 0.8149 | C | slow sample 8 | 0.22097 | 0.8149 | met |
 | Fast mode, coarsest step with vth tied to vref, in C per LSB (model) | at most 0.5 | 0.38466 | C | slow | 0.24368 | 0.38466 | met |
 | Slow mode, coarsest step with vth tied to vref, in C per LSB (model) | at most 0.1 | 0.076931 | C | slow | 0.048735 | 0.076931 | met |
@@ -98,31 +98,32 @@ Four targets run what CI leaves out, and their results are recorded in the desig
 CI
 --
 
-CI runs `.ci/run`, which installs the Python packages (and make, python3, gcc and flock where they are missing), checks the tools and calls `make test`. The last whole run, on a clean clone of commit c162d92 with shared copied beside it and an empty HOME, on 27 December 2026, took 73 minutes 25 seconds on 8 cores and 264 minutes of CPU time (user 15653 s and system 198 s), with 96 mismatch runs of the model bench, a trip bench run and a quick deck run beside it for most of its time. The four cells' configurations ended SIGNOFF PASS, and `signoff/wiltherm.toml` ended SIGNOFF FAIL: every row gave its value (36 of 38 met, the two others pending), but the planted fault `sense_pulldown_on_core_gate` could not be built, because two faults' builds ran KLayout with the kit's PCells at once and the kit's library, which writes /tmp/via_stack_code_pre.py as it loads, broke one of them. Commit 1cc44cf runs KLayout one at a time (flock). On a clean clone of it, `make all` and then `signoff run signoff/wiltherm.toml --only faults` was started at the end of this session: both circuit faults' builds went through, and in each of the three patched copies its row failed (s7_dead_core, fast_resolution, logic_bench), but the run of the same rows on the clean copy, and with it signoff's verdict on the faults, had not ended when this was written. A whole CI run of 1cc44cf was not made.
+CI runs `.ci/run`, which installs the Python packages (and make, python3, gcc and flock where they are missing), checks the tools and calls `make test`. The last whole run, on a clean clone of commit 26f4b2c with shared copied beside it and an empty HOME, on 27 December 2026, took 83 minutes 53 seconds on 8 cores and 319 minutes of CPU time (user 18932 s and system 183 s), with nothing beside it. The four cells' configurations ended SIGNOFF PASS, and `signoff/wiltherm.toml` ended SIGNOFF OPEN: every row gave its value (36 of 38 met, the two others in `signoff/pending`), and the three planted faults were caught (288 s).
 
-A whole run of commit 858da96 (a change of the datasheet, the design notes and the design review only; the same netlists, decks and configurations as 413ba73, whose landing was reported with CI passed in 3520 s) on a clean clone with shared copied beside it and an empty HOME, on 27 December 2026, ran on a machine about 1.9 times slower per run: the osc bench at tt, alone in `signoff sim`, took 3.2 CPU-minutes there against the 1.7 of the table below. It took 110 minutes on 8 cores and 485 CPU-minutes (user 29122 s and system 240 s), with nothing beside it. The four cells' configurations ended SIGNOFF PASS. `signoff/wiltherm.toml` ended SIGNOFF FAIL, because the fast-mode conversion had not finished at the bench's 100-minute time-out, so `conversion_fast` gave no value. Every other row read the same figure as in the run of c162d92, and all three planted faults were caught, so running KLayout one at a time (1cc44cf) holds in a whole run. On a machine of that speed CI misses its 120 minutes on 8 cores and would need about four hours on 2; the fast-mode conversion's cost is the open item. A second whole run on the same machine, of 885139b (this paragraph added), took 109 minutes and 460 CPU-minutes (user 27354 s and system 218 s) and ended the same way, with the same table; `make demo` in its clone afterwards went to its end with code 131 against 131 edges, 524 kHz, in 17.5 minutes of ngspice, and the wrapper clamped none of 78.9 million evaluations.
+That run, like the runs of 858da96 and 885139b before it, came on a machine that runs the osc bench at tt about 1.9 times slower than the machine of the run of c162d92 (3.2 against 1.7 CPU-minutes, alone in `signoff sim`). There the runs of 858da96 and 885139b took 460 to 485 CPU-minutes, and their fast-mode conversion, one ngspice run, had not finished at its 100-minute time-out. Since 26f4b2c the whole-circuit decks integrate with the trapezoidal rule and solve with KLU, and the oscillator benches cap their steps at 10 ns instead of 2 ns (design notes, CI time). Against the 2 ns figures of the run of c162d92, the residual moved by 0.0018 C at most, R3's share of the off-time by 0.011 %, the trip disturbance by 0.0056 % (at fast), the supply sensitivity with vref by 0.0022 %/V and every other transistor row by less. The whole-circuit decks' codes equal their edges as before.
 
-The run before it, of 27e0b63 (the same netlists and decks but for the trip bench's shunt and the model bench's agreement retry, which gave the same table but for the trip row and the ramp capacitor fault, see the design notes, Simulation stops), took 67 minutes 57 seconds and 233 CPU-minutes with `make demo` and a scratch fast-mode conversion beside it. The fast-mode conversion now runs to its end on the extracted cells and sets the wall time (59.5 CPU-minutes at its 10 ns step cap). The quick deck at slow on the netlists of 06ecaf5, alone in `signoff sim` beside the run of c162d92, took 10.4 CPU-minutes, against 8.4 on the machine of the run of a614128 and 9.6 here in the session before, so the run of 27e0b63 would take 188 to 204 CPU-minutes on that machine, and that of c162d92 about 213. That is at the 200 CPU-minute bound, not clearly under it: on a 2-core machine of this speed the run of 27e0b63 needs about 117 minutes. The planted faults took 3.0 CPU-minutes.
+On this machine CI stays over its bound of 200 CPU-minutes, which lets it end within 120 minutes on 2 cores: 319 CPU-minutes would take about 160 minutes there. That stands in `signoff/pending` (`ci_cpu_minutes`). On 8 cores the fast-mode conversion, 75.5 CPU-minutes in one run, sets the wall time.
 
-CPU time of each bench in the run of c162d92, in minutes of one core, read every 2 s from each simulator process, with the runs beside it (about 30 % more than the same benches in the run of 27e0b63; the model and startup runs that ended in the first 8 minutes, before the reading started, are missing from the model row):
+CPU time of each bench in the run of 26f4b2c, in minutes of one core, read every 2 s from each simulator process, with the same benches' total in the run of c162d92 (2 ns caps and the gear rule, on the faster machine, with other runs beside it):
 
-| Bench | tt | slow | fast | All corners | What one run holds |
-|---|---|---|---|---|---|
-| conversion | 61.5 | | | 61.5 | whole circuit, fast mode at a 10 ns cap, to its end (1052 against 1052 edges) |
-| supply_ramp | 16.9 | 16.0 | 18.6 | 51.5 | whole circuit, 1 ms supply ramp |
-| quick | 10.1 | 8.8 | 12.8 | 31.7 | whole circuit, quick mode at a 10 ns cap |
-| trip | 5.9 | 4.4 | 7.2 | 17.5 | two copies of the analog blocks, a short run and a run of two periods |
-| linearity_vref | 5.2 | 5.1 | 5.8 | 16.2 | seven temperatures with vth tied to vref |
-| sensitivity_vref | 4.9 | 5.0 | 5.0 | 15.0 | three temperatures at 1.08 and 1.32 V with vth tied to vref |
-| linearity | 4.8 | 4.7 | 5.2 | 14.7 | seven temperatures, each 14 us of settling and two periods |
-| sensitivity | 4.5 | 4.4 | 4.6 | 13.5 | three temperatures at 1.08 and 1.32 V |
-| supply | 4.1 | | 4.7 | 8.7 | 170 us with en high and then low |
-| model | 1.1 | 4.0 | 3.2 | 8.3 | one run without a seed and 8 mismatch samples (8.4 in the run of 27e0b63) |
-| osc | 1.7 | 1.3 | 1.6 | 4.6 | 27 C, 20 us of settling and four periods |
-| vref, vref_settle, brownout, loop | 0.4 | 0.2 | 0.2 | 0.9 | DC sweeps and short transients |
-| cells' sign-off | | | | 2.3 | DRC, LVS, extraction and one row for each of the four cells (run of 27e0b63) |
+| Bench | tt | slow | fast | All corners | c162d92 | What one run holds |
+|---|---|---|---|---|---|---|
+| conversion | 75.5 | | | 75.5 | 61.5 | whole circuit, fast mode at a 10 ns cap, to its end (1052 against 1052 edges) |
+| supply_ramp | 19.9 | 18.0 | 22.0 | 59.9 | 51.5 | whole circuit, 1 ms supply ramp |
+| quick | 11.5 | 9.7 | 14.2 | 35.4 | 31.7 | whole circuit, quick mode at a 10 ns cap |
+| model | 6.5 | 9.1 | 7.1 | 22.7 | 8.3 | one run without a seed and 8 mismatch samples (the model and startup runs of the first 8 minutes of the run of c162d92 were not read) |
+| trip | 6.7 | 4.9 | 8.5 | 20.1 | 17.5 | two copies of the analog blocks, a short run and a run of two periods |
+| linearity_vref | 6.5 | 5.6 | 7.2 | 19.3 | 16.2 | seven temperatures with vth tied to vref |
+| sensitivity_vref | 5.8 | 5.5 | 6.1 | 17.4 | 15.0 | three temperatures at 1.08 and 1.32 V with vth tied to vref |
+| linearity | 4.5 | 4.2 | 5.7 | 14.4 | 14.7 | seven temperatures, each 14 us of settling and two periods |
+| sensitivity | 4.3 | 4.4 | 5.3 | 14.0 | 13.5 | three temperatures at 1.08 and 1.32 V |
+| supply | 3.3 | | 3.9 | 7.2 | 8.7 | 170 us with en high and then low |
+| osc | 1.5 | 1.1 | 1.5 | 4.1 | 4.6 | 27 C, 20 us of settling and four periods |
+| startup, vref, vref_settle, brownout, loop | 1.2 | 0.9 | 0.5 | 2.6 | 0.9 | DC sweeps and short transients (startup not read in the run of c162d92) |
+| planted faults | | | | 6.9 | | the three patched copies and their rows |
+| cells' rows | | | | 3.4 | | the simulation of one row for each of the four cells |
 
-The rest (netlists, extraction, unit tests, post scripts, the model's own Python and signoff itself) took about 9 CPU-minutes.
+The rest (netlists, extraction, DRC and LVS of the cells, unit tests, post scripts, the model's own Python and signoff itself) took about 16 CPU-minutes.
 
 The design notes (CI runs) keep the earlier runs.
 
@@ -151,9 +152,10 @@ The resistor is rppd with an rhigh section, not the rppd with a 5% rsil section 
 Known problems
 --------------
 
-- The threshold reference's trip disturbance misses its row: with vth tied to vref the frequency is 0.064 to 0.109 % below a copy held at vref's settled value (`v3_trip_disturbance`, pending after three attempts). The sensor's own rows with vref are met (residual 0.11 to 0.29 C, trimmed error 0.25 to 0.78 C in the model), so the kick is near a gain error, but it was not shown to stay constant over supply and process. The design notes (Threshold reference) give the attempts.
-- With the bench threshold the frequency moves 1.34 %/V with the supply at the slow corner and -40 C, against the 1 %/V of the design review's row (`s4_supply_sensitivity`, pending after three attempts). With vth tied to vref it moves 0.70 %/V there, because vref follows the same mirror. The design notes give the attempts.
-- The kit's PSP103 has no Newton limiting, and ngspice 45 does not recover once a Newton pass returns NaN. In earlier runs it stopped the whole-circuit decks inside the sign-off with 'timestep too small', at times that moved with each change of the netlists. On the extracted cells (CI run of 27e0b63) every deck went to its end, the fast-mode conversion at tt with code 1052 against 1052 edges, so their 'tool:' rows left `signoff/pending`. A later change of a netlist can bring a stop back, and `make limited` keeps the stand-in runs with the Newton-limiting wrapper (design notes, Simulation stops).
+- The threshold reference's trip disturbance misses its row: with vth tied to vref the frequency is 0.127 to 0.190 % below a copy held at vref's settled value (`v3_trip_disturbance`, pending after three attempts, CI run of 26f4b2c). The sensor's own rows with vref are met (residual 0.060 to 0.290 C, trimmed error 0.22 to 0.81 C in the model), so the kick is near a gain error, but it was not shown to stay constant over supply and process. The design notes (Threshold reference) give the attempts.
+- With the bench threshold the frequency moves 1.55 %/V with the supply at the slow corner and -40 C, against the 1 %/V of the design review's row (`s4_supply_sensitivity`, pending after three attempts). With vth tied to vref it moves 0.88 %/V there, because vref follows the same mirror. The design notes give the attempts.
+- The kit's PSP103 has no Newton limiting, and ngspice 45 does not recover once a Newton pass returns NaN. In earlier runs it stopped the whole-circuit decks inside the sign-off with 'timestep too small', at times that moved with each change of the netlists. On the extracted cells (CI runs of 27e0b63 and, under the trapezoidal rule and KLU, of 26f4b2c) every deck went to its end, the fast-mode conversion at tt with code 1052 against 1052 edges, so their 'tool:' rows left `signoff/pending`. A later change of a netlist can bring a stop back, and `make limited` keeps the stand-in runs with the Newton-limiting wrapper (design notes, Simulation stops).
+- CI takes 319 CPU-minutes on the machine of its last run, over its bound of 200 (`ci_cpu_minutes` in `signoff/pending`, see CI). Most of it is the whole-circuit transients, and the fast-mode conversion alone is one ngspice run of 75.5 minutes there.
 - The dead-core restart at slow takes 38.9 us against the design review's 40 us, because iref's half unit adds 9.5 % to the mirror's gate. A smaller copy would double the reference's resistor and time constant.
-- Mismatch enters the trims through the model's 8 fixed-seed samples at each corner in CI (two-point trim error 0.51 to 0.94 C with the bench threshold and 0.25 to 0.78 C with vref). The design notes (Model, Reruns) record 32 samples at each corner, every one with a value. Each sample draws the core, the comparator, osc_ramp and vth_ref, but the oscillator's own runs are fed from the bench at the sample's core currents, and no transistor run of the whole oscillator is sampled in CI.
-- The one-point trim at 27 C (a stretch row, which gates nothing) misses the specification's 2.0 C in the model, up to 3.71 C over its samples at fast, because the count is not proportional to absolute temperature (design notes, Model).
+- Mismatch enters the trims through the model's 8 fixed-seed samples at each corner in CI (two-point trim error 0.57 to 0.94 C with the bench threshold and 0.22 to 0.81 C with vref, CI run of 26f4b2c). The design notes (Model, Reruns) record 32 samples at each corner, every one with a value. Each sample draws the core, the comparator, osc_ramp and vth_ref, but the oscillator's own runs are fed from the bench at the sample's core currents, and no transistor run of the whole oscillator is sampled in CI.
+- The one-point trim at 27 C (a stretch row, which gates nothing) misses the specification's 2.0 C in the model, up to 4.17 C over its samples at fast, because the count is not proportional to absolute temperature (design notes, Model).
