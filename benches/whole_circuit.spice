@@ -7,9 +7,9 @@
 * Backward Euler with the XSPICE bridges overruns ngspice 45's state vectors (design notes,
 * Simulation stops), so these decks set their rule themselves, whatever the configuration gives.
 * The trapezoidal rule takes a fifth fewer Newton passes than second-order gear here, and KLU
-* factors the matrix in a third of Sparse's time. Together they took the fast-mode conversion at tt
-* from about 117 to 72 CPU-minutes (design notes, CI time). With reltol=1e-3 each of these decks
-* stopped.
+* factors the matrix in a third of Sparse's time. With both the fast-mode conversion at tt ends in
+* about 72 CPU-minutes on a machine where under gear and Sparse it had not ended at its 100-minute
+* time-out (design notes, CI time). With reltol=1e-3 each of these decks stopped.
 .options method=trap klu
 
 * SUPPLIES
