@@ -89,7 +89,7 @@ make test    # unit tests and the layout rule script, then signoff run on the fo
              # configurations (signoff/ptat_core.toml, comparator, osc_ramp, vth_ref) and on signoff/wiltherm.toml
 ```
 
-Both commands install the Python packages of `requirements.txt` first. `make demo` runs the quick conversion of the whole circuit with its controller at tt (`benches/quick.spice`, vth from the bench) with the stand-in runner, outside `signoff` and with the Newton-limiting wrapper around the kit's PSP103 (see Known problems), because ngspice 45 has stopped that deck inside the sign-off at times that moved with every change of the netlists, and a command that a user runs first must not depend on them. It says so on screen, prints the code (`settled_code`), the oscillator edges counted in the 250 us window (`settled_count`) and their frequency (`settled_freq_khz`), and fails when the run stops. On a clean clone of commit 27e0b63, beside its CI run, it read code 131 against 131 edges, 524 kHz, in 11 minutes 32 seconds (11.3 CPU-minutes, build included), and the wrapper clamped none of the model's 78.9 million evaluations.
+Both commands install the Python packages of `requirements.txt` first. `make demo` runs the quick conversion of the whole circuit with its controller at tt (`benches/quick.spice`, vth from the bench) with the stand-in runner, outside `signoff` and with the Newton-limiting wrapper around the kit's PSP103 (see Known problems), because ngspice 45 has stopped that deck inside the sign-off at times that moved with every change of the netlists, and a command that a user runs first must not depend on them. It says so on screen, prints the code (`settled_code`), the oscillator edges counted in the 250 us window (`settled_count`) and their frequency (`settled_freq_khz`), and fails when the run stops. On a clean clone of commit 26f4b2c, after its CI run and on the same machine, it read code 131 against 131 edges, 524 kHz, in 12 minutes 39 seconds (12.6 minutes of ngspice, under the trapezoidal rule and KLU of the whole-circuit decks), and the wrapper clamped none of the model's 62.7 million evaluations.
 
 `make sim BENCH=osc CORNER=tt` runs one bench at one corner. `make logic` runs the controller's testbench and reset test in Icarus as the sign-off's `logic` bench does, and `make flow` runs the controller through OpenROAD-flow-scripts in build/flow. `make gds` draws the four leaf cells into build/gds, `make extracted` extracts them and merges the fingers of their arrays into the netlists that the benches simulate, and `make vref-decks` makes the linearity and sensitivity decks with vth tied to vref from the specification's own decks. After a sign-off run, `make plots` draws the datasheet's curves from its runs, `make sheets` draws the four leaf sheets with xschem in a virtual X server (Debian's xvfb package), and `make layouts` draws the four layouts with KLayout. The pictures are committed.
 
