@@ -52,10 +52,9 @@ build/merged/%.spice: build/extracted/%.spice tools/merge_parallel.py
 	python3 tools/merge_parallel.py $< $@
 
 # The linearity and sensitivity decks again with vth tied to vref, made from the decks that the
-# specification's rows read so that both stay one source, with their 2 ns step cap. A 1 ns cap, which
-# the schematic oscillator needed at slow, read the same figures within 0.001 C and 0.001 %/V on the
-# extracted blocks at twice the CPU time (design notes, Threshold reference). Each rule fails unless
-# its substitutions took place.
+# specification's rows read so that both stay one source, with their 10 ns step cap. Against 2 ns the
+# tied residual moved by 0.0008 C at tt and 0.0003 C at fast (design notes, CI time). Each rule fails
+# unless its substitutions took place.
 VREF_DECKS := build/benches/analog_vref.spice build/benches/linearity_vref.spice build/benches/sensitivity_vref.spice
 
 vref-decks: $(VREF_DECKS)
@@ -177,8 +176,8 @@ mismatch: all
 
 # Linearity on a 5 C grid at fast, against which the bench's own grid is checked (design notes).
 # The decks are the linearity bench with its grid replaced, in three parts run side by side, and
-# with a 1 ns step cap: with the bench's 2 ns the point at -25 C stopped (design notes, Integration
-# order).
+# with a 1 ns step cap: with the bench's cap, then 2 ns, the point at -25 C stopped (design notes,
+# Integration order).
 REFERENCE_PARTS := 0:0:-40:0 1:9:5:45 2:18:50:85
 
 reference: all

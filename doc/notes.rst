@@ -967,10 +967,10 @@ The second-order rule was first kept to the model's decks and the osc bench alon
 CI time
 ^^^^^^^
 
-The runs of 858da96 and 885139b (CI runs below) came on a machine that ran the osc bench about 1.9 times slower than the machine of the run of c162d92. CI took 109 to 110 minutes and 460 to 485 CPU-minutes there, and the fast-mode conversion, one ngspice run, had not finished at its 100-minute time-out, so ``conversion_fast`` gave no value. The whole-circuit decks spend their time in the kit's PSP103. In 30 us of the fast-mode deck at tt (a scratch copy outside signoff with the kit's model, netlists of 413ba73) ngspice made 58,305 Newton passes over 13,091 accepted and 5,073 rejected time points, and of its 88 s of CPU time 63.5 s went to loading the matrix and 17.1 s to factoring it. We changed what moves the figures by much less than their margins:
+The runs of 858da96 and 885139b (CI runs below) came on a machine that ran the osc bench about 1.9 times slower than the machine of the run of c162d92. CI took 109 to 110 minutes and 460 to 485 CPU-minutes there, and the fast-mode conversion, one ngspice run, had not finished at its 100-minute time-out, so ``conversion_fast`` gave no value. The whole-circuit decks spend their time in the kit's PSP103. In 30 us of the fast-mode deck at tt (a scratch copy outside signoff with the kit's model, extracted cells of 413ba73) ngspice made 58,305 Newton passes over 13,091 accepted and 5,073 rejected time points, and of its 88 s of CPU time 63.5 s went to loading the matrix and 17.1 s to factoring it. We changed what moves the figures by much less than their margins:
 
 - The whole-circuit decks solve with KLU, which factored the matrices of the same 30 us in 4.7 to 5.6 s in the scratch variants, and integrate with the trapezoidal rule, which took 46,252 passes over 10,407 accepted time points. With both, the fast-mode conversion at tt went to its end in 72.4 CPU-minutes (code 1052 against 1052 edges, ``signoff sim`` on this machine). With KLU and the gear rule the same run took 91.6 CPU-minutes to the same code. With both, the quick deck and the supply-ramp deck went to their ends at every corner (quick codes 131, 84 and 193 against as many edges, supply ramp 0.516, 0.119 and 0.212 LSB at tt, slow and fast), in 95.4 CPU-minutes for the six runs side by side, against 109.1 with KLU and the gear rule.
-- The oscillator benches (osc, linearity, sensitivity, their tied copies, trip and supply) cap their steps at 10 ns instead of 2 ns. On the linearity bench at tt (scratch copy) this moved the frequency by 2 ppm at -40 C and 44 ppm at 85 C and the residual from 0.1611 to 0.1629 C, and it took 325 s of CPU time against 460 s. The CI run of this change is compared with the 2 ns figures of the run of c162d92 in the README.
+- The oscillator benches (osc, linearity, sensitivity, their tied copies, trip and supply) cap their steps at 10 ns instead of 2 ns. On the linearity bench at tt (scratch copy, extracted cells) this moved the frequency by 2 ppm at -40 C and 44 ppm at 85 C and the residual from 0.1611 to 0.1629 C, and it took 325 s of CPU time against 460 s. The CI run of this change is compared with the 2 ns figures of the run of c162d92 in the README.
 
 Tried and dropped:
 

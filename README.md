@@ -100,7 +100,7 @@ CI
 
 CI runs `.ci/run`, which installs the Python packages (and make, python3, gcc and flock where they are missing), checks the tools and calls `make test`. The last whole run, on a clean clone of commit 26f4b2c with shared copied beside it and an empty HOME, on 27 December 2026, took 83 minutes 53 seconds on 8 cores and 319 minutes of CPU time (user 18932 s and system 183 s), with nothing beside it. The four cells' configurations ended SIGNOFF PASS, and `signoff/wiltherm.toml` ended SIGNOFF OPEN: every row gave its value (36 of 38 met, the two others in `signoff/pending`), and the three planted faults were caught (288 s).
 
-That run, like the runs of 858da96 and 885139b before it, came on a machine that runs the osc bench at tt about 1.9 times slower than the machine of the run of c162d92 (3.2 against 1.7 CPU-minutes, alone in `signoff sim`). There the runs of 858da96 and 885139b took 460 to 485 CPU-minutes, and their fast-mode conversion, one ngspice run, had not finished at its 100-minute time-out. Since 26f4b2c the whole-circuit decks integrate with the trapezoidal rule and solve with KLU, and the oscillator benches cap their steps at 10 ns instead of 2 ns (design notes, CI time). Against the 2 ns figures of the run of c162d92, the residual moved by 0.0018 C at most, R3's share of the off-time by 0.011 %, the trip disturbance by 0.0056 % (at fast), the supply sensitivity with vref by 0.0022 %/V and every other transistor row by less. The whole-circuit decks' codes equal their edges as before.
+That run, like the runs of 858da96 and 885139b before it, came on a machine that runs the osc bench at tt about 1.9 times slower than the machine of the run of c162d92 (3.2 against 1.7 CPU-minutes, alone in `signoff sim`). There the runs of 858da96 and 885139b took 460 to 485 CPU-minutes, and their fast-mode conversion, one ngspice run, had not finished at its 100-minute time-out. Since 26f4b2c the whole-circuit decks integrate with the trapezoidal rule and solve with KLU, and the oscillator benches cap their steps at 10 ns instead of 2 ns (design notes, CI time). Against the 2 ns figures of the run of c162d92 at the corners that its table shows (each row's least and worst, extracted cells in both runs), the residual moved by 0.0018 C at most, R3's share of the off-time by 0.011 %, the trip disturbance by 0.0056 % (at fast), the supply sensitivity with vref by 0.0022 %/V and every other transistor row by less. The whole-circuit decks' codes equal their edges as before.
 
 On this machine CI stays over its bound of 200 CPU-minutes, which lets it end within 120 minutes on 2 cores: 319 CPU-minutes would take about 160 minutes there. That stands in `signoff/pending` (`ci_cpu_minutes`). On 8 cores the fast-mode conversion, 75.5 CPU-minutes in one run, sets the wall time.
 
